@@ -1,0 +1,788 @@
+"""Ratioed cap_cmim arrays in common centroid, with a dummy ring and a guard ring.
+
+Each capacitor is split into whole units and at most one trimmed unit. The
+units are placed on a grid, point-symmetric about the array centre, singles
+and trimmed units nearest the centre. One ring of dummy units with both plates
+on VSS surrounds them, a Metal5 VSS ring holds the dummies' plates, and a p+
+guard ring runs under it. Top plates are joined on TopMetal1 through vertical
+routes in the channels between columns; bottom plates drop through Via4 to
+Metal4 tracks under each row, which Metal3 collectors join at the left edge.
+"""
+
+import json
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import gdstk
+
+from misolt import devices as devmod
+from misolt import kit as kitmod
+from misolt.circuit import Subcircuit, _NAME
+from misolt.kit import cmim_capacitance_ff, snap, snap_down, snap_up
+
+VSS = "VSS"
+SNAP_TOLERANCE = 1e-9
+MAX_TOP_NETS = 2
+
+
+class CapArrayError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    ratio: float
+    top: str
+    bottom: str
+
+
+@dataclass(frozen=True)
+class Piece:
+    capacitor: str
+    kind: str  # "unit", "fraction" or "dummy"
+    width: float
+    length: float
+
+
+# input checks
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def validate(name, capacitors, unit_width, unit_length, kit):
+    if not isinstance(name, str) or not _NAME.match(name):
+        raise CapArrayError(f"array name {name!r} is not a plain cell name")
+    if not capacitors:
+        raise CapArrayError(f"array {name}: no capacitors given")
+    for label, value in (("unit width", unit_width), ("unit length", unit_length)):
+        if not _is_number(value) or not math.isfinite(value) or value <= 0:
+            raise CapArrayError(f"array {name}: {label} {value!r} is not a positive number")
+    mim_min = kit.rule("Mim_a")
+    for label, value in (("unit width", unit_width), ("unit length", unit_length)):
+        if value < mim_min - 1e-9:
+            raise CapArrayError(f"array {name}: {label} {value} um is below MIM.a ({mim_min} um)")
+        if abs(snap(value, kit.grid) - value) > 1e-9:
+            raise CapArrayError(f"array {name}: {label} {value} um is off the {kit.grid} um grid")
+    area = unit_width * unit_length
+    if area < kit.rule("Mim_f") - 1e-9:
+        raise CapArrayError(f"array {name}: unit area {area:.4f} um2 is below MIM.f ({kit.rule('Mim_f')} um2)")
+    if area > kit.rule("Mim_g"):
+        raise CapArrayError(f"array {name}: unit area {area:.1f} um2 is above MIM.g ({kit.rule('Mim_g')} um2)")
+
+    seen = set()
+    top_nets, bottom_nets = set(), set()
+    for capacitor in capacitors:
+        cap_name = getattr(capacitor, "name", None)
+        if not isinstance(cap_name, str) or not _NAME.match(cap_name):
+            raise CapArrayError(f"array {name}: capacitor name {cap_name!r} is not a plain SPICE name")
+        if cap_name in seen:
+            raise CapArrayError(f"array {name}: capacitor {cap_name} is given twice")
+        seen.add(cap_name)
+        ratio = capacitor.ratio
+        if not _is_number(ratio) or math.isnan(ratio):
+            raise CapArrayError(f"capacitor {cap_name}: ratio {ratio!r} is not a number")
+        if not math.isfinite(ratio):
+            raise CapArrayError(f"capacitor {cap_name}: ratio {ratio!r} is not finite")
+        if ratio <= 0:
+            raise CapArrayError(f"capacitor {cap_name}: ratio {ratio!r} is not positive")
+        for role, net in (("top", capacitor.top), ("bottom", capacitor.bottom)):
+            if not isinstance(net, str) or not _NAME.match(net):
+                raise CapArrayError(f"capacitor {cap_name}: {role} net {net!r} is not a plain SPICE name")
+        if capacitor.top == VSS:
+            raise CapArrayError(f"capacitor {cap_name}: the top plate may not be on {VSS}")
+        if capacitor.top == capacitor.bottom:
+            raise CapArrayError(f"capacitor {cap_name}: top and bottom are both {capacitor.top}")
+        top_nets.add(capacitor.top)
+        bottom_nets.add(capacitor.bottom)
+    shared = top_nets & bottom_nets
+    if shared:
+        raise CapArrayError(f"array {name}: net {sorted(shared)[0]} is both a top and a bottom net")
+    if len(top_nets) > MAX_TOP_NETS:
+        raise CapArrayError(f"array {name}: {len(top_nets)} top nets; the generator routes at most {MAX_TOP_NETS}")
+
+
+# unit plan
+
+def unit_capacitance_ff(width, length):
+    return cmim_capacitance_ff(width, length)
+
+
+def trimmed_width(remainder, unit_width, unit_length):
+    """Width of a unit of full length whose cap_cmim capacitance is remainder units."""
+    target = remainder * unit_capacitance_ff(unit_width, unit_length)
+    cj, cjsw = kitmod.CMIM_CJ_FF_PER_UM2, kitmod.CMIM_CJSW_FF_PER_UM
+    return (target - 2 * cjsw * unit_length) / (cj * unit_length + 2 * cjsw)
+
+
+def scaled_unit(size_units, unit_width, unit_length):
+    """Width and length, in the unit's aspect, of a plate of size_units units."""
+    target = size_units * unit_capacitance_ff(unit_width, unit_length)
+    cj, cjsw = kitmod.CMIM_CJ_FF_PER_UM2, kitmod.CMIM_CJSW_FF_PER_UM
+    a = cj * unit_width * unit_length
+    b = 2 * cjsw * (unit_width + unit_length)
+    scale = (-b + math.sqrt(b * b + 4 * a * target)) / (2 * a)
+    return scale * unit_width, scale * unit_length
+
+
+def split_ratio(ratio):
+    nearest = round(ratio)
+    if nearest >= 1 and abs(ratio - nearest) <= SNAP_TOLERANCE:
+        return int(nearest), 0.0
+    whole = math.floor(ratio)
+    return whole, ratio - whole
+
+
+def plan_capacitor(capacitor, unit_width, unit_length, kit):
+    """Whole units plus at most one trimmed unit, as Pieces."""
+    grid = kit.grid
+    mim_min = kit.rule("Mim_a")
+    whole, remainder = split_ratio(capacitor.ratio)
+    pieces = [Piece(capacitor.name, "unit", unit_width, unit_length) for _ in range(whole)]
+    if remainder == 0.0:
+        return pieces
+    width = snap(trimmed_width(remainder, unit_width, unit_length), grid)
+    if width >= mim_min and width * unit_length >= kit.rule("Mim_f"):
+        return pieces + [Piece(capacitor.name, "fraction", width, unit_length)]
+    if whole == 0:
+        raise CapArrayError(
+            f"capacitor {capacitor.name}: ratio {capacitor.ratio} is below the smallest drawable unit "
+            f"(a width of {mim_min} um at the unit length)"
+        )
+    # A remainder too small to draw: one unit fewer plus one unit of 1 + remainder.
+    width, length = scaled_unit(1 + remainder, unit_width, unit_length)
+    width, length = snap(width, grid), snap(length, grid)
+    if width * length > kit.rule("Mim_g"):
+        raise CapArrayError(f"capacitor {capacitor.name}: its enlarged unit breaks MIM.g")
+    return pieces[:-1] + [Piece(capacitor.name, "fraction", width, length)]
+
+
+def plan(capacitors, unit_width, unit_length, kit):
+    return {c.name: plan_capacitor(c, unit_width, unit_length, kit) for c in capacitors}
+
+
+def drawn_ratio(pieces, unit_width, unit_length):
+    unit = unit_capacitance_ff(unit_width, unit_length)
+    return sum(unit_capacitance_ff(p.width, p.length) for p in pieces) / unit
+
+
+# placement
+
+def choose_grid(count, cell_width, cell_length):
+    """Columns and rows near square in size, with the fewest empty cells."""
+    best = None
+    for rows in range(1, count + 1):
+        cols = math.ceil(count / rows)
+        slack = cols * rows - count
+        aspect = (cols * cell_width) / (rows * cell_length)
+        skew = abs(math.log(aspect))
+        in_range = skew <= math.log(2.0)
+        key = (0 if in_range else 1, slack if in_range else skew, skew)
+        if best is None or key < best[0]:
+            best = (key, cols, rows)
+    return best[1], best[2]
+
+
+def symmetric_slots(cols, rows):
+    """Grid cells as point-symmetric pairs, innermost first; a centre cell pairs with itself."""
+    cx, cy = (cols - 1) / 2, (rows - 1) / 2
+    cells = [(c, r) for r in range(rows) for c in range(cols)]
+
+    def key(cell):
+        dx, dy = cell[0] - cx, cell[1] - cy
+        return (round(dx * dx + dy * dy, 9), round(math.atan2(dy, dx) % math.pi, 9), cell[1], cell[0])
+
+    pairs, used = [], set()
+    for cell in sorted(cells, key=key):
+        if cell in used:
+            continue
+        mirror = (cols - 1 - cell[0], rows - 1 - cell[1])
+        used.update({cell, mirror})
+        pairs.append((cell, mirror) if cell != mirror else (cell,))
+    return pairs
+
+
+def place(pieces_by_cap, cols, rows):
+    """Maps (col, row) of the active grid to a Piece; empty cells become dummies."""
+    capacitors = list(pieces_by_cap)
+    unit_pairs = {}
+    singles = []
+    for name in capacitors:
+        units = [p for p in pieces_by_cap[name] if p.kind == "unit"]
+        fractions = [p for p in pieces_by_cap[name] if p.kind == "fraction"]
+        unit_pairs[name] = [(units[2 * i], units[2 * i + 1]) for i in range(len(units) // 2)]
+        size = len(pieces_by_cap[name])
+        if len(units) % 2:
+            singles.append((size, 0, name, units[-1]))
+        for fraction in fractions:
+            singles.append((size, 1, name, fraction))
+    # the smallest capacitors' singles nearest the centre, trimmed units first
+    singles.sort(key=lambda s: (s[0], -s[1], capacitors.index(s[2])))
+    single_pieces = [s[3] for s in singles]
+
+    slots = symmetric_slots(cols, rows)
+    assignment = {}
+    slot_index = 0
+    if slots and len(slots[0]) == 1 and single_pieces:
+        assignment[slots[0][0]] = single_pieces.pop(0)
+        slot_index = 1
+    elif slots and len(slots[0]) == 1:
+        slot_index = 1  # centre stays a dummy
+    while single_pieces:
+        pair = slots[slot_index]
+        slot_index += 1
+        assignment[pair[0]] = single_pieces.pop(0)
+        if single_pieces:
+            assignment[pair[1]] = single_pieces.pop(0)
+
+    total = sum(len(v) for v in unit_pairs.values())
+    given = {name: 0 for name in capacitors}
+    for step in range(total):
+        name = max(
+            (n for n in capacitors if given[n] < len(unit_pairs[n])),
+            key=lambda n: (len(unit_pairs[n]) * (step + 1) / total - given[n], len(unit_pairs[n]), -capacitors.index(n)),
+        )
+        pair = slots[slot_index]
+        slot_index += 1
+        first, second = unit_pairs[name][given[name]]
+        given[name] += 1
+        assignment[pair[0]] = first
+        assignment[pair[1]] = second
+    return assignment
+
+
+# geometry
+
+@dataclass
+class Geometry:
+    unit_width: float
+    unit_length: float
+    cell_width: float
+    cell_length: float
+    cols: int  # active grid
+    rows: int
+    column_x: list  # left edge of each cell column, ring columns included
+    row_y: list
+    channels: dict  # boundary index -> list of top nets (None for a reserved lane)
+    channel_width: dict
+    tm1_extension: float
+
+
+def _rect(cell, box, layer):
+    (x0, y0), (x1, y1) = box
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+    if x1 <= x0 or y1 <= y0:
+        raise CapArrayError(f"empty rectangle {box} on layer {layer}")
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def _centred(centre, width):
+    """An interval of at least width about centre, on the grid."""
+    width = snap_up(width)
+    start = snap(centre - width / 2)
+    return start, snap(start + width)
+
+
+def _via_array(cell, box, layer, size, space, enclosure):
+    """Fills box with square vias of the given size, enclosure kept on every side."""
+    (x0, y0), (x1, y1) = box
+    x0, y0, x1, y1 = x0 + enclosure, y0 + enclosure, x1 - enclosure, y1 - enclosure
+    pitch = size + space
+    nx = int((x1 - x0 + space) / pitch + 1e-9)
+    ny = int((y1 - y0 + space) / pitch + 1e-9)
+    if nx < 1 or ny < 1:
+        raise CapArrayError(f"no room for a via of layer {layer} in {box}")
+    sx = snap_down(x0 + (x1 - x0 - (nx * pitch - space)) / 2)
+    sy = snap_down(y0 + (y1 - y0 - (ny * pitch - space)) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            xa, ya = snap(sx + i * pitch), snap(sy + j * pitch)
+            _rect(cell, ((xa, ya), (xa + size, ya + size)), layer)
+    return nx * ny
+
+
+class _Drawer:
+    def __init__(self, name, capacitors, unit_width, unit_length, kit, device_dir):
+        self.name = name
+        self.capacitors = capacitors
+        self.kit = kit
+        self.unit_width = unit_width
+        self.unit_length = unit_length
+        self.device_dir = device_dir
+        self.cap_by_name = {c.name: c for c in capacitors}
+        self.top_nets = []
+        for c in capacitors:
+            if c.top not in self.top_nets:
+                self.top_nets.append(c.top)
+        self.bottom_nets = []
+        for c in capacitors:
+            if c.bottom not in self.bottom_nets:
+                self.bottom_nets.append(c.bottom)
+
+        k = kit
+        self.L = {n: k.layer(n) for n in (
+            "Activ", "pSD", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3",
+            "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "MIM")}
+        self.T = {n: k.layer(n, "text") for n in ("Metal1", "Metal3", "Metal4", "Metal5", "TopMetal1")}
+        self.tm1 = k.rule("TM1_a")
+        self.tm1_space = k.rule("TM1_b")
+        self.m5_enclosure = k.rule("Mim_c")
+        self.wide_space = k.rule("Mn_f") + 0.05
+        self.via = k.rule("Vn_a")
+        self.via_space = k.rule("Vn_b")
+        self.via_enc = k.rule("Vn_c1")
+        self.tv1 = k.rule("TV1_a")
+        self.tv1_space = k.rule("TV1_b")
+        self.tv1_m5 = k.rule("TV1_c")
+        self.tv1_tm1 = k.rule("TV1_d")
+
+    # plan and grid
+
+    def layout_plan(self):
+        self.pieces = plan(self.capacitors, self.unit_width, self.unit_length, self.kit)
+        all_pieces = [p for v in self.pieces.values() for p in v]
+        self.cell_width = max(p.width for p in all_pieces)
+        self.cell_length = max(p.length for p in all_pieces)
+        self.cols, self.rows = choose_grid(len(all_pieces), self.cell_width, self.cell_length)
+        self.assignment = place(self.pieces, self.cols, self.rows)
+
+    def _device_sizes(self):
+        sizes = {(self.unit_width, self.unit_length)}
+        for piece in self.assignment.values():
+            sizes.add((piece.width, piece.length))
+        return sorted(sizes)
+
+    def load_devices(self, library):
+        wanted = {size: devmod.cmim(*size) for size in self._device_sizes()}
+        paths = devmod.ensure(wanted.values(), self.device_dir, self.kit)
+        self.device_cells = {}
+        self.top_plates = {}
+        for size, device in wanted.items():
+            cell = devmod.load_cell(device, paths[device], library)
+            self.device_cells[size] = cell
+            plates = [p for p in cell.polygons if (p.layer, p.datatype) == self.L["TopMetal1"]]
+            if len(plates) != 1:
+                raise CapArrayError(f"device {device.name} has {len(plates)} TopMetal1 plates, expected one")
+            self.top_plates[size] = plates[0].bounding_box()
+
+    def _tm1_box(self, size):
+        """The top plate as drawn, widened to TM1.a where the PCell draws it narrower."""
+        (x0, y0), (x1, y1) = self.top_plates[size]
+        if x1 - x0 < self.tm1:
+            x0, x1 = _centred((x0 + x1) / 2, self.tm1)
+        if y1 - y0 < self.tm1:
+            y0, y1 = _centred((y0 + y1) / 2, self.tm1)
+        return ((x0, y0), (x1, y1))
+
+    def geometry(self):
+        ext = 0.0
+        for size in self._device_sizes():
+            (x0, y0), (x1, y1) = self._tm1_box(size)
+            ext = max(ext, -x0, -y0, x1 - size[0], y1 - size[1])
+        self.tm1_ext = snap_up(ext)
+        self.gap_min = snap_up(max(2 * self.m5_enclosure + self.wide_space, self.tm1_space + 2 * self.tm1_ext))
+
+        # channels: 2 top nets, first net to the left, second to the right;
+        # 1 top net, the left half of the columns to the left, the right half to the right
+        self.connect = {}
+        channels = {b: [] for b in range(self.cols + 1)}
+        if len(self.top_nets) == 2:
+            for b in range(self.cols + 1):
+                if b >= 1:
+                    channels[b].append(self.top_nets[1])
+                if b <= self.cols - 1:
+                    channels[b].append(self.top_nets[0])
+            for col in range(self.cols):
+                self.connect[(col, self.top_nets[0])] = col
+                self.connect[(col, self.top_nets[1])] = col + 1
+        else:
+            for col in range(self.cols):
+                b = col if col < self.cols / 2 else col + 1
+                channels[b] = [self.top_nets[0]]
+                self.connect[(col, self.top_nets[0])] = b
+        for b in range(self.cols + 1):
+            mirror = self.cols - b
+            if channels[b] == [] and channels[mirror]:
+                channels[b] = [None] * len(channels[mirror])
+        self.channels = channels
+        self.lane = self.tm1  # lane width and spacing inside a channel
+        self.channel_width = {
+            b: (snap(2 * self.tm1_ext + (4 * len(v) + 3) * self.lane) if v else self.gap_min)
+            for b, v in channels.items()
+        }
+
+        # cell columns: ring column 0, active 1..cols, ring column cols+1
+        xs = [0.0]
+        widths = [self.gap_min] + [self.channel_width[b] for b in range(self.cols + 1)] + [self.gap_min]
+        # between ring column 0 and active column 1 lies boundary 0
+        gaps = [self.channel_width[b] for b in range(self.cols + 1)]
+        for i in range(self.cols + 1):
+            xs.append(snap(xs[-1] + self.cell_width + gaps[i]))
+        self.column_x = xs
+        self.row_pitch = snap(self.cell_length + self.gap_min)
+        self.row_y = [snap(r * self.row_pitch) for r in range(self.rows + 2)]
+        del widths
+
+    def lane_x(self, boundary, element):
+        """Left edge of lane element (0-based) of the channel at boundary."""
+        left_col = boundary  # the grid column left of this boundary (ring column 0 for boundary 0)
+        start = self.column_x[left_col] + self.cell_width + self.tm1_ext
+        return snap(start + element * self.lane)
+
+    def route_element(self, boundary, net):
+        nets = self.channels[boundary]
+        return 3 + 4 * nets.index(net)
+
+    # drawing
+
+    def cell_origin(self, gcol, grow, piece):
+        x = self.column_x[gcol] + (self.cell_width - piece.width) / 2
+        y = self.row_y[grow] + (self.cell_length - piece.length) / 2
+        return snap(x), snap(y)
+
+    def draw(self):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.load_devices(library)
+        self.geometry()
+        top = gdstk.Cell(self.name)
+        self.top = top
+        self.units = []
+
+        grid_cols, grid_rows = self.cols + 2, self.rows + 2
+        dummy = Piece("dummy", "dummy", self.unit_width, self.unit_length)
+        for grow in range(grid_rows):
+            for gcol in range(grid_cols):
+                ring = gcol in (0, grid_cols - 1) or grow in (0, grid_rows - 1)
+                piece = dummy if ring else self.assignment.get((gcol - 1, grow - 1), dummy)
+                x, y = self.cell_origin(gcol, grow, piece)
+                size = (piece.width, piece.length)
+                top.add(gdstk.Reference(self.device_cells[size], (x, y)))
+                tm1 = self._tm1_box(size)
+                tm1 = ((snap(tm1[0][0] + x), snap(tm1[0][1] + y)), (snap(tm1[1][0] + x), snap(tm1[1][1] + y)))
+                if tm1 != ((x + self.top_plates[size][0][0], y + self.top_plates[size][0][1]),
+                           (x + self.top_plates[size][1][0], y + self.top_plates[size][1][1])):
+                    _rect(top, tm1, self.L["TopMetal1"])
+                cap = None if piece.kind == "dummy" else self.cap_by_name[piece.capacitor]
+                record = {
+                    "capacitor": piece.capacitor if cap else None,
+                    "kind": piece.kind,
+                    "ring": ring,
+                    "col": gcol,
+                    "row": grow,
+                    "x": x,
+                    "y": y,
+                    "width": piece.width,
+                    "length": piece.length,
+                    "top": cap.top if cap else VSS,
+                    "bottom": cap.bottom if cap else VSS,
+                    "tm1": tm1,
+                }
+                self.units.append(record)
+
+        self.draw_ring_and_guard()
+        self.draw_top_routes()
+        self.draw_bottom_routes()
+        self.draw_dummy_ties()
+        library.add(top)
+        return library
+
+    def plate_box(self, unit):
+        e = self.m5_enclosure
+        return ((unit["x"] - e, unit["y"] - e), (unit["x"] + unit["width"] + e, unit["y"] + unit["length"] + e))
+
+    def draw_ring_and_guard(self):
+        e = self.m5_enclosure
+        left = self.column_x[0] - e
+        right = self.column_x[-1] + self.cell_width + e
+        bottom = self.row_y[0] - e
+        top = self.row_y[-1] + self.cell_length + e
+        self.ring_inner = ((left, bottom), (right, top))
+        width = self.ring_width = 3.0
+        self.ring_outer = ((snap(left - width), snap(bottom - width)), (snap(right + width), snap(top + width)))
+        ring = gdstk.boolean(
+            gdstk.rectangle(*self.ring_outer), gdstk.rectangle(*self.ring_inner), "not",
+            layer=self.L["Metal5"][0], datatype=self.L["Metal5"][1])
+        for polygon in ring:
+            self.top.add(polygon)
+
+        # ring dummies' plates reach the ring
+        for unit in self.units:
+            if not unit["ring"]:
+                continue
+            (x0, y0), (x1, y1) = self.plate_box(unit)
+            if unit["col"] == 0:
+                x0 = left
+            if unit["col"] == self.cols + 1:
+                x1 = right
+            if unit["row"] == 0:
+                y0 = bottom
+            if unit["row"] == self.rows + 1:
+                y1 = top
+            _rect(self.top, ((x0, y0), (x1, y1)), self.L["Metal5"])
+
+        # p+ guard ring under the Metal5 ring
+        k = self.kit
+        active_width = 1.0
+        mid = width / 2
+        a_outer = ((snap(left - mid - active_width / 2), snap(bottom - mid - active_width / 2)),
+                   (snap(right + mid + active_width / 2), snap(top + mid + active_width / 2)))
+        a_inner = ((snap(left - mid + active_width / 2), snap(bottom - mid + active_width / 2)),
+                   (snap(right + mid - active_width / 2), snap(top + mid - active_width / 2)))
+        self.guard_outer, self.guard_inner = a_outer, a_inner
+        psd = k.rule("pSD_c")
+        for layer, grow in (("Activ", 0.0), ("Metal1", 0.0), ("pSD", psd)):
+            outer = ((a_outer[0][0] - grow, a_outer[0][1] - grow), (a_outer[1][0] + grow, a_outer[1][1] + grow))
+            inner = ((a_inner[0][0] + grow, a_inner[0][1] + grow), (a_inner[1][0] - grow, a_inner[1][1] - grow))
+            for polygon in gdstk.boolean(gdstk.rectangle(*outer), gdstk.rectangle(*inner), "not",
+                                         layer=self.L[layer][0], datatype=self.L[layer][1]):
+                self.top.add(polygon)
+        self._guard_contacts(a_outer, a_inner)
+
+        # via stacks from the guard ring to the Metal5 ring at the corners
+        corners = [(a_outer[0][0], a_outer[0][1]), (a_inner[1][0], a_outer[0][1]),
+                   (a_outer[0][0], a_inner[1][1]), (a_inner[1][0], a_inner[1][1])]
+        for cx, cy in corners:
+            box = ((snap(cx), snap(cy)), (snap(cx + active_width), snap(cy + active_width)))
+            for via, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", None)):
+                _via_array(self.top, box, self.L[via], self.via, self.via_space, self.via_enc)
+                if metal:
+                    _rect(self.top, box, self.L[metal])
+
+        self.top.add(gdstk.Label(VSS, (snap((self.ring_outer[0][0] + left) / 2), snap((bottom + top) / 2)),
+                                 layer=self.T["Metal5"][0], texttype=self.T["Metal5"][1]))
+
+    def _guard_contacts(self, outer, inner):
+        k = self.kit
+        size, space = k.rule("Cnt_a"), k.rule("Cnt_b1")
+        pitch = size + space
+        width = inner[0][0] - outer[0][0]
+        offset = (width - size) / 2
+        for (x0, y0), (x1, y1), horizontal in (
+            ((inner[0][0], outer[0][1]), (inner[1][0], inner[0][1]), True),
+            ((inner[0][0], inner[1][1]), (inner[1][0], outer[1][1]), True),
+            ((outer[0][0], inner[0][1]), (inner[0][0], inner[1][1]), False),
+            ((inner[1][0], inner[0][1]), (outer[1][0], inner[1][1]), False),
+        ):
+            length = (x1 - x0) if horizontal else (y1 - y0)
+            count = int((length - 2 * 0.2 + space) / pitch)
+            start = (length - (count * pitch - space)) / 2
+            for i in range(count):
+                if horizontal:
+                    xa, ya = snap(x0 + start + i * pitch), snap(y0 + offset)
+                else:
+                    xa, ya = snap(x0 + offset), snap(y0 + start + i * pitch)
+                _rect(self.top, ((xa, ya), (xa + size, ya + size)), self.L["Cont"])
+
+    def draw_top_routes(self):
+        lane = self.lane
+        stubs = {}  # (boundary, net) -> list of stub y ranges
+        for unit in self.units:
+            if unit["kind"] == "dummy":
+                continue
+            acol = unit["col"] - 1
+            boundary = self.connect[(acol, unit["top"])]
+            element = self.route_element(boundary, unit["top"])
+            route_x0 = self.lane_x(boundary, element)
+            (tx0, ty0), (tx1, ty1) = unit["tm1"]
+            y0, y1 = _centred((ty0 + ty1) / 2, lane)
+            if boundary == acol:  # to the left
+                _rect(self.top, ((route_x0, y0), (snap((tx0 + tx1) / 2), y1)), self.L["TopMetal1"])
+            else:
+                _rect(self.top, ((snap((tx0 + tx1) / 2), y0), (route_x0 + lane, y1)), self.L["TopMetal1"])
+            stubs.setdefault((boundary, unit["top"]), []).append((y0, y1))
+
+        # the first top net leaves at the top edge, the second at the bottom
+        bus_height = 2.0
+        self.buses = {}
+        for index, net in enumerate(self.top_nets):
+            upward = index == 0
+            xs = []
+            for (boundary, stub_net), ranges in stubs.items():
+                if stub_net != net:
+                    continue
+                x0 = self.lane_x(boundary, self.route_element(boundary, net))
+                if upward:
+                    y0 = min(r[0] for r in ranges)
+                    y1 = snap(self.ring_outer[1][1] + self.tm1_space + bus_height)
+                else:
+                    y0 = snap(self.ring_outer[0][1] - self.tm1_space - bus_height)
+                    y1 = max(r[1] for r in ranges)
+                _rect(self.top, ((x0, y0), (x0 + lane, y1)), self.L["TopMetal1"])
+                xs.append(x0)
+            if upward:
+                by0 = snap(self.ring_outer[1][1] + self.tm1_space)
+            else:
+                by0 = snap(self.ring_outer[0][1] - self.tm1_space - bus_height)
+            bus = ((min(xs), by0), (max(xs) + lane, snap(by0 + bus_height)))
+            _rect(self.top, bus, self.L["TopMetal1"])
+            self.buses[net] = bus
+            self.top.add(gdstk.Label(net, (snap((bus[0][0] + bus[1][0]) / 2), snap(by0 + bus_height / 2)),
+                                     layer=self.T["TopMetal1"][0], texttype=self.T["TopMetal1"][1]))
+
+    def draw_bottom_routes(self):
+        # tracks: one Metal4 track per bottom net present in the row, VSS for inner dummies
+        order = self.bottom_nets + ([VSS] if VSS not in self.bottom_nets else [])
+        self.tracks = {}
+        rows = {}
+        for unit in self.units:
+            if unit["ring"]:
+                continue
+            rows.setdefault(unit["row"], set()).add(unit["bottom"])
+        e = self.m5_enclosure
+        track_space = 0.3
+        for grow, nets in rows.items():
+            nets = [n for n in order if n in nets]
+            ylo = self.row_y[grow] + (self.cell_length - self.unit_length) / 2 - e + self.via_enc
+            yhi = self.row_y[grow] + (self.cell_length + self.unit_length) / 2 + e - self.via_enc
+            height = yhi - ylo
+            width = min(1.5, (height - (len(nets) - 1) * track_space) / len(nets))
+            width = snap_down(width)
+            if width < self.via + 2 * self.via_enc:
+                raise CapArrayError(f"array {self.name}: no room for {len(nets)} bottom tracks in row {grow}")
+            used = len(nets) * width + (len(nets) - 1) * track_space
+            y = snap_down(ylo + (height - used) / 2)
+            for net in nets:
+                self.tracks[(grow, net)] = (y, snap(y + width))
+                y = snap(y + width + track_space)
+
+        # collectors on Metal3 left of the rings, one per signal net
+        signal_nets = [n for n in order if n != VSS and any(k[1] == n for k in self.tracks)]
+        collector_width, collector_space = 1.0, 0.6
+        x = snap(self.ring_outer[0][0] - 2.0)
+        self.collectors = {}
+        for net in signal_nets:
+            x0 = snap(x - collector_width)
+            self.collectors[net] = x0
+            x = snap(x0 - collector_space)
+        right = snap(self.column_x[-2] + self.cell_width + e)
+
+        for (grow, net), (y0, y1) in self.tracks.items():
+            if net == VSS:
+                x0 = snap(self.ring_outer[0][0] + 0.3)
+                _rect(self.top, ((x0, y0), (right, y1)), self.L["Metal4"])
+                _via_array(self.top, ((x0, y0), (snap(self.ring_inner[0][0] - 0.3), y1)),
+                           self.L["Via4"], self.via, self.via_space, self.via_enc)
+                continue
+            x0 = self.collectors[net]
+            _rect(self.top, ((x0, y0), (right, y1)), self.L["Metal4"])
+            _via_array(self.top, ((x0, y0), (x0 + collector_width, y1)),
+                       self.L["Via3"], self.via, self.via_space, self.via_enc)
+
+        for net, x0 in self.collectors.items():
+            spans = [v for k, v in self.tracks.items() if k[1] == net]
+            y0, y1 = min(s[0] for s in spans), max(s[1] for s in spans)
+            _rect(self.top, ((x0, y0), (x0 + collector_width, y1)), self.L["Metal3"])
+            self.top.add(gdstk.Label(net, (snap(x0 + collector_width / 2), snap((y0 + y1) / 2)),
+                                     layer=self.T["Metal3"][0], texttype=self.T["Metal3"][1]))
+
+        # each active unit's plate drops onto its track
+        for unit in self.units:
+            if unit["ring"]:
+                continue
+            y0, y1 = self.tracks[(unit["row"], unit["bottom"])]
+            (px0, _), (px1, _) = self.plate_box(unit)
+            _via_array(self.top, ((px0, y0), (px1, y1)), self.L["Via4"], self.via, self.via_space, self.via_enc)
+
+    def _tv1_tie(self, tm1_box, m5_box):
+        """TopMetal1 over Metal5 with a TopVia1 array; both boxes already drawn or drawn here."""
+        _rect(self.top, tm1_box, self.L["TopMetal1"])
+        _rect(self.top, m5_box, self.L["Metal5"])
+        (x0, y0), (x1, y1) = tm1_box
+        (mx0, my0), (mx1, my1) = m5_box
+        inner = ((max(x0 + self.tv1_tm1, mx0 + self.tv1_m5), max(y0 + self.tv1_tm1, my0 + self.tv1_m5)),
+                 (min(x1 - self.tv1_tm1, mx1 - self.tv1_m5), min(y1 - self.tv1_tm1, my1 - self.tv1_m5)))
+        _via_array(self.top, inner, self.L["TopVia1"], self.tv1, self.tv1_space, 0.0)
+
+    def draw_dummy_ties(self):
+        """Top plates of the dummies to VSS through TopVia1 onto Metal5 outside the MIM."""
+        (rl, rb), (rr, rt) = self.ring_outer
+        (il, ib), (ir, it) = self.ring_inner
+        w = self.tm1
+        for unit in self.units:
+            if unit["kind"] != "dummy":
+                continue
+            (tx0, ty0), (tx1, ty1) = unit["tm1"]
+            cx = snap((tx0 + tx1) / 2)
+            hx0, hx1 = _centred((tx0 + tx1) / 2, w)
+            hy0, hy1 = _centred((ty0 + ty1) / 2, w)
+            margin = 0.5
+            if unit["row"] == self.rows + 1:
+                self._tv1_tie(((hx0, ty0), (hx1, snap(rt - margin))), ((hx0, snap(it + margin)), (hx1, rt)))
+            elif unit["row"] == 0:
+                self._tv1_tie(((hx0, snap(rb + margin)), (hx1, ty1)), ((hx0, rb), (hx1, snap(ib - margin))))
+            elif unit["col"] == 0:
+                self._tv1_tie(((snap(rl + margin), hy0), (tx1, hy1)), ((rl, hy0), (snap(il - margin), hy1)))
+            elif unit["col"] == self.cols + 1:
+                self._tv1_tie(((tx0, hy0), (snap(rr - margin), hy1)), ((snap(ir + margin), hy0), (rr, hy1)))
+            else:
+                # an inner dummy ties in its own channel, on the lanes next to it
+                acol = unit["col"] - 1
+                boundary = acol if acol < self.cols / 2 or len(self.top_nets) == 2 else acol + 1
+                if boundary == acol:
+                    lane_edge = self.lane_x(boundary, len(self.channels[boundary]) * 4 + 1)
+                    plate_edge = unit["x"] - self.m5_enclosure
+                    self._tv1_tie(((lane_edge, hy0), (cx, hy1)), ((lane_edge, hy0), (plate_edge, hy1)))
+                else:
+                    lane_edge = self.lane_x(boundary, 2)
+                    plate_edge = unit["x"] + unit["width"] + self.m5_enclosure
+                    self._tv1_tie(((cx, hy0), (lane_edge, hy1)), ((plate_edge, hy0), (lane_edge, hy1)))
+
+
+def schematic(name, capacitors, pieces_by_cap):
+    ports = []
+    for c in capacitors:
+        for net in (c.top,):
+            if net not in ports:
+                ports.append(net)
+    for c in capacitors:
+        if c.bottom not in ports:
+            ports.append(c.bottom)
+    if VSS not in ports:
+        ports.append(VSS)
+    circuit = Subcircuit(name, ports, comment=f"{name}: written by misolt.layout.caparray from the capacitor list")
+    for c in capacitors:
+        for index, piece in enumerate(pieces_by_cap[c.name]):
+            circuit.add_cmim(f"C{c.name}_{index}", c.top, c.bottom, piece.width, piece.length)
+    return circuit
+
+
+def build(name, capacitors, unit_width, unit_length, out_dir="build", kit_name=kitmod.KIT_NAME,
+          device_dir=None):
+    """Writes GDS, SPICE and intent of one array; returns the intent as a dict."""
+    kit = kitmod.load(kit_name)
+    capacitors = [c if isinstance(c, Capacitor) else Capacitor(*c) for c in capacitors]
+    validate(name, capacitors, unit_width, unit_length, kit)
+    out_dir = Path(out_dir)
+    drawer = _Drawer(name, capacitors, unit_width, unit_length, kit, device_dir or out_dir / "devices")
+    drawer.layout_plan()
+    library = drawer.draw()
+    circuit = schematic(name, capacitors, drawer.pieces)
+
+    (x0, y0), (x1, y1) = drawer.top.bounding_box()
+    intent = {
+        "array": name,
+        "generator": "misolt.layout.caparray",
+        "unit_width": unit_width,
+        "unit_length": unit_length,
+        "cell_width": drawer.cell_width,
+        "cell_length": drawer.cell_length,
+        "cols": drawer.cols,
+        "rows": drawer.rows,
+        "top_nets": drawer.top_nets,
+        "bottom_nets": drawer.bottom_nets,
+        "capacitors": [asdict(c) for c in capacitors],
+        "units": [{k: v for k, v in u.items() if k != "tm1"} for u in drawer.units],
+        "width_um": round(x1 - x0, 3),
+        "height_um": round(y1 - y0, 3),
+        "area_um2": round((x1 - x0) * (y1 - y0), 1),
+        "mim_area_um2": round(sum(u["width"] * u["length"] for u in drawer.units), 3),
+    }
+
+    for sub in ("gds", "spice", "intent"):
+        (out_dir / sub).mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out_dir / "gds" / f"{name}.gds"))
+    (out_dir / "spice" / f"{name}.spice").write_text(circuit.spice())
+    (out_dir / "intent" / f"{name}.json").write_text(json.dumps(intent, indent=1) + "\n")
+    return intent
