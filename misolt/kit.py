@@ -110,3 +110,22 @@ def snap_up(value, grid=0.005):
 def cmim_capacitance_ff(width, length):
     """cap_cmim capacitance in fF of a width x length plate (um), by the model's CJ and CJSW."""
     return CMIM_CJ_FF_PER_UM2 * width * length + CMIM_CJSW_FF_PER_UM * 2 * (width + length)
+
+
+def cap_corner_factor(corner, kit=None):
+    """Factor on the cap_cmim area term at a capacitor corner, read from cornerCAP.lib."""
+    kit = kit or load()
+    path = kit.root / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib"
+    if not path.is_file():
+        raise KitError(f"kit file {path} is missing")
+    text = path.read_text()
+    section = re.search(rf"^\.LIB\s+cap_{re.escape(corner)}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+    if not section:
+        raise KitError(f"capacitor corner {corner!r} is not in {path.name}")
+    match = re.search(r"cap_carea\s*=\s*([0-9.eE+*-]+)", section.group(1))
+    if not match:
+        raise KitError(f"cap_carea of corner {corner} could not be read")
+    value = 1.0
+    for factor in match.group(1).split("*"):
+        value *= float(factor)
+    return value / (CMIM_CJ_FF_PER_UM2 * 1e-15)

@@ -17,6 +17,7 @@ from pathlib import Path
 import gdstk
 
 from misolt import devices as devmod
+from misolt.layout import guardring
 from misolt import kit as kitmod
 from misolt.circuit import Subcircuit, _NAME
 from misolt.kit import cmim_capacitance_ff, snap, snap_down, snap_up
@@ -143,7 +144,10 @@ def plan_capacitor(capacitor, unit_width, unit_length, kit):
     pieces = [Piece(capacitor.name, "unit", unit_width, unit_length) for _ in range(whole)]
     if remainder == 0.0:
         return pieces
-    width = snap(trimmed_width(remainder, unit_width, unit_length), grid)
+    target = remainder * unit_capacitance_ff(unit_width, unit_length)
+    exact = trimmed_width(remainder, unit_width, unit_length)
+    width = min((snap_down(exact, grid), snap_up(exact, grid)),
+                key=lambda w: abs(unit_capacitance_ff(w, unit_length) - target))
     if width >= mim_min and width * unit_length >= kit.rule("Mim_f"):
         return pieces + [Piece(capacitor.name, "fraction", width, unit_length)]
     if whole == 0:
@@ -152,8 +156,13 @@ def plan_capacitor(capacitor, unit_width, unit_length, kit):
             f"(a width of {mim_min} um at the unit length)"
         )
     # A remainder too small to draw: one unit fewer plus one unit of 1 + remainder.
+    # Snap width and length apart, to the grid pair nearest the asked capacitance.
+    target = (1 + remainder) * unit_capacitance_ff(unit_width, unit_length)
     width, length = scaled_unit(1 + remainder, unit_width, unit_length)
-    width, length = snap(width, grid), snap(length, grid)
+    width, length = min(
+        ((w, l) for w in (snap_down(width, grid), snap_up(width, grid))
+         for l in (snap_down(length, grid), snap_up(length, grid))),
+        key=lambda size: abs(unit_capacitance_ff(*size) - target))
     if width * length > kit.rule("Mim_g"):
         raise CapArrayError(f"capacitor {capacitor.name}: its enlarged unit breaks MIM.g")
     return pieces[:-1] + [Piece(capacitor.name, "fraction", width, length)]
@@ -481,7 +490,9 @@ class _Drawer:
                 }
                 self.units.append(record)
 
-        self.draw_ring_and_guard()
+        self.draw_ring()
+        self.draw_guard_ring()
+        self.draw_channel_strips()
         self.draw_top_routes()
         self.draw_bottom_routes()
         self.draw_dummy_ties()
@@ -492,7 +503,7 @@ class _Drawer:
         e = self.m5_enclosure
         return ((unit["x"] - e, unit["y"] - e), (unit["x"] + unit["width"] + e, unit["y"] + unit["length"] + e))
 
-    def draw_ring_and_guard(self):
+    def draw_ring(self):
         e = self.m5_enclosure
         left = self.column_x[0] - e
         right = self.column_x[-1] + self.cell_width + e
@@ -522,27 +533,21 @@ class _Drawer:
                 y1 = top
             _rect(self.top, ((x0, y0), (x1, y1)), self.L["Metal5"])
 
-        # p+ guard ring under the Metal5 ring
-        k = self.kit
-        active_width = 1.0
-        mid = width / 2
-        a_outer = ((snap(left - mid - active_width / 2), snap(bottom - mid - active_width / 2)),
-                   (snap(right + mid + active_width / 2), snap(top + mid + active_width / 2)))
-        a_inner = ((snap(left - mid + active_width / 2), snap(bottom - mid + active_width / 2)),
-                   (snap(right + mid - active_width / 2), snap(top + mid - active_width / 2)))
-        self.guard_outer, self.guard_inner = a_outer, a_inner
-        psd = k.rule("pSD_c")
-        for layer, grow in (("Activ", 0.0), ("Metal1", 0.0), ("pSD", psd)):
-            outer = ((a_outer[0][0] - grow, a_outer[0][1] - grow), (a_outer[1][0] + grow, a_outer[1][1] + grow))
-            inner = ((a_inner[0][0] + grow, a_inner[0][1] + grow), (a_inner[1][0] - grow, a_inner[1][1] - grow))
-            for polygon in gdstk.boolean(gdstk.rectangle(*outer), gdstk.rectangle(*inner), "not",
-                                         layer=self.L[layer][0], datatype=self.L[layer][1]):
-                self.top.add(polygon)
-        self._guard_contacts(a_outer, a_inner)
+        self.top.add(gdstk.Label(VSS, (snap((self.ring_outer[0][0] + left) / 2), snap((bottom + top) / 2)),
+                                 layer=self.T["Metal5"][0], texttype=self.T["Metal5"][1]))
 
-        # via stacks from the guard ring to the Metal5 ring at the corners
-        corners = [(a_outer[0][0], a_outer[0][1]), (a_inner[1][0], a_outer[0][1]),
-                   (a_outer[0][0], a_inner[1][1]), (a_inner[1][0], a_inner[1][1])]
+    def draw_guard_ring(self):
+        """A p+ guard ring under the Metal5 ring, tied to it by via stacks at the corners."""
+        (left, bottom), (right, top) = self.ring_inner
+        active_width = 1.0
+        mid = self.ring_width / 2
+        outer = ((snap(left - mid - active_width / 2), snap(bottom - mid - active_width / 2)),
+                 (snap(right + mid + active_width / 2), snap(top + mid + active_width / 2)))
+        inner = ((snap(left - mid + active_width / 2), snap(bottom - mid + active_width / 2)),
+                 (snap(right + mid - active_width / 2), snap(top + mid - active_width / 2)))
+        guardring.ptap_ring(self.top, outer, inner, self.kit)
+        corners = [(outer[0][0], outer[0][1]), (inner[1][0], outer[0][1]),
+                   (outer[0][0], inner[1][1]), (inner[1][0], inner[1][1])]
         for cx, cy in corners:
             box = ((snap(cx), snap(cy)), (snap(cx + active_width), snap(cy + active_width)))
             for via, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", None)):
@@ -550,30 +555,15 @@ class _Drawer:
                 if metal:
                     _rect(self.top, box, self.L[metal])
 
-        self.top.add(gdstk.Label(VSS, (snap((self.ring_outer[0][0] + left) / 2), snap((bottom + top) / 2)),
-                                 layer=self.T["Metal5"][0], texttype=self.T["Metal5"][1]))
-
-    def _guard_contacts(self, outer, inner):
-        k = self.kit
-        size, space = k.rule("Cnt_a"), k.rule("Cnt_b1")
-        pitch = size + space
-        width = inner[0][0] - outer[0][0]
-        offset = (width - size) / 2
-        for (x0, y0), (x1, y1), horizontal in (
-            ((inner[0][0], outer[0][1]), (inner[1][0], inner[0][1]), True),
-            ((inner[0][0], inner[1][1]), (inner[1][0], outer[1][1]), True),
-            ((outer[0][0], inner[0][1]), (inner[0][0], inner[1][1]), False),
-            ((inner[1][0], inner[0][1]), (outer[1][0], inner[1][1]), False),
-        ):
-            length = (x1 - x0) if horizontal else (y1 - y0)
-            count = int((length - 2 * 0.2 + space) / pitch)
-            start = (length - (count * pitch - space)) / 2
-            for i in range(count):
-                if horizontal:
-                    xa, ya = snap(x0 + start + i * pitch), snap(y0 + offset)
-                else:
-                    xa, ya = snap(x0 + offset), snap(y0 + start + i * pitch)
-                _rect(self.top, ((xa, ya), (xa + size, ya + size)), self.L["Cont"])
+    def draw_channel_strips(self):
+        """Metal5 VSS strips under every channel, joined to the Metal5 ring at both ends."""
+        e = self.m5_enclosure
+        for boundary, nets in self.channels.items():
+            if not nets:
+                continue
+            x0 = snap(self.column_x[boundary] + self.cell_width + e + self.wide_space)
+            x1 = snap(self.column_x[boundary + 1] - e - self.wide_space)
+            _rect(self.top, ((x0, self.ring_inner[0][1]), (x1, self.ring_inner[1][1])), self.L["Metal5"])
 
     def draw_top_routes(self):
         lane = self.lane

@@ -1,0 +1,54 @@
+# Misolt: builds every GDS and netlist into build/, then signs off each configuration.
+
+VENV := .venv
+BASE_PYTHON ?= python3
+SIGNOFF ?= signoff
+
+# Every recipe, and every signoff run with its benches and fault copies, finds
+# the project's Python first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+PYTHON := python3
+CONFIGS := signoff/primitives.toml
+BUILD := build
+
+.PHONY: all venv gds spice views views-update signoff check test benchmark clean
+
+all: venv signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+# GDS, schematic and intent of every swept primitive; the device runner draws
+# the PCell variants it needs into $(BUILD)/devices
+gds spice: venv
+	$(PYTHON) -m misolt.build --out $(BUILD)
+
+# the views as built, for signoff's [[rebuilt]] comparison with views/
+views: venv
+	$(PYTHON) -m misolt.views --out $(BUILD)/views
+
+views-update: venv
+	$(PYTHON) -m misolt.views --out views
+
+signoff: gds views
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+check: venv gds
+	$(PYTHON) -m misolt.check --table views/caparray_table.csv --gds $(BUILD)/gds
+
+test: venv gds
+	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m misolt.check --table views/caparray_table.csv --gds $(BUILD)/gds
+
+benchmark: venv
+	$(PYTHON) scripts/benchmark_caparray.py --out $(BUILD)/benchmark
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,330 @@
+Design review
+=============
+
+The first plan of the filter block went through a design review in three
+independent parts, each given only the requirements and the plan. One part
+looked at ordinary operation, one at limits with errors and mode changes, and
+one at budgets. A finding counted only with a failing case, which came mostly
+from a z-domain model of the ladder (the BITAS paper, eqs. 8 to 10) and from
+small ngspice decks on the SG13G2 models. The plan was then fixed, and the
+architecture describes the fixed version.
+
+We keep one row per finding here, with the test or run that is meant to catch
+it. The project is at its first primitive, the capacitor array, so most of
+these tests do not exist yet. Such a row says "not built yet" and gives its
+key in the sign-off pending list (``signoff/pending``), so that it stays
+visible until the test is written. This page names tests and runs. Their
+results are in the CI record and in the sign-off reports.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 37 24
+
+   * - \#
+     - Finding
+     - Severity
+     - Test or run
+     - State
+   * - 1
+     - The noise budget left out the dominant branches
+     - serious
+     - Noise analysis on the z-model, compared with a time-domain run of its
+       recursion with random charge sources. The noise bench at every corner.
+     - not built yet, ``unbuilt:review:1_noise_budget``
+   * - 2
+     - Scaling the internal nodes to VOUT's peak blew up capacitance, area
+       and current
+     - serious
+     - The z-model's node peaks in the capacitor table. Total MIM area and
+       block area in the build report. The thd row at ss.
+     - not built yet, ``unbuilt:review:2_scaling``
+   * - 3
+     - Fractional remainders below the MIM.a width stopped the build
+     - serious
+     - Generator tests in ``tests/test_caparray.py`` at remainders of 0.098
+       and 0.100 unit, at near-integer ratios such as 3 × (1 ± 1e-12), and on
+       the 1 : 1.0037 pair. The same arrays stand in the primitive sweep of
+       ``signoff/primitives.toml``, where each must pass DRC and LVS.
+     - comes with the capacitor array
+   * - 4
+     - The integrators had no defined state at t = 0
+     - serious
+     - RST held for 8 periods in every bench, and the post-reset range check
+       in every bench. A start-up study from the operating point.
+     - not built yet, ``unbuilt:review:4_reset``
+   * - 5
+     - The short noise estimate spread by ±16 to ±20 % and might not repeat
+     - serious
+     - Estimator tests over 200 seeds of known noise on the z-model. Two
+       runs of the noise bench with the same seed.
+     - not built yet, ``unbuilt:review:5_noise_estimator``
+   * - 6
+     - Noise sources sized at a coarse step read kT/C low
+     - serious
+     - One branch's sampled variance in a transient against kT/C at each
+       corner, beside the .noise check on a static hold phase.
+     - not built yet, ``unbuilt:review:6_branch_variance``
+   * - 7
+     - CI ran over 60 minutes on 2 cores and thin on 8
+     - serious
+     - The CI script prints the wall time of each step, and the measured
+       times are recorded in the capacitor array datasheet. The cost per
+       clock period measured on the first extracted slice, with the CI budget
+       redone from it.
+     - step times come with the capacitor array. Slice cost not built yet,
+       ``unbuilt:review:7_slice_cost``
+   * - 8
+     - Coupled OTA loads and the settling target needed about 1.75 mA
+     - serious
+     - Coupled-settling run of the five integrators with the capacitor
+       table's loads. The supply_current row.
+     - not built yet, ``unbuilt:review:8_coupled_settling``
+   * - 9
+     - The distortion fit read −15 dB on a linear filter
+     - moderate
+     - Measurement test in which a linear filter must read THD below
+       −80 dB.
+     - not built yet, ``unbuilt:review:9_thd_linear``
+   * - 10
+     - c9_short's fallback compared the generator with itself
+     - moderate
+     - The layout check counts units from the geometry against the committed
+       capacitor table ``views/caparray_table.csv``. ``tests/test_check.py``
+       runs it on a clean array, on planted copies, on a missing GDS and on a
+       garbled table. The faults ``guard_removed`` and ``dummy_removed``
+       (caught by the layout check) and ``unit_dropped`` (caught by LVS) in
+       ``signoff/primitives.toml``, each a patch in ``tests/faults/``. On the
+       filter, the same count against the filter's own table, and c9_short.
+     - primitive sweep comes with the capacitor array. Filter part not built
+       yet, ``unbuilt:review:10_filter_count`` and ``unbuilt:fault:c9_short``
+   * - 11
+     - The T/40 arithmetic was wrong
+     - minor
+     - none needed
+     - closed in the plan
+
+1. The noise budget left out the dominant branches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every switched branch injects 2kT·C of charge variance per period at its
+virtual ground. Carried to VOUT through each branch's own transfer function,
+the first plan's capacitor table (smallest capacitor one unit of 218 fF, 141
+units) gives 245 µV at 27 °C and 267 µV at 85 °C from kT/C alone, against the
+80 µV limit. The plan had counted only the input integrator, while I2, I4 and
+V3 carry most of the noise. Even an unscaled table at Cr = 1 pF gives 106 to
+114 µV.
+
+The noise analysis now runs on the z-model with a charge source at every
+virtual ground and at every OTA, at 85 °C with cap_bcs. It sets each
+integrator's impedance level by g_k ∝ √(n_k/a_k). The budget allows 55 µV for
+kT/C and 25 µV for the OTAs, 60 µV in total at the worst crossing and 56 µV at
+the signed-off corners.
+
+2. Scaling the internal nodes to VOUT's peak blew up capacitance, area and current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+VOUT's passband gain is 0.5, and every node had been scaled to VOUT's peak. At
+1.5 Vpp the nodes then swung only ±0.375 V, while the OTA allows ±0.9 V.
+Meeting the noise target needed 450 to 675 pF, which is above the kit's total
+MIM area limit (rule MIM.gR, 174,800 µm² or about 262 pF), above 0.5 mm² of
+block area, and about 1.8 mA of OTA current.
+
+Every integrator output, VOUT included, is now scaled to a peak of 1.0 V/V
+(±0.75 V at full scale), and VOUT's factor of 2 becomes the ideal model's
+output gain. The kT/C share then needs about 155 pF (estimate). Total MIM area
+with dummies is a budget line of the block.
+
+3. Fractional remainders below the MIM.a width stopped the build
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 12 µm unit, the MIM.a minimum width of 1.14 µm makes 0.099 unit the
+smallest remainder that can be drawn. The plan's own table had remainders of
+0.0037 and 0.014 unit and three more below 0.099. A ratio of 0.3/0.1 in
+floating point also became two units and a nearly full fraction.
+
+A remainder below the minimum is now built as one whole unit fewer plus one
+unit of 1 + remainder, trimmed in width and length. Ratios within 1e-9 of an
+integer are taken as that integer. Where an integrator's impedance level is
+free within a few percent, it is chosen to leave remainders of zero or at
+least 0.1 unit.
+
+4. The integrators had no defined state at t = 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every virtual ground sees only capacitors, gates and off switches, so the
+operating point runs each OTA open loop. A deck with one integrator, real
+transmission gates and a 70 dB amplifier put the virtual ground 108 mV above
+VCM and the output at its 0.1 V limit for every offset tried. The slowest pole
+decays over about 99 periods, so 4 % of that error is left after 320 periods,
+which fails the response fit and the noise bench.
+
+The block now has an RST input that shorts every integrating capacitor and
+ties every virtual ground to VCM. Every bench holds RST for 8 periods and then
+checks that each integrator output is inside VCM ± 0.9 V.
+
+5. The short noise estimate spread by ±16 to ±20 % and might not repeat
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 512-period record leaves about 10 bins in band. Over 400 to 2,000 draws of
+white noise through the ideal filter, the rms estimate spread by 16 to 18 % at
+one sigma, with a build-up bias of −4.6 % to +4.5 %. A design truly at 66 µV
+failed in 6.8 % of runs. Sign-off's manual also warns that trnoise does not
+repeat.
+
+The noise bench now uses a 1024-period record (about ±11 %), windowed, with
+the bins below 20 kHz and the build-up bias removed, split into parallel runs
+where that saves time. The design target of 56 µV keeps three sigma inside
+80 µV, and two runs with the same seed must agree. On this machine trnoise
+gave a new value in every run whatever the seed, while trrandom repeated, so
+the gated bench uses trrandom sources.
+
+6. Noise sources sized at a coarse step read kT/C low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 558 Ω gate at ss with a 20 ns source step (RC/NT between 0.1 and 0.6) gives
+a sampled variance of 0.13 to 0.52 kT/C when the source is sized to 4kTR. That
+density is exactly what a .noise check passes, so such a check cannot see the
+error. Sized to kT/C instead, the density is 2 to 8 times too high wherever
+the OTA loop limits the bandwidth.
+
+Step and amplitude are now set per corner from RC/NT. Two checks hold them:
+the source density against .noise on a static hold phase, and one branch's
+sampled variance in a transient against kT/C.
+
+7. CI ran over 60 minutes on 2 cores and thin on 8
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 1.3 s of one core per clock period, the filter's benches need about 5,700
+periods (124 core-minutes) before the longer noise record. Extracting about
+830 to 950 MIM units takes 7 to 10 minutes, and every LVS fault repeats it.
+That is over 60 minutes on 2 cores.
+
+The CI budget is redone from the cost per period measured on the first
+extracted slice. Faults go into sub-cells where the check allows it, and the
+noise record may be split into parallel runs. The CI record states the core
+count, and no gated row is dropped to save time.
+
+8. Coupled OTA loads and the settling target needed about 1.75 mA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+V1′, V3 and VOUT are coupled through α2 and α4. OTA3 sees a feedback factor
+of 0.73 and 26 pF effective, and the coupled network's slowest mode was
+175 ns against 77 ns for an isolated OTA. The plan's 0.01 % settling target
+then needed 1.34 mS per coupled OTA, about 450 µA each at the gm/Id of
+14.4 V⁻¹ seen at ss, and 1.75 mA in all.
+
+The OTAs are now specified on the coupled network in the 407 ns window, and
+settling gets a 0.08 dB share of the passband row. The node OTAs get more
+current than the inductor OTAs, and the supply budget at ss comes to about
+0.8 mA with the rescaled table (estimate).
+
+9. The distortion fit read −15 dB on a linear filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Fitting the fundamental, harmonics, DC and the five ideal modes over a whole
+record that includes a 100 or 200 period raised-cosine onset gave −18.4 and
+−14.8 dB on the ideal model. Fitting only after the onset gave below −85 dB,
+even with the poles moved by 1 %.
+
+The fit now uses the samples after the onset only, and a linear case in the
+measurement tests must read below −80 dB.
+
+10. c9_short's fallback compared the generator with itself
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+If C9 has 100 units or more, one missing unit passes LVS's 1 % tolerance and
+the binding rows (about 0.12 dB per 1 % in the passband). The layout check
+counted against the intent file that the same patched generator writes, so it
+matched too.
+
+The layout check now counts units from the geometry against the committed
+capacitor table. Where LVS and the binding rows both miss the fault, it stays
+listed as a miss.
+
+11. The T/40 arithmetic was wrong
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+T/40 at 1.024 MHz is 24.4 ns, not 12 ns. The switch target is now stated once,
+as a 12 ns time constant (T/80).
+
+What held
+~~~~~~~~~
+
+The transmission gate passes the full signal range at ss, hot and cold, with
+1.5 kΩ at worst and no dead zone. The NMOS input pair's tail has headroom at a
+1.5 V common mode. 70 dB of OTA gain costs about 0.05 dB. The kit's LVS deck
+drops shorted dummy units. LVS catches ota_tail_half and switch_phase_swap,
+and a sign-off fault entry with a command can run the layout check.
+
+Second review
+-------------
+
+A second review of the plan worked from the plan and the specification alone,
+and nothing was simulated in it. It raised four cases. For this page each
+case's arithmetic was redone by hand, with no simulation, and all four held
+for the plan as written. None of the parts they concern (the noise bench, the
+crossings study, the filter's benches, the clock generator and the filter's
+ports) is built yet. Each fix is therefore a rule in the filter block's
+description (bitas_lowpass, sections Ports, Clock phases, Settling, Noise and
+Benches) and a row on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - \#
+     - Case
+     - Fix adopted
+     - State
+   * - 1
+     - The gated noise bench's trrandom sources are white and sized to each
+       OTA's wideband floor, so no flicker noise enters the noise row. The
+       1024-period record lasts 1 ms, so its lowest bin is 1 kHz, and about
+       70 % of a 1/f spectrum's power between 1 Hz and 20 kHz lies below it
+       (ln 1000 / ln 20000 = 0.70). With 56 µV of white noise and 60 µV of
+       flicker, input-referred, the true total is 82 µV against 80 µV while
+       the bench reads 56 µV. The trnoise cross-check uses the same sizing and
+       misses it as well.
+     - The noise figure adds, in power, each OTA's flicker share. It is
+       taken from the OTA's .noise spectrum above its wideband floor, carried
+       to VOUT through the z-model and integrated from 1 Hz to 20 kHz. The
+       OTA share of the noise budget includes it.
+     - not built yet, ``unbuilt:review2:1_flicker_noise``
+   * - 2
+     - The crossings study runs only the block's shortest bench, which for
+       the filter is the 64-period supply bench, so a crossing cannot show a
+       missed passband, stopband, noise or THD row. If the OTA gain falls from
+       70 to 58 dB at ff, 85 °C and 3.0 V, the finite-gain share grows by
+       10^(12/20) ≈ 4, from 0.05 to 0.20 dB. With the other shares at their
+       budgets (0.19 dB) the passband deviation is 0.39 dB against 0.3 dB.
+     - Each crossing runs the response, distortion, noise and supply benches
+       at its own VDD, outside CI.
+     - not built yet, ``unbuilt:review2:2_crossing_benches``
+   * - 3
+     - No bench states a CLK duty. At 50 % the settling window is about
+       456 ns rather than the 407 ns of the 45 % case. A 2 % residual at
+       456 ns means τ = 456 ns / ln 50 ≈ 117 ns and about 3 % at 407 ns, and
+       the plan's lag model turns 0.13 dB of settling error into about
+       0.20 dB. At the other duty limit the other phase is the short one, and
+       the inductor integrators settle in it with no settling target for
+       their OTAs.
+     - The response and distortion benches run at 45 % and 55 % duty at
+       every corner, and each row must hold at both, so the worse figure is
+       gated. The inductor OTAs get a settling target in their own phase.
+     - not built yet, ``unbuilt:review2:3_duty_limits``
+   * - 4
+     - The port table ties neither phase to a CLK level, and ties neither
+       the VIN sampling instant nor VOUT's valid time to a CLK edge. A chip
+       that drives VIN from a DAC updating on the rising edge can be sampled
+       while VIN is still moving, if the clock generator's polarity puts the
+       sampling instant a gate delay after that edge. Every bench drives VIN
+       with a smooth sine, so no bench would show it.
+     - φ2 follows CLK high and φ1 follows CLK low. VIN is sampled at the end
+       of φ2, after the falling CLK edge, and VOUT is valid at the end of φ2.
+       The VIN setup and hold times and VOUT's valid window are to be
+       measured. The response bench drives VIN from a hold that steps on the
+       rising edge.
+     - not built yet, ``unbuilt:review2:4_clock_edges``

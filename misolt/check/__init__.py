@@ -1,0 +1,1 @@
+"""Misolt's own layout checks on built GDS files."""

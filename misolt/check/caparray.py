@@ -1,0 +1,303 @@
+"""Layout check of the capacitor arrays, on the built GDS and the committed table.
+
+The nets of every MIM unit are traced from the geometry (top plate through
+Vmim and TopMetal1, bottom plate through Metal5 down to Metal3) to the port
+labels. Units are counted per capacitor and held against the committed
+capacitor table, never against the generator's own intent file, because a
+patched generator writes a patched intent file too.
+"""
+
+import csv
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from misolt import kit as kitmod
+
+VSS = "VSS"
+SIZE_TOLERANCE = 0.003  # um, below the 5 nm grid
+GRID = 0.005
+
+
+class CheckError(ValueError):
+    """An input that can't be read: the check fails without a verdict."""
+
+
+@dataclass
+class TableCapacitor:
+    name: str
+    ratio: float
+    top: str
+    bottom: str
+    whole_units: int
+    fraction: tuple  # (width, length) or None
+
+
+@dataclass
+class TableArray:
+    name: str
+    unit: tuple
+    cols: int
+    rows: int
+    capacitors: list = field(default_factory=list)
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"capacitor table {path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise CheckError(f"capacitor table {path} is empty")
+    reader = csv.DictReader(lines)
+    needed = {"array", "capacitor", "ratio", "top", "bottom", "whole_units", "fraction_width_um",
+              "fraction_length_um", "unit_width_um", "unit_length_um", "cols", "rows"}
+    missing = needed - set(reader.fieldnames or [])
+    if missing:
+        raise CheckError(f"capacitor table {path} lacks the columns {', '.join(sorted(missing))}")
+    arrays = {}
+    for number, row in enumerate(reader, start=2):
+        try:
+            if None in row or any(row[key] is None for key in needed):
+                raise ValueError("wrong number of fields")
+            fraction = None
+            if row["fraction_width_um"].strip() or row["fraction_length_um"].strip():
+                fraction = (float(row["fraction_width_um"]), float(row["fraction_length_um"]))
+            unit = (float(row["unit_width_um"]), float(row["unit_length_um"]))
+            capacitor = TableCapacitor(row["capacitor"], float(row["ratio"]), row["top"], row["bottom"],
+                                       int(row["whole_units"]), fraction)
+            cols, rows = int(row["cols"]), int(row["rows"])
+            values = [capacitor.ratio, *unit, *(fraction or ())]
+            if not all(math.isfinite(v) and v > 0 for v in values) or capacitor.whole_units < 0 \
+                    or cols < 1 or rows < 1 or not row["array"] or not capacitor.name \
+                    or not capacitor.top or not capacitor.bottom:
+                raise ValueError("a value out of range")
+        except ValueError as error:
+            raise CheckError(f"capacitor table {path}, line {number}: {error}") from None
+        array = arrays.setdefault(row["array"], TableArray(row["array"], unit, cols, rows))
+        if (array.unit, array.cols, array.rows) != (unit, cols, rows):
+            raise CheckError(f"capacitor table {path}, line {number}: array {array.name} changes its unit or grid")
+        array.capacitors.append(capacitor)
+    return arrays
+
+
+class Traced:
+    """The MIM units of one GDS with their top and bottom nets."""
+
+    def __init__(self, gds, kit):
+        layout = kdb.Layout()
+        layout.read(str(gds))
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise CheckError(f"{gds} has {len(tops)} top cells, expected one")
+        self.top = tops[0]
+        self.dbu = layout.dbu
+        l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, self.top, []))
+        self.l2n = l2n
+
+        def drawn(name):
+            return l2n.make_layer(layout.layer(*kit.layer(name)), name)
+
+        def text(name):
+            return l2n.make_text_layer(layout.layer(*kit.layer(name, "text")), name + "_text")
+
+        names = ["MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5", "Via4", "Metal4", "Via3", "Metal3",
+                 "Via2", "Metal2", "Via1", "Metal1", "Cont", "Activ", "pSD"]
+        self.layers = {name: drawn(name) for name in names}
+        L = self.layers
+        ptap = L["Activ"] & L["pSD"]
+        l2n.register(ptap, "ptap")
+        L["ptap"] = ptap
+        chain = ["MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5", "Via4", "Metal4", "Via3", "Metal3",
+                 "Via2", "Metal2", "Via1", "Metal1", "Cont", "ptap"]
+        for name in chain:
+            l2n.connect(L[name])
+        for lower, upper in zip(chain, chain[1:]):
+            l2n.connect(L[lower], L[upper])
+        for name in ("TopMetal1", "Metal5", "Metal4", "Metal3", "Metal1"):
+            l2n.connect(L[name], text(name))
+        l2n.extract_netlist()
+
+        self.units = []
+        for polygon in L["MIM"].merged().each():
+            box = polygon.bbox()
+            if not polygon.is_box():
+                raise CheckError(f"{gds}: a MIM shape at {self._um(box.center())} is not a rectangle")
+            centre = box.center()
+            top = self._net("MIM", centre)
+            bottom = self._net("Metal5", centre)
+            self.units.append({
+                "x": box.center().x * self.dbu, "y": box.center().y * self.dbu,
+                "width": box.width() * self.dbu, "length": box.height() * self.dbu,
+                "top": top, "bottom": bottom,
+            })
+        if not self.units:
+            raise CheckError(f"{gds} holds no MIM unit")
+
+    def _um(self, point):
+        return (round(point.x * self.dbu, 3), round(point.y * self.dbu, 3))
+
+    def _net(self, layer, point):
+        net = self.l2n.probe_net(self.layers[layer], kdb.DPoint(point.x * self.dbu, point.y * self.dbu))
+        if net is None:
+            return None
+        return net.name or None
+
+    def guard_rings(self):
+        """(polygon, net name) of each p+ tap shape."""
+        rings = []
+        for polygon in self.layers["ptap"].merged().each():
+            net = None
+            for point in polygon.each_point_hull():
+                probe = kdb.Point(point.x, point.y)
+                for dx, dy in ((1, 1), (-1, 1), (1, -1), (-1, -1)):
+                    candidate = kdb.Point(probe.x + dx * 20, probe.y + dy * 20)
+                    if polygon.inside(candidate):
+                        found = self.l2n.probe_net(self.layers["ptap"], kdb.DPoint(candidate.x * self.dbu,
+                                                                                      candidate.y * self.dbu))
+                        net = found.name if found is not None else None
+                        break
+                if net is not None:
+                    break
+            rings.append((polygon, net))
+        return rings
+
+
+def _close(a, b):
+    return abs(a - b) <= SIZE_TOLERANCE
+
+
+def _clusters(values, tolerance=0.01):
+    result = []
+    for value in sorted(values):
+        if not result or value - result[-1] > tolerance:
+            result.append(value)
+    return result
+
+
+def _central_pitch(places, centre):
+    """Centre distance of the two places nearest the centre: the pitch that a centroid is held to."""
+    if len(places) < 2:
+        return 0.0
+    nearest = sorted(places, key=lambda p: (abs(p - centre), p))[:2]
+    return abs(nearest[1] - nearest[0])
+
+
+def check_array(array, gds, kit):
+    """Returns a list of failures (empty when the array passes) and a summary."""
+    traced = Traced(gds, kit)
+    failures = []
+    units = traced.units
+    by_pair = {(c.top, c.bottom): c for c in array.capacitors}
+
+    # capacitor unit counts
+    counted = {c.name: [] for c in array.capacitors}
+    dummies = []
+    for unit in units:
+        pair = (unit["top"], unit["bottom"])
+        if pair == (VSS, VSS):
+            dummies.append(unit)
+        elif pair in by_pair:
+            counted[by_pair[pair].name].append(unit)
+        else:
+            failures.append(f"unit at ({unit['x']:.3f}, {unit['y']:.3f}) has top {unit['top']} and bottom "
+                            f"{unit['bottom']}, which is no capacitor of the table")
+    uw, ul = array.unit
+    for c in array.capacitors:
+        whole = [u for u in counted[c.name] if _close(u["width"], uw) and _close(u["length"], ul)]
+        others = [u for u in counted[c.name] if u not in whole]
+        if len(whole) != c.whole_units:
+            failures.append(f"{c.name} has {len(whole)} whole units, the table says {c.whole_units}")
+        expected = [c.fraction] if c.fraction else []
+        got = [(u["width"], u["length"]) for u in others]
+        if len(got) != len(expected) or any(not (_close(g[0], e[0]) and _close(g[1], e[1]))
+                                            for g, e in zip(got, expected)):
+            failures.append(f"{c.name} has trimmed units {got or 'none'}, the table says {expected or 'none'}")
+
+    # dummy ring
+    xs = _clusters(u["x"] for u in units)
+    ys = _clusters(u["y"] for u in units)
+    if len(xs) != array.cols + 2 or len(ys) != array.rows + 2:
+        failures.append(f"units stand in {len(xs)} x {len(ys)} places, the table's grid with its ring is "
+                        f"{array.cols + 2} x {array.rows + 2}")
+    else:
+        ring = [(x, y) for x in xs for y in ys if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])]
+        empty = []
+        for x, y in ring:
+            here = [d for d in dummies if abs(d["x"] - x) <= 0.01 and abs(d["y"] - y) <= 0.01
+                    and _close(d["width"], uw) and _close(d["length"], ul)]
+            if not here:
+                empty.append((round(x, 3), round(y, 3)))
+        if empty:
+            failures.append(f"dummy ring: {len(empty)} of {len(ring)} places hold no dummy, first at {empty[0]}")
+
+    # guard ring
+    mim_box = kdb.Box()
+    for u in units:
+        mim_box += kdb.Box(round((u["x"] - u["width"] / 2) / traced.dbu), round((u["y"] - u["length"] / 2) / traced.dbu),
+                           round((u["x"] + u["width"] / 2) / traced.dbu), round((u["y"] + u["length"] / 2) / traced.dbu))
+    enclosing = []
+    for polygon, net in traced.guard_rings():
+        for h in range(polygon.holes()):
+            hole = kdb.Polygon([p for p in polygon.each_point_hole(h)])
+            if (kdb.Region(mim_box) - kdb.Region(hole)).is_empty():
+                enclosing.append(net)
+    if not enclosing:
+        failures.append("guard ring: no closed p+ ring surrounds the units")
+    elif VSS not in enclosing:
+        failures.append(f"guard ring: the ring is on {enclosing[0] or 'no labelled net'}, not {VSS}")
+
+    # common centroid
+    cx = (mim_box.left + mim_box.right) / 2 * traced.dbu
+    cy = (mim_box.bottom + mim_box.top) / 2 * traced.dbu
+    pitch_x, pitch_y = _central_pitch(xs, cx), _central_pitch(ys, cy)
+    worst = (0.0, 0.0)
+    for c in array.capacitors:
+        members = counted[c.name]
+        if not members:
+            failures.append(f"{c.name} has no unit")
+            continue
+        area = sum(u["width"] * u["length"] for u in members)
+        gx = sum(u["x"] * u["width"] * u["length"] for u in members) / area
+        gy = sum(u["y"] * u["width"] * u["length"] for u in members) / area
+        dx, dy = abs(gx - cx), abs(gy - cy)
+        worst = (max(worst[0], dx), max(worst[1], dy))
+        if dx > pitch_x / 2 + GRID or dy > pitch_y / 2 + GRID:
+            failures.append(f"{c.name}'s centroid lies ({dx:.3f}, {dy:.3f}) um from the centre, more than half "
+                            f"a pitch ({pitch_x / 2:.3f}, {pitch_y / 2:.3f})")
+
+    summary = (f"{sum(len(v) for v in counted.values())} units in {len(array.capacitors)} capacitors, "
+               f"{len(dummies)} dummies, centroids within ({worst[0]:.3f}, {worst[1]:.3f}) um")
+    return failures, summary
+
+
+def run(table_path, gds_dir, names=None, out=print):
+    """Checks every array of the table; returns the number of failing arrays."""
+    kit = kitmod.load()
+    arrays = read_table(table_path)
+    if names:
+        unknown = sorted(set(names) - set(arrays))
+        if unknown:
+            raise CheckError(f"arrays {', '.join(unknown)} are not in the capacitor table")
+        arrays = {n: a for n, a in arrays.items() if n in names}
+    failed = 0
+    for name, array in arrays.items():
+        gds = Path(gds_dir) / f"{name}.gds"
+        if not gds.is_file():
+            out(f"FAIL {name}: {gds} is missing")
+            failed += 1
+            continue
+        try:
+            failures, summary = check_array(array, gds, kit)
+        except CheckError as error:
+            out(f"FAIL {name}: {error}")
+            failed += 1
+            continue
+        if failures:
+            out(f"FAIL {name}: " + "; ".join(failures))
+            failed += 1
+        else:
+            out(f"PASS {name}: {summary}")
+    return failed

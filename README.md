@@ -1,0 +1,32 @@
+# Misolt
+
+Misolt is a Python library of layout primitives for switched-capacitor circuits on IHP SG13G2 at 3.3 V, and the blocks built from them. Each primitive gives two views from one parameter set: a layout, drawn in gdstk around devices that the kit's SG13_dev PCells draw in KLayout, and a SPICE schematic written from the circuit description. The first primitive is the ratioed cap_cmim array in common centroid with a dummy ring and a guard ring (`misolt.layout.caparray`); its datasheet is `doc/caparray.rst`.
+
+## Setting up and running
+
+On a fresh machine of the project's kind (Python 3.11, KLayout, Magic, Netgen, ngspice 45 and the kit under `PDK_ROOT`):
+
+    make          # virtual environment, every GDS and netlist into build/, then signoff on each configuration
+    make test     # pytest and the layout check on the built arrays
+
+`make` creates `.venv` with the pinned packages of `pyproject.toml` on its first run. `bash .ci/run` does the same as CI: it installs what it uses, runs `make test` and then `make`, and prints the wall time of each step and the pending list.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command on the machine. `make` runs `signoff run` on every configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. The locked limits in `signoff/*.limits.toml` are copies of the specification and are never edited here.
+
+## Layout
+
+| Path | Content |
+|---|---|
+| misolt/kit.py | SG13G2 layers and rules, read from the kit's technology files |
+| misolt/devices.py, misolt/klayout/ | the device runner and the script that `klayout -zz -r` runs |
+| misolt/layout/ | gdstk primitives (caparray, guardring) |
+| misolt/circuit.py | netlist objects and the SPICE writer |
+| misolt/check/ | the layout check (`python -m misolt.check`) |
+| misolt/measure/ | post scripts of the benches |
+| benches/ | ngspice decks |
+| signoff/ | configurations, the locked limits and the pending list |
+| views/ | small generated views, committed with their generator (`make views-update`) |
+| doc/ | datasheets and the design review |
+| tests/ | pytest; tests/cases for our own inputs, tests/fixtures for files from elsewhere, tests/faults for planted patches |
