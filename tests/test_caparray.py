@@ -221,6 +221,8 @@ BAD_INPUTS = {
     "three_top_nets": ([C("A", 1, "T1", "BA"), C("B", 2, "T2", "BB"), C("D", 3, "T3", "BD")], {}, "3 top nets"),
     "top_is_other_bottom": ([C("A", 1, "TOP", "BA"), C("B", 2, "BA", "BB")], {},
                             "net BA is both a top and a bottom net"),
+    "shared_nets": ([C("A", 1, "TOP", "BA"), C("B", 2, "TOP", "BA")], {},
+                    "capacitor B: shares top TOP and bottom BA with capacitor A"),
 }
 
 

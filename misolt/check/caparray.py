@@ -48,17 +48,20 @@ def read_table(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"capacitor table {path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not lines:
+    numbered = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+                if line.strip() and not line.startswith("#")]
+    if not numbered:
         raise CheckError(f"capacitor table {path} is empty")
-    reader = csv.DictReader(lines)
+    file_lines = [number for number, _ in numbered]
+    reader = csv.DictReader(line for _, line in numbered)
     needed = {"array", "capacitor", "ratio", "top", "bottom", "whole_units", "fraction_width_um",
               "fraction_length_um", "unit_width_um", "unit_length_um", "cols", "rows"}
     missing = needed - set(reader.fieldnames or [])
     if missing:
         raise CheckError(f"capacitor table {path} lacks the columns {', '.join(sorted(missing))}")
     arrays = {}
-    for number, row in enumerate(reader, start=2):
+    for index, row in enumerate(reader, start=1):
+        number = file_lines[index]
         try:
             if None in row or any(row[key] is None for key in needed):
                 raise ValueError("wrong number of fields")
@@ -79,6 +82,9 @@ def read_table(path):
         array = arrays.setdefault(row["array"], TableArray(row["array"], unit, cols, rows))
         if (array.unit, array.cols, array.rows) != (unit, cols, rows):
             raise CheckError(f"capacitor table {path}, line {number}: array {array.name} changes its unit or grid")
+        if any((c.top, c.bottom) == (capacitor.top, capacitor.bottom) for c in array.capacitors):
+            raise CheckError(f"capacitor table {path}, line {number}: {capacitor.name} shares its top and bottom "
+                             f"nets with another capacitor of {array.name}, so its units can't be told apart")
         array.capacitors.append(capacitor)
     return arrays
 

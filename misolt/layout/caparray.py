@@ -74,6 +74,7 @@ def validate(name, capacitors, unit_width, unit_length, kit):
         raise CapArrayError(f"array {name}: unit area {area:.1f} um2 is above MIM.g ({kit.rule('Mim_g')} um2)")
 
     seen = set()
+    pairs = {}
     top_nets, bottom_nets = set(), set()
     for capacitor in capacitors:
         cap_name = getattr(capacitor, "name", None)
@@ -96,6 +97,11 @@ def validate(name, capacitors, unit_width, unit_length, kit):
             raise CapArrayError(f"capacitor {cap_name}: the top plate may not be on {VSS}")
         if capacitor.top == capacitor.bottom:
             raise CapArrayError(f"capacitor {cap_name}: top and bottom are both {capacitor.top}")
+        pair = (capacitor.top, capacitor.bottom)
+        if pair in pairs:
+            raise CapArrayError(f"capacitor {cap_name}: shares top {pair[0]} and bottom {pair[1]} with "
+                                f"capacitor {pairs[pair]}; give one capacitor of the summed ratio instead")
+        pairs[pair] = cap_name
         top_nets.add(capacitor.top)
         bottom_nets.add(capacitor.bottom)
     shared = top_nets & bottom_nets

@@ -1,0 +1,326 @@
+"""Layout check of the capacitor arrays on clean, planted and garbled input."""
+
+import csv
+import io
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from misolt import kit as kitmod
+from misolt import sweeps, views
+from misolt.check import caparray as check
+from misolt.check.caparray import CheckError, TableArray, TableCapacitor
+from misolt.layout import caparray
+
+ROOT = Path(__file__).resolve().parent.parent
+NAME = "caparray_ref"
+FAULTS = {
+    "unit_dropped": "C9 has 7 whole units",
+    "guard_removed": "guard ring",
+    "dummy_removed": "dummy ring",
+}
+
+BUILD = """
+import sys
+import misolt
+from misolt import sweeps
+from misolt.layout import caparray
+capacitors, width, length = sweeps.CAPARRAYS["caparray_ref"]
+caparray.build("caparray_ref", capacitors, width, length, out_dir=sys.argv[1], device_dir=sys.argv[2])
+print(misolt.__file__)
+"""
+
+
+@pytest.fixture(scope="session")
+def device_dir(tmp_path_factory):
+    return tmp_path_factory.mktemp("devices")
+
+
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory, device_dir):
+    folder = tmp_path_factory.mktemp("reference")
+    capacitors, width, length = sweeps.CAPARRAYS[NAME]
+    caparray.build(NAME, capacitors, width, length, out_dir=folder, device_dir=device_dir)
+    table = folder / "caparray_table.csv"
+    table.write_text(views.caparray_table())
+    return table, folder / "gds"
+
+
+@pytest.fixture(scope="module")
+def planted(tmp_path_factory, device_dir):
+    """GDS folder of caparray_ref built by a patched copy of the package, per fault."""
+    folders = {}
+    for fault in FAULTS:
+        folder = tmp_path_factory.mktemp(fault)
+        shutil.copytree(ROOT / "misolt", folder / "misolt", ignore=shutil.ignore_patterns("__pycache__"))
+        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
+                       cwd=folder, check=True)
+        done = subprocess.run([sys.executable, "-c", BUILD, str(folder / "out"), str(device_dir)],
+                              cwd=folder, capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        assert Path(done.stdout.split()[-1]).parent == folder / "misolt"
+        folders[fault] = folder / "out" / "gds"
+    return folders
+
+
+def run(table, gds_dir, names=(NAME,)):
+    lines = []
+    failed = check.run(table, gds_dir, set(names), out=lines.append)
+    return failed, lines
+
+
+def cli(table, gds_dir, *names):
+    return subprocess.run([sys.executable, "-m", "misolt.check", "--table", str(table), "--gds", str(gds_dir),
+                           *names], cwd=ROOT, capture_output=True, text=True)
+
+
+def edited(text, capacitor, columns=None, **changes):
+    """The table text with one row of caparray_ref changed, comment lines kept."""
+    lines = text.splitlines(keepends=True)
+    comments = "".join(line for line in lines if line.startswith("#"))
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    for row in rows:
+        if row["array"] == NAME and row["capacitor"] == capacitor:
+            row.update(changes)
+    buffer = io.StringIO()
+    writer = csv.DictWriter(buffer, fieldnames=columns or views.COLUMNS, lineterminator="\n",
+                            extrasaction="ignore")
+    writer.writeheader()
+    writer.writerows(rows)
+    return comments + buffer.getvalue()
+
+
+# clean array
+
+@pytest.mark.parametrize("source", ["generated", "committed"])
+def test_clean_array_passes(reference, source):
+    table, gds_dir = reference
+    if source == "committed":
+        table = ROOT / "views" / "caparray_table.csv"
+    failed, lines = run(table, gds_dir)
+    assert failed == 0, lines
+    assert len(lines) == 1
+    assert lines[0].startswith("PASS caparray_ref")
+
+
+# planted faults
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_planted_fault_fails(reference, planted, fault):
+    table, _ = reference
+    failed, lines = run(table, planted[fault])
+    assert failed == 1
+    assert len(lines) == 1
+    assert lines[0].startswith("FAIL caparray_ref: ")
+    assert FAULTS[fault] in lines[0]
+
+
+def test_planted_fault_fails_on_command_line(reference, planted):
+    table, _ = reference
+    done = cli(table, planted["guard_removed"], NAME)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "guard ring" in done.stdout
+
+
+# missing GDS
+
+def test_missing_gds_fails(reference, tmp_path):
+    table, _ = reference
+    failed, lines = run(table, tmp_path)
+    assert failed == 1
+    assert lines == [f"FAIL caparray_ref: {tmp_path / 'caparray_ref.gds'} is missing"]
+    assert cli(table, tmp_path, NAME).returncode != 0
+
+
+# garbled table
+
+def garbled(text, case):
+    if case == "empty":
+        return ""
+    if case == "missing_column":
+        return edited(text, "C9", columns=[c for c in views.COLUMNS if c != "whole_units"])
+    if case == "whole_units_not_a_number":
+        return edited(text, "C9", whole_units="eight")
+    if case == "too_few_fields":
+        lines = text.splitlines(keepends=True)
+        return "".join(",".join(line.split(",")[:6]) + "\n" if line.startswith(f"{NAME},C1,") else line
+                       for line in lines)
+    if case == "unit_changes":
+        return edited(text, "C9", unit_width_um="11.000")
+    raise ValueError(case)
+
+
+GARBLED = {
+    "missing_file": "is missing",
+    "empty": "is empty",
+    "missing_column": "lacks the columns whole_units",
+    "whole_units_not_a_number": "'eight'",
+    "too_few_fields": "wrong number of fields",
+    "unit_changes": "array caparray_ref changes its unit or grid",
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_table_fails(reference, tmp_path, case):
+    table, gds_dir = reference
+    bad = tmp_path / "caparray_table.csv"
+    if case != "missing_file":
+        bad.write_text(garbled(table.read_text(), case))
+    with pytest.raises(CheckError, match=GARBLED[case]):
+        run(bad, gds_dir)
+    done = cli(bad, gds_dir, NAME)
+    assert done.returncode == 2, done.stdout + done.stderr
+    assert done.stdout.startswith("FAIL layout check: ")
+
+
+def test_unknown_array_fails(reference):
+    table, gds_dir = reference
+    with pytest.raises(CheckError, match="arrays caparray_absent are not in the capacitor table"):
+        run(table, gds_dir, names=(NAME, "caparray_absent"))
+    assert cli(table, gds_dir, "caparray_absent").returncode == 2
+
+
+def test_garbled_line_is_named_as_in_the_file(reference, tmp_path):
+    table, gds_dir = reference
+    text = edited(table.read_text(), "C9", whole_units="eight")
+    number = next(i for i, line in enumerate(text.splitlines(), start=1) if line.startswith(f"{NAME},C9,"))
+    bad = tmp_path / "caparray_table.csv"
+    bad.write_text(text)
+    with pytest.raises(CheckError, match=f"line {number}:"):
+        run(bad, gds_dir)
+
+
+# counts and nets against the table
+
+@pytest.mark.parametrize("whole_units", [9, 7])
+def test_unit_count_off_the_table_fails(reference, tmp_path, whole_units):
+    table, gds_dir = reference
+    bad = tmp_path / "caparray_table.csv"
+    bad.write_text(edited(table.read_text(), "C9", whole_units=str(whole_units)))
+    failed, lines = run(bad, gds_dir)
+    assert failed == 1
+    assert f"C9 has 8 whole units, the table says {whole_units}" in lines[0]
+
+
+def test_unit_on_unknown_nets_fails(reference, tmp_path):
+    table, gds_dir = reference
+    bad = tmp_path / "caparray_table.csv"
+    bad.write_text(edited(table.read_text(), "C1", bottom="BX"))
+    failed, lines = run(bad, gds_dir)
+    assert failed == 1
+    assert "has top TOP and bottom B1, which is no capacitor of the table" in lines[0]
+    assert "C1 has 0 whole units, the table says 2" in lines[0]
+
+
+# centroid rule
+
+@pytest.mark.parametrize("places, centre, pitch", [
+    ([0, 10, 25, 35], 17.5, 15),
+    ([35, 25, 10, 0], 17.5, 15),
+    ([0, 10, 20], 10, 10),
+    ([20, 10, 0], 10, 10),
+    ([5], 5, 0),
+])
+def test_central_pitch(places, centre, pitch):
+    assert check._central_pitch(places, centre) == pitch
+
+
+UNIT = 10.0
+PITCH = 20.0
+
+
+def draw_row(path, fraction_width, kit):
+    """5 x 3 places at a 20 um pitch, ring of dummies around A (whole), B (whole), A (trimmed).
+
+    A's centroid then lies 20 * (10 - w) / (10 + w) um left of the centre.
+    """
+    cell = gdstk.Cell("row")
+
+    def rect(name, x0, y0, x1, y1):
+        layer, datatype = kit.layer(name)
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+    def label(name, text, x, y):
+        layer, texttype = kit.layer(name, "text")
+        cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=texttype))
+
+    def ring(name, outer, inner):
+        (ox0, oy0, ox1, oy1), (ix0, iy0, ix1, iy1) = outer, inner
+        rect(name, ox0, oy0, ox1, iy0)
+        rect(name, ox0, iy1, ox1, oy1)
+        rect(name, ox0, iy0, ix0, iy1)
+        rect(name, ix1, iy0, ox1, iy1)
+
+    # units
+    for col in range(5):
+        for row in range(3):
+            x, y = col * PITCH + UNIT / 2, row * PITCH + UNIT / 2
+            width = fraction_width if (col, row) == (3, 1) else UNIT
+            rect("MIM", x - width / 2, y - UNIT / 2, x + width / 2, y + UNIT / 2)
+            rect("Vmim", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+
+    # top plates
+    rect("TopMetal1", 19, 19, 71, 31)
+    label("TopMetal1", "TOP", 45, 25)
+
+    # bottom plates, A's two joined on Metal4
+    for col in (1, 2, 3):
+        x = col * PITCH + UNIT / 2
+        rect("Metal5", x - 5.6, 19.4, x + 5.6, 30.6)
+    rect("Metal4", 20, 20, 70, 22)
+    rect("Via4", 24.5, 20.5, 25.5, 21.5)
+    rect("Via4", 64.5, 20.5, 65.5, 21.5)
+    label("Metal5", "BA", 25, 25)
+    label("Metal5", "BB", 45, 25)
+
+    # dummy plates on VSS
+    ring("TopMetal1", (-6, -6, 96, 56), (12, 12, 78, 38))
+    ring("Metal5", (-6, -6, 96, 56), (12, 12, 78, 38))
+    rect("TopVia1", -5, 20, -4, 21)
+    label("Metal5", "VSS", -3, 25)
+
+    # guard ring, tied to the Metal5 ring at one corner
+    for name in ("Activ", "pSD", "Metal1"):
+        ring(name, (-6, -6, 96, 56), (-4, -4, 94, 54))
+    for name in ("Cont", "Via1", "Via2", "Via3", "Via4"):
+        rect(name, -5.3, -5.3, -4.7, -4.7)
+    for name in ("Metal2", "Metal3", "Metal4"):
+        rect(name, -6, -6, -4, -4)
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(str(path))
+
+
+@pytest.mark.parametrize("fraction_width, passes", [(3.36, True), (3.31, False)])
+def test_centroid_near_half_pitch(tmp_path, fraction_width, passes):
+    kit = kitmod.load()
+    offset = PITCH * (UNIT - fraction_width) / (UNIT + fraction_width)
+    assert abs(offset - PITCH / 2) < 0.1
+    assert (offset <= PITCH / 2) == passes
+    gds = tmp_path / "row.gds"
+    draw_row(gds, fraction_width, kit)
+    array = TableArray("row", (UNIT, UNIT), 3, 1, [
+        TableCapacitor("A", 1.331, "TOP", "BA", 1, (fraction_width, UNIT)),
+        TableCapacitor("B", 1.0, "TOP", "BB", 1, None),
+    ])
+    failures, summary = check.check_array(array, gds, kit)
+    if passes:
+        assert failures == [], failures
+        assert f"centroids within ({offset:.3f}, 0.000) um" in summary
+    else:
+        assert failures == [f"A's centroid lies ({offset:.3f}, 0.000) um from the centre, more than half "
+                            f"a pitch (10.000, 10.000)"]
+
+
+def test_two_capacitors_on_the_same_nets_are_refused(reference, tmp_path):
+    table, gds_dir = reference
+    text = table.read_text()
+    bad = tmp_path / "caparray_table.csv"
+    bad.write_text(edited(text, "C1", bottom="B9"))
+    with pytest.raises(CheckError, match="C9 shares its top and bottom nets"):
+        run(bad, gds_dir)
