@@ -11,7 +11,7 @@ PYTHON := python3
 CONFIGS := signoff/primitives.toml
 BUILD := build
 
-.PHONY: all venv gds spice views views-update signoff check test benchmark clean
+.PHONY: all venv devices gds spice views views-update signoff check test benchmark clean
 
 all: venv signoff
 
@@ -22,8 +22,11 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
-# GDS, schematic and intent of every swept primitive; the device runner draws
-# the PCell variants it needs into $(BUILD)/devices
+# every PCell variant of the sweep, drawn in one KLayout run and cached by its parameters
+devices: venv
+	$(PYTHON) -m misolt.build --out $(BUILD) --devices-only
+
+# GDS, schematic and intent of every swept primitive
 gds spice: venv
 	$(PYTHON) -m misolt.build --out $(BUILD)
 

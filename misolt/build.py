@@ -3,8 +3,18 @@
 import argparse
 import sys
 
-from misolt import sweeps
+from misolt import devices, kit as kitmod, sweeps
 from misolt.layout import caparray
+
+
+def draw_devices(out_dir):
+    """Draws every device variant of the sweep in one KLayout run."""
+    kit = kitmod.load()
+    wanted = set()
+    for capacitors, width, length in sweeps.CAPARRAYS.values():
+        wanted.update(caparray.needed_devices(capacitors, width, length, kit))
+    paths = devices.ensure(wanted, f"{out_dir}/devices", kit)
+    print(f"{len(paths)} device variants in {out_dir}/devices")
 
 
 def build_caparrays(out_dir, names=None):
@@ -20,11 +30,14 @@ def build_caparrays(out_dir, names=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build")
+    parser.add_argument("--devices-only", action="store_true", help="draw the device variants and stop")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
     try:
-        build_caparrays(args.out, set(args.cells))
-    except (caparray.CapArrayError, OSError, RuntimeError) as error:
+        draw_devices(args.out)
+        if not args.devices_only:
+            build_caparrays(args.out, set(args.cells))
+    except (caparray.CapArrayError, kitmod.KitError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

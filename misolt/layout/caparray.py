@@ -178,6 +178,13 @@ def plan(capacitors, unit_width, unit_length, kit):
     return {c.name: plan_capacitor(c, unit_width, unit_length, kit) for c in capacitors}
 
 
+def needed_devices(capacitors, unit_width, unit_length, kit):
+    """The cap_cmim variants that an array draws: the unit, its dummies and every trimmed unit."""
+    pieces = plan(capacitors, unit_width, unit_length, kit)
+    sizes = {(unit_width, unit_length)} | {(p.width, p.length) for v in pieces.values() for p in v}
+    return [devmod.cmim(*size) for size in sorted(sizes)]
+
+
 def drawn_ratio(pieces, unit_width, unit_length):
     unit = unit_capacitance_ff(unit_width, unit_length)
     return sum(unit_capacitance_ff(p.width, p.length) for p in pieces) / unit
