@@ -48,7 +48,8 @@ First review
        and 0.100 unit, at near-integer ratios such as 3 × (1 ± 1e-12), and on
        the 1 : 1.0037 pair. The same arrays stand in the primitive sweep of
        ``signoff/primitives.toml``, where each must pass DRC and LVS.
-     - comes with the capacitor array
+     - built with the capacitor array, run by ``make test`` and by
+       ``signoff run signoff/primitives.toml`` in CI
    * - 4
      - The integrators had no defined state at t = 0
      - serious
@@ -74,7 +75,7 @@ First review
        times are recorded in the capacitor array datasheet. The cost per
        clock period measured on the first extracted slice, with the CI budget
        redone from it.
-     - step times come with the capacitor array. Slice cost not built yet,
+     - step times built with the capacitor array. Slice cost not built yet,
        ``unbuilt:review:7_slice_cost``
    * - 8
      - Coupled OTA loads and the settling target needed about 1.75 mA
@@ -98,8 +99,10 @@ First review
        (caught by the layout check) and ``unit_dropped`` (caught by LVS) in
        ``signoff/primitives.toml``, each a patch in ``tests/faults/``. On the
        filter, the same count against the filter's own table, and c9_short.
-     - primitive sweep comes with the capacitor array. Filter part not built
-       yet, ``unbuilt:review:10_filter_count`` and ``unbuilt:fault:c9_short``
+     - built for the primitive sweep, where the three faults fail as
+       expected in ``signoff run signoff/primitives.toml``. Filter part not
+       built yet, ``unbuilt:review:10_filter_count`` and
+       ``unbuilt:fault:c9_short``
    * - 11
      - The T/40 arithmetic was wrong
      - minor

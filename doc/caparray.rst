@@ -1,0 +1,293 @@
+Capacitor array (caparray)
+==========================
+
+``misolt.layout.caparray`` draws a ratioed array of cap_cmim units in common
+centroid. We give it a list of capacitors, each a name, a ratio in units, a
+top net and a bottom net, and the size of one unit. It returns a GDS cell, a
+SPICE subcircuit written from the capacitor list (never from the geometry) and
+an intent file that says which unit belongs to which capacitor.
+
+Each capacitor is built from whole units and at most one trimmed unit. The
+units stand on a grid close to square, point-symmetric about the array centre,
+with single units and trimmed units in the places nearest the centre. One ring
+of dummy units of the unit's size surrounds them, with both plates on VSS, and
+a p+ guard ring on VSS runs under a Metal5 VSS ring around the dummies.
+
+.. image:: caparray_ref.png
+   :alt: layout of caparray_ref
+
+The picture shows ``caparray_ref`` (CU, C1 and C9 of the sweep below), drawn by
+``klayout -zz -r scripts/render_layout.py`` from ``build/gds/caparray_ref.gds``
+with the kit's layer colours. The narrow unit left of the centre is C1's
+trimmed unit, the slightly narrow one right of it C9's.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Layer
+     - Description
+   * - top nets (one or two)
+     - TopMetal1
+     - Bus above the array (first top net) or below it (second top net),
+       joined to every top plate of the net by a route in the channels
+   * - bottom nets
+     - Metal3
+     - Collector left of the guard ring, joined to each row's Metal4 track
+   * - VSS
+     - Metal5
+     - The Metal5 ring, which holds the dummies' plates and the channel
+       strips and is tied to the guard ring at its four corners
+
+The subcircuit's ports are the top nets, then the bottom nets in the order of
+the capacitor list, then VSS. Every cap_cmim instance has its top plate
+(PLUS) first. Dummies are not in the schematic: LVS drops them as shorted
+devices.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Parameter
+     - Rule
+   * - ratio
+     - A positive number. A ratio within 1e-9 of a whole number is built as
+       that number of units.
+   * - unit width and length
+     - At least MIM.a (1.14 µm) each, an area of at least MIM.f (1.3 µm²)
+       and at most MIM.g (5625 µm²), on the 5 nm grid. The smallest legal
+       square unit is therefore 1.145 µm.
+   * - top nets
+     - At most two per array. A top net may not be VSS or another
+       capacitor's bottom net.
+   * - nets
+     - Two capacitors may not share both their top and their bottom net,
+       because their units could not be told apart in the layout.
+
+Bad input raises ``CapArrayError`` naming the capacitor or parameter, and no
+file is written. A kit other than ihp-sg13g2 is refused by ``misolt.kit``.
+
+Trimmed units
+-------------
+
+A remainder r of a ratio is built as one unit of full length whose width is
+trimmed so that its cap_cmim capacitance (1.5 fF/µm² times area plus
+0.04 fF/µm times perimeter) is r units. The width is snapped to the grid point
+whose capacitance is nearer. At a 12 µm unit the smallest width that MIM.a
+allows holds about 0.0985 unit, so a remainder of 0.100 is one trimmed unit
+(1.15 µm × 12 µm), and a remainder of 0.098 is one whole unit fewer plus a
+unit of 1.098 units, trimmed in width and length with the unit's aspect
+(12.575 µm × 12.58 µm). Width and length are snapped apart, to the grid pair
+nearest the asked capacitance. The drawn ratio of every capacitor of the sweep
+is in ``views/caparray_table.csv``.
+
+Routing
+-------
+
+Top plates are joined on TopMetal1. Every unit reaches a vertical route in the
+channel beside its column through a stub 1.64 µm wide. With one top net the
+left half of the columns uses the channel on its left, the right half the
+channel on its right; with two top nets the first net always goes left and the
+second right, so the two routes in a channel never cross. The first net's
+routes run up to its bus, the second's down to its bus.
+
+Each channel is laid out in lanes of 1.64 µm (TopMetal1's minimum width and
+space, TM1.a and TM1.b). From the unit's edge it holds a space, a lane kept
+for a VSS shield line, a space, the route, a space and another shield lane,
+and for two nets the same again. A channel for one route is therefore
+7 × 1.64 = 11.48 µm wide, and one for two routes 11 × 1.64 = 18.04 µm. The
+TopMetal1 shield lines themselves, and their check, are not built yet (see
+``signoff/pending``). A Metal5 VSS strip already runs under every channel,
+0.65 µm from the units' bottom plates, and joins the Metal5 ring at both ends.
+We drew it now because without it the top-plate routes and stubs couple to
+the Metal4 tracks of the bottom nets below them. An extraction of
+``caparray_ref`` without the strips (``signoff extract``, during development)
+gave 2.67 fF of wiring capacitance between CU's top and bottom nets and
+12.9 fF between C9's, from which C9's ratio error at tt works out by hand to
+0.55 %, above the 0.5 % limit. With the strips the same extraction gave
+1.44 fF and 9.28 fF.
+
+Bottom plates drop through Via4 onto Metal4 tracks, one per bottom net under
+each row, which run left to one Metal3 collector per net. Dummies of the ring
+have their bottom plates merged into the Metal5 ring and their top plates tied
+to it through TopVia1. A dummy inside the grid (a grid place left over) ties
+its top plate through TopVia1 onto a Metal5 tab in the shield lane of its
+channel, and its bottom plate to a VSS track.
+
+Rows are 1.85 µm apart (two Metal5 enclosures of 0.6 µm and 0.65 µm between
+the plates, above the 0.6 µm of rule Mn.f for wide metal). Column pitch is the
+cell width plus the channel.
+
+Sweep
+-----
+
+Every cell below is built by ``make gds`` and is a cell of
+``signoff/primitives.toml``. DRC (the kit's KLayout deck) and LVS (Magic and
+Netgen) passed on each in ``signoff run signoff/primitives.toml`` at commit
+8966b8a, whose verdict was SIGNOFF PASS. Areas are signoff's
+``CELL.area_um2`` of that run; units and dummies are from the intent files of
+the same build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 33 10 10 10 12 8
+
+   * - Cell
+     - Capacitors (ratio, unit)
+     - Grid
+     - Units
+     - Dummies
+     - Area (µm²)
+     - DRC, LVS
+   * - caparray_min
+     - A 1, B 1 (two top nets), 1.145 µm × 1.145 µm
+     - 2 × 1
+     - 2
+     - 10
+     - 1,271
+     - pass
+   * - caparray_ref
+     - CU 1, C1 2.1299, C9 8.869, 12 µm × 12 µm
+     - 5 × 3
+     - 13
+     - 22
+     - 13,071
+     - pass
+   * - caparray_pair
+     - A 1, B 1.0037, 12 µm × 12 µm
+     - 2 × 1
+     - 2
+     - 10
+     - 4,287
+     - pass
+   * - caparray_rem
+     - CU 1, R98 2.098, R100 2.1, 12 µm × 12 µm
+     - 3 × 2
+     - 6
+     - 14
+     - 8,387
+     - pass
+   * - caparray_large
+     - A 99, B 101.5 (two top nets), 6 µm × 6 µm
+     - 12 × 17
+     - 201
+     - 65
+     - 51,317
+     - pass
+   * - caparray_rect
+     - A 1, B 3.5, C 5.25, 8 µm × 14 µm
+     - 4 × 3
+     - 11
+     - 19
+     - 9,633
+     - pass
+
+C1 and C9 are SBLP1's C1 and C9 of the BITAS paper (Table III) against a
+unit. The grid counts the active places only; a place that no unit fills
+holds a dummy, which is counted with the ring's.
+
+Extracted ratios
+----------------
+
+The ``caparray`` bench (``benches/caparray.sp``) drives one capacitor's bottom
+net with 1 V of AC at 1 MHz while every other port sits at an AC ground, in
+one copy of the extracted array per capacitor, and reads the current into the
+top net. The post script (``misolt.measure.caparray``) divides each capacitance
+by that of CU, the capacitor of ratio 1, in the same run. Figures are from the
+signoff run at commit 8966b8a (``build/signoff/primitives/spec/values.csv``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 14 16 16 16
+
+   * - Corner
+     - CU (fF)
+     - C1 (fF)
+     - C9 (fF)
+     - C1 ratio error
+     - C9 ratio error
+     - ratio_error_pct (limit 0.5 %)
+   * - tt
+     - 219.36
+     - 467.41
+     - 1941.99
+     - 0.043 %
+     - 0.179 %
+     - 0.179 %
+   * - ss (cap_wcs, 85 °C)
+     - 241.01
+     - 513.45
+     - 2134.01
+     - 0.024 %
+     - 0.163 %
+     - 0.163 %
+   * - ff (cap_bcs, −40 °C)
+     - 197.71
+     - 421.38
+     - 1750.03
+     - 0.067 %
+     - 0.197 %
+     - 0.197 %
+
+C9 reads low against CU because extraction adds about 1.4 fF between CU's
+nets and only about 1.0 fF per unit between C9's. We take the difference to
+come from the neighbours: CU stands at the centre among top plates of its own
+net, while most of C9's units stand next to dummies, whose top plates are on
+VSS.
+
+The same run holds C9 against the cap_cmim formula at the run's corner (CJ of
+cornerCAP.lib times area plus CJSW times perimeter, with the model's
+temperature coefficients), as the row ``cap_hand_check`` (within ±2 %). At tt
+the formula gives 8 × 217.92 fF + 189.35 fF = 1932.71 fF, and the extraction
+1941.99 fF, 0.48 % above it (0.44 % at ss, 0.53 % at ff). A factor of 2 in
+either direction would read +100 % or −50 %.
+
+Speed
+-----
+
+``make benchmark`` (``scripts/benchmark_caparray.py``) times the generation of
+GDS, netlist and intent after the device run, best of three, in one process
+pinned to one core (``taskset -c 5``), on an Intel Xeon at 2.60 GHz with 8
+cores at commit 8966b8a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Array
+     - Units (with dummies)
+     - Wall time
+     - Target
+   * - caparray_ref
+     - 13 (35)
+     - 0.01 s
+     - within 10 s
+   * - 1,000 units at 12 µm
+     - 1,000 (1,134)
+     - 0.56 s
+     - within 60 s
+
+CI
+--
+
+CI_STEP_TIMES
+
+Limits of this version
+----------------------
+
+* At most two top nets per array. The filter's arrays may need three; that
+  case is listed in ``signoff/pending``.
+* Channels take a whole lane set for every column. At a 12 µm unit, one top
+  net and the 1.85 µm row gap, a unit costs about 23.5 µm × 13.85 µm
+  (325 µm²) before the rings. The filter's area budget estimates about
+  0.30 mm² for about 950 units with dummies, rings and channels, about
+  316 µm² a unit.
+* The TopMetal1 shield lines are not drawn yet, and the layout check does not
+  hold the shield rule yet.
