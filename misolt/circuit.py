@@ -9,7 +9,7 @@ import math
 import re
 from dataclasses import dataclass, field
 
-_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+NAME_PATTERN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 # kit subcircuits and their pin order
 KIT_DEVICES = {
@@ -24,7 +24,7 @@ class CircuitError(ValueError):
 
 
 def _check_name(kind, name):
-    if not isinstance(name, str) or not _NAME.match(name):
+    if not isinstance(name, str) or not NAME_PATTERN.match(name):
         raise CircuitError(f"{kind} name {name!r} is not a plain SPICE name")
 
 

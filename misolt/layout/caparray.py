@@ -19,7 +19,7 @@ import gdstk
 from misolt import devices as devmod
 from misolt.layout import guardring
 from misolt import kit as kitmod
-from misolt.circuit import Subcircuit, _NAME
+from misolt.circuit import NAME_PATTERN, Subcircuit
 from misolt.kit import cmim_capacitance_ff, snap, snap_down, snap_up
 
 VSS = "VSS"
@@ -54,7 +54,7 @@ def _is_number(value):
 
 
 def validate(name, capacitors, unit_width, unit_length, kit):
-    if not isinstance(name, str) or not _NAME.match(name):
+    if not isinstance(name, str) or not NAME_PATTERN.match(name):
         raise CapArrayError(f"array name {name!r} is not a plain cell name")
     if not capacitors:
         raise CapArrayError(f"array {name}: no capacitors given")
@@ -78,7 +78,7 @@ def validate(name, capacitors, unit_width, unit_length, kit):
     top_nets, bottom_nets = set(), set()
     for capacitor in capacitors:
         cap_name = getattr(capacitor, "name", None)
-        if not isinstance(cap_name, str) or not _NAME.match(cap_name):
+        if not isinstance(cap_name, str) or not NAME_PATTERN.match(cap_name):
             raise CapArrayError(f"array {name}: capacitor name {cap_name!r} is not a plain SPICE name")
         if cap_name in seen:
             raise CapArrayError(f"array {name}: capacitor {cap_name} is given twice")
@@ -91,7 +91,7 @@ def validate(name, capacitors, unit_width, unit_length, kit):
         if ratio <= 0:
             raise CapArrayError(f"capacitor {cap_name}: ratio {ratio!r} is not positive")
         for role, net in (("top", capacitor.top), ("bottom", capacitor.bottom)):
-            if not isinstance(net, str) or not _NAME.match(net):
+            if not isinstance(net, str) or not NAME_PATTERN.match(net):
                 raise CapArrayError(f"capacitor {cap_name}: {role} net {net!r} is not a plain SPICE name")
         if capacitor.top == VSS:
             raise CapArrayError(f"capacitor {cap_name}: the top plate may not be on {VSS}")
@@ -277,21 +277,6 @@ def place(pieces_by_cap, cols, rows):
 
 # geometry
 
-@dataclass
-class Geometry:
-    unit_width: float
-    unit_length: float
-    cell_width: float
-    cell_length: float
-    cols: int  # active grid
-    rows: int
-    column_x: list  # left edge of each cell column, ring columns included
-    row_y: list
-    channels: dict  # boundary index -> list of top nets (None for a reserved lane)
-    channel_width: dict
-    tm1_extension: float
-
-
 def _rect(cell, box, layer):
     (x0, y0), (x1, y1) = box
     x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
@@ -436,16 +421,13 @@ class _Drawer:
         }
 
         # cell columns: ring column 0, active 1..cols, ring column cols+1
+        # boundary b lies right of grid column b (ring column 0 is grid column 0)
         xs = [0.0]
-        widths = [self.gap_min] + [self.channel_width[b] for b in range(self.cols + 1)] + [self.gap_min]
-        # between ring column 0 and active column 1 lies boundary 0
-        gaps = [self.channel_width[b] for b in range(self.cols + 1)]
-        for i in range(self.cols + 1):
-            xs.append(snap(xs[-1] + self.cell_width + gaps[i]))
+        for b in range(self.cols + 1):
+            xs.append(snap(xs[-1] + self.cell_width + self.channel_width[b]))
         self.column_x = xs
         self.row_pitch = snap(self.cell_length + self.gap_min)
         self.row_y = [snap(r * self.row_pitch) for r in range(self.rows + 2)]
-        del widths
 
     def lane_x(self, boundary, element):
         """Left edge of lane element (0-based) of the channel at boundary."""
