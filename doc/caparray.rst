@@ -277,7 +277,66 @@ cores at commit 8966b8a.
 CI
 --
 
-CI_STEP_TIMES
+``bash .ci/run`` on a clean clone of main at commit df19c97, with an empty HOME,
+on the 8-core machine above, took these wall times (printed by the script
+itself). The first ``make test`` also draws the device variants and builds
+the sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Step
+     - Wall time
+     - What it runs
+   * - install-apt
+     - 2 s
+     - apt-get update and install of make and patch
+   * - tools
+     - 0 s
+     - presence of KLayout, Magic, Netgen, ngspice, signoff and the kit
+   * - venv
+     - 16 s
+     - virtual environment with the pinned packages
+   * - test
+     - 12 s
+     - pytest (89 tests) and the layout check on the built arrays
+   * - make
+     - 10 s
+     - ``signoff run signoff/primitives.toml``, ending SIGNOFF PASS
+
+Crossings
+---------
+
+The corners of the specification pair ss with cap_wcs and ff with cap_bcs.
+The caparray bench was also run once outside CI at the crossings that the
+ranges allow, with ``signoff sim signoff/study/caparray_crossings.toml
+caparray`` at commit df19c97. The ratio error depends on the capacitor corner
+only (the MOS corner does not enter a cap_cmim array), and every crossing
+stayed within the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Crossing
+     - ratio_error_pct
+     - hand_dev_pct
+   * - ss, cap_wcs, 3.0 V, −40 °C
+     - 0.163 %
+     - 0.437 %
+   * - ff, cap_bcs, 3.0 V, 85 °C
+     - 0.197 %
+     - 0.533 %
+   * - ss, cap_bcs, 3.0 V, 85 °C
+     - 0.197 %
+     - 0.533 %
+   * - ff, cap_wcs, 3.6 V, −40 °C
+     - 0.163 %
+     - 0.437 %
+   * - sf and fs, cap_typ, 3.3 V, 27 °C
+     - 0.179 %
+     - 0.480 %
 
 Limits of this version
 ----------------------
