@@ -1,8 +1,12 @@
 # Misolt: builds every GDS and netlist into build/, then signs off each configuration.
 
 VENV := .venv
-BASE_PYTHON ?= python3
 SIGNOFF ?= signoff
+
+# the interpreter that makes the virtual environment, looked up before PATH changes
+ifndef BASE_PYTHON
+BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
+endif
 
 # Every recipe, and every signoff run with its benches and fault copies, finds
 # the project's Python first.
