@@ -50,9 +50,8 @@ signoff: gds views
 check: venv gds
 	$(PYTHON) -m misolt.check --table views/caparray_table.csv --gds $(BUILD)/gds
 
-test: venv gds
+test: venv check
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) -m misolt.check --table views/caparray_table.csv --gds $(BUILD)/gds
 
 benchmark: venv
 	$(PYTHON) scripts/benchmark_caparray.py --out $(BUILD)/benchmark

@@ -19,9 +19,7 @@ def caparray_rows(kit):
     rows = []
     for name, (capacitors, width, length) in sweeps.CAPARRAYS.items():
         pieces = caparray.plan(capacitors, width, length, kit)
-        all_pieces = [p for v in pieces.values() for p in v]
-        cols, grid_rows = caparray.choose_grid(len(all_pieces), max(p.width for p in all_pieces),
-                                               max(p.length for p in all_pieces))
+        _, _, cols, grid_rows = caparray.grid_for(pieces)
         for c in capacitors:
             whole = [p for p in pieces[c.name] if p.kind == "unit"]
             fraction = [p for p in pieces[c.name] if p.kind == "fraction"]

@@ -30,9 +30,7 @@ def main():
 
     # device run first, so that the timing is the generator's alone
     for name, (capacitors, width, length) in CASES.items():
-        pieces = caparray.plan(capacitors, width, length, kit)
-        sizes = {(p.width, p.length) for v in pieces.values() for p in v} | {(width, length)}
-        devices.ensure([devices.cmim(*s) for s in sizes], out / "devices", kit)
+        devices.ensure(caparray.needed_devices(capacitors, width, length, kit), out / "devices", kit)
 
     print(f"machine: {platform.processor() or platform.machine()}, {os.cpu_count()} cores, "
           f"Python {platform.python_version()}, one process")

@@ -178,11 +178,15 @@ def plan(capacitors, unit_width, unit_length, kit):
     return {c.name: plan_capacitor(c, unit_width, unit_length, kit) for c in capacitors}
 
 
+def device_sizes(pieces_by_cap, unit_width, unit_length):
+    """Plate sizes that an array draws: the unit, its dummies and every trimmed unit."""
+    sizes = {(unit_width, unit_length)} | {(p.width, p.length) for v in pieces_by_cap.values() for p in v}
+    return sorted(sizes)
+
+
 def needed_devices(capacitors, unit_width, unit_length, kit):
-    """The cap_cmim variants that an array draws: the unit, its dummies and every trimmed unit."""
     pieces = plan(capacitors, unit_width, unit_length, kit)
-    sizes = {(unit_width, unit_length)} | {(p.width, p.length) for v in pieces.values() for p in v}
-    return [devmod.cmim(*size) for size in sorted(sizes)]
+    return [devmod.cmim(*size) for size in device_sizes(pieces, unit_width, unit_length)]
 
 
 def drawn_ratio(pieces, unit_width, unit_length):
@@ -191,6 +195,15 @@ def drawn_ratio(pieces, unit_width, unit_length):
 
 
 # placement
+
+def grid_for(pieces_by_cap):
+    """Cell size (the largest plate) and active grid of an array's pieces."""
+    pieces = [p for v in pieces_by_cap.values() for p in v]
+    cell_width = max(p.width for p in pieces)
+    cell_length = max(p.length for p in pieces)
+    cols, rows = choose_grid(len(pieces), cell_width, cell_length)
+    return cell_width, cell_length, cols, rows
+
 
 def choose_grid(count, cell_width, cell_length):
     """Columns and rows near square in size, with the fewest empty cells."""
@@ -349,17 +362,11 @@ class _Drawer:
 
     def layout_plan(self):
         self.pieces = plan(self.capacitors, self.unit_width, self.unit_length, self.kit)
-        all_pieces = [p for v in self.pieces.values() for p in v]
-        self.cell_width = max(p.width for p in all_pieces)
-        self.cell_length = max(p.length for p in all_pieces)
-        self.cols, self.rows = choose_grid(len(all_pieces), self.cell_width, self.cell_length)
+        self.cell_width, self.cell_length, self.cols, self.rows = grid_for(self.pieces)
         self.assignment = place(self.pieces, self.cols, self.rows)
 
     def _device_sizes(self):
-        sizes = {(self.unit_width, self.unit_length)}
-        for piece in self.assignment.values():
-            sizes.add((piece.width, piece.length))
-        return sorted(sizes)
+        return device_sizes(self.pieces, self.unit_width, self.unit_length)
 
     def load_devices(self, library):
         wanted = {size: devmod.cmim(*size) for size in self._device_sizes()}
@@ -507,11 +514,7 @@ class _Drawer:
         self.ring_inner = ((left, bottom), (right, top))
         width = self.ring_width = 3.0
         self.ring_outer = ((snap(left - width), snap(bottom - width)), (snap(right + width), snap(top + width)))
-        ring = gdstk.boolean(
-            gdstk.rectangle(*self.ring_outer), gdstk.rectangle(*self.ring_inner), "not",
-            layer=self.L["Metal5"][0], datatype=self.L["Metal5"][1])
-        for polygon in ring:
-            self.top.add(polygon)
+        guardring.ring(self.top, self.ring_outer, self.ring_inner, self.L["Metal5"])
 
         # ring dummies' plates reach the ring
         for unit in self.units:

@@ -5,7 +5,8 @@ import gdstk
 from misolt.kit import snap
 
 
-def _ring(cell, outer, inner, layer):
+def ring(cell, outer, inner, layer):
+    """Draws outer minus inner on one layer."""
     for polygon in gdstk.boolean(gdstk.rectangle(*outer), gdstk.rectangle(*inner), "not",
                                  layer=layer[0], datatype=layer[1]):
         cell.add(polygon)
@@ -19,10 +20,10 @@ def _grow(box, amount):
 def ptap_ring(cell, outer, inner, kit):
     """Draws a closed p+ tap ring whose Activ fills outer minus inner, with one row of contacts."""
     layer = kit.layer
-    _ring(cell, outer, inner, layer("Activ"))
-    _ring(cell, outer, inner, layer("Metal1"))
+    ring(cell, outer, inner, layer("Activ"))
+    ring(cell, outer, inner, layer("Metal1"))
     psd = kit.rule("pSD_c")
-    _ring(cell, _grow(outer, psd), _grow(inner, -psd), layer("pSD"))
+    ring(cell, _grow(outer, psd), _grow(inner, -psd), layer("pSD"))
 
     size, space = kit.rule("Cnt_a"), kit.rule("Cnt_b1")
     pitch = size + space
