@@ -15,7 +15,7 @@ PYTHON := python3
 CONFIGS := signoff/primitives.toml
 BUILD := build
 
-.PHONY: all venv devices gds spice views views-update signoff check test benchmark clean
+.PHONY: all venv devices gds spice views views-update signoff check test benchmark study-prototype clean
 
 all: venv signoff
 
@@ -55,6 +55,10 @@ test: venv check
 
 benchmark: venv
 	$(PYTHON) scripts/benchmark_caparray.py --out $(BUILD)/benchmark
+
+# ngspice AC loss of the LC prototype against its ABCD analysis
+study-prototype: venv
+	$(PYTHON) -m misolt.filter.lc_study --out $(BUILD)/study/lc_prototype
 
 clean:
 	rm -rf $(BUILD)

@@ -23,9 +23,10 @@ The project needs `signoff`, the sign-off command on the machine. `make` runs `s
 | misolt/devices.py, misolt/klayout/ | the device runner and the script that `klayout -zz -r` runs |
 | misolt/layout/ | gdstk primitives (caparray, guardring) |
 | misolt/circuit.py | netlist objects and the SPICE writer |
+| misolt/filter/ | the LC prototype, BITAS sizing, SBLP1 recovery, scaling and the ideal z-model (`python -m misolt.filter.study`; note in `doc/bitas_sizing.rst`) |
 | misolt/check/ | the layout check (`python -m misolt.check`) |
 | misolt/measure/ | post scripts of the benches |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks; benches/study/ holds study decks that are never signed off (`make study-prototype`) |
 | signoff/ | configurations, the locked limits and the pending list |
 | views/ | small generated views, committed with their generator (`make views-update`) |
 | doc/ | datasheets and the design review |
