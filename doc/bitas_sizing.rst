@@ -8,7 +8,7 @@ every bench of ``bitas_lowpass`` will be held against. The code is in
 ``misolt/filter/``. Every figure below was printed by
 ``python -m misolt.filter.study`` (the study), ``make study-prototype``
 (the ngspice run of the LC ladder) or ``python scripts/plot_bitas_response.py``
-(the picture), on commit 8d36850 with this note's files added, and the tables
+(the picture), on commit f183c71, and the tables
 are the committed views ``views/bitas_alphas.csv``, ``views/bitas_sblp1.csv``
 and ``views/bitas_sodlp1.csv`` (written by ``make views-update``).
 
