@@ -22,6 +22,8 @@ FAULTS = {
     "unit_dropped": "C9 has 7 whole units",
     "guard_removed": "guard ring",
     "dummy_removed": "dummy ring",
+    "shield_removed": "shield: TOP on TopMetal1 lies over no Metal5 VSS",
+    "shield_lines_removed": "shield: TOP has",
 }
 
 BUILD = """
@@ -117,6 +119,9 @@ def test_planted_fault_fails(reference, planted, fault):
     assert len(lines) == 1
     assert lines[0].startswith("FAIL caparray_ref: ")
     assert FAULTS[fault] in lines[0]
+    if fault == "shield_lines_removed":
+        # the strips stay, so the route is covered and only the flank test fails
+        assert "lies over no Metal5 VSS" not in lines[0]
 
 
 def test_planted_fault_fails_on_command_line(reference, planted):
@@ -309,6 +314,8 @@ def test_centroid_near_half_pitch(tmp_path, fraction_width, passes):
         TableCapacitor("B", 1.0, "TOP", "BB", 1, None),
     ])
     failures, summary = check.check_array(array, gds, kit)
+    # the drawn row carries no shield, which this test leaves to the shield tests
+    failures = [f for f in failures if not f.startswith("shield:")]
     if passes:
         assert failures == [], failures
         assert f"centroids within ({offset:.3f}, 0.000) um" in summary
@@ -324,3 +331,87 @@ def test_two_capacitors_on_the_same_nets_are_refused(reference, tmp_path):
     bad.write_text(edited(text, "C1", bottom="B9"))
     with pytest.raises(CheckError, match="C9 shares its top and bottom nets"):
         run(bad, gds_dir)
+
+
+# shield rule on a drawn route: one unit, its stub, a route and two VSS lines
+
+SPACE, LINE = 1.64, 1.64
+
+
+def shield_case(path, left_gap=SPACE, right_gap=SPACE, strip_gap=1.25, left_line=True):
+    """A unit of 10 x 30 um with its stub and route over a VSS strip; returns the GDS path."""
+    kit = kitmod.load()
+    cell = gdstk.Cell("shield_case")
+
+    def box(layer, x0, y0, x1, y1):
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=kit.layer(layer)[0], datatype=kit.layer(layer)[1]))
+
+    def label(layer, text, x, y):
+        cell.add(gdstk.Label(text, (x, y), layer=kit.layer(layer, "text")[0], texttype=kit.layer(layer, "text")[1]))
+
+    # unit: MIM, its bottom plate on BOT, its top plate through Vmim
+    box("MIM", 0, 0, 10, 30)
+    box("Metal5", -0.6, -0.6, 10.6, 30.6)
+    label("Metal5", "BOT", 0, 0)
+    box("Vmim", 4, 14, 6, 16)
+    box("TopMetal1", 0.5, 0.5, 9.5, 29.5)
+
+    # stub and route on TOP; the route is 28 um long, about 21 um of it away from the stub
+    route_x = 16.0
+    box("TopMetal1", 5, 14.18, route_x + LINE, 15.82)
+    box("TopMetal1", route_x, 1, route_x + LINE, 29)
+    label("TopMetal1", "TOP", route_x + 0.8, 27)
+
+    # VSS strip under the route, and VSS lines beside it tied down by TopVia1
+    strip_x = 10.6 + strip_gap - 0.6
+    box("Metal5", strip_x, -4, 30, 34)
+    label("Metal5", "VSS", 29, 32)
+    lines = [(route_x + LINE + right_gap, -2, 32)]
+    if left_line:
+        # the left line stops one space short of the stub
+        lines += [(route_x - left_gap - LINE, -2, 14.18 - SPACE), (route_x - left_gap - LINE, 15.82 + SPACE, 32)]
+    for x, y0, y1 in lines:
+        box("TopMetal1", x, y0, x + LINE, y1)
+        box("TopVia1", x + 0.61, y0 + 0.5, x + 1.03, y0 + 0.92)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    lib.write_gds(str(path))
+    return path
+
+
+def shield(path):
+    kit = kitmod.load()
+    return check.shield_failures(check.Traced(path, kit), ["TOP"], kit)
+
+
+def test_shield_case_passes(tmp_path):
+    assert shield(shield_case(tmp_path / "clean.gds")) == []
+
+
+@pytest.mark.parametrize("side", ["left_gap", "right_gap"])
+def test_shield_line_just_too_far_fails(tmp_path, side):
+    failures = shield(shield_case(tmp_path / "far.gds", **{side: SPACE + 0.01}))
+    assert len(failures) == 1
+    assert "TOP has" in failures[0] and "no VSS line within 1.64 um" in failures[0]
+    # the whole edge away from the stub's junction: 28 um less two exempt stretches on the left
+    length = float(failures[0].split(" has ")[1].split(" um")[0])
+    assert length == pytest.approx(28.0 if side == "right_gap" else 28.0 - 1.64 - 2 * (SPACE + LINE), abs=0.02)
+
+
+def test_shield_line_missing_fails(tmp_path):
+    failures = shield(shield_case(tmp_path / "one_line.gds", left_line=False))
+    assert len(failures) == 1 and "route edge with no VSS line" in failures[0]
+
+
+@pytest.mark.parametrize("gap, passes", [(1.25, True), (1.27, False)])
+def test_stub_gap_either_side_of_the_allowance(tmp_path, gap, passes):
+    failures = shield(shield_case(tmp_path / "gap.gds", strip_gap=gap))
+    assert (failures == []) == passes, failures
+    if not passes:
+        assert "lies over no Metal5 VSS" in failures[0]
+
+
+def test_top_net_without_topmetal1_fails(tmp_path):
+    kit = kitmod.load()
+    traced = check.Traced(shield_case(tmp_path / "clean.gds"), kit)
+    assert check.shield_failures(traced, ["TOP", "TB"], kit) == ["shield: top net TB has no TopMetal1"]

@@ -19,6 +19,8 @@ from misolt import kit as kitmod
 VSS = "VSS"
 SIZE_TOLERANCE = 0.003  # um, below the 5 nm grid
 GRID = 0.005
+# a unit's top plate on TopMetal1 may reach this far past its MIM
+PLATE_MARGIN = 0.6
 
 
 class CheckError(ValueError):
@@ -98,7 +100,9 @@ class Traced:
         tops = layout.top_cells()
         if len(tops) != 1:
             raise CheckError(f"{gds} has {len(tops)} top cells, expected one")
+        self.layout = layout
         self.top = tops[0]
+        self.top_name = tops[0].name
         self.dbu = layout.dbu
         l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, self.top, []))
         self.l2n = l2n
@@ -141,6 +145,23 @@ class Traced:
             })
         if not self.units:
             raise CheckError(f"{gds} holds no MIM unit")
+
+    def net_shapes(self, layer):
+        """{net name: Region} of the labelled nets' shapes on a layer; unlabelled nets are left out."""
+        circuit = self.l2n.netlist().circuit_by_name(self.top_name)
+        result = {}
+        if circuit is None:
+            return result
+        for net in circuit.each_net():
+            if net.name:
+                shapes = self.l2n.shapes_of_net(net, self.layers[layer], True)
+                result.setdefault(net.name, kdb.Region()).insert(shapes)
+        return result
+
+    def region_um(self, region):
+        """A region's first box corner and its area in um and um2, for messages."""
+        box = region.bbox()
+        return (round(box.left * self.dbu, 3), round(box.bottom * self.dbu, 3)), round(region.area() * self.dbu ** 2, 3)
 
     def _um(self, point):
         return (round(point.x * self.dbu, 3), round(point.y * self.dbu, 3))
@@ -189,6 +210,73 @@ def _central_pitch(places, centre):
         return 0.0
     nearest = sorted(places, key=lambda p: (abs(p - centre), p))[:2]
     return abs(nearest[1] - nearest[0])
+
+
+def shield_failures(traced, top_nets, kit):
+    """The shield rule of the datasheet, section Shielding, on every top-plate net.
+
+    Covered: every part of a top-plate net on TopMetal1 outside the units'
+    plates lies over Metal5 on VSS, except where a stub crosses the gap between
+    its unit's own bottom plate and the strip (within MIM.c plus Mn.f plus
+    50 nm of the MIM). Flanked: every vertical edge of it beside the units'
+    rows, and every horizontal edge of it above or below them (the buses), has
+    TopMetal1 on VSS within one TM1.b, except for the TM1.b plus TM1.a of each
+    edge next to a junction of two of its own pieces.
+    """
+    dbu = traced.dbu
+    space, width = kit.rule("TM1_b"), kit.rule("TM1_a")
+    stub_gap = kit.rule("Mim_c") + kit.rule("Mn_f") + 0.05
+    tolerance = GRID
+
+    def grow(region, um):
+        return region.sized(round(um / dbu))
+
+    tm1 = traced.net_shapes("TopMetal1")
+    m5 = traced.net_shapes("Metal5")
+    vss_tm1 = tm1.get(VSS, kdb.Region())
+    vss_m5 = m5.get(VSS, kdb.Region())
+    mim = kdb.Region()
+    mim.insert(traced.layers["MIM"].merged())
+    plates = grow(mim, PLATE_MARGIN)
+    box = mim.bbox()
+    rows = kdb.Region(kdb.Box(box.left - 10 ** 9, box.bottom, box.right + 10 ** 9, box.top))
+    near_vss = grow(vss_tm1, space + tolerance)
+
+    failures = []
+    for net in top_nets:
+        shapes = tm1.get(net)
+        if shapes is None or shapes.is_empty():
+            failures.append(f"shield: top net {net} has no TopMetal1")
+            continue
+        outside = (shapes - plates).merged()
+
+        uncovered = (outside - vss_m5) - grow(mim, stub_gap + tolerance)
+        if not uncovered.is_empty():
+            where, area = traced.region_um(uncovered)
+            failures.append(f"shield: {net} on TopMetal1 lies over no Metal5 VSS, {area} um2 from {where}")
+
+        edges = outside.edges() - grow(plates, tolerance)
+        beside = edges.with_angle(90, False) & rows
+        along = edges.with_angle(0, False) - rows
+        junctions = {corner.bbox().center() for corner in outside.corners(90, 90, 1).each()}
+        trimmed = kdb.Edges()
+        reach = round((space + width + tolerance) / dbu)
+        for edge in (beside + along).each():
+            p1, p2 = edge.p1, edge.p2
+            length = edge.length()
+            if p1 in junctions:
+                p1 = edge.p1 + (edge.p2 - edge.p1) * (min(reach, length) / length)
+            if p2 in junctions:
+                p2 = edge.p2 + (edge.p1 - edge.p2) * (min(reach, length) / length)
+            if (p2 - p1).sprod(edge.p2 - edge.p1) > 0:
+                trimmed.insert(kdb.Edge(p1, p2))
+        open_edges = trimmed - near_vss
+        if not open_edges.is_empty():
+            first = min(open_edges.each(), key=lambda e: (e.p1.x, e.p1.y))
+            length = sum(e.length() for e in open_edges.each()) * dbu
+            failures.append(f"shield: {net} has {length:.3f} um of route edge with no VSS line within "
+                            f"{space} um, first at ({first.p1.x * dbu:.3f}, {first.p1.y * dbu:.3f})")
+    return failures
 
 
 def check_array(array, gds, kit):
@@ -274,8 +362,16 @@ def check_array(array, gds, kit):
             failures.append(f"{c.name}'s centroid lies ({dx:.3f}, {dy:.3f}) um from the centre, more than half "
                             f"a pitch ({pitch_x / 2:.3f}, {pitch_y / 2:.3f})")
 
+    # shield
+    top_nets = []
+    for c in array.capacitors:
+        if c.top not in top_nets:
+            top_nets.append(c.top)
+    failures += shield_failures(traced, top_nets, kit)
+
     summary = (f"{sum(len(v) for v in counted.values())} units in {len(array.capacitors)} capacitors, "
-               f"{len(dummies)} dummies, centroids within ({worst[0]:.3f}, {worst[1]:.3f}) um")
+               f"{len(dummies)} dummies, centroids within ({worst[0]:.3f}, {worst[1]:.3f}) um, "
+               f"{len(top_nets)} top net(s) shielded")
     return failures, summary
 
 

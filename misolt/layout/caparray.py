@@ -305,22 +305,33 @@ def _centred(centre, width):
     return start, snap(start + width)
 
 
-def _via_array(cell, box, layer, size, space, enclosure):
-    """Fills box with square vias of the given size, enclosure kept on every side."""
+def _via_boxes(box, size, space, enclosure):
+    """Square vias of the given size filling box, enclosure kept on every side, centred."""
     (x0, y0), (x1, y1) = box
     x0, y0, x1, y1 = x0 + enclosure, y0 + enclosure, x1 - enclosure, y1 - enclosure
     pitch = size + space
     nx = int((x1 - x0 + space) / pitch + 1e-9)
     ny = int((y1 - y0 + space) / pitch + 1e-9)
     if nx < 1 or ny < 1:
-        raise CapArrayError(f"no room for a via of layer {layer} in {box}")
+        return []
     sx = snap_down(x0 + (x1 - x0 - (nx * pitch - space)) / 2)
     sy = snap_down(y0 + (y1 - y0 - (ny * pitch - space)) / 2)
+    boxes = []
     for i in range(nx):
         for j in range(ny):
             xa, ya = snap(sx + i * pitch), snap(sy + j * pitch)
-            _rect(cell, ((xa, ya), (xa + size, ya + size)), layer)
-    return nx * ny
+            boxes.append(((xa, ya), (snap(xa + size), snap(ya + size))))
+    return boxes
+
+
+def _via_array(cell, box, layer, size, space, enclosure):
+    """Fills box with square vias of the given size, enclosure kept on every side."""
+    boxes = _via_boxes(box, size, space, enclosure)
+    if not boxes:
+        raise CapArrayError(f"no room for a via of layer {layer} in {box}")
+    for via in boxes:
+        _rect(cell, via, layer)
+    return boxes
 
 
 class _Drawer:
@@ -357,6 +368,9 @@ class _Drawer:
         self.tv1_space = k.rule("TV1_b")
         self.tv1_m5 = k.rule("TV1_c")
         self.tv1_tm1 = k.rule("TV1_d")
+        # shield lines stand one TM1.b from the routes; Metal5 reaches past the outer lines
+        self.shield_space = k.rule("TM1_b")
+        self.shield_overhang = 0.5
 
     # plan and grid
 
@@ -460,6 +474,8 @@ class _Drawer:
         top = gdstk.Cell(self.name)
         self.top = top
         self.units = []
+        self.shield_pieces = []
+        self.tv1_boxes = []
 
         grid_cols, grid_rows = self.cols + 2, self.rows + 2
         dummy = Piece("dummy", "dummy", self.unit_width, self.unit_length)
@@ -496,8 +512,10 @@ class _Drawer:
         self.draw_guard_ring()
         self.draw_channel_strips()
         self.draw_top_routes()
+        self.draw_shields()
         self.draw_bottom_routes()
         self.draw_dummy_ties()
+        self.place_shield_vias()
         library.add(top)
         return library
 
@@ -563,9 +581,26 @@ class _Drawer:
             x1 = snap(self.column_x[boundary + 1] - e - self.wide_space)
             _rect(self.top, ((x0, self.ring_inner[0][1]), (x1, self.ring_inner[1][1])), self.L["Metal5"])
 
+        # A unit narrower than its cell leaves its stub over the empty part of the
+        # cell, so the strip reaches in under the stub, one Mn.f gap from the plate.
+        for unit in self.units:
+            if unit["kind"] == "dummy":
+                continue
+            gcol = unit["col"]
+            boundary = self.connect[(gcol - 1, unit["top"])]
+            (px0, py0), (px1, py1) = self.plate_box(unit)
+            if boundary == gcol - 1:
+                x0 = snap(self.column_x[gcol] - e - self.wide_space)
+                x1 = snap(px0 - self.wide_space)
+            else:
+                x0 = snap(px1 + self.wide_space)
+                x1 = snap(self.column_x[gcol] + self.cell_width + e + self.wide_space)
+            if x1 > x0:
+                _rect(self.top, ((x0, py0), (x1, py1)), self.L["Metal5"])
+
     def draw_top_routes(self):
         lane = self.lane
-        stubs = {}  # (boundary, net) -> list of stub y ranges
+        self.stubs = []  # (boundary, net, y0, y1, from_left)
         for unit in self.units:
             if unit["kind"] == "dummy":
                 continue
@@ -575,39 +610,142 @@ class _Drawer:
             route_x0 = self.lane_x(boundary, element)
             (tx0, ty0), (tx1, ty1) = unit["tm1"]
             y0, y1 = _centred((ty0 + ty1) / 2, lane)
-            if boundary == acol:  # to the left
+            from_left = boundary != acol
+            if not from_left:
                 _rect(self.top, ((route_x0, y0), (snap((tx0 + tx1) / 2), y1)), self.L["TopMetal1"])
             else:
                 _rect(self.top, ((snap((tx0 + tx1) / 2), y0), (route_x0 + lane, y1)), self.L["TopMetal1"])
-            stubs.setdefault((boundary, unit["top"]), []).append((y0, y1))
+            self.stubs.append((boundary, unit["top"], y0, y1, from_left))
 
-        # the first top net leaves at the top edge, the second at the bottom
-        bus_height = 2.0
+        # The first top net leaves at the top edge, the second at the bottom. Each bus
+        # runs between two VSS lines over Metal5 VSS to its port at the right edge.
+        self.bus_height = bus_height = 2.0
+        self.port_x = snap(self.ring_outer[1][0] + self.shield_space + lane)
         self.buses = {}
+        self.route_spans = {}
         for index, net in enumerate(self.top_nets):
             upward = index == 0
+            spans = {}
+            for boundary, stub_net, y0, y1, _ in self.stubs:
+                if stub_net == net:
+                    low, high = spans.get(boundary, (y0, y1))
+                    spans[boundary] = (min(low, y0), max(high, y1))
+            if upward:
+                by0 = snap(self.ring_outer[1][1] + self.shield_space)
+            else:
+                by0 = snap(self.ring_outer[0][1] - self.shield_space - bus_height)
+            by1 = snap(by0 + bus_height)
             xs = []
-            for (boundary, stub_net), ranges in stubs.items():
-                if stub_net != net:
-                    continue
+            for boundary, (low, high) in spans.items():
                 x0 = self.lane_x(boundary, self.route_element(boundary, net))
-                if upward:
-                    y0 = min(r[0] for r in ranges)
-                    y1 = snap(self.ring_outer[1][1] + self.tm1_space + bus_height)
-                else:
-                    y0 = snap(self.ring_outer[0][1] - self.tm1_space - bus_height)
-                    y1 = max(r[1] for r in ranges)
+                y0, y1 = (low, by1) if upward else (by0, high)
                 _rect(self.top, ((x0, y0), (x0 + lane, y1)), self.L["TopMetal1"])
                 xs.append(x0)
-            if upward:
-                by0 = snap(self.ring_outer[1][1] + self.tm1_space)
-            else:
-                by0 = snap(self.ring_outer[0][1] - self.tm1_space - bus_height)
-            bus = ((min(xs), by0), (max(xs) + lane, snap(by0 + bus_height)))
+                self.route_spans[(boundary, net)] = (x0, snap(x0 + lane))
+            bus = ((min(xs), by0), (self.port_x, by1))
             _rect(self.top, bus, self.L["TopMetal1"])
-            self.buses[net] = bus
-            self.top.add(gdstk.Label(net, (snap((bus[0][0] + bus[1][0]) / 2), snap(by0 + bus_height / 2)),
+            self.buses[net] = (bus, upward, sorted(xs))
+            self.top.add(gdstk.Label(net, (snap(self.port_x - lane / 2), snap(by0 + bus_height / 2)),
                                      layer=self.T["TopMetal1"][0], texttype=self.T["TopMetal1"][1]))
+
+    def _shield_line(self, box, vertical):
+        """One TopMetal1 VSS line over Metal5 VSS; its TopVia1 row is placed last, clear of every other via."""
+        (x0, y0), (x1, y1) = box
+        if min(x1 - x0, y1 - y0) < self.tm1 - 1e-9:
+            return
+        _rect(self.top, box, self.L["TopMetal1"])
+        self.shield_pieces.append((box, vertical))
+
+    def place_shield_vias(self):
+        """A TopVia1 row along every shield piece, in the stretches that no other TopVia1 is near."""
+        size, space, inset = self.tv1, self.tv1_space, self.tv1_tm1
+        for box, vertical in self.shield_pieces:
+            (x0, y0), (x1, y1) = box
+            along = (y0 + inset, y1 - inset) if vertical else (x0 + inset, x1 - inset)
+            across = (x0 + inset, x1 - inset) if vertical else (y0 + inset, y1 - inset)
+            if across[1] - across[0] < size - 1e-9:
+                continue
+            c0 = snap_down((across[0] + across[1] - size) / 2)
+            blocked = []
+            for (vx0, vy0), (vx1, vy1) in self.tv1_boxes:
+                a0, a1, b0, b1 = (vy0, vy1, vx0, vx1) if vertical else (vx0, vx1, vy0, vy1)
+                if b1 + space > c0 - 1e-9 and b0 - space < c0 + size + 1e-9:
+                    blocked.append((a0 - space, a1 + space))
+            for start, end in self._open(along, blocked):
+                if end - start < size - 1e-9:
+                    continue
+                free = ((start, c0), (end, c0 + size)) if not vertical else ((c0, start), (c0 + size, end))
+                for via in _via_boxes(free, size, space, 0.0):
+                    (vx0, vy0), (vx1, vy1) = via
+                    # keep the across position exact
+                    if vertical:
+                        via = ((c0, vy0), (snap(c0 + size), vy1))
+                    else:
+                        via = ((vx0, c0), (vx1, snap(c0 + size)))
+                    _rect(self.top, via, self.L["TopVia1"])
+                    self.tv1_boxes.append(via)
+
+    @staticmethod
+    def _open(span, gaps):
+        """The parts of span left between gaps, in order."""
+        pieces = []
+        start, end = span
+        for g0, g1 in sorted(gaps):
+            if g1 <= start or g0 >= end:
+                continue
+            if g0 > start:
+                pieces.append((start, g0))
+            start = max(start, g1)
+        if end > start:
+            pieces.append((start, end))
+        return pieces
+
+    def draw_shields(self):
+        """TopMetal1 VSS lines beside every top-plate route and bus, broken where a stub or route crosses."""
+        s, w = self.shield_space, self.lane
+        (rl, rb), (rr, rt) = self.ring_outer
+        flank_top = (snap(rt - w), rt)
+        flank_bottom = (rb, snap(rb + w))
+        two_buses = len(self.top_nets) == 2
+
+        # channel lines, from flank line to flank line (or into the bottom ring band)
+        for boundary, nets in self.channels.items():
+            if not any(nets):
+                continue
+            for k in range(len(nets) + 1):
+                element = 1 + 4 * k
+                x0 = self.lane_x(boundary, element)
+                gaps = []
+                for stub_boundary, net, y0, y1, from_left in self.stubs:
+                    if stub_boundary != boundary:
+                        continue
+                    route = self.route_element(boundary, net)
+                    if (from_left and element < route) or (not from_left and element > route):
+                        gaps.append((snap(y0 - s), snap(y1 + s)))
+                bottom = flank_bottom[0] if two_buses else snap(rb + 0.5)
+                for y0, y1 in self._open((bottom, flank_top[1]), gaps):
+                    self._shield_line(((x0, y0), (snap(x0 + w), y1)), vertical=True)
+
+        # bus lines: the flank line over the ring band, the outer line, and an end cap
+        for net, (bus, upward, xs) in self.buses.items():
+            (bx0, by0), (bx1, by1) = bus
+            left = snap(bx0 - s - w)
+            inner = flank_top if upward else flank_bottom
+            outer = (snap(by1 + s), snap(by1 + s + w)) if upward else (snap(by0 - s - w), snap(by0 - s))
+            gaps = [(snap(x - s), snap(x + w + s)) for x in xs]
+            for x0, x1 in self._open((left, self.port_x), gaps):
+                self._shield_line(((x0, inner[0]), (x1, inner[1])), vertical=False)
+            self._shield_line(((left, outer[0]), (self.port_x, outer[1])), vertical=False)
+            cap_y = (min(inner[0], outer[0]), max(inner[1], outer[1]))
+            self._shield_line(((left, cap_y[0]), (snap(left + w), cap_y[1])), vertical=True)
+
+            # Metal5 VSS under the bus, its lines and its port, joined to the ring
+            overhang = self.shield_overhang
+            if upward:
+                m5 = ((snap(left - overhang), snap(rt - w - overhang)), (self.port_x, snap(outer[1] + overhang)))
+            else:
+                m5 = ((snap(left - overhang), snap(outer[0] - overhang)), (self.port_x, snap(rb + w + overhang)))
+            _rect(self.top, m5, self.L["Metal5"])
 
     def draw_bottom_routes(self):
         # tracks: one Metal4 track per bottom net present in the row, VSS for inner dummies
@@ -681,7 +819,7 @@ class _Drawer:
         (mx0, my0), (mx1, my1) = m5_box
         inner = ((max(x0 + self.tv1_tm1, mx0 + self.tv1_m5), max(y0 + self.tv1_tm1, my0 + self.tv1_m5)),
                  (min(x1 - self.tv1_tm1, mx1 - self.tv1_m5), min(y1 - self.tv1_tm1, my1 - self.tv1_m5)))
-        _via_array(self.top, inner, self.L["TopVia1"], self.tv1, self.tv1_space, 0.0)
+        self.tv1_boxes += _via_array(self.top, inner, self.L["TopVia1"], self.tv1, self.tv1_space, 0.0)
 
     def draw_dummy_ties(self):
         """Top plates of the dummies to VSS through TopVia1 onto Metal5 outside the MIM."""
