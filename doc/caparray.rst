@@ -11,7 +11,9 @@ Each capacitor is built from whole units and at most one trimmed unit. The
 units stand on a grid close to square, point-symmetric about the array centre,
 with single units and trimmed units in the places nearest the centre. One ring
 of dummy units of the unit's size surrounds them, with both plates on VSS, and
-a p+ guard ring on VSS runs under a Metal5 VSS ring around the dummies.
+a p+ guard ring on VSS runs under a Metal5 VSS ring around the dummies. Every
+top-plate route outside the units runs over Metal5 VSS and between TopMetal1
+VSS lines to its port at the right edge of the cell.
 
 .. image:: caparray_ref.png
    :alt: layout of caparray_ref
@@ -34,7 +36,9 @@ Ports
    * - top nets (one or two)
      - TopMetal1
      - Bus above the array (first top net) or below it (second top net),
-       joined to every top plate of the net by a route in the channels
+       joined to every top plate of the net by a route in the channels. The
+       bus ends at the right edge of the cell, which is the port, between its
+       two shield lines.
    * - bottom nets
      - Metal3
      - Collector left of the guard ring, joined to each row's Metal4 track
@@ -103,11 +107,10 @@ space, TM1.a and TM1.b). From the unit's edge it holds a space, a lane kept
 for a VSS shield line, a space, the route, a space and another shield lane,
 and for two nets the same again. A channel for one route is therefore
 7 × 1.64 = 11.48 µm wide, and one for two routes 11 × 1.64 = 18.04 µm. The
-TopMetal1 shield lines themselves, and their check, are not built yet (see
-``signoff/pending``). A Metal5 VSS strip already runs under every channel,
-0.65 µm from the units' bottom plates, and joins the Metal5 ring at both ends.
-We drew it now because without it the top-plate routes and stubs couple to
-the Metal4 tracks of the bottom nets below them. An extraction of
+shield lanes carry the TopMetal1 VSS lines of the next section. A Metal5 VSS
+strip runs under every channel, 0.65 µm from the units' bottom plates, and
+joins the Metal5 ring at both ends. Without it the top-plate routes and stubs
+couple to the Metal4 tracks of the bottom nets below them. An extraction of
 ``caparray_ref`` without the strips (``signoff extract``, during development)
 gave 2.67 fF of wiring capacitance between CU's top and bottom nets and
 12.9 fF between C9's, from which C9's ratio error at tt works out by hand to
@@ -121,6 +124,69 @@ to it through TopVia1. A dummy inside the grid (a grid place left over) ties
 its top plate through TopVia1 onto a Metal5 tab in the shield lane of its
 channel, and its bottom plate to a VSS track.
 
+Shielding
+---------
+
+Every top-plate route is shielded below by Metal5 on VSS and on both sides by
+TopMetal1 lines on VSS, so that its only coupling is to its own capacitors'
+plates and to ground. We use these dimensions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Dimension
+     - Value
+     - Reason
+   * - Shield line width and space to the route
+     - 1.64 µm
+     - TM1.a and TM1.b, the closest that TopMetal1 allows. The lanes of the
+       channel already have this pitch, so the lines cost no area there.
+   * - Metal5 strip beyond each route edge
+     - at least 3.28 µm
+     - One space and one line (TM1.b plus TM1.a), so that the strip runs on
+       under both shield lines and holds their TopVia1. The field of the
+       route's sides then ends on the lines and that of its bottom on the
+       strip, and no edge of the route sees Metal4. In a channel the strip
+       reaches further, to 0.65 µm from the plates (Mn.f plus 50 nm).
+   * - Metal5 beyond a bus's outer line
+     - 0.5 µm
+     - Past the line's TopVia1 with room for TV1.c.
+
+The shield lines in a channel run from the ring's flank line at the top to
+the one at the bottom (with one top net, into the bottom band of the ring).
+Where a stub crosses a line, the line is broken one space above and below the
+stub, and each piece left is tied to the strip by a row of TopVia1. Each bus
+runs between a flank line over the Metal5 ring, broken where the routes come
+in, and an outer line, with an end cap at its left end, all over a Metal5 VSS
+plate joined to the ring. Its port is the bus's end at the right edge of the
+cell, where both lines end too. A unit narrower than its cell (a trimmed
+unit) would leave its stub over the empty part of the cell, so the strip
+reaches in under the stub to 0.65 µm from that unit's bottom plate.
+
+The layout check (``python -m misolt.check``) holds this rule on every array
+in ``views/caparray_table.csv``, from the geometry and the nets it traces.
+
+* Covered. Every part of a top-plate net on TopMetal1 outside the units'
+  plates (the MIM grown by 0.6 µm) lies over Metal5 on VSS, except where a stub
+  crosses the gap between its unit's bottom plate and the strip (within
+  MIM.c plus Mn.f plus 50 nm, 1.25 µm, of the MIM).
+* Flanked. Every vertical edge of such a net beside the units' rows, and every
+  horizontal edge above or below them (the buses), has TopMetal1 on VSS within
+  1.64 µm. The 3.28 µm of an edge next to a junction of two of its own pieces
+  (a stub or route meeting a route or bus) is exempt, because the shield line
+  has its gap there. Stubs, which cross the lines, are held by the first test
+  only.
+
+A shield piece that no TopVia1 ties to VSS is on no net and so counts as
+missing. Two planted patches are [[fault]] entries of
+``signoff/primitives.toml``. ``shield_removed`` drops the Metal5 strip of one
+channel of caparray_ref and ``shield_lines_removed`` draws no TopMetal1 VSS
+line in caparray_ref, and the check must fail on each. ``tests/test_check.py``
+also holds the rule on a drawn route with its lines at 1.64 µm and at
+1.65 µm, with one line missing, and with the strip 1.25 µm and 1.27 µm from
+the plate.
+
 Rows are 1.85 µm apart (two Metal5 enclosures of 0.6 µm and 0.65 µm between
 the plates, above the 0.6 µm of rule Mn.f for wide metal). Column pitch is the
 cell width plus the channel.
@@ -131,7 +197,7 @@ Sweep
 Every cell below is built by ``make gds`` and is a cell of
 ``signoff/primitives.toml``. DRC (the kit's KLayout deck) and LVS (Magic and
 Netgen) passed on each in ``signoff run signoff/primitives.toml`` at commit
-8966b8a, whose verdict was SIGNOFF PASS. Areas are signoff's
+437e5b2, whose verdict was SIGNOFF PASS. Areas are signoff's
 ``CELL.area_um2`` of that run; units and dummies are from the intent files of
 the same build.
 
@@ -151,42 +217,42 @@ the same build.
      - 2 × 1
      - 2
      - 10
-     - 1,271
+     - 1,802
      - pass
    * - caparray_ref
      - CU 1, C1 2.1299, C9 8.869, 12 µm × 12 µm
      - 5 × 3
      - 13
      - 22
-     - 13,071
+     - 13,971
      - pass
    * - caparray_pair
      - A 1, B 1.0037, 12 µm × 12 µm
      - 2 × 1
      - 2
      - 10
-     - 4,287
+     - 4,785
      - pass
    * - caparray_rem
      - CU 1, R98 2.098, R100 2.1, 12 µm × 12 µm
      - 3 × 2
      - 6
      - 14
-     - 8,387
+     - 9,090
      - pass
    * - caparray_large
      - A 99, B 101.5 (two top nets), 6 µm × 6 µm
      - 12 × 17
      - 201
      - 65
-     - 51,317
+     - 54,270
      - pass
    * - caparray_rect
      - A 1, B 3.5, C 5.25, 8 µm × 14 µm
      - 4 × 3
      - 11
      - 19
-     - 9,633
+     - 10,348
      - pass
 
 C1 and C9 are SBLP1's C1 and C9 of the BITAS paper (Table III) against a
@@ -201,7 +267,8 @@ net with 1 V of AC at 1 MHz while every other port sits at an AC ground, in
 one copy of the extracted array per capacitor, and reads the current into the
 top net. The post script (``misolt.measure.caparray``) divides each capacitance
 by that of CU, the capacitor of ratio 1, in the same run. Figures are from the
-signoff run at commit 8966b8a (``build/signoff/primitives/spec/values.csv``).
+signoff run at commit 437e5b2 (``build/signoff/primitives/spec/values.csv``
+and each corner's ``run.log``), with the shielded routing.
 
 .. list-table::
    :header-rows: 1
@@ -215,29 +282,33 @@ signoff run at commit 8966b8a (``build/signoff/primitives/spec/values.csv``).
      - C9 ratio error
      - ratio_error_pct (limit 0.5 %)
    * - tt
-     - 219.36
-     - 467.41
-     - 1941.99
-     - 0.043 %
-     - 0.179 %
-     - 0.179 %
+     - 219.13
+     - 467.10
+     - 1941.55
+     - 0.080 %
+     - 0.100 %
+     - 0.100 %
    * - ss (cap_wcs, 85 °C)
-     - 241.01
-     - 513.45
-     - 2134.01
-     - 0.024 %
-     - 0.163 %
-     - 0.163 %
+     - 240.79
+     - 513.14
+     - 2133.57
+     - 0.057 %
+     - 0.091 %
+     - 0.091 %
    * - ff (cap_bcs, −40 °C)
-     - 197.71
-     - 421.38
-     - 1750.03
-     - 0.067 %
-     - 0.197 %
-     - 0.197 %
+     - 197.49
+     - 421.08
+     - 1749.59
+     - 0.107 %
+     - 0.110 %
+     - 0.110 %
 
-C9 reads low against CU because extraction adds about 1.4 fF between CU's
-nets and only about 1.0 fF per unit between C9's. We take the difference to
+Before the shield lines and the strips under the trimmed units' stubs were
+drawn (commit 8966b8a), C9 read 0.179 % low at tt, C1 0.043 %. The strips
+under the stubs remove most of C9's difference, while C1's trimmed unit now
+reads slightly high. In the earlier layout C9 read low against CU because
+extraction added about 1.4 fF between CU's nets and only about 1.0 fF per
+unit between C9's. We take the difference to
 come from the neighbours: CU stands at the centre among top plates of its own
 net, while most of C9's units stand next to dummies, whose top plates are on
 VSS.
@@ -246,7 +317,7 @@ The same run holds C9 against the cap_cmim formula at the run's corner (CJ of
 cornerCAP.lib times area plus CJSW times perimeter, with the model's
 temperature coefficients), as the row ``cap_hand_check`` (within ±2 %). At tt
 the formula gives 8 × 217.92 fF + 189.35 fF = 1932.71 fF, and the extraction
-1941.99 fF, 0.48 % above it (0.44 % at ss, 0.53 % at ff). A factor of 2 in
+1941.55 fF, 0.46 % above it (0.42 % at ss, 0.51 % at ff, commit 437e5b2). A factor of 2 in
 either direction would read +100 % or −50 %.
 
 Speed
@@ -311,7 +382,7 @@ Crossings
 The corners of the specification pair ss with cap_wcs and ff with cap_bcs.
 The caparray bench was also run once outside CI at the crossings that the
 ranges allow, with ``signoff sim signoff/study/caparray_crossings.toml
-caparray`` at commit df19c97. The ratio error depends on the capacitor corner
+caparray``, last at commit 437e5b2 with the shielded routing. The ratio error depends on the capacitor corner
 only (the MOS corner does not enter a cap_cmim array), and every crossing
 stayed within the limit.
 
@@ -323,20 +394,20 @@ stayed within the limit.
      - ratio_error_pct
      - hand_dev_pct
    * - ss, cap_wcs, 3.0 V, −40 °C
-     - 0.163 %
-     - 0.437 %
+     - 0.092 %
+     - 0.416 %
    * - ff, cap_bcs, 3.0 V, 85 °C
-     - 0.197 %
-     - 0.533 %
+     - 0.110 %
+     - 0.507 %
    * - ss, cap_bcs, 3.0 V, 85 °C
-     - 0.197 %
-     - 0.533 %
+     - 0.110 %
+     - 0.507 %
    * - ff, cap_wcs, 3.6 V, −40 °C
-     - 0.163 %
-     - 0.437 %
+     - 0.092 %
+     - 0.416 %
    * - sf and fs, cap_typ, 3.3 V, 27 °C
-     - 0.179 %
-     - 0.480 %
+     - 0.100 %
+     - 0.457 %
 
 Limits of this version
 ----------------------
@@ -348,5 +419,6 @@ Limits of this version
   (325 µm²) before the rings. The filter's area budget estimates about
   0.30 mm² for about 950 units with dummies, rings and channels, about
   316 µm² a unit.
-* The TopMetal1 shield lines are not drawn yet, and the layout check does not
-  hold the shield rule yet.
+* The shield lines and the bus shields add about 3.8 µm of height for each
+  bus and 3.3 µm of width for the ports. The speed and CI tables above were
+  measured before the shields were drawn.

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -11,6 +12,8 @@ from misolt.layout.caparray import Capacitor as C
 from misolt.layout.caparray import Piece
 from misolt.measure import caparray as measure
 from misolt.measure.caparray import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 NAMES = ["CU", "C1", "C9"]
 REFERENCE = [C("CU", 1, "TOP", "BU"), C("C1", 2.1299, "TOP", "B1"), C("C9", 8.869, "TOP", "B9")]
@@ -87,7 +90,7 @@ def run_main(tmp_path, text=None):
     if text is not None:
         (tmp_path / "run.log").write_text(text)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CAP="typ", SIGNOFF_TEMP="27")
-    return subprocess.run([sys.executable, "-m", "misolt.measure.caparray"], cwd="/work/main",
+    return subprocess.run([sys.executable, "-m", "misolt.measure.caparray"], cwd=ROOT,
                           env=env, capture_output=True, text=True, timeout=60)
 
 
