@@ -48,6 +48,11 @@ def cmim(width, length):
     return Device("cmim", (("l", float(length)), ("w", float(width))))
 
 
+def mos(pcell, width, length, fingers):
+    """An nmosHV or pmosHV of total width w over ng fingers."""
+    return Device(pcell, (("l", float(length)), ("ng", int(fingers)), ("w", float(width))))
+
+
 def ensure(devices, folder=DEFAULT_DIR, kit=None):
     """Draws the devices not yet in folder; returns {device: gds path}."""
     kit = kit or kitmod.load()

@@ -33,6 +33,7 @@ class Kit:
     root: Path
     rules: dict
     layers: dict
+    pcells: dict
 
     def rule(self, key):
         try:
@@ -53,6 +54,18 @@ class Kit:
     @property
     def grid(self):
         return self.rule("grid")
+
+    def pcell_limit(self, key):
+        """A PCell's size limit in um from the kit's PCell table, such as nmosHV_minW."""
+        try:
+            text = str(self.pcells[key]).strip()
+        except KeyError:
+            raise KitError(f"{key} is not in the {self.name} PCell table") from None
+        match = re.fullmatch(r"([0-9.eE+-]+)\s*([unm]?)", text)
+        if not match:
+            raise KitError(f"{key} = {text!r} in the {self.name} PCell table is not a length")
+        scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "": 1e6}[match.group(2)]
+        return round(float(match.group(1)) * scale, 6)
 
 
 def _pdk_root():
@@ -80,14 +93,16 @@ def load(name=KIT_NAME):
     tech = root / "libs.tech" / "klayout" / "tech"
     rule_file = tech / "drc" / "rule_decks" / "sg13g2_tech_default.json"
     lyp = tech / "sg13g2.lyp"
-    for path in (rule_file, lyp):
+    pcell_file = root / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
+    for path in (rule_file, lyp, pcell_file):
         if not path.is_file():
             raise KitError(f"kit file {path} is missing")
     rules = json.loads(rule_file.read_text())["drc_rules"]
     layers = _read_layers(lyp)
     if not layers:
         raise KitError(f"no layers could be read from {lyp}")
-    return Kit(name=name, root=root, rules=rules, layers=layers)
+    pcells = json.loads(pcell_file.read_text())["pcells"]
+    return Kit(name=name, root=root, rules=rules, layers=layers, pcells=pcells)
 
 
 def snap(value, grid=0.005):

@@ -1,0 +1,141 @@
+"""Placement and wiring helpers around the kit's nmosHV and pmosHV PCells.
+
+The PCells draw the fingers with their source/drain contacts and Metal1
+strips, but no gate contact. We read back where they put the strips and the
+gate fingers, join the fingers on a GatPoly bar above the Activ with one row
+of contacts and a Metal1 bar over it, and drop Via1 columns onto the strips.
+"""
+
+from dataclasses import dataclass
+
+import gdstk
+
+from misolt import devices as devmod
+from misolt.kit import snap, snap_down, snap_up
+
+
+class MosError(ValueError):
+    pass
+
+
+Box = tuple
+
+
+def _bbox(polygons):
+    xs = [x for p in polygons for x, _ in p.points]
+    ys = [y for p in polygons for _, y in p.points]
+    return ((min(xs), min(ys)), (max(xs), max(ys)))
+
+
+def shift(box, dx, dy):
+    (x0, y0), (x1, y1) = box
+    return ((snap(x0 + dx), snap(y0 + dy)), (snap(x1 + dx), snap(y1 + dy)))
+
+
+def union(*boxes):
+    return ((min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)),
+            (max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)))
+
+
+def grow(box, amount):
+    (x0, y0), (x1, y1) = box
+    return ((snap(x0 - amount), snap(y0 - amount)), (snap(x1 + amount), snap(y1 + amount)))
+
+
+def rect(cell, box, layer):
+    (x0, y0), (x1, y1) = box
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+    if x1 <= x0 or y1 <= y0:
+        raise MosError(f"empty rectangle {box} on layer {layer}")
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+@dataclass
+class Placed:
+    """One PCell placed at an origin, with its shapes in the top cell's coordinates."""
+    device: devmod.Device
+    cell: gdstk.Cell
+    origin: tuple
+    active: Box         # the channel's Activ
+    strips: list        # source/drain Metal1 strips, left to right
+    gates: list         # GatPoly fingers, left to right
+    extent: Box         # everything the PCell drew
+
+    @property
+    def fingers(self):
+        return len(self.gates)
+
+
+def place(top, device, path, library, kit, origin=(0.0, 0.0)):
+    """Reads a drawn device, places it at origin in top and returns where its parts are."""
+    cell = devmod.load_cell(device, path, library)
+    drawing = lambda name: [p for p in cell.polygons if (p.layer, p.datatype) == kit.layer(name)]
+    actives = drawing("Activ")
+    strips = drawing("Metal1")
+    gates = drawing("GatPoly")
+    if not actives or not gates or len(strips) != len(gates) + 1:
+        raise MosError(f"device {device.name}: expected ng gate fingers and ng + 1 Metal1 strips, "
+                       f"found {len(gates)} and {len(strips)}")
+    dx, dy = snap(origin[0]), snap(origin[1])
+    top.add(gdstk.Reference(cell, (dx, dy)))
+    boxes = lambda polygons: sorted((shift(_bbox([p]), dx, dy) for p in polygons), key=lambda b: b[0][0])
+    extent = shift(_bbox(cell.polygons), dx, dy)
+    return Placed(device, cell, (dx, dy), shift(_bbox(actives), dx, dy), boxes(strips), boxes(gates), extent)
+
+
+def gate_bar(top, placed, kit, left=0.0, right=0.0):
+    """Joins the gate fingers above the Activ on GatPoly with contacts and a Metal1 bar.
+
+    left and right stretch the Metal1 bar beyond the outer fingers, for a via.
+    Returns the Metal1 bar.
+    """
+    poly, cont, metal1 = kit.layer("GatPoly"), kit.layer("Cont"), kit.layer("Metal1")
+    size, space = kit.rule("Cnt_a"), kit.rule("Cnt_b")
+    poly_enclosure = kit.rule("Cnt_d")
+    active_top = placed.active[1][1]
+
+    # The bar stands where the PCell's end caps stop, at least M1.b above the
+    # strips' ends, so the bar's Metal1 keeps its space to them.
+    bottom = snap_up(active_top + max(kit.rule("Gat_c"), kit.rule("M1_b"), kit.rule("Cnt_e") - poly_enclosure))
+    height = snap_up(size + 2 * poly_enclosure)
+    top_edge = snap(bottom + height)
+    x0, x1 = placed.gates[0][0][0], placed.gates[-1][1][0]
+    for (gx0, _), (gx1, gy1) in placed.gates:
+        if gy1 < bottom:
+            rect(top, ((gx0, gy1), (gx1, bottom)), poly)
+    bar = ((x0, bottom), (x1, top_edge))
+    rect(top, bar, poly)
+
+    pitch = size + space
+    usable = x1 - x0 - 2 * poly_enclosure
+    count = int((usable + space) / pitch + 1e-9)
+    if count < 1:
+        raise MosError(f"device {placed.device.name}: no room for a gate contact")
+    start = snap_down(x0 + poly_enclosure + (usable - (count * pitch - space)) / 2)
+    y = snap(bottom + poly_enclosure)
+    for i in range(count):
+        xa = snap(start + i * pitch)
+        rect(top, ((xa, y), (xa + size, y + size)), cont)
+
+    metal = ((snap(x0 - left), bottom), (snap(x1 + right), top_edge))
+    rect(top, metal, metal1)
+    return metal
+
+
+def via_column(top, box, kit):
+    """A column of Via1 centred in box, with the endcaps of Metal1 and Metal2 kept, and Metal1 over box."""
+    via, via_space = kit.rule("V1_a"), kit.rule("V1_b")
+    endcap = max(kit.rule("V1_c1"), kit.rule("Vn_c1"))
+    (x0, y0), (x1, y1) = box
+    pitch = via + via_space
+    usable = y1 - y0 - 2 * endcap
+    count = int((usable + via_space) / pitch + 1e-9)
+    if count < 1 or x1 - x0 < via + 2 * kit.rule("V1_c") - 1e-9:
+        raise MosError(f"no room for a Via1 in {box}")
+    xa = snap_down((x0 + x1 - via) / 2)
+    start = snap_down(y0 + endcap + (usable - (count * pitch - via_space)) / 2)
+    for i in range(count):
+        ya = snap(start + i * pitch)
+        rect(top, ((xa, ya), (xa + via, ya + via)), kit.layer("Via1"))
+    rect(top, box, kit.layer("Metal1"))
+    return count
