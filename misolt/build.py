@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from misolt import devices, kit as kitmod, sweeps
-from misolt.layout import caparray
+from misolt.layout import caparray, guardring, mos, tgate
 
 
 def draw_devices(out_dir):
@@ -13,6 +13,10 @@ def draw_devices(out_dir):
     wanted = set()
     for capacitors, width, length in sweeps.CAPARRAYS.values():
         wanted.update(caparray.needed_devices(capacitors, width, length, kit))
+    for nmos_width, pmos_width, length, fingers in sweeps.TGATES.values():
+        wanted.update(tgate.needed_devices(nmos_width, pmos_width, length, fingers))
+    for _, _, kind, _ in sweeps.GUARDRINGS.values():
+        wanted.update(guardring.needed_devices(kind, kit))
     paths = devices.ensure(wanted, f"{out_dir}/devices", kit)
     print(f"{len(paths)} device variants in {out_dir}/devices")
 
@@ -27,6 +31,24 @@ def build_caparrays(out_dir, names=None):
               f"{intent['width_um']} x {intent['height_um']} um")
 
 
+def build_guardrings(out_dir, names=None):
+    for name, (inner_width, inner_height, kind, width) in sweeps.GUARDRINGS.items():
+        if names and name not in names:
+            continue
+        intent = guardring.build(name, inner_width, inner_height, kind, width=width, out_dir=out_dir,
+                                 probe=True, device_dir=f"{out_dir}/devices")
+        print(f"{name}: {kind} ring {intent['width']} um wide, {intent['width_um']} x {intent['height_um']} um")
+
+
+def build_tgates(out_dir, names=None):
+    for name, (nmos_width, pmos_width, length, fingers) in sweeps.TGATES.items():
+        if names and name not in names:
+            continue
+        intent = tgate.build(name, nmos_width, pmos_width, length, fingers, out_dir=out_dir,
+                             device_dir=f"{out_dir}/devices")
+        print(f"{name}: {intent['width_um']} x {intent['height_um']} um")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build")
@@ -36,8 +58,12 @@ def main(argv=None):
     try:
         draw_devices(args.out)
         if not args.devices_only:
-            build_caparrays(args.out, set(args.cells))
-    except (caparray.CapArrayError, kitmod.KitError, OSError, RuntimeError) as error:
+            names = set(args.cells)
+            build_caparrays(args.out, names)
+            build_guardrings(args.out, names)
+            build_tgates(args.out, names)
+    except (caparray.CapArrayError, guardring.GuardRingError, tgate.TGateError, mos.MosError,
+            kitmod.KitError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -15,3 +15,26 @@ CAPARRAYS = {
 }
 
 REFERENCE = "caparray_ref"
+
+# name: (NMOS width um, PMOS width um, length um, fingers); widths are totals over the fingers
+TGATES = {
+    "tgate_min": (0.3, 0.3, 0.45, 1),
+    "tgate_min_l1": (0.3, 0.3, 1.0, 1),
+    "tgate_w2_f2": (2.0, 5.0, 0.45, 2),
+    "tgate_w6_f3": (6.0, 6.0, 1.0, 3),
+    "tgate_w20_f1": (20.0, 20.0, 0.45, 1),
+    "tgate_w20_f4": (20.0, 20.0, 1.0, 4),
+    # the switch bench's gate: 4 um and 10 um at 0.45 um in two fingers
+    "tgate_ref": (4.0, 10.0, 0.45, 2),
+}
+
+TGATE_REFERENCE = "tgate_ref"
+
+# name: (inner width um, inner height um, kind, ring width um or None for the kind's minimum)
+GUARDRINGS = {
+    "guardring_p_small": (2.0, 2.0, "p", None),
+    "guardring_p_large": (40.0, 40.0, "p", 1.0),
+    "guardring_n_small": (3.0, 3.0, "n", None),
+    "guardring_n_large": (40.0, 40.0, "n", 2.0),
+    "guardring_p_oblong": (60.0, 3.0, "p", 0.5),
+}
