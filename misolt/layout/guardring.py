@@ -186,6 +186,7 @@ def draw(cell, inner, kind, net, kit, width=None, label=True):
 # sweep cells
 
 PROBES = {"p": "nmosHV", "n": "pmosHV"}
+PROBE_PORT = "PROBE"
 MODELS = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
 
 
@@ -197,7 +198,7 @@ def probe_device(kind, kit):
 
 
 def draw_probe(cell, drawn, device, path, library, kit):
-    """Places the probe in the box's lower left corner with every terminal on the ring's Metal1."""
+    """Places the probe in the box's lower left corner, its source, drain and bulk on the ring."""
     from misolt.layout import mos
 
     local = gdstk.Cell("probe")
@@ -217,17 +218,21 @@ def draw_probe(cell, drawn, device, path, library, kit):
         cell.add(polygon.copy().translate(dx, dy))
     cell.add(gdstk.Reference(placed.cell, (dx, dy)))
 
-    # one Metal1 plate over strips, gates and bar, down onto the ring
+    # source, drain and bulk on the ring through one Metal1 plate; the gate bar is the probe's port
     x0, x1 = placed.strips[0][0][0], placed.strips[-1][1][0]
-    plate = ((snap(x0 + dx), drawn.outer[0][1]), (snap(x1 + dx), snap(bar[1][1] + dy)))
+    plate = ((snap(x0 + dx), drawn.outer[0][1]), (snap(x1 + dx), snap(placed.active[1][1] + dy)))
     mos.rect(cell, plate, kit.layer("Metal1"))
+    text = kit.layer("Metal1", "text")
+    (bx0, by0), (bx1, by1) = mos.shift(bar, dx, dy)
+    cell.add(gdstk.Label(PROBE_PORT, (snap((bx0 + bx1) / 2), snap((by0 + by1) / 2)), layer=text[0], texttype=text[1]))
 
 
 def schematic(name, net, kind, probe=None):
-    """The ring's port, and the probe with every pin on it where the cell has one."""
-    circuit = Subcircuit(name, [net], comment=f"{name}: {kind} tap ring on {net}, written by misolt.layout.guardring")
+    """The ring's port, and where the cell has a probe, the probe's gate port and the probe."""
+    ports = [net] if probe is None else [net, PROBE_PORT]
+    circuit = Subcircuit(name, ports, comment=f"{name}: {kind} tap ring on {net}, written by misolt.layout.guardring")
     if probe is not None:
-        circuit.add("MPROBE", MODELS[probe.pcell], (net, net, net, net),
+        circuit.add("MPROBE", MODELS[probe.pcell], (net, PROBE_PORT, net, net),
                     w=format_um(dict(probe.params)["w"]), l=format_um(dict(probe.params)["l"]),
                     ng=str(dict(probe.params)["ng"]))
     return circuit
@@ -241,8 +246,10 @@ def build(name, inner_width, inner_height, kind, net=None, width=None, out_dir="
           kit_name=kitmod.KIT_NAME, probe=False, device_dir=None):
     """Writes GDS, SPICE and intent of one ring around a box at the origin; returns the intent.
 
-    With probe, the box holds the smallest MOS of the ring's kind with every
-    terminal on the ring, because LVS refuses a schematic without a device.
+    With probe, the box holds the smallest MOS of the kind's well with its
+    source, drain and bulk on the ring and its gate on the port PROBE. Sign-off's
+    LVS refuses a schematic without a device, and its extraction a cell whose
+    only net is the substrate's, as a bare p ring's is.
     """
     kit = kitmod.load(kit_name)
     if not isinstance(name, str) or not NAME_PATTERN.match(name):
@@ -254,6 +261,8 @@ def build(name, inner_width, inner_height, kind, net=None, width=None, out_dir="
         net = DEFAULT_NET.get(kind, "VSS")
     inner = ((0.0, 0.0), (inner_width, inner_height))
     validate(inner, kind, net, width, kit)
+    if probe and net == PROBE_PORT:
+        raise GuardRingError(f"net {net!r} is the probe's gate port")
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = gdstk.Cell(name)
