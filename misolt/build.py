@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from misolt import devices, kit as kitmod, sweeps
-from misolt.layout import caparray, guardring, mos, tgate
+from misolt.layout import caparray, guardring, mos, shapes, tgate
 
 
 def draw_devices(out_dir):
@@ -62,7 +62,7 @@ def main(argv=None):
             build_caparrays(args.out, names)
             build_guardrings(args.out, names)
             build_tgates(args.out, names)
-    except (caparray.CapArrayError, guardring.GuardRingError, tgate.TGateError, mos.MosError,
+    except (caparray.CapArrayError, guardring.GuardRingError, tgate.TGateError, mos.MosError, shapes.DrawError,
             kitmod.KitError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

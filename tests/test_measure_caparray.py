@@ -37,9 +37,9 @@ def test_parse_log_reads_every_capacitor():
 
 @pytest.mark.parametrize("text, named", [
     ("cu_ff = 217.92\nc1_ff = 464.2\n", "c9_ff"),
-    ("cu_ff = abc\nc1_ff = 464.2\nc9_ff = 1932.7\n", "'cu_ff = abc'"),
+    ("cu_ff = abc\nc1_ff = 464.2\nc9_ff = 1932.7\n", "cu_ff = 'abc'"),
     ("cu_ff = 217.92\nc1_ff = 464.2\nc1_ff = 464.3\nc9_ff = 1932.7\n", "c1_ff is printed twice"),
-    ("cu_ff = 217.92\nc1_ff = 464.2\nc9_ff = nan\n", "c9_ff = nan is not a positive"),
+    ("cu_ff = 217.92\nc1_ff = 464.2\nc9_ff = nan\n", "c9_ff = nan in the run log is not finite"),
     ("cu_ff = 217.92\nc1_ff = -464.2\nc9_ff = 1932.7\n", "c1_ff = -464.2 is not a positive"),
 ], ids=["missing", "garbled", "twice", "nan", "negative"])
 def test_parse_log_refuses_bad_log(text, named):
@@ -124,4 +124,4 @@ def test_main_fails_without_log(tmp_path):
 def test_main_fails_on_garbled_log(tmp_path):
     result = run_main(tmp_path, "cu_ff = abc\nc1_ff = 464.2\nc9_ff = 1932.7\n")
     assert result.returncode != 0
-    assert "cu_ff = abc" in result.stderr
+    assert "cu_ff = 'abc'" in result.stderr

@@ -177,8 +177,8 @@ def test_decks_use_the_reference_sizes():
 @pytest.mark.parametrize("text, message", [
     ("vt_n = 0.91\ntox_n = 7.4e-9\nv_nmos = 1.64\nv_gate = 1.65\n", "no line 'cov_n = number'"),
     ("vt_n = 0.91\ncov_n = 1.4e-15\ntox_n = 7.4e-9\nv_nmos = 1.64\nv_gate = 1.65\nvt_n = 0.92\n", "vt_n is printed twice"),
-    ("vt_n = O.91\ncov_n = 1.4e-15\ntox_n = 7.4e-9\nv_nmos = 1.64\nv_gate = 1.65\n", "vt_n = 'O.91' is not a number"),
-    ("vt_n = 0.91\ncov_n = 1.4e-15\ntox_n = 7.4e-9\nv_nmos = nan\nv_gate = 1.65\n", "v_nmos = nan is not finite"),
+    ("vt_n = O.91\ncov_n = 1.4e-15\ntox_n = 7.4e-9\nv_nmos = 1.64\nv_gate = 1.65\n", "vt_n = 'O.91' in the ngspice log is not a number"),
+    ("vt_n = 0.91\ncov_n = 1.4e-15\ntox_n = 7.4e-9\nv_nmos = nan\nv_gate = 1.65\n", "v_nmos = nan in the ngspice log is not finite"),
 ], ids=["missing", "twice", "garbled", "nan"])
 def test_bad_log_names_the_value(text, message):
     with pytest.raises(HandError, match=re.escape(message)):

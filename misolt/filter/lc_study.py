@@ -8,7 +8,6 @@ stopband loss, and both are held against the ABCD analysis of prototype.py.
 
 import argparse
 import math
-import re
 import shutil
 import subprocess
 import sys
@@ -17,6 +16,7 @@ from pathlib import Path
 
 from misolt.filter import prototype
 from misolt.filter.prototype import CC052548
+from misolt.measure import read_figures
 
 LIMIT_DB = 0.01
 DECK_NAME = "lc_prototype.sp"
@@ -33,8 +33,6 @@ TOP_FACTOR = 20.0
 CRASH_GUARD_S = 120
 
 KNOWN = {CC052548: "CC 052548 of the BITAS paper, Table III"}
-
-_LINE = re.compile(r"^\s*([a-z_]+)\s*=\s*(.*?)\s*$", re.I)
 
 
 class StudyError(ValueError):
@@ -140,24 +138,7 @@ def write_deck(proto, edge, path):
 
 def parse_log(text):
     """The two figures of an ngspice log; each exactly once and finite."""
-    found = {}
-    for line in text.splitlines():
-        match = _LINE.match(line)
-        if not match or match.group(1).lower() not in FIGURES:
-            continue
-        name, value = match.group(1).lower(), match.group(2)
-        if name in found:
-            raise StudyError(f"{name} is printed twice in the ngspice log")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise StudyError(f"{name} = {value!r} in the ngspice log is not a number") from None
-    for name in FIGURES:
-        if name not in found:
-            raise StudyError(f"no line '{name} = number' in the ngspice log")
-        if not math.isfinite(found[name]):
-            raise StudyError(f"{name} = {found[name]} in the ngspice log is not finite")
-    return Figures(**found)
+    return Figures(**read_figures(text, FIGURES, StudyError, "the ngspice log"))
 
 
 def run(proto, workdir, edge=None):

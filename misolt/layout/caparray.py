@@ -9,7 +9,6 @@ routes in the channels between columns; bottom plates drop through Via4 to
 Metal4 tracks under each row, which Metal3 collectors join at the left edge.
 """
 
-import json
 import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -17,7 +16,7 @@ from pathlib import Path
 import gdstk
 
 from misolt import devices as devmod
-from misolt.layout import guardring
+from misolt.layout import guardring, shapes
 from misolt import kit as kitmod
 from misolt.circuit import NAME_PATTERN, Subcircuit
 from misolt.kit import cmim_capacitance_ff, snap, snap_down, snap_up
@@ -290,14 +289,6 @@ def place(pieces_by_cap, cols, rows):
 
 # geometry
 
-def _rect(cell, box, layer):
-    (x0, y0), (x1, y1) = box
-    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
-    if x1 <= x0 or y1 <= y0:
-        raise CapArrayError(f"empty rectangle {box} on layer {layer}")
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
 def _centred(centre, width):
     """An interval of at least width about centre, on the grid."""
     width = snap_up(width)
@@ -330,7 +321,7 @@ def _via_array(cell, box, layer, size, space, enclosure):
     if not boxes:
         raise CapArrayError(f"no room for a via of layer {layer} in {box}")
     for via in boxes:
-        _rect(cell, via, layer)
+        shapes.rect(cell, via, layer)
     return boxes
 
 
@@ -490,7 +481,7 @@ class _Drawer:
                 tm1 = ((snap(tm1[0][0] + x), snap(tm1[0][1] + y)), (snap(tm1[1][0] + x), snap(tm1[1][1] + y)))
                 if tm1 != ((x + self.top_plates[size][0][0], y + self.top_plates[size][0][1]),
                            (x + self.top_plates[size][1][0], y + self.top_plates[size][1][1])):
-                    _rect(top, tm1, self.L["TopMetal1"])
+                    shapes.rect(top, tm1, self.L["TopMetal1"])
                 cap = None if piece.kind == "dummy" else self.cap_by_name[piece.capacitor]
                 record = {
                     "capacitor": piece.capacitor if cap else None,
@@ -532,7 +523,7 @@ class _Drawer:
         self.ring_inner = ((left, bottom), (right, top))
         width = self.ring_width = 3.0
         self.ring_outer = ((snap(left - width), snap(bottom - width)), (snap(right + width), snap(top + width)))
-        guardring.ring(self.top, self.ring_outer, self.ring_inner, self.L["Metal5"])
+        shapes.ring(self.top, self.ring_outer, self.ring_inner, self.L["Metal5"])
 
         # ring dummies' plates reach the ring
         for unit in self.units:
@@ -547,7 +538,7 @@ class _Drawer:
                 y0 = bottom
             if unit["row"] == self.rows + 1:
                 y1 = top
-            _rect(self.top, ((x0, y0), (x1, y1)), self.L["Metal5"])
+            shapes.rect(self.top, ((x0, y0), (x1, y1)), self.L["Metal5"])
 
         self.top.add(gdstk.Label(VSS, (snap((self.ring_outer[0][0] + left) / 2), snap((bottom + top) / 2)),
                                  layer=self.T["Metal5"][0], texttype=self.T["Metal5"][1]))
@@ -569,7 +560,7 @@ class _Drawer:
             for via, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", None)):
                 _via_array(self.top, box, self.L[via], self.via, self.via_space, self.via_enc)
                 if metal:
-                    _rect(self.top, box, self.L[metal])
+                    shapes.rect(self.top, box, self.L[metal])
 
     def draw_channel_strips(self):
         """Metal5 VSS strips under every channel, joined to the Metal5 ring at both ends."""
@@ -579,7 +570,7 @@ class _Drawer:
                 continue
             x0 = snap(self.column_x[boundary] + self.cell_width + e + self.wide_space)
             x1 = snap(self.column_x[boundary + 1] - e - self.wide_space)
-            _rect(self.top, ((x0, self.ring_inner[0][1]), (x1, self.ring_inner[1][1])), self.L["Metal5"])
+            shapes.rect(self.top, ((x0, self.ring_inner[0][1]), (x1, self.ring_inner[1][1])), self.L["Metal5"])
 
         # A unit narrower than its cell leaves its stub over the empty part of the
         # cell, so the strip reaches in under the stub, one Mn.f gap from the plate.
@@ -596,7 +587,7 @@ class _Drawer:
                 x0 = snap(px1 + self.wide_space)
                 x1 = snap(self.column_x[gcol] + self.cell_width + e + self.wide_space)
             if x1 > x0:
-                _rect(self.top, ((x0, py0), (x1, py1)), self.L["Metal5"])
+                shapes.rect(self.top, ((x0, py0), (x1, py1)), self.L["Metal5"])
 
     def draw_top_routes(self):
         lane = self.lane
@@ -612,9 +603,9 @@ class _Drawer:
             y0, y1 = _centred((ty0 + ty1) / 2, lane)
             from_left = boundary != acol
             if not from_left:
-                _rect(self.top, ((route_x0, y0), (snap((tx0 + tx1) / 2), y1)), self.L["TopMetal1"])
+                shapes.rect(self.top, ((route_x0, y0), (snap((tx0 + tx1) / 2), y1)), self.L["TopMetal1"])
             else:
-                _rect(self.top, ((snap((tx0 + tx1) / 2), y0), (route_x0 + lane, y1)), self.L["TopMetal1"])
+                shapes.rect(self.top, ((snap((tx0 + tx1) / 2), y0), (route_x0 + lane, y1)), self.L["TopMetal1"])
             self.stubs.append((boundary, unit["top"], y0, y1, from_left))
 
         # The first top net leaves at the top edge, the second at the bottom. Each bus
@@ -639,11 +630,11 @@ class _Drawer:
             for boundary, (low, high) in spans.items():
                 x0 = self.lane_x(boundary, self.route_element(boundary, net))
                 y0, y1 = (low, by1) if upward else (by0, high)
-                _rect(self.top, ((x0, y0), (x0 + lane, y1)), self.L["TopMetal1"])
+                shapes.rect(self.top, ((x0, y0), (x0 + lane, y1)), self.L["TopMetal1"])
                 xs.append(x0)
                 self.route_spans[(boundary, net)] = (x0, snap(x0 + lane))
             bus = ((min(xs), by0), (self.port_x, by1))
-            _rect(self.top, bus, self.L["TopMetal1"])
+            shapes.rect(self.top, bus, self.L["TopMetal1"])
             self.buses[net] = (bus, upward, sorted(xs))
             self.top.add(gdstk.Label(net, (snap(self.port_x - lane / 2), snap(by0 + bus_height / 2)),
                                      layer=self.T["TopMetal1"][0], texttype=self.T["TopMetal1"][1]))
@@ -653,7 +644,7 @@ class _Drawer:
         (x0, y0), (x1, y1) = box
         if min(x1 - x0, y1 - y0) < self.tm1 - 1e-9:
             return
-        _rect(self.top, box, self.L["TopMetal1"])
+        shapes.rect(self.top, box, self.L["TopMetal1"])
         self.shield_pieces.append((box, vertical))
 
     def place_shield_vias(self):
@@ -682,7 +673,7 @@ class _Drawer:
                         via = ((c0, vy0), (snap(c0 + size), vy1))
                     else:
                         via = ((vx0, c0), (vx1, snap(c0 + size)))
-                    _rect(self.top, via, self.L["TopVia1"])
+                    shapes.rect(self.top, via, self.L["TopVia1"])
                     self.tv1_boxes.append(via)
 
     @staticmethod
@@ -745,7 +736,7 @@ class _Drawer:
                 m5 = ((snap(left - overhang), snap(rt - w - overhang)), (self.port_x, snap(outer[1] + overhang)))
             else:
                 m5 = ((snap(left - overhang), snap(outer[0] - overhang)), (self.port_x, snap(rb + w + overhang)))
-            _rect(self.top, m5, self.L["Metal5"])
+            shapes.rect(self.top, m5, self.L["Metal5"])
 
     def draw_bottom_routes(self):
         # tracks: one Metal4 track per bottom net present in the row, VSS for inner dummies
@@ -787,19 +778,19 @@ class _Drawer:
         for (grow, net), (y0, y1) in self.tracks.items():
             if net == VSS:
                 x0 = snap(self.ring_outer[0][0] + 0.3)
-                _rect(self.top, ((x0, y0), (right, y1)), self.L["Metal4"])
+                shapes.rect(self.top, ((x0, y0), (right, y1)), self.L["Metal4"])
                 _via_array(self.top, ((x0, y0), (snap(self.ring_inner[0][0] - 0.3), y1)),
                            self.L["Via4"], self.via, self.via_space, self.via_enc)
                 continue
             x0 = self.collectors[net]
-            _rect(self.top, ((x0, y0), (right, y1)), self.L["Metal4"])
+            shapes.rect(self.top, ((x0, y0), (right, y1)), self.L["Metal4"])
             _via_array(self.top, ((x0, y0), (x0 + collector_width, y1)),
                        self.L["Via3"], self.via, self.via_space, self.via_enc)
 
         for net, x0 in self.collectors.items():
             spans = [v for k, v in self.tracks.items() if k[1] == net]
             y0, y1 = min(s[0] for s in spans), max(s[1] for s in spans)
-            _rect(self.top, ((x0, y0), (x0 + collector_width, y1)), self.L["Metal3"])
+            shapes.rect(self.top, ((x0, y0), (x0 + collector_width, y1)), self.L["Metal3"])
             self.top.add(gdstk.Label(net, (snap(x0 + collector_width / 2), snap((y0 + y1) / 2)),
                                      layer=self.T["Metal3"][0], texttype=self.T["Metal3"][1]))
 
@@ -813,8 +804,8 @@ class _Drawer:
 
     def _tv1_tie(self, tm1_box, m5_box):
         """TopMetal1 over Metal5 with a TopVia1 array; both boxes already drawn or drawn here."""
-        _rect(self.top, tm1_box, self.L["TopMetal1"])
-        _rect(self.top, m5_box, self.L["Metal5"])
+        shapes.rect(self.top, tm1_box, self.L["TopMetal1"])
+        shapes.rect(self.top, m5_box, self.L["Metal5"])
         (x0, y0), (x1, y1) = tm1_box
         (mx0, my0), (mx1, my1) = m5_box
         inner = ((max(x0 + self.tv1_tm1, mx0 + self.tv1_m5), max(y0 + self.tv1_tm1, my0 + self.tv1_m5)),
@@ -906,9 +897,4 @@ def build(name, capacitors, unit_width, unit_length, out_dir="build", kit_name=k
         "mim_area_um2": round(sum(u["width"] * u["length"] for u in drawer.units), 3),
     }
 
-    for sub in ("gds", "spice", "intent"):
-        (out_dir / sub).mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out_dir / "gds" / f"{name}.gds"))
-    (out_dir / "spice" / f"{name}.spice").write_text(circuit.spice())
-    (out_dir / "intent" / f"{name}.json").write_text(json.dumps(intent, indent=1) + "\n")
-    return intent
+    return shapes.write_cell(out_dir, name, library, circuit, intent)

@@ -6,7 +6,6 @@ box, so that a PMOS placed in the box shares the well. Every layer of the ring
 keeps the kit's space to the box, and the port is labelled on Metal1.
 """
 
-import json
 import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -15,6 +14,7 @@ import gdstk
 
 from misolt import devices as devmod
 from misolt import kit as kitmod
+from misolt.layout import shapes
 from misolt.circuit import NAME_PATTERN, Subcircuit, format_um
 from misolt.kit import snap, snap_up
 
@@ -35,18 +35,6 @@ class Ring:
     hole: tuple    # inner edge of Activ and Metal1
     outer: tuple   # outer edge of Activ and Metal1
     extent: tuple  # outer edge of everything drawn (pSD or NWell)
-
-
-def ring(cell, outer, inner, layer):
-    """Draws outer minus inner on one layer."""
-    for polygon in gdstk.boolean(gdstk.rectangle(*outer), gdstk.rectangle(*inner), "not",
-                                 layer=layer[0], datatype=layer[1]):
-        cell.add(polygon)
-
-
-def _grow(box, amount):
-    (x0, y0), (x1, y1) = box
-    return ((snap(x0 - amount), snap(y0 - amount)), (snap(x1 + amount), snap(y1 + amount)))
 
 
 def _contacts(cell, outer, inner, kit):
@@ -79,19 +67,19 @@ def _contacts(cell, outer, inner, kit):
 def ptap_ring(cell, outer, inner, kit):
     """Draws a closed p+ tap ring whose Activ fills outer minus inner, with one row of contacts."""
     layer = kit.layer
-    ring(cell, outer, inner, layer("Activ"))
-    ring(cell, outer, inner, layer("Metal1"))
+    shapes.ring(cell, outer, inner, layer("Activ"))
+    shapes.ring(cell, outer, inner, layer("Metal1"))
     psd = kit.rule("pSD_c")
-    ring(cell, _grow(outer, psd), _grow(inner, -psd), layer("pSD"))
+    shapes.ring(cell, shapes.grow(outer, psd), shapes.grow(inner, -psd), layer("pSD"))
     _contacts(cell, outer, inner, kit)
 
 
 def ntap_ring(cell, outer, inner, kit):
     """Draws a closed n+ tap ring (Activ without pSD) with one row of contacts, in an NWell over outer."""
     layer = kit.layer
-    ring(cell, outer, inner, layer("Activ"))
-    ring(cell, outer, inner, layer("Metal1"))
-    well = _grow(outer, kit.rule("NW_e"))
+    shapes.ring(cell, outer, inner, layer("Activ"))
+    shapes.ring(cell, outer, inner, layer("Metal1"))
+    well = shapes.grow(outer, kit.rule("NW_e"))
     cell.add(gdstk.rectangle(*well, layer=layer("NWell")[0], datatype=layer("NWell")[1]))
     _contacts(cell, outer, inner, kit)
 
@@ -169,13 +157,13 @@ def draw(cell, inner, kind, net, kit, width=None, label=True):
     """Draws a closed ring of the given kind around inner into cell; returns its Ring."""
     width = validate(inner, kind, net, width, kit)
     inner = ((snap(inner[0][0]), snap(inner[0][1])), (snap(inner[1][0]), snap(inner[1][1])))
-    hole = _grow(inner, clearance(kind, kit))
-    outer = _grow(hole, width)
+    hole = shapes.grow(inner, clearance(kind, kit))
+    outer = shapes.grow(hole, width)
     if kind == "p":
         ptap_ring(cell, outer, hole, kit)
     else:
         ntap_ring(cell, outer, hole, kit)
-    extent = _grow(outer, margin(kind, kit))
+    extent = shapes.grow(outer, margin(kind, kit))
     if label:
         text = kit.layer("Metal1", "text")
         cell.add(gdstk.Label(net, (snap((outer[0][0] + hole[0][0]) / 2), snap((hole[0][1] + hole[1][1]) / 2)),
@@ -205,9 +193,9 @@ def draw_probe(cell, drawn, device, path, library, kit):
     placed = mos.place(local, device, path, library, kit)
     bar = mos.gate_bar(local, placed, kit)
     tgo = [p for p in placed.cell.polygons if (p.layer, p.datatype) == kit.layer("ThickGateOx")]
-    tgo_box = mos.union(mos._bbox(tgo), mos.grow(((placed.gates[0][0][0], bar[0][1]),
+    tgo_box = shapes.union(shapes.bbox(tgo), shapes.grow(((placed.gates[0][0][0], bar[0][1]),
                                                   (placed.gates[-1][1][0], bar[1][1])), kit.rule("TGO_c")))
-    mos.rect(local, tgo_box, kit.layer("ThickGateOx"))
+    shapes.rect(local, tgo_box, kit.layer("ThickGateOx"))
     (lx0, ly0), (lx1, ly1) = local.bounding_box()
     (ix0, iy0), (ix1, iy1) = drawn.inner
     if lx1 - lx0 > ix1 - ix0 + 1e-9 or ly1 - ly0 > iy1 - iy0 + 1e-9:
@@ -221,9 +209,9 @@ def draw_probe(cell, drawn, device, path, library, kit):
     # source, drain and bulk on the ring through one Metal1 plate; the gate bar is the probe's port
     x0, x1 = placed.strips[0][0][0], placed.strips[-1][1][0]
     plate = ((snap(x0 + dx), drawn.outer[0][1]), (snap(x1 + dx), snap(placed.active[1][1] + dy)))
-    mos.rect(cell, plate, kit.layer("Metal1"))
+    shapes.rect(cell, plate, kit.layer("Metal1"))
     text = kit.layer("Metal1", "text")
-    (bx0, by0), (bx1, by1) = mos.shift(bar, dx, dy)
+    (bx0, by0), (bx1, by1) = shapes.shift(bar, dx, dy)
     cell.add(gdstk.Label(PROBE_PORT, (snap((bx0 + bx1) / 2), snap((by0 + by1) / 2)), layer=text[0], texttype=text[1]))
 
 
@@ -287,10 +275,4 @@ def build(name, inner_width, inner_height, kind, net=None, width=None, out_dir="
         "area_um2": round((x1 - x0) * (y1 - y0), 2),
     }
 
-    out_dir = Path(out_dir)
-    for sub in ("gds", "spice", "intent"):
-        (out_dir / sub).mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out_dir / "gds" / f"{name}.gds"))
-    (out_dir / "spice" / f"{name}.spice").write_text(circuit.spice())
-    (out_dir / "intent" / f"{name}.json").write_text(json.dumps(intent, indent=1) + "\n")
-    return intent
+    return shapes.write_cell(out_dir, name, library, circuit, intent)

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 import gdstk
 
 from misolt import devices as devmod
+from misolt.layout import shapes
 from misolt.kit import snap, snap_down, snap_up
 
 
@@ -19,35 +20,6 @@ class MosError(ValueError):
 
 
 Box = tuple
-
-
-def _bbox(polygons):
-    xs = [x for p in polygons for x, _ in p.points]
-    ys = [y for p in polygons for _, y in p.points]
-    return ((min(xs), min(ys)), (max(xs), max(ys)))
-
-
-def shift(box, dx, dy):
-    (x0, y0), (x1, y1) = box
-    return ((snap(x0 + dx), snap(y0 + dy)), (snap(x1 + dx), snap(y1 + dy)))
-
-
-def union(*boxes):
-    return ((min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)),
-            (max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)))
-
-
-def grow(box, amount):
-    (x0, y0), (x1, y1) = box
-    return ((snap(x0 - amount), snap(y0 - amount)), (snap(x1 + amount), snap(y1 + amount)))
-
-
-def rect(cell, box, layer):
-    (x0, y0), (x1, y1) = box
-    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
-    if x1 <= x0 or y1 <= y0:
-        raise MosError(f"empty rectangle {box} on layer {layer}")
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
 @dataclass
@@ -78,9 +50,9 @@ def place(top, device, path, library, kit, origin=(0.0, 0.0)):
                        f"found {len(gates)} and {len(strips)}")
     dx, dy = snap(origin[0]), snap(origin[1])
     top.add(gdstk.Reference(cell, (dx, dy)))
-    boxes = lambda polygons: sorted((shift(_bbox([p]), dx, dy) for p in polygons), key=lambda b: b[0][0])
-    extent = shift(_bbox(cell.polygons), dx, dy)
-    return Placed(device, cell, (dx, dy), shift(_bbox(actives), dx, dy), boxes(strips), boxes(gates), extent)
+    boxes = lambda polygons: sorted((shapes.shift(shapes.bbox([p]), dx, dy) for p in polygons), key=lambda b: b[0][0])
+    extent = shapes.shift(shapes.bbox(cell.polygons), dx, dy)
+    return Placed(device, cell, (dx, dy), shapes.shift(shapes.bbox(actives), dx, dy), boxes(strips), boxes(gates), extent)
 
 
 def gate_bar(top, placed, kit, left=0.0, right=0.0):
@@ -102,9 +74,9 @@ def gate_bar(top, placed, kit, left=0.0, right=0.0):
     x0, x1 = placed.gates[0][0][0], placed.gates[-1][1][0]
     for (gx0, _), (gx1, gy1) in placed.gates:
         if gy1 < bottom:
-            rect(top, ((gx0, gy1), (gx1, bottom)), poly)
+            shapes.rect(top, ((gx0, gy1), (gx1, bottom)), poly)
     bar = ((x0, bottom), (x1, top_edge))
-    rect(top, bar, poly)
+    shapes.rect(top, bar, poly)
 
     pitch = size + space
     usable = x1 - x0 - 2 * poly_enclosure
@@ -115,10 +87,10 @@ def gate_bar(top, placed, kit, left=0.0, right=0.0):
     y = snap(bottom + poly_enclosure)
     for i in range(count):
         xa = snap(start + i * pitch)
-        rect(top, ((xa, y), (xa + size, y + size)), cont)
+        shapes.rect(top, ((xa, y), (xa + size, y + size)), cont)
 
     metal = ((snap(x0 - left), bottom), (snap(x1 + right), top_edge))
-    rect(top, metal, metal1)
+    shapes.rect(top, metal, metal1)
     return metal
 
 
@@ -136,6 +108,6 @@ def via_column(top, box, kit):
     start = snap_down(y0 + endcap + (usable - (count * pitch - via_space)) / 2)
     for i in range(count):
         ya = snap(start + i * pitch)
-        rect(top, ((xa, ya), (xa + via, ya + via)), kit.layer("Via1"))
-    rect(top, box, kit.layer("Metal1"))
+        shapes.rect(top, ((xa, ya), (xa + via, ya + via)), kit.layer("Via1"))
+    shapes.rect(top, box, kit.layer("Metal1"))
     return count

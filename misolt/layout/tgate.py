@@ -8,7 +8,6 @@ bus below them, and each gate bar leaves its ring on Metal2 at the outer side
 (PH on the left, PHB on the right).
 """
 
-import json
 import math
 from pathlib import Path
 
@@ -18,7 +17,7 @@ from misolt import devices as devmod
 from misolt import kit as kitmod
 from misolt.circuit import NAME_PATTERN, Subcircuit, format_um
 from misolt.kit import snap, snap_up
-from misolt.layout import guardring, mos
+from misolt.layout import guardring, mos, shapes
 
 PORTS = ("A", "B", "PH", "PHB", "VDD", "VSS")
 NMOS, PMOS = "nmosHV", "pmosHV"
@@ -125,7 +124,7 @@ class _Drawer:
         yc = (bar[0][1] + bar[1][1]) / 2
         pad = ((pad_x0, snap(yc - self.m2_width / 2)), (pad_x1, snap(yc - self.m2_width / 2 + self.m2_width)))
         mos.via_column(cell, pad, self.kit)
-        mos.rect(cell, pad, self.L["Metal2"])
+        shapes.rect(cell, pad, self.L["Metal2"])
 
         # via columns on every source/drain strip
         columns = []
@@ -139,10 +138,10 @@ class _Drawer:
 
         # ThickGateOx over the gate bar as well as the device
         tgo = [p for p in placed.cell.polygons if (p.layer, p.datatype) == self.L["ThickGateOx"]]
-        tgo_box = mos.union(mos.shift(mos._bbox(tgo), *placed.origin),
-                            mos.grow(((placed.gates[0][0][0], bar[0][1]), (placed.gates[-1][1][0], bar[1][1])),
+        tgo_box = shapes.union(shapes.shift(shapes.bbox(tgo), *placed.origin),
+                            shapes.grow(((placed.gates[0][0][0], bar[0][1]), (placed.gates[-1][1][0], bar[1][1])),
                                      self.kit.rule("TGO_c")))
-        mos.rect(cell, tgo_box, self.L["ThickGateOx"])
+        shapes.rect(cell, tgo_box, self.L["ThickGateOx"])
         (bx0, by0), (bx1, by1) = cell.bounding_box()
         inner = ((snap(bx0), snap(by0)), (snap(bx1), snap(by1)))
         return {"cell": cell, "placed": placed, "pad": pad, "columns": columns, "inner": inner}
@@ -169,8 +168,8 @@ class _Drawer:
                 top.add(polygon.copy().translate(ox, oy))
             for reference in half["cell"].references:
                 top.add(gdstk.Reference(reference.cell, (reference.origin[0] + ox, reference.origin[1] + oy)))
-            half["inner"] = mos.shift(half["inner"], ox, oy)
-            half["pad"] = mos.shift(half["pad"], ox, oy)
+            half["inner"] = shapes.shift(half["inner"], ox, oy)
+            half["pad"] = shapes.shift(half["pad"], ox, oy)
             half["columns"] = [(snap(x + ox), snap(y0 + oy), snap(y1 + oy)) for x, y0, y1 in half["columns"]]
 
         # rings
@@ -178,7 +177,7 @@ class _Drawer:
             NMOS: guardring.draw(top, n["inner"], "p", self.nets["VSS"], kit),
             PMOS: guardring.draw(top, p["inner"], "n", self.nets["VDD"], kit),
         }
-        extent = mos.union(*(r.extent for r in self.rings.values()))
+        extent = shapes.union(*(r.extent for r in self.rings.values()))
 
         # A and B buses and the strips to them
         a_bus_y0 = snap(extent[1][1] + self.m2_space)
@@ -187,15 +186,15 @@ class _Drawer:
         for half in halves.values():
             for index, (x0, y0, y1) in enumerate(half["columns"]):
                 if index % 2 == 0:
-                    mos.rect(top, ((x0, y0), (snap(x0 + self.m2_width), a_bus_y0)), self.L["Metal2"])
+                    shapes.rect(top, ((x0, y0), (snap(x0 + self.m2_width), a_bus_y0)), self.L["Metal2"])
                     a_xs.append(x0)
                 else:
-                    mos.rect(top, ((x0, b_bus_y1), (snap(x0 + self.m2_width), y1)), self.L["Metal2"])
+                    shapes.rect(top, ((x0, b_bus_y1), (snap(x0 + self.m2_width), y1)), self.L["Metal2"])
                     b_xs.append(x0)
         a_bus = ((min(a_xs), a_bus_y0), (snap(max(a_xs) + self.m2_width), snap(a_bus_y0 + self.bus_height)))
         b_bus = ((min(b_xs), snap(b_bus_y1 - self.bus_height)), (snap(max(b_xs) + self.m2_width), b_bus_y1))
         for net, bus in (("A", a_bus), ("B", b_bus)):
-            mos.rect(top, bus, self.L["Metal2"])
+            shapes.rect(top, bus, self.L["Metal2"])
             self.label(net, bus, "Metal2")
 
         # gate exits to the ports outside the rings
@@ -204,7 +203,7 @@ class _Drawer:
         (pad_x0, py0), (pad_x1, py1) = p["pad"]
         phb = ((pad_x0, py0), (snap(self.rings[PMOS].extent[1][0] + self.port_length), py1))
         for net, line, end in (("PH", ph, 0), ("PHB", phb, 1)):
-            mos.rect(top, line, self.L["Metal2"])
+            shapes.rect(top, line, self.L["Metal2"])
             x = line[end][0]
             x = snap(x + self.port_length / 2) if end == 0 else snap(x - self.port_length / 2)
             self.label(net, ((x, line[0][1]), (x, line[1][1])), "Metal2")
@@ -265,9 +264,4 @@ def build(name, nmos_width, pmos_width, length, fingers, nets=None, out_dir="bui
         "area_um2": round((x1 - x0) * (y1 - y0), 2),
     }
 
-    for sub in ("gds", "spice", "intent"):
-        (out_dir / sub).mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out_dir / "gds" / f"{name}.gds"))
-    (out_dir / "spice" / f"{name}.spice").write_text(circuit.spice())
-    (out_dir / "intent" / f"{name}.json").write_text(json.dumps(intent, indent=1) + "\n")
-    return intent
+    return shapes.write_cell(out_dir, name, library, circuit, intent)

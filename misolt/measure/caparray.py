@@ -6,20 +6,16 @@ measured in the same run, so the capacitor corner cancels. The largest
 capacitor is also held against the cap_cmim formula at the run's corner.
 """
 
-import math
 import os
-import re
 import sys
-from pathlib import Path
 
 from misolt import kit as kitmod
 from misolt import sweeps
 from misolt.layout import caparray
+from misolt.measure import read_figures, run_log
 
 # cmim_core temperature coefficients (capacitors_mod.lib)
 TC1, TC2, TNOM = 3.6e-6, 2e-9, 27.0
-
-_LINE = re.compile(r"^\s*([a-z0-9_]+)_ff\s*=\s*(\S+)\s*$", re.I)
 
 
 class MeasureError(ValueError):
@@ -28,27 +24,12 @@ class MeasureError(ValueError):
 
 def parse_log(text, names):
     """Capacitances in fF by capacitor name; every name exactly once, finite and positive."""
-    found = {}
-    for line in text.splitlines():
-        match = _LINE.match(line)
-        if not match:
-            continue
-        key = match.group(1).lower()
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasureError(f"garbled value in line {line.strip()!r}") from None
-        if key in found:
-            raise MeasureError(f"{key}_ff is printed twice")
-        found[key] = value
+    values = read_figures(text, [f"{name}_ff" for name in names], MeasureError)
     result = {}
     for name in names:
-        key = name.lower()
-        if key not in found:
-            raise MeasureError(f"no line '{key}_ff = number' in the run log")
-        value = found[key]
-        if not math.isfinite(value) or value <= 0:
-            raise MeasureError(f"{key}_ff = {value} is not a positive capacitance")
+        value = values[f"{name}_ff"]
+        if value <= 0:
+            raise MeasureError(f"{name.lower()}_ff = {value} is not a positive capacitance")
         result[name] = value
     return result
 
@@ -86,14 +67,8 @@ def hand_capacitance_ff(pieces, area_factor, temp):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise MeasureError(f"{log} is missing")
     capacitors, width, length = sweeps.CAPARRAYS[sweeps.REFERENCE]
-    measured = parse_log(log.read_text(), [c.name for c in capacitors])
+    measured = parse_log(run_log(MeasureError), [c.name for c in capacitors])
 
     errors = ratio_errors_pct(measured, capacitors)
     for name, value in errors.items():

@@ -7,15 +7,11 @@ at ss the peak lies between the printed points, and the max/min ratio shows
 how flat the gate is.
 """
 
-import math
-import os
-import re
 import sys
-from pathlib import Path
+
+from misolt.measure import read_figures, run_log
 
 FIGURES = ("ron_low_ohm", "ron_mid_ohm", "ron_high_ohm", "ron_peak_ohm")
-
-_LINE = re.compile(r"^\s*(ron_[a-z]+_ohm)\s*=\s*(.*?)\s*$", re.I)
 
 
 class MeasureError(ValueError):
@@ -23,31 +19,11 @@ class MeasureError(ValueError):
 
 
 def parse_log(text):
-    """The on-resistances in ohm by figure name; each exactly once, finite and positive.
-
-    meas prints the peak as 'ron_peak_ohm = VALUE at= WHERE'; only VALUE is read.
-    """
-    found = {}
-    for line in text.splitlines():
-        match = _LINE.match(line)
-        if not match:
-            continue
-        name, value = match.group(1).lower(), match.group(2)
-        if name == "ron_peak_ohm" and " at=" in value:
-            value = value.split(" at=")[0].strip()
-        if name not in FIGURES:
-            continue
-        if name in found:
-            raise MeasureError(f"{name} is printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"{name} = {value!r} is not a number") from None
-    for name in FIGURES:
-        if name not in found:
-            raise MeasureError(f"no line '{name} = number' in the run log")
-        if not math.isfinite(found[name]) or found[name] <= 0:
-            raise MeasureError(f"{name} = {found[name]} is not a positive resistance")
+    """The on-resistances in ohm by figure name; each exactly once, finite and positive."""
+    found = read_figures(text, FIGURES, MeasureError)
+    for name, value in found.items():
+        if value <= 0:
+            raise MeasureError(f"{name} = {value} is not a positive resistance")
     return found
 
 
@@ -67,13 +43,7 @@ def spread(resistances):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise MeasureError(f"{log} is missing")
-    resistances = parse_log(log.read_text())
+    resistances = parse_log(run_log(MeasureError))
 
     print(f"ron_max_ohm = {worst(resistances)[1]:.3f}")
     print(f"ron_spread = {spread(resistances):.5f}")

@@ -10,8 +10,9 @@ checks do not depend on a netlist of the primitive.
 """
 
 import math
-import re
 from dataclasses import dataclass
+
+from misolt.measure import read_figures
 
 EPSILON_0 = 8.8541878128e-12
 # epsroxo of sg13g2_hv_nmos_psp and sg13g2_hv_pmos_psp (sg13g2_moshv_mod.lib)
@@ -48,8 +49,6 @@ SETTLED_AT_S = 190e-9
 GDS_TOLERANCE = 0.02
 SQUARE_LAW_TOLERANCE = 0.25
 CHARGE_FACTOR = 1.5
-
-_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 
 
 class HandError(ValueError):
@@ -119,24 +118,7 @@ def within_factor(value, factor):
 
 def parse_values(text, names):
     """Figures printed as 'name = number', each exactly once and finite."""
-    found = {}
-    for line in text.splitlines():
-        match = _LINE.match(line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        if name in found:
-            raise HandError(f"{name} is printed twice")
-        try:
-            found[name] = float(match.group(2))
-        except ValueError:
-            raise HandError(f"{name} = {match.group(2)!r} is not a number") from None
-    for name in names:
-        if name not in found:
-            raise HandError(f"no line '{name} = number' in the ngspice log")
-        if not math.isfinite(found[name]):
-            raise HandError(f"{name} = {found[name]} is not finite")
-    return found
+    return read_figures(text, names, HandError, "the ngspice log")
 
 
 def _devices(prefix, a, gate_n, gate_p, b, sizes):
