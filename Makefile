@@ -62,3 +62,8 @@ study-prototype: venv
 
 clean:
 	rm -rf $(BUILD)
+
+# coupling from a clock line beside caparray_ref, with and without the shield
+.PHONY: shield-study
+shield-study: venv
+	$(PYTHON) scripts/shield_study.py --out $(BUILD)/study/shield
