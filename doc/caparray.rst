@@ -338,6 +338,114 @@ stayed within the limit.
      - 0.179 %
      - 0.480 %
 
+Shield study
+------------
+
+This study is outside the signed-off benches. We place a clock line CLK beside
+the top edge of ``caparray_ref``, parallel to its top bus, and extract the
+coupling from CLK to the array's nets with and without the shield. The line is
+1 µm wide on Metal3, the clock layer of the filter. As the worse case we also
+draw it on TopMetal1, where TM1.a asks for a width of 1.64 µm. It spans
+the bus with its shield lines and stands 1.64 µm (TM1.b) outside the outermost
+TopMetal1 shape, which in the shielded array is the outer VSS line above the
+bus.
+
+The unshielded array is drawn by a copy of the package with a study patch that
+leaves out the TopMetal1 VSS lines, the Metal5 VSS under the bus and the Metal5
+channel strips. Units, rings, routes and the bus stay where they were, but the
+outermost TopMetal1 shape is then the bus itself, 3.28 µm lower. We therefore
+place the clock line twice in the unshielded array. At the same position as in
+the shielded array it stands 4.92 µm from the bus, so only the shield differs.
+At the same space of 1.64 µm from the outermost shape it stands closer (the
+cells ending in ``_near``).
+
+Each study cell's schematic is the array's subcircuit with CLK added as a port
+that no device touches. Signoff accepts such a port, and at the same commit
+``signoff run signoff/study/shield.toml --only drc`` and ``--only lvs`` passed
+on all six cells.
+
+The figures are from ``make shield-study`` at commit 32d35f4. It runs
+``signoff extract signoff/study/shield.toml`` and sums the capacitors between
+CLK and each port of the extracted netlists, and it runs ``signoff sim
+signoff/study/shield.toml shield --corner tt``, where ``benches/study/shield.sp``
+drives CLK with 1 V of AC at 1 MHz and reads the current into every other
+port. The two methods agree to the printed digits. Shares are taken of the
+unit and of C9 by the cap_cmim formula at tt (see Extracted ratios).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 16 12 10 10 10 10
+
+   * - Cell
+     - Clock line
+     - Shield
+     - Space to the outermost TopMetal1 (µm)
+     - CLK to TOP (fF)
+     - Share of a unit
+     - Share of C9
+     - CLK to VSS (fF)
+   * - shield_on_m3
+     - Metal3
+     - on
+     - 1.64
+     - 0
+     - 0
+     - 0
+     - 14.80
+   * - shield_off_m3
+     - Metal3
+     - off, same position
+     - 4.92
+     - 0.641
+     - 0.29 %
+     - 0.033 %
+     - 11.03
+   * - shield_off_m3_near
+     - Metal3
+     - off, same space
+     - 1.64
+     - 1.413
+     - 0.65 %
+     - 0.073 %
+     - 11.52
+   * - shield_on_tm1
+     - TopMetal1
+     - on
+     - 1.64
+     - 0
+     - 0
+     - 0
+     - 21.91
+   * - shield_off_tm1
+     - TopMetal1
+     - off, same position
+     - 4.92
+     - 4.426
+     - 2.03 %
+     - 0.229 %
+     - 8.83
+   * - shield_off_tm1_near
+     - TopMetal1
+     - off, same space
+     - 1.64
+     - 11.758
+     - 5.40 %
+     - 0.608 %
+     - 7.97
+
+CLK couples to none of the bottom nets BU, B1 and B9 in any cell, because the
+line is far from their tracks and collectors.
+
+Note that the zero with the shield is what Magic computes, not a measured
+absence of coupling. Both shielded netlists hold no capacitor between CLK and
+TOP at all, although signoff's extraction script keeps every coupling
+(``ext2spice cthresh 0``). Magic thus treats the VSS metal between the two as
+a complete shield, and the residual field over the shield line is not
+modelled. It also takes no coupling beyond the kit's side halo of 8 µm. A
+field solver would be needed for the residual. The shield adds capacitance
+from CLK to VSS instead, which the clock driver must carry (21.91 fF against
+8.83 fF on TopMetal1).
+
 Limits of this version
 ----------------------
 
