@@ -76,8 +76,10 @@ def plot(results, path, limit, label):
     for name, ((process, vdd, temp), figures, vin, ron) in results.items():
         vcm = vdd / 2
         line, = axis.plot(vin - vcm, ron, lw=1.3, label=f"{name}, {vdd:g} V, {temp:g} °C")
-        points = [figures[key] for key in tgate.FIGURES]
+        points = [figures[key] for key in ("ron_low_ohm", "ron_mid_ohm", "ron_high_ohm")]
         axis.plot([-0.75, 0.0, 0.75], points, "o", ms=3.5, color=line.get_color())
+        peak = int(np.argmax(ron))
+        axis.plot([vin[peak] - vcm], [ron[peak]], "^", ms=4, color=line.get_color())
     axis.axhline(limit, color="C3", lw=0.8, ls="--")
     axis.text(-0.74, limit * 0.97, f"tgate_ron limit {limit:g} Ω", fontsize=7, color="C3", va="top")
     axis.set_xlim(-0.75, 0.75)
@@ -85,7 +87,7 @@ def plot(results, path, limit, label):
     axis.set_xlabel("input voltage − VDD/2 (V)", fontsize=8)
     axis.set_ylabel("R_on (Ω)", fontsize=8)
     axis.set_title(f"tgate_ref on-resistance, closed, {label}", fontsize=9)
-    axis.text(-0.74, 30, "dots: the bench's three figures", fontsize=7)
+    axis.text(-0.74, 30, "dots: the three points; triangles: the sweep's peak", fontsize=7)
     axis.tick_params(labelsize=7)
     axis.legend(fontsize=7, frameon=False)
     figure.tight_layout()
