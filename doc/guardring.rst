@@ -85,7 +85,7 @@ Sweep
 
 Every cell below is built by ``python -m misolt.build --out build`` and is a
 cell of ``signoff/primitives.toml``. DRC and LVS passed on each in ``signoff
-run signoff/primitives.toml -j 3`` at commit 721d716 on 2026-12-23, whose
+run signoff/primitives.toml`` at commit 3813bb4 on 2026-12-23, whose
 verdict was SIGNOFF PASS. Sizes are from ``views/guardring_table.csv``, areas
 are signoff's ``CELL.area_um2`` of that run.
 

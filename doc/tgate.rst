@@ -93,8 +93,8 @@ Sweep
 
 Every cell below is built by ``python -m misolt.build --out build`` and is a
 cell of ``signoff/primitives.toml``. DRC (the kit's KLayout deck) and LVS
-(Magic and Netgen) passed on each in ``signoff run signoff/primitives.toml -j
-3`` at commit 721d716 on 2026-12-23, whose verdict was SIGNOFF PASS. Sizes are
+(Magic and Netgen) passed on each in ``signoff run signoff/primitives.toml``
+at commit 3813bb4 on 2026-12-23, whose verdict was SIGNOFF PASS. Sizes are
 from ``views/tgate_table.csv``, areas are signoff's ``CELL.area_um2`` of that
 run.
 
@@ -217,7 +217,7 @@ three points.
      - 542.4
 
 The row's figures are from ``signoff run signoff/primitives.toml`` on the
-extracted netlist at commit 1aa6c2d (``build/signoff/primitives/spec/values.csv``),
+extracted netlist at commit 3813bb4 (``build/signoff/primitives/spec/values.csv``),
 whose verdict was SIGNOFF PASS. The three points and the peak, and the plot
 below, are from ``python scripts/tgate_ron_sweep.py --netlist
 build/extracted/tgate_ref.spice`` after ``signoff extract
