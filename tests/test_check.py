@@ -24,6 +24,8 @@ FAULTS = {
     "dummy_removed": "dummy ring",
     "shield_removed": "shield: TOP on TopMetal1 lies over no Metal5 VSS",
     "shield_lines_removed": "shield: TOP has",
+    "unit_moved": "placement: C9 has 2 whole units without a partner",
+    "trimmed_moved": "placement: C1's trimmed unit at (4, 0) is not among the 3 places nearest the centre",
 }
 
 BUILD = """
@@ -122,6 +124,43 @@ def test_planted_fault_fails(reference, planted, fault):
     if fault == "shield_lines_removed":
         # the strips stay, so the route is covered and only the flank test fails
         assert "lies over no Metal5 VSS" not in lines[0]
+
+
+def test_swapped_units_of_two_capacitors_fail(tmp_path, device_dir):
+    # caparray_large, whose counts the swap keeps: only the placement test can see it
+    folder = tmp_path / "swapped"
+    shutil.copytree(ROOT / "misolt", folder / "misolt", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "units_swapped.patch")],
+                   cwd=folder, check=True)
+    script = BUILD.replace("caparray_ref", "caparray_large")
+    done = subprocess.run([sys.executable, "-c", script, str(folder / "out"), str(device_dir)],
+                          cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    table = tmp_path / "caparray_table.csv"
+    table.write_text(views.caparray_table())
+    failed, lines = run(table, folder / "out" / "gds", ("caparray_large",))
+    assert failed == 1
+    assert "placement: A has 3 whole units without a partner" in lines[0]
+    assert "placement: B has 3 whole units without a partner" in lines[0]
+    assert "units in 2 capacitors" not in lines[0]
+
+
+def test_strips_removed_in_every_array_fail(tmp_path, device_dir):
+    folder = tmp_path / "strips"
+    shutil.copytree(ROOT / "misolt", folder / "misolt", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "strips_removed.patch")],
+                   cwd=folder, check=True)
+    script = ("import sys\nfrom misolt import sweeps\nfrom misolt.layout import caparray\n"
+              "for name, (caps, w, l) in sweeps.CAPARRAYS.items():\n"
+              "    caparray.build(name, caps, w, l, out_dir=sys.argv[1], device_dir=sys.argv[2])\n")
+    done = subprocess.run([sys.executable, "-c", script, str(folder / "out"), str(device_dir)],
+                          cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    table = tmp_path / "caparray_table.csv"
+    table.write_text(views.caparray_table())
+    failed, lines = run(table, folder / "out" / "gds", tuple(sweeps.CAPARRAYS))
+    assert failed == len(sweeps.CAPARRAYS), lines
+    assert all("lies over no Metal5 VSS" in line for line in lines), lines
 
 
 def test_planted_fault_fails_on_command_line(reference, planted):
@@ -415,3 +454,113 @@ def test_top_net_without_topmetal1_fails(tmp_path):
     kit = kitmod.load()
     traced = check.Traced(shield_case(tmp_path / "clean.gds"), kit)
     assert check.shield_failures(traced, ["TOP", "TB"], kit) == ["shield: top net TB has no TopMetal1"]
+
+
+# placement rule on drawn places: a 3 x 3 grid of 10 um units at a 20 um pitch
+
+def placed(spots, width=10.0):
+    return [{"x": 20.0 * col, "y": 20.0 * row, "width": width, "length": 10.0} for col, row in spots]
+
+
+GRID_XS = [-20.0, 0.0, 20.0, 40.0, 60.0]
+
+
+def placement(capacitors, counted):
+    array = TableArray("grid", (10.0, 10.0), 3, 3, capacitors)
+    return check.placement_failures(array, counted, GRID_XS, GRID_XS)
+
+
+def test_point_symmetric_pairs_pass():
+    caps = [TableCapacitor("A", 4, "T", "BA", 4, None), TableCapacitor("B", 5, "T", "BB", 5, None)]
+    counted = {"A": placed([(0, 0), (2, 2), (2, 0), (0, 2)]),
+               "B": placed([(1, 1), (0, 1), (2, 1), (1, 0), (1, 2)])}
+    assert placement(caps, counted) == []
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_broken_pair_fails_in_either_order(order):
+    caps = [TableCapacitor("A", 4, "T", "BA", 4, None), TableCapacitor("B", 5, "T", "BB", 5, None)]
+    a = [(0, 0), (2, 2), (2, 0), (1, 2)]   # (1, 2) has no A at its mirror (1, 0)
+    b = [(1, 1), (0, 1), (2, 1), (1, 0), (0, 2)]
+    if order == "reversed":
+        a, b = a[::-1], b[::-1]
+    failures = placement(caps, {"A": placed(a), "B": placed(b)})
+    # B's (1, 0) and (0, 2) face units of A, and its centre unit is the single that its odd count allows
+    assert any("A has 2 whole units without a partner" in f for f in failures), failures
+    assert any("B has 3 whole units without a partner" in f and "allows 1" in f for f in failures), failures
+
+
+def test_odd_single_at_the_centre_passes_and_at_a_corner_fails():
+    caps = [TableCapacitor("A", 1, "T", "BA", 1, None), TableCapacitor("B", 8, "T", "BB", 8, None)]
+    ring = [(0, 0), (2, 2), (1, 0), (1, 2), (2, 0), (0, 2), (0, 1), (2, 1)]
+    assert placement(caps, {"A": placed([(1, 1)]), "B": placed(ring)}) == []
+    swapped = [(1, 1) if spot == (0, 0) else spot for spot in ring]
+    failures = placement(caps, {"A": placed([(0, 0)]), "B": placed(swapped)})
+    # B's unit at the centre and its unit at (2, 2), which lost its partner, are singles too
+    assert "placement: A's unit at (0, 0) is not among the 3 places nearest the centre" in failures
+    assert any("B has 2 whole units without a partner" in f for f in failures), failures
+
+
+@pytest.mark.parametrize("spot, passes", [((1, 1), True), ((0, 1), False)])
+def test_trimmed_unit_next_to_the_centre_only(spot, passes):
+    caps = [TableCapacitor("A", 2.5, "T", "BA", 2, (5.0, 10.0))]
+    counted = {"A": placed([(0, 0), (2, 2)]) + placed([spot], width=5.0)}
+    failures = placement(caps, counted)
+    assert (failures == []) == passes, failures
+
+
+# Mn.f between wide Metal5 plates
+
+def metal5_of(path):
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    region = kdb.Region()
+    for shape in top.begin_shapes_rec(layout.layer(67, 0)).each():
+        region.insert(shape.shape().polygon.transformed(shape.trans()))
+    return region, layout.dbu
+
+
+def load_case():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("mn_f_wide_plates", ROOT / "tests" / "cases" / "mn_f_wide_plates.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("gap, offset, width, passes", [
+    (0.3, 0.0, 13.2, False),     # the case the kit's deck let through
+    (0.595, 0.0, 13.2, False),   # just below Mn.f
+    (0.6, 0.0, 13.2, True),
+    (0.3, 3.5, 13.2, True),      # parallel run 9.7 um, not more than 10 um
+    (0.3, 3.0, 13.2, False),     # parallel run 10.2 um
+    (0.3, 0.0, 9.9, True),       # plates of 9.9 um are not wide
+])
+def test_wide_metal5_space(tmp_path, gap, offset, width, passes):
+    kit = kitmod.load()
+    path = load_case().write(tmp_path / "case.gds", gap=gap, offset=offset, width=width)
+    region, dbu = metal5_of(path)
+    failures = check.wide_metal5_failures(region, dbu, kit)
+    assert (failures == []) == passes, failures
+    if not passes:
+        assert failures[0].startswith(f"Mn.f: 1 place(s) where wide Metal5 stands {gap:.3f} um")
+
+
+def test_kit_drc_reports_mn_f_on_the_case(tmp_path):
+    # A run that gives no verdict fails here; only the kit deck's known miss is listed.
+    path = load_case().write(tmp_path / "mn_f_case.gds")
+    (tmp_path / "mn_f_case.spice").write_text(".subckt mn_f_case A\n.ends\n")
+    config = tmp_path / "mn_f_case_drc.toml"
+    config.write_text('include = "signoff/primitives.limits.toml"\n[library]\ncells = ["mn_f_case"]\n'
+                      f'layout = "{tmp_path}/{{cell}}.gds"\nschematic = "{tmp_path}/{{cell}}.spice"\n')
+    done = subprocess.run(["signoff", "run", str(config), "--only", "drc"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=600)
+    assert path.is_file()
+    assert "SIGNOFF PARTIAL" in done.stdout or "SIGNOFF FAIL" in done.stdout, done.stdout + done.stderr
+    assert " drc " in done.stdout, done.stdout
+    if "Mn.f" not in done.stdout:
+        pytest.xfail("tool: the kit's DRC deck, as signoff run runs it, reports no Mn.f between the two "
+                     "plates; listed in signoff/pending as kitdrc:mn_f")
+    assert "FAIL  drc" in done.stdout, done.stdout

@@ -279,6 +279,94 @@ def shield_failures(traced, top_nets, kit):
     return failures
 
 
+def placement_failures(array, counted, xs, ys):
+    """The placement rule of the datasheet, section Placement, against the committed table.
+
+    Every whole unit of a capacitor has a whole unit of the same capacitor at
+    its mirror place about the array centre, except the one unit that an odd
+    count of the table leaves over. That unit, every trimmed or enlarged unit
+    and a unit at the centre itself are singles, and every single stands among
+    the places nearest the centre, as many places as there are singles.
+    """
+    failures = []
+    cols, rows = xs[1:-1], ys[1:-1]
+    if len(cols) != array.cols or len(rows) != array.rows:
+        return failures  # the dummy-ring test reports a wrong grid
+
+    def place(unit):
+        col = min(range(len(cols)), key=lambda k: abs(cols[k] - unit["x"]))
+        row = min(range(len(rows)), key=lambda k: abs(rows[k] - unit["y"]))
+        return col, row
+
+    cc, cr = (len(cols) - 1) / 2, (len(rows) - 1) / 2
+    singles = []
+    uw, ul = array.unit
+    for c in array.capacitors:
+        whole = {}
+        for u in counted[c.name]:
+            if _close(u["width"], uw) and _close(u["length"], ul):
+                whole.setdefault(place(u), 0)
+                whole[place(u)] += 1
+            else:
+                singles.append((c.name, "trimmed unit", place(u)))
+        unpaired = []
+        for (col, row), count in sorted(whole.items()):
+            mirror = (len(cols) - 1 - col, len(rows) - 1 - row)
+            if mirror == (col, row):
+                unpaired.append((col, row))
+            elif mirror not in whole:
+                unpaired.append((col, row))
+        allowed = c.whole_units % 2
+        if len(unpaired) > allowed:
+            shown = ", ".join(f"({col}, {row})" for col, row in unpaired[:4])
+            failures.append(f"placement: {c.name} has {len(unpaired)} whole units without a partner at their "
+                            f"mirror place, the table's count allows {allowed}: {shown}")
+        singles += [(c.name, "unit", spot) for spot in unpaired]
+
+    if singles:
+        distance = {(col, row): round((col - cc) ** 2 + (row - cr) ** 2, 9)
+                    for col in range(len(cols)) for row in range(len(rows))}
+        ranked = sorted(distance.values())
+        reach = ranked[min(len(singles), len(ranked)) - 1]
+        for name, kind, spot in singles:
+            if distance[spot] > reach:
+                failures.append(f"placement: {name}'s {kind} at {spot} is not among the {len(singles)} places "
+                                f"nearest the centre")
+    return failures
+
+
+def wide_metal5_failures(metal5, dbu, kit):
+    """Mn.f on Metal5: parts wider than Mn.f_w keep Mn.f from other Metal5 over a run of more than Mn.f_cr.
+
+    The kit's DRC deck, as sign-off runs it, does not report this case (the
+    datasheet, section Placement), so the check holds it itself.
+    """
+    space = round(kit.rule("Mn_f") / dbu)
+    wide_width = round(kit.rule("Mn_f_w") / dbu)
+    run = round(kit.rule("Mn_f_cr") / dbu)
+    metal = kdb.Region()
+    metal.insert(metal5.merged())
+    metal.merge()
+    # an opening by just under half the width keeps exactly the parts wider than it
+    half = (wide_width + 1) // 2
+    wide = metal.sized(-half).sized(half) & metal
+    if wide.is_empty():
+        return []
+    pairs = metal.space_check(space, False, kdb.Metrics.Projection, None, run + 1)
+    found = []
+    for pair in pairs.each():
+        if not wide.interacting(kdb.Edges([pair.first])).is_empty() or \
+                not wide.interacting(kdb.Edges([pair.second])).is_empty():
+            found.append(pair)
+    if not found:
+        return []
+    first = min(found, key=lambda p: (p.first.p1.x, p.first.p1.y))
+    gap = first.distance() * dbu
+    return [f"Mn.f: {len(found)} place(s) where wide Metal5 stands {gap:.3f} um from other Metal5 over more "
+            f"than {kit.rule('Mn_f_cr')} um, below {kit.rule('Mn_f')} um, first at "
+            f"({first.first.p1.x * dbu:.3f}, {first.first.p1.y * dbu:.3f})"]
+
+
 def check_array(array, gds, kit):
     """Returns a list of failures (empty when the array passes) and a summary."""
     traced = Traced(gds, kit)
@@ -361,6 +449,10 @@ def check_array(array, gds, kit):
         if dx > pitch_x / 2 + GRID or dy > pitch_y / 2 + GRID:
             failures.append(f"{c.name}'s centroid lies ({dx:.3f}, {dy:.3f}) um from the centre, more than half "
                             f"a pitch ({pitch_x / 2:.3f}, {pitch_y / 2:.3f})")
+
+    # placement and wide-metal space
+    failures += placement_failures(array, counted, xs, ys)
+    failures += wide_metal5_failures(traced.layers["Metal5"], traced.dbu, kit)
 
     # shield
     top_nets = []

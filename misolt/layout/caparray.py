@@ -600,7 +600,10 @@ class _Drawer:
             element = self.route_element(boundary, unit["top"])
             route_x0 = self.lane_x(boundary, element)
             (tx0, ty0), (tx1, ty1) = unit["tm1"]
-            y0, y1 = _centred((ty0 + ty1) / 2, lane)
+            # The stub runs along the top of the plate, so that no bottom-plate track
+            # lies under the gap it crosses between the plate and the strip.
+            y1 = snap(ty1)
+            y0 = snap(y1 - lane)
             from_left = boundary != acol
             if not from_left:
                 shapes.rect(self.top, ((route_x0, y0), (snap((tx0 + tx1) / 2), y1)), self.L["TopMetal1"])
@@ -753,16 +756,33 @@ class _Drawer:
             nets = [n for n in order if n in nets]
             ylo = self.row_y[grow] + (self.cell_length - self.unit_length) / 2 - e + self.via_enc
             yhi = self.row_y[grow] + (self.cell_length + self.unit_length) / 2 + e - self.via_enc
-            height = yhi - ylo
-            width = min(1.5, (height - (len(nets) - 1) * track_space) / len(nets))
-            width = snap_down(width)
-            if width < self.via + 2 * self.via_enc:
-                raise CapArrayError(f"array {self.name}: no room for {len(nets)} bottom tracks in row {grow}")
-            used = len(nets) * width + (len(nets) - 1) * track_space
-            y = snap_down(ylo + (height - used) / 2)
-            for net in nets:
-                self.tracks[(grow, net)] = (y, snap(y + width))
-                y = snap(y + width + track_space)
+            row_top = self.row_y[grow] + self.cell_length
+            # The tracks keep clear of the stubs' band, so that the gap each stub crosses
+            # between its plate and the strip has no bottom-plate track under it; a
+            # track there would add wiring that does not scale with its net's units.
+            half_gap = (self.row_pitch - self.cell_length) / 2
+            stubs = [(y0, y1) for _, _, y0, y1, _ in self.stubs
+                     if y1 > self.row_y[grow] - half_gap and y0 < row_top + half_gap]
+            free = self._open((ylo, yhi), [(y0 - track_space, y1 + track_space) for y0, y1 in stubs])
+            least = self.via + 2 * self.via_enc
+            room = [int((end - start + track_space) / (least + track_space) + 1e-9) for start, end in free]
+            if sum(room) < len(nets):
+                raise CapArrayError(
+                    f"array {self.name}: row {grow} needs {len(nets)} bottom-plate tracks clear of the top-plate "
+                    f"stubs and has room for {sum(room)} at a unit length of {self.unit_length} um; give fewer "
+                    f"bottom nets a row or a unit of at least "
+                    f"{snap_up(self.unit_length + (len(nets) - sum(room)) * (least + track_space))} um")
+            left = list(nets)
+            for (start, end), count in zip(free, room):
+                here, left = left[:count], left[count:]
+                if not here:
+                    continue
+                width = snap_down(min(1.5, (end - start - (len(here) - 1) * track_space) / len(here)))
+                used = len(here) * width + (len(here) - 1) * track_space
+                y = snap_down(start + (end - start - used) / 2)
+                for net in here:
+                    self.tracks[(grow, net)] = (y, snap(y + width))
+                    y = snap(y + width + track_space)
 
         # collectors on Metal3 left of the rings, one per signal net
         signal_nets = [n for n in order if n != VSS and any(k[1] == n for k in self.tracks)]
