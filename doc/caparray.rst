@@ -66,8 +66,12 @@ Parameters
        that number of units.
    * - unit width and length
      - At least MIM.a (1.14 µm) each, an area of at least MIM.f (1.3 µm²)
-       and at most MIM.g (5625 µm²), on the 5 nm grid. The smallest legal
-       square unit is therefore 1.145 µm.
+       and at most MIM.g (5625 µm²), on the 5 nm grid. The unit must also
+       be long enough for the bottom-plate tracks of each row to pass clear
+       of the stubs (see Routing). The generator refuses a shorter unit with
+       an error that names the row, the tracks it needs and the unit length
+       that would hold them. For two capacitors on one bottom net the
+       smallest square unit that holds its track is 1.715 µm.
    * - top nets
      - At most two per array. A top net may not be VSS or another
        capacitor's bottom net.
@@ -96,7 +100,8 @@ Routing
 -------
 
 Top plates are joined on TopMetal1. Every unit reaches a vertical route in the
-channel beside its column through a stub 1.64 µm wide. With one top net the
+channel beside its column through a stub 1.64 µm wide, which runs along the
+top of the unit's TopMetal1 plate. With one top net the
 left half of the columns uses the channel on its left, the right half the
 channel on its right; with two top nets the first net always goes left and the
 second right, so the two routes in a channel never cross. The first net's
@@ -187,9 +192,58 @@ also holds the rule on a drawn route with its lines at 1.64 µm and at
 1.65 µm, with one line missing, and with the strip 1.25 µm and 1.27 µm from
 the plate.
 
+Between its plate and the strip every stub crosses a gap of 0.65 µm (Mn.f
+plus 50 nm) with no Metal5 under it. A bottom-plate track under that gap
+would couple to the top net there, once for every stub of the row, however
+few of the row's units belong to the track's capacitor. That wiring does not
+scale with a capacitor's units, and at small units it was the largest part of
+the ratio error (see Small units). Each row's Metal4 tracks therefore keep
+0.3 µm clear of the band of every stub in the row, below it or above it, and
+the tracks get the room that is left. Where that room holds fewer tracks than
+the row needs, the generator refuses the array.
+
 Rows are 1.85 µm apart (two Metal5 enclosures of 0.6 µm and 0.65 µm between
 the plates, above the 0.6 µm of rule Mn.f for wide metal). Column pitch is the
 cell width plus the channel.
+
+Placement
+---------
+
+The layout check holds every array to these placement rules, from the
+geometry against the committed table ``views/caparray_table.csv``.
+
+* Common centroid. Each capacitor's centroid lies within half the central
+  pitch of the array centre in x and in y.
+* Point symmetry. Every whole unit of a capacitor has a whole unit of the
+  same capacitor at its mirror place about the array centre. Only one unit
+  may lack its partner, and only where the table gives the capacitor an odd
+  number of whole units.
+* Singles at the centre. That unit, every trimmed or enlarged unit and a unit
+  that stands at the centre itself are singles. Every single stands among the
+  places nearest the centre, as many places as there are singles, with the
+  distance counted in grid places.
+* Mn.f. Metal5 wider than 10 µm keeps 0.6 µm from other Metal5 over a
+  parallel run of more than 10 µm. The kit's DRC deck, as ``signoff run`` runs
+  it, reported nothing for two Metal5 plates 13.2 µm wide 0.3 µm apart over a
+  13.2 µm run (``tests/cases/mn_f_wide_plates.py``), so the check holds this
+  rule itself, and the miss is a row of ``signoff/pending`` whose reason
+  starts with 'tool:'. Our arrays keep 0.65 µm between plates.
+
+The point-symmetry test replaced nothing. It catches what the centroid test
+lets through because its allowance of half a pitch is wide. Two units of
+different capacitors swapped in caparray_large moved a centroid by only
+(2.06, 1.19) µm, and a unit of C9 in caparray_ref moved to a free place by
+1.56 µm, both inside the allowance. Three planted patches are [[fault]]
+entries of ``signoff/primitives.toml``. ``units_swapped`` swaps a unit of A
+and one of B in caparray_large, ``unit_moved`` moves the unit of C9 at
+place (0, 1) of caparray_ref to the free place (0, 2), and ``trimmed_moved``
+moves C1's trimmed unit from beside the centre to the free place (4, 0). The
+check fails on each. ``tests/test_check.py`` also holds the rules on drawn
+grids (pairs in both orders, a single at the centre and at a corner, a
+trimmed unit next to the centre and one place out), and the Mn.f test at
+0.3, 0.595 and 0.6 µm, at parallel runs of 9.7 and 10.2 µm and at plates of
+9.9 µm. A patch that drops the Metal5 strips in every array
+(``strips_removed``) must fail the shield test on every array of the sweep.
 
 Sweep
 -----
@@ -197,7 +251,7 @@ Sweep
 Every cell below is built by ``make gds`` and is a cell of
 ``signoff/primitives.toml``. DRC (the kit's KLayout deck) and LVS (Magic and
 Netgen) passed on each in ``signoff run signoff/primitives.toml`` at commit
-437e5b2, whose verdict was SIGNOFF PASS. Areas are signoff's
+c67cc91, whose verdict was SIGNOFF PASS. Areas are signoff's
 ``CELL.area_um2`` of that run; units and dummies are from the intent files of
 the same build.
 
@@ -213,11 +267,11 @@ the same build.
      - Area (µm²)
      - DRC, LVS
    * - caparray_min
-     - A 1, B 1 (two top nets), 1.145 µm × 1.145 µm
+     - A 1, B 1 (two top nets), 1.715 µm × 1.715 µm
      - 2 × 1
      - 2
      - 10
-     - 1,802
+     - 1,895
      - pass
    * - caparray_ref
      - CU 1, C1 2.1299, C9 8.869, 12 µm × 12 µm
@@ -247,6 +301,13 @@ the same build.
      - 65
      - 54,270
      - pass
+   * - caparray_small
+     - U 1, K 12, F 6.3966, 3 µm × 3 µm
+     - 4 × 5
+     - 20
+     - 22
+     - 4,092
+     - pass
    * - caparray_rect
      - A 1, B 3.5, C 5.25, 8 µm × 14 µm
      - 4 × 3
@@ -262,13 +323,57 @@ holds a dummy, which is counted with the ring's.
 Extracted ratios
 ----------------
 
-The ``caparray`` bench (``benches/caparray.sp``) drives one capacitor's bottom
-net with 1 V of AC at 1 MHz while every other port sits at an AC ground, in
-one copy of the extracted array per capacitor, and reads the current into the
-top net. The post script (``misolt.measure.caparray``) divides each capacitance
-by that of CU, the capacitor of ratio 1, in the same run. Figures are from the
-signoff run at commit 437e5b2 (``build/signoff/primitives/spec/values.csv``
-and each corner's ``run.log``), with the shielded routing.
+Every array of the sweep has a bench of its own. Its deck
+(``benches/caparray.sp`` for caparray_ref, ``benches/ARRAY.sp`` for the
+others, written by ``python -m misolt.measure.caparray --write-decks benches``
+from the sweep) drives one capacitor's bottom net with 1 V of AC at 1 MHz while
+every other port sits at an AC ground, in one copy of the extracted array per
+capacitor, and reads the current into that capacitor's top net. The post
+script (``misolt.measure.caparray ARRAY``) holds each capacitance against that
+of the capacitor of the smallest ratio (the first of equals) in the same run.
+The reference array's figure is the locked row ``cap_ratio_error``, every
+other array's a row of the project's own with the same limit of 0.5 %.
+
+.. list-table:: Largest ratio error of each array (limit 0.5 %)
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Array
+     - tt
+     - ss (cap_wcs, 85 °C)
+     - ff (cap_bcs, −40 °C)
+   * - caparray_ref
+     - 0.095 %
+     - 0.087 %
+     - 0.104 %
+   * - caparray_min
+     - 0.173 %
+     - 0.159 %
+     - 0.190 %
+   * - caparray_pair
+     - 0.001 %
+     - 0.002 %
+     - 0.001 %
+   * - caparray_rem
+     - 0.108 %
+     - 0.081 %
+     - 0.142 %
+   * - caparray_large
+     - 0.025 %
+     - 0.023 %
+     - 0.028 %
+   * - caparray_small
+     - 0.218 %
+     - 0.199 %
+     - 0.240 %
+   * - caparray_rect
+     - 0.034 %
+     - 0.023 %
+     - 0.048 %
+
+These figures, and the reference array's capacitances below, are from the
+signoff run at commit c67cc91 (``build/signoff/primitives/spec/values.csv``
+and each corner's ``run.log``).
 
 .. list-table::
    :header-rows: 1
@@ -282,26 +387,26 @@ and each corner's ``run.log``), with the shielded routing.
      - C9 ratio error
      - ratio_error_pct (limit 0.5 %)
    * - tt
-     - 219.13
-     - 467.10
-     - 1941.55
-     - 0.080 %
-     - 0.100 %
-     - 0.100 %
+     - 219.11
+     - 467.02
+     - 1941.43
+     - 0.08 %
+     - 0.095 %
+     - 0.095 %
    * - ss (cap_wcs, 85 °C)
-     - 240.79
-     - 513.14
-     - 2133.57
-     - 0.057 %
-     - 0.091 %
-     - 0.091 %
+     - 240.76
+     - 513.06
+     - 2133.44
+     - 0.06 %
+     - 0.087 %
+     - 0.087 %
    * - ff (cap_bcs, −40 °C)
-     - 197.49
-     - 421.08
-     - 1749.59
-     - 0.107 %
-     - 0.110 %
-     - 0.110 %
+     - 197.46
+     - 421.00
+     - 1749.47
+     - 0.11 %
+     - 0.104 %
+     - 0.104 %
 
 Before the shield lines and the strips under the trimmed units' stubs were
 drawn (commit 8966b8a), C9 read 0.179 % low at tt, C1 0.043 %. The strips
@@ -317,7 +422,51 @@ The same run holds C9 against the cap_cmim formula at the run's corner (CJ of
 cornerCAP.lib times area plus CJSW times perimeter, with the model's
 temperature coefficients), as the row ``cap_hand_check`` (within ±2 %). At tt
 the formula gives 8 × 217.92 fF + 189.35 fF = 1932.71 fF, and the extraction
-1941.55 fF, 0.46 % above it (0.42 % at ss, 0.51 % at ff, commit 437e5b2). A factor of 2 in
+1941.43 fF, 0.45 % above it (0.41 % at ss, 0.50 % at ff, commit c67cc91).
+
+Small units
+-----------
+
+An array of U 1, K 12 and F 6.3966 on one top net at a 2.37 µm unit read K
+0.54 % below U at tt, 0.49 % at ss and 0.60 % at ff in the signoff run of the
+array with its stubs across the middle of the plates (the shielded routing of
+commit 3813bb4 with this array added to the sweep). K's units share a track
+with two others in each row, while U's track serves U alone, and each track
+took the same wiring from the stubs' gaps above it. The same array at other
+units (``signoff sim`` at tt on a study configuration in build/) showed that
+the error did not simply shrink with the unit.
+
+.. list-table:: K's ratio error against U at tt, before and after the tracks keep clear of the stubs
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Unit
+     - Tracks under the stubs' gaps
+     - Tracks clear of the stubs
+   * - 2.37 µm
+     - −0.54 %
+     - refused (row 2 needs 3 tracks and has room for 2; at least 2.96 µm)
+   * - 3 µm
+     - −0.33 %
+     - −0.22 %
+   * - 4 µm
+     - −0.37 %
+     - −0.11 %
+   * - 5 µm
+     - −0.37 %
+     - −0.33 %
+   * - 6 µm
+     - −0.23 %
+     - −0.06 %
+
+We read what is left as coming mostly from the neighbours. A study with a
+bottom net per unit (19 units of 2.37 µm on one top net) read each unit
+0.02 fF higher for each vertical neighbour whose top plate is on the top net
+rather than on VSS, about 0.2 % of the unit. The 5 µm unit, whose PCell draws
+its top plate 0.02 µm past its MIM, kept most of its error, and we have not
+found why. The sweep now holds the array at 3 µm (caparray_small), the smallest
+unit at which its rows have room for their tracks, and every array's bench
+stays within 0.25 % at every corner. A factor of 2 in
 either direction would read +100 % or −50 %.
 
 Speed
@@ -522,6 +671,8 @@ Limits of this version
 
 * At most two top nets per array. The filter's arrays may need three; that
   case is listed in ``signoff/pending``.
+* The shield study ran at commit 32d35f4, before the stubs moved to the top
+  of their plates and the tracks out from under them.
 * Channels take a whole lane set for every column. At a 12 µm unit, one top
   net and the 1.85 µm row gap, a unit costs about 23.5 µm × 13.85 µm
   (325 µm²) before the rings. The filter's area budget estimates about
