@@ -139,3 +139,33 @@ def test_model_refuses_frequency_outside_band():
         model.response([600e3])
     with pytest.raises(ModelError, match="non-empty finite"):
         model.simulate([1.0, math.nan])
+
+
+def test_finite_gain_by_hand_on_one_integrator():
+    # a lossy integrator C (1 - q) y = -c y + u with c = 1, C = 1: ideal DC gain 1 / c = 1.
+    # With gain A the virtual ground holds -y/A, which adds (2 + C (1 - q)) y / A (two switched
+    # branches of 1, the damping and the input), so at DC y (1 + 2/A) = u and the gain is A / (A + 2).
+    net = Network({"A": 1.0}, (Branch("A", "A", 1.0, "direct", -1), Branch("A", "VIN", 1.0, "direct", +1)),
+                  output="A")
+    for gain in (10.0, 1000.0):
+        model = ZModel(net, 1e3, gain=gain)
+        assert model.dc_gain() == pytest.approx(gain / (gain + 2), rel=1e-12)
+    assert net.vg_weights("A") == (2.0, 1.0)
+
+
+def test_injection_into_one_integrator_by_hand():
+    # the same integrator with a charge w injected: (2 - q) y = w, so 1 at DC and 1/3 at fs/2
+    net = Network({"A": 1.0}, (Branch("A", "A", 1.0, "direct", -1), Branch("A", "VIN", 1.0, "direct", +1)),
+                  output="A")
+    model = ZModel(net, 1e3)
+    response = model.injection_response([0.0, 500.0], "A")[0]
+    assert response == pytest.approx([1.0, 1 / 3], abs=1e-12)
+    # a voltage at the virtual ground comes in through (2 + 1 (1 - q)): 2 / 1 at DC and (2 + 2) / 3 at fs/2
+    response = model.injection_response([0.0, 500.0], "A", net.vg_weights("A"))[0]
+    assert response == pytest.approx([2.0, 4 / 3], abs=1e-12)
+
+
+@pytest.mark.parametrize("gain", [0, -1e3, math.inf, "1e3"])
+def test_bad_gain_is_refused(gain):
+    with pytest.raises(ModelError, match="gain"):
+        ZModel(zmodel.ladder(bitas.alphas(CC052548, 0.3)), 1e6, gain=gain)

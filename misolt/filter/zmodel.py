@@ -69,6 +69,23 @@ class Network:
     def order(self):
         return tuple(self.integrators)
 
+    def vg_weights(self, name):
+        """(switched, held) sums of the capacitors at integrator name's virtual ground.
+
+        A voltage e at the virtual ground (the OTA's input noise, or -y/A of a
+        finite gain A) enters the integrator's charge balance as
+        (switched + held (1 - q)) e, where held is the integrating capacitor
+        plus the unswitched branches and switched the switched branches, each
+        of which takes its top plate from ground to the virtual ground once a
+        period.
+        """
+        if name not in self.integrators:
+            raise ModelError(f"{name!r} is no integrator")
+        switched = sum(b.coefficient for b in self.branches if b.into == name and b.op != "unswitched")
+        held = self.integrators[name] + sum(b.coefficient for b in self.branches
+                                            if b.into == name and b.op == "unswitched")
+        return switched, held
+
 
 def _check_coefficient(what, value):
     if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)):
@@ -111,7 +128,8 @@ def ladder(alphas, output_gain=1.0):
 class ZModel:
     """State-space model of a network, sampled once per clock period at fs."""
 
-    def __init__(self, network, fs):
+    def __init__(self, network, fs, gain=None):
+        """gain: the OTAs' DC gain, one number or {integrator: gain}; None for ideal OTAs."""
         if isinstance(fs, bool) or not isinstance(fs, (int, float)) or not math.isfinite(fs) or fs <= 0:
             raise ModelError(f"fs = {fs!r} is not a positive clock frequency")
         self.network = network
@@ -140,6 +158,18 @@ class ZModel:
             else:
                 now[i] += sign_now * value
                 before[i] -= value
+        # a finite gain leaves -y/A on each virtual ground
+        if gain is not None:
+            gains = gain if isinstance(gain, dict) else {name: gain for name in self.nodes}
+            for name, value in gains.items():
+                if name not in index:
+                    raise ModelError(f"gain for {name!r}, which is no integrator")
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 \
+                        or not math.isfinite(value):
+                    raise ModelError(f"gain {value!r} of {name} is not a positive finite number")
+                switched, held = network.vg_weights(name)
+                m[index[name], index[name]] += (switched + held) / value
+                nn[index[name], index[name]] += held / value
         if abs(np.linalg.det(m)) < 1e-12 * max(1.0, np.abs(m).max()) ** n:
             raise ModelError("the network's present-sample equations are singular")
         self.m, self.n_matrix, self.p, self.q = m, nn, p, q
@@ -164,6 +194,27 @@ class ZModel:
         out = np.empty((len(self.nodes), len(freqs)), dtype=complex)
         for k, zi in enumerate(z_inv):
             out[:, k] = np.linalg.solve(self.m - zi * self.n_matrix, self.p + zi * self.q)
+        return out
+
+    def injection_response(self, freqs, name, weights=(1.0, 0.0)):
+        """Responses of every node to a sequence injected into integrator name's charge balance.
+
+        The injection enters through a + b (1 - q) for weights (a, b): (1, 0) for a
+        charge in units of the capacitors' unit times volts, network.vg_weights(name)
+        for a voltage at the virtual ground.
+        """
+        freqs = np.asarray(freqs, dtype=float)
+        if name not in self.nodes:
+            raise ModelError(f"{name!r} is no integrator")
+        if np.any(freqs < 0) or np.any(freqs > self.fs / 2 * (1 + 1e-12)):
+            raise ModelError("a frequency lies outside 0 to fs/2")
+        row = np.zeros(len(self.nodes))
+        row[self.nodes.index(name)] = 1.0
+        a, b = weights
+        z_inv = np.exp(-2j * np.pi * freqs / self.fs)
+        out = np.empty((len(self.nodes), len(freqs)), dtype=complex)
+        for k, zi in enumerate(z_inv):
+            out[:, k] = np.linalg.solve(self.m - zi * self.n_matrix, row * (a + b * (1 - zi)))
         return out
 
     def output_response(self, freqs):
