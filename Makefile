@@ -15,7 +15,7 @@ PYTHON := python3
 CONFIGS := signoff/primitives.toml
 BUILD := build
 
-.PHONY: all venv devices gds spice views views-update signoff check test benchmark study-prototype clean
+.PHONY: all venv devices gds spice views views-update signoff check test benchmark study-prototype captable shield-study clean
 
 all: venv signoff
 
@@ -56,6 +56,11 @@ test: venv check
 benchmark: venv
 	$(PYTHON) scripts/benchmark_caparray.py --out $(BUILD)/benchmark
 
+# the filter's capacitor table and budgets, printed; make views-update rewrites its view
+captable: venv
+	$(PYTHON) -m misolt.filter.captable
+	$(PYTHON) -m misolt.views --out views
+
 # ngspice AC loss of the LC prototype against its ABCD analysis
 study-prototype: venv
 	$(PYTHON) -m misolt.filter.lc_study --out $(BUILD)/study/lc_prototype
@@ -64,6 +69,5 @@ clean:
 	rm -rf $(BUILD)
 
 # coupling from a clock line beside caparray_ref, with and without the shield
-.PHONY: shield-study
 shield-study: venv
 	$(PYTHON) scripts/shield_study.py --out $(BUILD)/study/shield

@@ -24,6 +24,13 @@ from misolt.kit import cmim_capacitance_ff, snap, snap_down, snap_up
 VSS = "VSS"
 SNAP_TOLERANCE = 1e-9
 MAX_TOP_NETS = 2
+# Metal5 ring, buses and bottom-net collectors, in um
+RING_WIDTH = 3.0
+BUS_HEIGHT = 2.0
+SHIELD_OVERHANG = 0.5
+COLLECTOR_OFFSET = 2.0
+COLLECTOR_WIDTH = 1.0
+COLLECTOR_SPACE = 0.6
 
 
 class CapArrayError(ValueError):
@@ -325,6 +332,74 @@ def _via_array(cell, box, layer, size, space, enclosure):
     return boxes
 
 
+def channel_plan(cols, top_nets):
+    """The nets of every channel ({boundary: [net, ...]}) and the channel each column's net uses.
+
+    With two top nets the first always goes left and the second right; with one,
+    the left half of the columns goes left and the right half right. A channel
+    left empty keeps the width of its mirror's, so the array stays symmetric.
+    """
+    connect = {}
+    channels = {b: [] for b in range(cols + 1)}
+    if len(top_nets) == 2:
+        for b in range(cols + 1):
+            if b >= 1:
+                channels[b].append(top_nets[1])
+            if b <= cols - 1:
+                channels[b].append(top_nets[0])
+        for col in range(cols):
+            connect[(col, top_nets[0])] = col
+            connect[(col, top_nets[1])] = col + 1
+    else:
+        for col in range(cols):
+            b = col if col < cols / 2 else col + 1
+            channels[b] = [top_nets[0]]
+            connect[(col, top_nets[0])] = b
+    for b in range(cols + 1):
+        mirror = cols - b
+        if channels[b] == [] and channels[mirror]:
+            channels[b] = [None] * len(channels[mirror])
+    return channels, connect
+
+
+def footprint(capacitors, unit_width, unit_length, kit, tm1_ext=None):
+    """(active cols, rows, width um, height um, MIM with dummies um2) of the array the generator draws.
+
+    tm1_ext is how far the widest top plate reaches past its MIM. Where it is
+    not given it is taken from the plates that TM1.a widens (narrower than
+    1.64 um), which is all that reaches out at 12 um; some small PCells draw
+    their plate a little past the MIM as well. The outline is the
+    generator's own: the grid with its ring column and row, the channels, the
+    Metal5 ring, the bottom nets' collectors on the left, the ports on the
+    right and the buses' shields above and below.
+    """
+    pieces = plan(capacitors, unit_width, unit_length, kit)
+    cell_width, cell_length, cols, rows = grid_for(pieces)
+    if tm1_ext is None:
+        narrowest = min(min(p.width, p.length) for v in pieces.values() for p in v)
+        tm1_ext = snap_up(max(0.0, (kit.rule("TM1_a") - narrowest) / 2))
+    tops = []
+    for c in capacitors:
+        if c.top not in tops:
+            tops.append(c.top)
+    bottoms = {c.bottom for c in capacitors}
+    lane, space = kit.rule("TM1_a"), kit.rule("TM1_b")
+    enclosure = kit.rule("Mim_c")
+    gap = snap_up(max(2 * enclosure + kit.rule("Mn_f") + 0.05, space + 2 * tm1_ext))
+    channels, _ = channel_plan(cols, tops)
+    grid_width = (cols + 2) * cell_width + sum(
+        snap(2 * tm1_ext + (4 * len(v) + 3) * lane) if v else gap for v in channels.values())
+    grid_height = (rows + 1) * snap(cell_length + gap) + cell_length
+    ring = enclosure + RING_WIDTH
+    collectors = COLLECTOR_OFFSET + len(bottoms) * COLLECTOR_WIDTH + (len(bottoms) - 1) * COLLECTOR_SPACE
+    width = collectors + ring + grid_width + ring + space + lane
+    bus = space + BUS_HEIGHT + space + lane + SHIELD_OVERHANG
+    height = grid_height + 2 * ring + bus * len(tops)
+    plates = sum(p.width * p.length for v in pieces.values() for p in v)
+    dummies = (cols + 2) * (rows + 2) - sum(len(v) for v in pieces.values())
+    return cols, rows, width, height, plates + dummies * unit_width * unit_length
+
+
 class _Drawer:
     def __init__(self, name, capacitors, unit_width, unit_length, kit, device_dir):
         self.name = name
@@ -361,7 +436,7 @@ class _Drawer:
         self.tv1_tm1 = k.rule("TV1_d")
         # shield lines stand one TM1.b from the routes; Metal5 reaches past the outer lines
         self.shield_space = k.rule("TM1_b")
-        self.shield_overhang = 0.5
+        self.shield_overhang = SHIELD_OVERHANG
 
     # plan and grid
 
@@ -403,29 +478,8 @@ class _Drawer:
         self.tm1_ext = snap_up(ext)
         self.gap_min = snap_up(max(2 * self.m5_enclosure + self.wide_space, self.tm1_space + 2 * self.tm1_ext))
 
-        # channels: 2 top nets, first net to the left, second to the right;
-        # 1 top net, the left half of the columns to the left, the right half to the right
-        self.connect = {}
-        channels = {b: [] for b in range(self.cols + 1)}
-        if len(self.top_nets) == 2:
-            for b in range(self.cols + 1):
-                if b >= 1:
-                    channels[b].append(self.top_nets[1])
-                if b <= self.cols - 1:
-                    channels[b].append(self.top_nets[0])
-            for col in range(self.cols):
-                self.connect[(col, self.top_nets[0])] = col
-                self.connect[(col, self.top_nets[1])] = col + 1
-        else:
-            for col in range(self.cols):
-                b = col if col < self.cols / 2 else col + 1
-                channels[b] = [self.top_nets[0]]
-                self.connect[(col, self.top_nets[0])] = b
-        for b in range(self.cols + 1):
-            mirror = self.cols - b
-            if channels[b] == [] and channels[mirror]:
-                channels[b] = [None] * len(channels[mirror])
-        self.channels = channels
+        self.channels, self.connect = channel_plan(self.cols, self.top_nets)
+        channels = self.channels
         self.lane = self.tm1  # lane width and spacing inside a channel
         self.channel_width = {
             b: (snap(2 * self.tm1_ext + (4 * len(v) + 3) * self.lane) if v else self.gap_min)
@@ -521,7 +575,7 @@ class _Drawer:
         bottom = self.row_y[0] - e
         top = self.row_y[-1] + self.cell_length + e
         self.ring_inner = ((left, bottom), (right, top))
-        width = self.ring_width = 3.0
+        width = self.ring_width = RING_WIDTH
         self.ring_outer = ((snap(left - width), snap(bottom - width)), (snap(right + width), snap(top + width)))
         shapes.ring(self.top, self.ring_outer, self.ring_inner, self.L["Metal5"])
 
@@ -613,7 +667,7 @@ class _Drawer:
 
         # The first top net leaves at the top edge, the second at the bottom. Each bus
         # runs between two VSS lines over Metal5 VSS to its port at the right edge.
-        self.bus_height = bus_height = 2.0
+        self.bus_height = bus_height = BUS_HEIGHT
         self.port_x = snap(self.ring_outer[1][0] + self.shield_space + lane)
         self.buses = {}
         self.route_spans = {}
@@ -786,8 +840,8 @@ class _Drawer:
 
         # collectors on Metal3 left of the rings, one per signal net
         signal_nets = [n for n in order if n != VSS and any(k[1] == n for k in self.tracks)]
-        collector_width, collector_space = 1.0, 0.6
-        x = snap(self.ring_outer[0][0] - 2.0)
+        collector_width, collector_space = COLLECTOR_WIDTH, COLLECTOR_SPACE
+        x = snap(self.ring_outer[0][0] - COLLECTOR_OFFSET)
         self.collectors = {}
         for net in signal_nets:
             x0 = snap(x - collector_width)

@@ -1,0 +1,330 @@
+"""The capacitor table of bitas_lowpass: scaled, noise-levelled and drawn in units.
+
+The network of eqs. 8 to 10 at the block's design point is scaled so that
+every integrator output peaks at 1.0 V/V, and each integrator is then set to
+the impedance level that the kT/C budget asks at the worst crossing (85 C,
+cap_bcs). A level is raised by up to LEVEL_SLACK where that leaves every
+capacitor of its integrator a remainder of zero or of at least 0.1 unit, and
+each capacitor is planned in whole and trimmed units as the capacitor array
+generator draws it. `python -m misolt.filter.captable` prints the table and the
+budgets.
+"""
+
+import argparse
+import csv
+import io
+import math
+import sys
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from misolt import kit as kitmod
+from misolt.filter import bitas, noise, prototype, recovery, scaling, study, table3, zmodel
+from misolt.layout import caparray
+
+FS_HZ = study.FS_HZ
+FC_HZ = study.FC_HZ
+UNIT_UM = (12.0, 12.0)
+KTC_BUDGET_UV = 55.0
+MIN_REMAINDER = 0.1
+LEVEL_SLACK = 0.05
+LEVEL_STEPS = 2000
+MIM_LIMIT_UM2 = 174800.0
+ARRAY_BUDGET_UM2 = 320000.0
+BLOCK_LIMIT_UM2 = 500000.0
+OTHER_BUDGET_UM2 = 100000.0
+QUANTISATION_DB = 0.03
+
+# the worst crossing of the kT/C budget, and the signed-off corners
+WORST = ("85 C, cap_bcs", 85.0, "bcs")
+CORNERS = (("tt", 27.0, "typ"), ("ss", 85.0, "wcs"), ("ff", -40.0, "bcs"))
+
+TAGS = {"V1'": "V1", "I2": "I2", "V3": "V3", "I4": "I4", "V5'": "V5", zmodel.INPUT: "VIN"}
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    label: str
+    integrator: str
+    branch: str
+    kind: str
+    ratio: float
+    whole_units: int
+    fraction: tuple  # (width, length) in um, or ()
+    drawn_ratio: float
+    top: str
+    bottom: str
+    peak: float
+
+
+def block_network(fs=FS_HZ, fc=FC_HZ):
+    """Eqs. 8 to 10 with every integrator output scaled to a 1.0 V/V peak; VOUT is V5' itself.
+
+    Returns the network and the scale factors. V5''s factor (2) is the gain of
+    the block's ideal model over the prototype's.
+    """
+    ladder = zmodel.ladder(bitas.alphas(prototype.CC052548, bitas.warp(fc, fs)))
+    scaled, factors = scaling.equal_peaks(ladder, fs, 1.0)
+    return zmodel.Network(scaled.integrators, scaled.branches, scaled.output, 1.0), factors
+
+
+def remainder_ok(value, minimum=MIN_REMAINDER):
+    """True where a ratio in units leaves a remainder of zero (to 1e-9) or of at least minimum."""
+    whole, remainder = caparray.split_ratio(value)
+    return remainder == 0.0 or remainder >= minimum - 1e-12
+
+
+def settle_level(capacitors, level, slack=LEVEL_SLACK, steps=LEVEL_STEPS):
+    """The least level from level up to level (1 + slack) at which every capacitor's remainder is fit."""
+    for step in range(steps + 1):
+        trial = level * (1 + slack * step / steps)
+        if all(remainder_ok(c * trial) for c in capacitors):
+            return trial
+    return None
+
+
+def kind_of(integrator, branch):
+    if branch is None:
+        return "integrating"
+    if branch.source == branch.into:
+        return "damping"
+    return "unswitched" if branch.op == "unswitched" else branch.op
+
+
+def nets_of(integrator, branch):
+    """(top, bottom) nets of a capacitor in its integrator's array."""
+    if branch is None:
+        return "VG", "OUT"
+    source = TAGS[branch.source]
+    if branch.op == "unswitched":
+        return "VG", f"X_{source}"
+    group = "D" if branch.op == "direct" else "Q"
+    return f"T{group}", f"S_{source}_{group}"
+
+
+def labels_by_branch():
+    """{branch name: 'C4/C10'} of the SBLP1 labels that the level reading maps to each branch."""
+    fit = recovery.recover(table3.SBLP1, prototype.CC052548)
+    found = {}
+    for row in study.level_rows(prototype.CC052548, fit)["alpha2"]:
+        if not row.how.startswith("level"):
+            continue
+        for name in row.branch.split(" | "):
+            found.setdefault(name, []).append(row.label)
+    return {name: "/".join(sorted(labels, key=lambda label: int(label[1:]))) for name, labels in found.items()}
+
+
+@dataclass
+class Design:
+    network: zmodel.Network        # scaled and levelled, coefficients in units
+    factors: dict
+    levels: dict
+    free_levels: dict
+    peaks: dict
+    rows: list
+    unit_um: tuple
+    unit_farad: float
+
+
+def design(target_uv=KTC_BUDGET_UV, unit_um=UNIT_UM, fs=FS_HZ, fc=FC_HZ, kit=None):
+    """The table: levels from the kT/C budget at the worst crossing, remainders settled, units planned."""
+    kit = kit or kitmod.load()
+    for side in unit_um:
+        if isinstance(side, bool) or not isinstance(side, (int, float)) or not math.isfinite(side) \
+                or side < kit.rule("Mim_a"):
+            raise TableError(f"unit {unit_um!r} um: each side must be at least MIM.a ({kit.rule('Mim_a')} um)")
+    network, factors = block_network(fs, fc)
+    peaks = scaling.node_peaks(network, fs)
+    unit_farad = caparray.unit_capacitance_ff(*unit_um) * 1e-15
+    worst = noise.Conditions(unit_farad, WORST[1], kitmod.cap_corner_factor(WORST[2], kit))
+    free = noise.optimal_levels(network, fs, worst, target_uv)
+    levels = {}
+    for name, level in free.items():
+        settled = settle_level(scaling.capacitors_of(network, name), level)
+        if settled is None:
+            raise TableError(f"no level of {name} within {LEVEL_SLACK:.0%} above {level:.4f} leaves every "
+                             f"remainder zero or at least {MIN_REMAINDER} unit")
+        levels[name] = settled
+    sized = scaling.scale_levels(network, levels)
+
+    labels = labels_by_branch()
+    names = {b: name for (name, _, _), b in zip(recovery.branch_values(network)[len(network.integrators):],
+                                                  network.branches)}
+    integrating = {name: label for (label, name, _) in recovery.branch_values(network)[:len(network.integrators)]}
+    rows = []
+    for integrator, value in sized.integrators.items():
+        rows.append(_row(integrator, None, integrating[integrator], value, labels, peaks, unit_um, kit))
+    for branch, original in zip(sized.branches, network.branches):
+        rows.append(_row(branch.into, branch, names[original], branch.coefficient, labels, peaks, unit_um, kit))
+    return Design(sized, factors, levels, free, peaks, rows, unit_um, unit_farad)
+
+
+def _row(integrator, branch, name, value, labels, peaks, unit_um, kit):
+    top, bottom = nets_of(integrator, branch)
+    capacitor = caparray.Capacitor("C", value, top, bottom)
+    pieces = caparray.plan_capacitor(capacitor, *unit_um, kit)
+    whole = sum(1 for p in pieces if p.kind == "unit")
+    fraction = next(((p.width, p.length) for p in pieces if p.kind == "fraction"), ())
+    source = integrator if branch is None else branch.source
+    peak = 1.0 if source == zmodel.INPUT else peaks[source]
+    return Row(labels.get(name, ""), integrator, name, kind_of(integrator, branch), value, whole, fraction,
+               caparray.drawn_ratio(pieces, *unit_um), top, bottom, peak)
+
+
+def drawn_network(table):
+    """The table's network with every capacitor at its drawn ratio."""
+    drawn = {(row.integrator, row.branch): row.drawn_ratio for row in table.rows}
+    names = [row.branch for row in table.rows if row.kind != "integrating"]
+    integrators = {name: drawn[(name, row.branch)] for row in table.rows if row.kind == "integrating"
+                   for name in [row.integrator]}
+    branches = tuple(replace(b, coefficient=drawn[(b.into, name)]) for b, name in zip(table.network.branches, names))
+    return zmodel.Network(integrators, branches, table.network.output, table.network.output_gain)
+
+
+def passband_deviation_db(reference, other, fs=FS_HZ, edge=FC_HZ, points=2001):
+    """Largest |dB difference| of VOUT between two networks from 0 to the band edge."""
+    freqs = np.linspace(0.0, edge, points)
+    a = np.abs(zmodel.ZModel(reference, fs).output_response(freqs))
+    b = np.abs(zmodel.ZModel(other, fs).output_response(freqs))
+    return float(np.max(np.abs(20 * np.log10(b / a))))
+
+
+def within(value, limit):
+    """True where a figure that must stay at or below a limit does."""
+    return math.isfinite(value) and value <= limit
+
+
+# totals
+
+def capacitance_pf(table):
+    """{integrator: drawn capacitance in pF at the typical corner}."""
+    result = {}
+    for row in table.rows:
+        result[row.integrator] = result.get(row.integrator, 0.0) + row.drawn_ratio * table.unit_farad * 1e12
+    return result
+
+
+def arrays(table):
+    """{integrator: [caparray.Capacitor]} of the five arrays, named by their table rows."""
+    result = {}
+    for k, row in enumerate(table.rows):
+        capacitors = result.setdefault(row.integrator, [])
+        capacitors.append(caparray.Capacitor(f"C{k}", row.ratio, row.top, row.bottom))
+    return result
+
+
+def array_estimate(capacitors, unit_um, kit):
+    """(active cols, rows, MIM with dummies um2, area um2) of one array, by the generator's footprint.
+
+    An array of more top nets than the generator routes is estimated with the
+    channel of its widest net count in every column's place.
+    """
+    tops = []
+    for c in capacitors:
+        if c.top not in tops:
+            tops.append(c.top)
+    if len(tops) <= caparray.MAX_TOP_NETS:
+        cols, rows, width, height, mim = caparray.footprint(capacitors, *unit_um, kit)
+        return cols, rows, mim, width * height
+    # two nets' plan with the channel of all of them: a channel of 4 n + 3 lanes in every place
+    merged = [replace(c, top=tops[0] if c.top == tops[0] else tops[1]) for c in capacitors]
+    cols, rows, width, height, mim = caparray.footprint(merged, *unit_um, kit)
+    lanes_extra = 4 * (len(tops) - 2) * kit.rule("TM1_a")
+    bus = kit.rule("TM1_b") * 2 + caparray.BUS_HEIGHT + kit.rule("TM1_a") + caparray.SHIELD_OVERHANG
+    return cols, rows, mim, (width + (cols + 1) * lanes_extra) * (height + bus * (len(tops) - 2))
+
+
+def noise_report(table, kit=None):
+    """{corner: (total uV, shares)} of the drawn table at the worst crossing and the signed-off corners."""
+    kit = kit or kitmod.load()
+    drawn = drawn_network(table)
+    result = {}
+    for name, temp, cap in (WORST,) + CORNERS:
+        conditions = noise.Conditions(table.unit_farad, temp, kitmod.cap_corner_factor(cap, kit))
+        sources = noise.kt_c_sources(drawn, FS_HZ, conditions)
+        result[name] = (noise.total_uv(sources), noise.shares_uv(sources))
+    return result
+
+
+# view and report
+
+HEADER = "# generated by `python -m misolt.views` from misolt.filter.captable; do not edit\n"
+COLUMNS = ["integrator", "capacitor", "label", "branch", "kind", "ratio_units", "whole_units", "fraction_width_um",
+           "fraction_length_um", "drawn_ratio", "top", "bottom", "node_peak"]
+
+
+def view(table, header=HEADER):
+    buffer = io.StringIO()
+    buffer.write(header)
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(COLUMNS)
+    for k, row in enumerate(table.rows):
+        writer.writerow([row.integrator, f"C{k}", row.label, row.branch, row.kind, f"{row.ratio:.6f}",
+                         row.whole_units, f"{row.fraction[0]:.3f}" if row.fraction else "",
+                         f"{row.fraction[1]:.3f}" if row.fraction else "", f"{row.drawn_ratio:.6f}", row.top,
+                         row.bottom, f"{row.peak:.4f}"])
+    return buffer.getvalue()
+
+
+def report(out=sys.stdout, kit=None):
+    kit = kit or kitmod.load()
+    table = design(kit=kit)
+
+    def say(text=""):
+        print(text, file=out)
+
+    say(f"bitas_lowpass capacitor table: {FC_HZ:g} Hz at {FS_HZ:g} Hz, unit {table.unit_um[0]} x "
+        f"{table.unit_um[1]} um = {table.unit_farad * 1e15:.2f} fF")
+    say("scale factors (every integrator output to 1.0 V/V): " +
+        ", ".join(f"{k} {v:.5f}" for k, v in table.factors.items()))
+    say(f"ideal model's output gain over the prototype: {table.factors[table.network.output]:.6f}")
+    say("levels (units per scaled coefficient), optimal and settled: " +
+        ", ".join(f"{k} {table.free_levels[k]:.4f} -> {v:.4f}" for k, v in table.levels.items()))
+    say()
+    say(f"{'integrator':10s} {'cap':4s} {'label':8s} {'kind':12s} {'ratio':>10s} {'whole':>5s} "
+        f"{'fraction um':>14s} {'drawn':>10s} {'top':>4s} {'bottom':>8s} {'peak':>6s}  branch")
+    for k, row in enumerate(table.rows):
+        fraction = f"{row.fraction[0]:.3f}x{row.fraction[1]:.3f}" if row.fraction else ""
+        say(f"{row.integrator:10s} C{k:<3d} {row.label:8s} {row.kind:12s} {row.ratio:10.4f} {row.whole_units:5d} "
+            f"{fraction:>14s} {row.drawn_ratio:10.4f} {row.top:>4s} {row.bottom:>8s} {row.peak:6.3f}  {row.branch}")
+    say()
+    pf = capacitance_pf(table)
+    say("capacitance per integrator (pF): " + ", ".join(f"{k} {v:.2f}" for k, v in pf.items()) +
+        f"; total {sum(pf.values()):.2f} pF")
+    mim_total = area_total = 0.0
+    for name, capacitors in arrays(table).items():
+        cols, rows, mim, area = array_estimate(capacitors, table.unit_um, kit)
+        mim_total += mim
+        area_total += area
+        say(f"array {name}: {len(capacitors)} capacitors, {cols} x {rows} places, MIM with dummies {mim:.0f} um2, "
+            f"area about {area / 1e6:.4f} mm2")
+    say(f"MIM with dummies {mim_total:.0f} um2 (MIM.gR {MIM_LIMIT_UM2:.0f}); arrays about {area_total / 1e6:.3f} mm2 "
+        f"(budget {ARRAY_BUDGET_UM2 / 1e6:.2f}); block about {(area_total + OTHER_BUDGET_UM2) / 1e6:.3f} mm2 "
+        f"with {OTHER_BUDGET_UM2 / 1e6:.2f} mm2 for the rest (limit {BLOCK_LIMIT_UM2 / 1e6:.2f})")
+    say()
+    for name, (total, shares) in noise_report(table, kit).items():
+        say(f"kT/C at {name}: {total:.2f} uV rms; " + ", ".join(f"{k} {v:.2f}" for k, v in shares.items()))
+    deviation = passband_deviation_db(table.network, drawn_network(table))
+    say(f"capacitor quantisation: drawn against exact ratios, {deviation:.5f} dB in the passband "
+        f"(share {QUANTISATION_DB} dB)")
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    try:
+        report()
+    except (ValueError, ArithmeticError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,144 @@
+"""kT/C noise of the SC ladder on the z-model, and the impedance levels that minimise it.
+
+Every switched branch samples its capacitor twice a period and so leaves a
+charge of variance 2kT·C at its virtual ground each period, white in the
+sampled sequence. Each source is carried to VOUT through its own transfer
+(ZModel.injection_response), its power integrated from 0 to the band edge
+and referred to the input through the passband gain. The coefficients of the
+network are in units of the unit capacitor, whose capacitance is given.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from misolt.filter import scaling, zmodel
+
+BOLTZMANN = 1.380649e-23
+CELSIUS = 273.15
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def _positive(what, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise NoiseError(f"{what} = {value!r} is not a positive number")
+
+
+@dataclass(frozen=True)
+class Conditions:
+    """The unit capacitor as drawn (F) at the typical corner, the temperature, and the capacitor corner."""
+    unit_farad: float
+    temp_c: float = 27.0
+    cap_factor: float = 1.0
+
+    def __post_init__(self):
+        _positive("unit capacitance", self.unit_farad)
+        _positive("capacitor corner factor", self.cap_factor)
+        if isinstance(self.temp_c, bool) or not isinstance(self.temp_c, (int, float)) or \
+                not math.isfinite(self.temp_c) or self.temp_c <= -CELSIUS:
+            raise NoiseError(f"temperature {self.temp_c!r} C is not above absolute zero")
+
+    @property
+    def kelvin(self):
+        return self.temp_c + CELSIUS
+
+    @property
+    def unit(self):
+        """The unit capacitance at this corner."""
+        return self.unit_farad * self.cap_factor
+
+
+@dataclass(frozen=True)
+class Source:
+    into: str
+    label: str
+    source: str
+    coefficient: float
+    power: float  # input-referred in-band power, V^2
+
+
+def switched_branches(network):
+    """The branches that carry kT/C noise: every one that a switch samples."""
+    return [b for b in network.branches if b.op != "unswitched"]
+
+
+def band(fs, edge, points):
+    """Frequencies from 0 to the band edge for the integral."""
+    _positive("band edge", edge)
+    if edge >= fs / 2:
+        raise NoiseError(f"band edge {edge!r} Hz is not below fs/2 = {fs / 2} Hz")
+    if not isinstance(points, int) or points < 3 or points % 2 == 0:
+        raise NoiseError(f"points {points!r} is not an odd count of at least 3")
+    return np.linspace(0.0, edge, points)
+
+
+def simpson(values, freqs):
+    """Simpson's rule on an odd, even-spaced grid."""
+    h = freqs[1] - freqs[0]
+    return h / 3 * (values[0] + values[-1] + 4 * values[1:-1:2].sum() + 2 * values[2:-1:2].sum())
+
+
+def kt_c_sources(network, fs, conditions, edge=20e3, points=801):
+    """Every switched branch's input-referred in-band kT/C power, as Sources."""
+    model = zmodel.ZModel(network, fs)
+    freqs = band(fs, edge, points)
+    gain = abs(model.output_response([0.0])[0])
+    if gain <= 0:
+        raise NoiseError("the network has no passband gain to refer the noise to")
+    out_index = model.nodes.index(network.output)
+    kt = BOLTZMANN * conditions.kelvin
+    responses = {}
+    sources = []
+    for b in switched_branches(network):
+        if b.into not in responses:
+            responses[b.into] = np.abs(model.injection_response(freqs, b.into)[out_index]) ** 2
+        # charge 2kT C_b a period, in units of the unit capacitor times volts: variance 2kT c / Cu
+        variance = 2 * kt * b.coefficient / conditions.unit
+        psd = responses[b.into] * network.output_gain ** 2 * 2 * variance / fs
+        power = simpson(psd, freqs) / gain ** 2
+        sources.append(Source(b.into, b.label, b.source, b.coefficient, power))
+    return sources
+
+
+def total_uv(sources):
+    """Root sum of the sources' powers, in uV rms."""
+    if not sources:
+        raise NoiseError("no noise source to add")
+    return math.sqrt(sum(s.power for s in sources)) * 1e6
+
+
+def shares_uv(sources):
+    """{integrator: uV rms of its own switched branches}, in the network's order of first appearance."""
+    powers = {}
+    for s in sources:
+        powers[s.into] = powers.get(s.into, 0.0) + s.power
+    return {name: math.sqrt(p) * 1e6 for name, p in powers.items()}
+
+
+def unit_level_noise(network, fs, conditions, edge=20e3):
+    """{integrator: (n_k, a_k)}: its kT/C power with its capacitors as they are, and their sum."""
+    sources = kt_c_sources(network, fs, conditions, edge)
+    result = {}
+    for name in network.integrators:
+        n = sum(s.power for s in sources if s.into == name)
+        a = sum(scaling.capacitors_of(network, name))
+        result[name] = (n, a)
+    return result
+
+
+def optimal_levels(network, fs, conditions, target_uv, edge=20e3):
+    """Levels g_k proportional to sqrt(n_k/a_k) that meet target_uv with the least total capacitance.
+
+    Scaling integrator k's capacitors by g_k scales its kT/C power by 1/g_k, so
+    the least sum of g_k a_k under sum of n_k/g_k = N is at g_k = sqrt(n_k/a_k) *
+    sum_j sqrt(n_j a_j) / N.
+    """
+    _positive("target", target_uv)
+    figures = unit_level_noise(network, fs, conditions, edge)
+    budget = (target_uv * 1e-6) ** 2
+    total = sum(math.sqrt(n * a) for n, a in figures.values())
+    return {name: math.sqrt(n / a) * total / budget for name, (n, a) in figures.items()}

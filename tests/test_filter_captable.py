@@ -1,0 +1,110 @@
+"""The filter's capacitor table: scaling, levels, remainders, budgets and its view."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from misolt import kit as kitmod
+from misolt import sweeps
+from misolt.filter import captable, scaling, zmodel
+from misolt.filter.captable import TableError
+
+ROOT = Path(__file__).resolve().parent.parent
+FS = captable.FS_HZ
+
+
+@pytest.fixture(scope="module")
+def table():
+    return captable.design()
+
+
+def test_scaling_keeps_the_response_and_levels_every_peak():
+    from misolt.filter import bitas, prototype
+    network, factors = captable.block_network()
+    ladder = zmodel.ladder(bitas.alphas(prototype.CC052548, bitas.warp(20e3, FS)))
+    freqs = np.linspace(0, FS / 2, 4001)[:-1]
+    before = zmodel.ZModel(ladder, FS).output_response(freqs)
+    after = zmodel.ZModel(network, FS).output_response(freqs)
+    keep = np.abs(before) > 1e-12
+    # VOUT is V5' itself after scaling, so it carries V5''s factor of 2 over the prototype's response
+    assert factors["V5'"] == pytest.approx(2.0, rel=1e-9)
+    assert np.abs(20 * np.log10(np.abs(after[keep]) / np.abs(2 * before[keep]))).max() < 1e-9
+    for peak in scaling.node_peaks(network, FS).values():
+        assert peak == pytest.approx(1.0, abs=1e-6)
+
+
+def test_levels_keep_the_response(table):
+    network, _ = captable.block_network()
+    assert captable.passband_deviation_db(network, table.network) < 1e-9
+
+
+def test_every_remainder_is_zero_or_at_least_a_tenth(table):
+    for row in table.rows:
+        assert captable.remainder_ok(row.ratio), row
+
+
+def test_budgets_hold(table):
+    kit = kitmod.load()
+    report = captable.noise_report(table, kit)
+    assert captable.within(report[captable.WORST[0]][0], captable.KTC_BUDGET_UV)
+    mim = sum(captable.array_estimate(caps, table.unit_um, kit)[2] for caps in captable.arrays(table).values())
+    assert captable.within(mim, captable.MIM_LIMIT_UM2)
+    assert captable.within(captable.passband_deviation_db(table.network, captable.drawn_network(table)),
+                           captable.QUANTISATION_DB)
+    # the worst crossing is the worst of the corners
+    assert report[captable.WORST[0]][0] == max(total for total, _ in report.values())
+
+
+@pytest.mark.parametrize("value, limit, holds", [
+    (55.01, 55.0, False), (54.99, 55.0, True), (174800.5, 174800.0, False), (174799.5, 174800.0, True),
+    (0.0301, 0.03, False), (0.0299, 0.03, True), (float("nan"), 55.0, False),
+])
+def test_limits_either_side(value, limit, holds):
+    assert captable.within(value, limit) is holds
+
+
+@pytest.mark.parametrize("capacitors", [[1.05, 2.5], [2.5, 1.05]])
+def test_settled_level_in_either_order(capacitors):
+    # at level 1, 1.05 leaves 0.05; the least raise that fits is to 1.1/1.05 (1.05 -> 1.1, 2.5 -> 2.619)
+    level = captable.settle_level(capacitors, 1.0, slack=0.1, steps=10000)
+    assert level == pytest.approx(1.1 / 1.05, rel=2e-5)
+    assert all(captable.remainder_ok(c * level) for c in capacitors)
+
+
+def test_no_level_within_the_slack_is_an_error():
+    assert captable.settle_level([1.01], 1.0, slack=0.05, steps=100) is None
+
+
+@pytest.mark.parametrize("value, fits", [(3.0, True), (3.0 + 1e-12, True), (3.099, False), (3.1, True),
+                                         (3.95, True), (0.05, False)])
+def test_remainder_rule(value, fits):
+    assert captable.remainder_ok(value) is fits
+
+
+@pytest.mark.parametrize("name", ["caparray_ref", "caparray_rem", "caparray_large"])
+def test_footprint_against_the_generator(tmp_path, name):
+    # the arrays as the generator draws them: their outline and MIM must be the footprint's
+    from misolt.layout import caparray
+    kit = kitmod.load()
+    capacitors, width, length = sweeps.CAPARRAYS[name]
+    intent = caparray.build(name, capacitors, width, length, out_dir=tmp_path,
+                            device_dir=ROOT / "build" / "devices")
+    cols, rows, outline_w, outline_h, mim = caparray.footprint(capacitors, width, length, kit)
+    assert (cols, rows) == (intent["cols"], intent["rows"])
+    assert (outline_w, outline_h) == (pytest.approx(intent["width_um"], abs=0.002),
+                                      pytest.approx(intent["height_um"], abs=0.002))
+    assert mim == pytest.approx(intent["mim_area_um2"], rel=1e-6)
+    assert captable.array_estimate(capacitors, (width, length), kit)[3] == pytest.approx(outline_w * outline_h)
+
+
+def test_committed_view_is_current(table):
+    assert (ROOT / "views" / "bitas_lowpass_caps.csv").read_text() == captable.view(table)
+
+
+def test_bad_target_and_unit():
+    with pytest.raises(ValueError, match="target"):
+        captable.design(target_uv=-1.0)
+    for unit in ((0.0, 12.0), (1.0, 12.0), ("12", 12.0)):
+        with pytest.raises(TableError, match="at least MIM.a"):
+            captable.design(unit_um=unit)
