@@ -2,9 +2,12 @@ bitas_lowpass, the elliptic low-pass SC ladder
 ==============================================
 
 This block is not built yet. There is no schematic, layout, bench or sign-off
-configuration for it in the repository, and this page holds only the rules
-that its ports and benches must follow once they exist. The rest of the
-design is in the architecture, sections The filter block and Verification.
+configuration for it in the repository. This page holds the rules that its
+ports and benches must follow once they exist, and the parts of the design
+that need no transistor: the scaling, the noise analysis and the capacitor
+table (sections Scaling, Noise analysis and Capacitor table). The sizing from
+the prototype to the ratios is in ``doc/bitas_sizing.rst``, and the rest of
+the design in the architecture, sections The filter block and Verification.
 
 bitas_lowpass is the fifth-order elliptic low-pass SC ladder of the BITAS
 paper, built from the prototype CC 052548 (Table III) for a 1.024 MHz clock and
@@ -148,3 +151,166 @@ The benches follow the architecture, section Benches, with these rules added.
   outside CI. A crossing counts as closed only when every row that these
   benches print holds. A miss is mended and kept as a row, or listed in the
   pending list.
+
+Scaling
+-------
+
+We scale the network of eqs. 8 to 10 at the design point (t = 0.061436) so
+that every integrator output peaks at 1.0 V per volt of input over 0 to fs/2.
+At 1.5 Vpp full scale that is ±0.75 V, inside the OTA's ±0.9 V at 3.0 V. The
+unscaled peaks are 0.8768 (V1′), 2.7962 (I2), 0.8800 (V3), 2.8352 (I4) and
+0.5000 (V5′, which is VOUT), so the factors are 1.14054, 0.35763, 1.13633,
+0.35271 and 2.00000. Each branch from node j into integrator i scales by
+k_i/k_j, the input counting as k = 1. V5′'s factor of 2 is the gain of the
+block's ideal model over the prototype's, so the block's passband gain is
+0 dB, and the model keeps VOUT = V5′.
+
+The scaled network gives VOUT at exactly twice the unscaled response (within
+1e-9 dB over 0 to fs/2), and every node peak is 1.0 within 1e-6
+(``tests/test_filter_captable.py``).
+
+Noise analysis
+--------------
+
+Every switched branch leaves a charge of variance 2kT·C per period at its
+virtual ground. ``misolt.filter.noise`` carries each such source to VOUT
+through its own transfer from the integrator's charge balance, integrates the
+power from 0 to 20 kHz and refers it to the input through the passband gain of
+1. Unswitched and integrating capacitors carry no kT/C.
+
+Scaling all capacitors of integrator k by a level g_k scales its own kT/C power
+by 1/g_k, so the least total capacitance for a given noise is reached at
+g_k ∝ √(n_k/a_k), with n_k the integrator's power and a_k its capacitance at
+unit level. We set the levels so that the kT/C share is 55 µV at the worst
+crossing (85 °C, cap_bcs, where every capacitor is 10 % low), and then raise a
+level by the least amount, at most 5 %, that leaves every capacitor of its
+integrator a remainder of zero or of at least 0.1 unit. V3 rose by 0.40 % and
+V5′ by 0.57 %, the others needed no raise.
+
+.. list-table:: kT/C share of the drawn table (µV rms, input-referred, 0 to 20 kHz)
+   :header-rows: 1
+
+   * - Corner
+     - V1′
+     - I2
+     - V3
+     - I4
+     - V5′
+     - Total (budget)
+   * - 85 °C, cap_bcs
+     - 25.19
+     - 25.26
+     - 28.10
+     - 23.02
+     - 20.67
+     - 54.95 (55)
+   * - tt, 27 °C
+     - 21.88
+     - 21.94
+     - 24.40
+     - 19.99
+     - 17.95
+     - 47.72
+   * - ss, 85 °C, cap_wcs
+     - 22.79
+     - 22.85
+     - 25.42
+     - 20.82
+     - 18.69
+     - 49.70
+   * - ff, −40 °C, cap_bcs
+     - 20.33
+     - 20.38
+     - 22.67
+     - 18.57
+     - 16.67
+     - 44.33
+
+The figures are from ``python -m misolt.filter.captable`` at commit c7b989b.
+Each integrator carries a similar share, as the noise-optimal levels make
+them, so no integrator can be left out of the budget.
+
+A hand check in ``tests/test_filter_noise.py`` holds the analysis to a
+single lossy integrator, C (1 − q) y = −c y + b u with C = 20 and c = 2 units.
+Its damping switch leaves an output variance of 2kT/(Cu (2C + c)) below fs/2,
+which the analysis reproduces within 1e-4 when its band reaches fs/2, and its
+input switch of 3 units leaves 1.5 times that. A factor of 2 in the charge
+variance or in the one-sided density would show as a factor of 2 there.
+
+Capacitor table
+---------------
+
+The table is the generated view ``views/bitas_lowpass_caps.csv`` (written by
+``make views-update``, or by ``make captable``, which also prints the table and
+the budgets; signoff's [[rebuilt]] compares it with the build). Its rows are
+the capacitors of the five integrators: the integrating capacitor, the
+damping branches, the switched branches and the unswitched couplings, each
+with the SBLP1 labels whose value its branch matches (finding 1 of the sizing
+note), its ratio in units, whole units and trimmed or enlarged unit as the
+array generator plans them, the drawn ratio, its top and bottom net in its
+integrator's array and the peak of the node that drives it.
+
+We take a unit of 12 µm × 12 µm (217.92 fF by the cap_cmim formula). Its
+mismatch is about 0.08 % per unit (1 %/√144), the smallest capacitor of the
+table then holds almost 4 units, and the trimmed units keep remainders down to
+0.1 unit at the MIM.a width. A smaller unit costs more channel area per unit
+in the present generator, and a larger one more MIM per dummy. The denser
+array generator may revisit this choice with figures.
+
+Top plates are on the integrator's virtual ground (VG) for the integrating
+capacitor and the unswitched couplings, and on one of two switched top nets
+for the switched branches, TD for the non-delayed and TQ for the delayed
+ones, each the node of one shared switch pair on the virtual-ground side. Only
+V1′ needs all three, because of its delayed input branch.
+
+.. list-table:: Totals of the table (``python -m misolt.filter.captable``, commit c7b989b)
+   :header-rows: 1
+
+   * - Integrator
+     - Capacitors
+     - Capacitance (pF)
+     - Places, MIM with dummies
+     - Array area estimate
+   * - V1′
+     - 6
+     - 32.54
+     - 17 × 9, 29,855 µm²
+     - 0.122 mm²
+   * - I2
+     - 3
+     - 32.71
+     - 17 × 9, 29,821 µm²
+     - 0.098 mm²
+   * - V3
+     - 5
+     - 40.81
+     - 19 × 10, 35,890 µm²
+     - 0.119 mm²
+   * - I4
+     - 3
+     - 27.17
+     - 9 × 14, 25,155 µm²
+     - 0.076 mm²
+   * - V5′
+     - 4
+     - 22.15
+     - 8 × 13, 21,256 µm²
+     - 0.068 mm²
+   * - All
+     - 21
+     - 155.38
+     - 141,978 µm² (MIM.gR 174,800 µm²)
+     - 0.483 mm² (budget 0.32 mm²)
+
+The areas come from the capacitor array generator's own outline
+(``misolt.layout.caparray.footprint``, which the tests hold to the built
+arrays of the sweep), with the channel of all three top nets in every column
+of V1′'s array, whose three nets the generator cannot route yet. With the
+0.10 mm² for OTAs, switches, clock generator and wiring, the block comes to
+about 0.58 mm² against its limit of 0.5 mm². Both misses are rows of
+``signoff/pending`` until the denser array generator brings the arrays within
+their budget.
+
+The drawn ratios differ from the exact ones by the grid of the trimmed units.
+The z-model with the drawn ratios deviates from the exact one by 0.0005 dB in
+the passband, against the 0.03 dB share of the passband budget.

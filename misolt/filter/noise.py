@@ -142,3 +142,41 @@ def optimal_levels(network, fs, conditions, target_uv, edge=20e3):
     budget = (target_uv * 1e-6) ** 2
     total = sum(math.sqrt(n * a) for n, a in figures.values())
     return {name: math.sqrt(n / a) * total / budget for name, (n, a) in figures.items()}
+
+
+# OTA noise
+
+@dataclass(frozen=True)
+class OtaGains:
+    """How one OTA's input-referred noise reaches the input of the block.
+
+    white: in-band input-referred power per (V^2/Hz) of a white density that
+    is flat in the sampled sequence (multiply by the folding of the OTA's noise
+    bandwidth, 2 f_nbw / fs); flicker: power per unit K of a density K / f
+    from low to the band edge.
+    """
+    integrator: str
+    white: float
+    flicker: float
+
+
+def ota_gains(network, fs, edge=20e3, low=1.0, points=4001):
+    """OtaGains of every integrator's OTA, its noise at the virtual ground (Network.vg_weights)."""
+    _positive("low frequency", low)
+    if low >= edge:
+        raise NoiseError(f"low frequency {low!r} Hz is not below the band edge {edge!r} Hz")
+    model = zmodel.ZModel(network, fs)
+    gain = abs(model.output_response([0.0])[0])
+    out_index = model.nodes.index(network.output)
+    freqs = band(fs, edge, points)
+    logs = np.geomspace(low, edge, points)
+    result = {}
+    for name in network.integrators:
+        weights = network.vg_weights(name)
+        h2 = np.abs(model.injection_response(freqs, name, weights)[out_index]) ** 2 * network.output_gain ** 2
+        white = simpson(h2, freqs) / gain ** 2
+        h2_log = np.abs(model.injection_response(logs, name, weights)[out_index]) ** 2 * network.output_gain ** 2
+        # K/f over a log grid: integral of h2 K / f df = K * integral of h2 d(ln f)
+        flicker = float(np.trapezoid(h2_log, np.log(logs))) / gain ** 2
+        result[name] = OtaGains(name, white, flicker)
+    return result
