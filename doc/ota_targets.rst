@@ -1,0 +1,240 @@
+OTA targets of bitas_lowpass
+============================
+
+The ladder's five OTAs are specified from the z-model of eqs. 8 to 10, scaled
+so that every integrator output peaks at 1.0 V/V, and not from rules of thumb.
+The DC gain and the settling residual are the largest errors that keep their
+shares of the passband row (0.05 dB and 0.08 dB of the 0.3 dB, the
+architecture, section OTA). The gm and the current of each OTA then follow
+from the capacitors that it drives in its phase. ``misolt.filter.ota`` holds
+the code, and every figure on this page was printed by
+``python -m misolt.filter.ota`` on commit 7a9beff.
+
+The passband deviation is the largest difference in dB between |H| of the
+model with the error and |H| of the ideal model, from 0 to 20 kHz, on 2001
+points with the largest polished between its neighbours.
+
+DC gain
+-------
+
+Each OTA's finite gain A leaves −y/A on its virtual ground, which the z-model
+carries through every capacitor there (``ZModel(network, fs, gain=...)``). The
+search finds the gain at which the deviation is exactly 0.05 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Case
+     - DC gain or deviation
+   * - Every OTA at one gain, for 0.05 dB
+     - 70.67 dB
+   * - V1′ alone, the others ideal
+     - 51.65 dB
+   * - I2 alone
+     - 56.61 dB
+   * - V3 alone
+     - 60.19 dB
+   * - I4 alone
+     - 59.49 dB
+   * - V5′ alone
+     - 52.02 dB
+   * - Deviation with every OTA at 70 dB
+     - 0.0540 dB
+   * - Deviation with every OTA at 60 dB
+     - 0.1713 dB
+
+The target is therefore a DC gain of at least 70.7 dB at every corner. The
+architecture's row of 70 dB costs 0.054 dB, which is 0.004 dB over the share,
+so either the row or the share must move. The per-integrator figures show
+that V3 and the inductor integrators are the most sensitive, because they
+need the most gain when alone. The gain figures depend on capacitor ratios
+only, so the capacitor table will not change them.
+
+Settling residual
+-----------------
+
+We model incomplete settling as a gain error on each integrator's update. If
+an update reaches only (1 − ε) of its target, y(n) = y(n−1) + (1 − ε)(y* −
+y(n−1)), where y* is the value that the charge balance asks for with the other
+nodes as they stand. In the z-model this is the integrating coefficient
+(C + εD)/(1 − ε), with D the integrator's damping branch
+(``ota.settled_network``). The model takes the whole residual as lost in every
+period, although in the circuit part of it is still transferred in the hold
+phase through the capacitors that stay connected. No circuit run has yet
+measured how much.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Case
+     - Residual or deviation
+   * - ε on every integrator, for 0.08 dB
+     - 3.98e-3
+   * - ε on V1′, V3 and V5′ only, for 0.08 dB
+     - 1.03e-2
+   * - ε on I2 and I4 only, for 0.08 dB
+     - 6.45e-3
+   * - 1 % on V1′, V3 and V5′
+     - 0.0772 dB
+   * - 2 % on V1′, V3 and V5′
+     - 0.1685 dB
+   * - Slowest time constant for ε = 3.98e-3 in 407 ns
+     - 73.6 ns
+
+The target is the first row, ε = 3.98e-3 on every integrator, because both
+phases share the 0.08 dB. The design review's lag model had 0.06 dB at 1 %
+and 0.13 dB at 2 % on the node integrators, which is close to ours.
+
+Lag model
+---------
+
+Each OTA is a single-pole transconductor. Its output current is gm times the
+voltage of its virtual ground, and it drives the capacitors connected in its
+phase. The node integrators (V1′, V3, V5′) take charge in φ2 and are coupled
+through α2 and α4, so their three OTAs settle together. The capacitance
+matrix over their virtual grounds and outputs, and the conductance matrix of
+the gm's, give three settling modes, and the slowest must reach
+ε = 3.98e-3 within the 407 ns window. I2 and I4 take charge in φ1, where they
+share no capacitor. In φ2 they hold their outputs while those drive the unit
+branches into the virtual grounds of V1′ and V3, so we keep their OTAs in the
+φ2 network as well.
+
+In each phase, a branch into a settling integrator sits between its virtual
+ground and the output that drives it, or ground where that node is held or is
+the input. A delayed branch samples its source in the other phase of its
+integrator, so the sampling branches of I2 and I4 load V1′, V3 and V5′ in φ2.
+VOUT carries the next stage's 2 pF in φ2. Each OTA's gm is set in proportion
+to its own C_eff/β, so that alone every OTA would have the same time
+constant, and one common factor then brings the slowest coupled mode to
+73.6 ns. An OTA that settles in two phases keeps the larger gm.
+
+The loads are placeholders until the capacitor table exists. Each
+integrator's impedance level is chosen so that its capacitors sum to the
+design review's noise-optimal drawn capacitance.
+
+.. list-table:: Placeholder levels
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Integrator
+     - Drawn capacitance (placeholder)
+     - Level per unit coefficient
+   * - V1′
+     - 33 pF
+     - 0.9546 pF
+   * - I2
+     - 33 pF
+     - 28.986 pF
+   * - V3
+     - 41 pF
+     - 0.6960 pF
+   * - I4
+     - 27 pF
+     - 23.511 pF
+   * - V5′
+     - 22 pF
+     - 0.4238 pF
+
+The currents are at gm/Id = 14.4 /V, the design review's figure at ss for the
+hv input devices, with 4 Id per OTA (a tail of 2 Id and two folded branches
+of Id). Every OTA has ε = 3.98e-3.
+
+.. list-table:: Per-OTA targets, placeholder loads, I2 and I4 holding in φ2
+   :header-rows: 1
+   :widths: 10 10 9 11 12 12 10 10 12 12
+
+   * - OTA
+     - gm set in
+     - β
+     - C_eff
+     - τ alone
+     - Slowest mode
+     - gm
+     - Id
+     - Supply
+     - Budget
+   * - V1′
+     - φ2
+     - 0.737
+     - 10.89 pF
+     - 35.0 ns
+     - 73.6 ns
+     - 0.423 mS
+     - 29.3 µA
+     - 117 µA
+     - 170 µA
+   * - I2
+     - φ2
+     - 1.000
+     - 5.26 pF
+     - 35.0 ns
+     - 73.6 ns
+     - 0.150 mS
+     - 10.4 µA
+     - 42 µA
+     - 90 µA
+   * - V3
+     - φ2
+     - 0.729
+     - 23.62 pF
+     - 35.0 ns
+     - 73.6 ns
+     - 0.927 mS
+     - 64.3 µA
+     - 257 µA
+     - 170 µA
+   * - I4
+     - φ2
+     - 1.000
+     - 4.65 pF
+     - 35.0 ns
+     - 73.6 ns
+     - 0.133 mS
+     - 9.2 µA
+     - 37 µA
+     - 90 µA
+   * - V5′
+     - φ2
+     - 0.535
+     - 12.89 pF
+     - 35.0 ns
+     - 73.6 ns
+     - 0.690 mS
+     - 47.9 µA
+     - 192 µA
+     - 170 µA
+
+The φ2 network has modes of 73.6, 47.8, 40.3, 22.7 and 4.8 ns. Coupling
+makes the slowest mode 2.1 times the time constant that each OTA would have
+alone, as the design review found (175 ns against 77 ns with its table). With
+these gm's, I2 and I4 settle in φ1 with 26.7 and 26.3 ns. The worst output
+residual from a charge at any virtual ground, with the modes' own weights, is
+1.6e-3 in φ2, so the slowest-mode rule is the stricter one here.
+
+The OTAs draw 0.645 mA in all, and 0.745 mA with the bias (40 µA), the clock
+drivers (50 µA) and the reference (10 µA). That is within the architecture's
+estimate of 0.8 mA and the 1.5 mA limit. V3 needs 257 µA and V5′ 192 µA
+against 170 µA each in the supply estimate, while V1′, I2 and I4 need less
+than theirs. With I2 and I4 held as ideal sources in φ2 (the three-OTA
+model), the node OTAs need the same gm, I2 and I4 need only 0.055 and
+0.047 mS for φ1, and the total is 0.594 mA.
+
+When the capacitor table arrives
+--------------------------------
+
+The DC gain target and the residual will not change, because they depend on
+capacitor ratios only. The gm's will change with the loads. Each C_eff is a
+sum of capacitors at the levels of the integrators around that OTA, plus the
+fixed 2 pF on VOUT, and the modes scale with them. Every gm and current will
+therefore follow the drawn capacitance around its OTA in the table, and V3's
+and V5′'s currents should be held against their 170 µA lines again. The placeholder totals in ``misolt.filter.ota``
+(``PLACEHOLDER_TOTALS_F``) are then replaced by the table's levels.
+
+The model leaves out the bottom-plate parasitics of the capacitors, the
+switches' on-resistance, the OTAs' own input and output capacitance, their
+second pole and slewing. Each of these adds load or delay that the model
+does not see. The coupled-settling run of the five integrators with the
+table's loads (design review, finding 8) is to hold the OTAs against the
+same ε.
