@@ -8,7 +8,8 @@ shares of the passband row (0.05 dB and 0.08 dB of the 0.3 dB, the
 architecture, section OTA). The gm and the current of each OTA then follow
 from the capacitors that it drives in its phase. ``misolt.filter.ota`` holds
 the code, and every figure on this page was printed by
-``python -m misolt.filter.ota`` on commit 7a9beff.
+``python -m misolt.filter.ota``, the gain and residual figures on commit 7a9beff and
+the per-OTA figures with the capacitor table of commit c7b989b.
 
 The passband deviation is the largest difference in dB between |H| of the
 model with the error and |H| of the ideal model, from 0 to 20 kHz, on 2001
@@ -110,38 +111,38 @@ to its own C_eff/β, so that alone every OTA would have the same time
 constant, and one common factor then brings the slowest coupled mode to
 73.6 ns. An OTA that settles in two phases keeps the larger gm.
 
-The loads are placeholders until the capacitor table exists. Each
-integrator's impedance level is chosen so that its capacitors sum to the
-design review's noise-optimal drawn capacitance.
+The loads are the drawn capacitance of the capacitor table
+(``views/bitas_lowpass_caps.csv``), which sets each integrator's level per
+unit coefficient.
 
-.. list-table:: Placeholder levels
+.. list-table:: Levels of the capacitor table
    :header-rows: 1
    :widths: 30 35 35
 
    * - Integrator
-     - Drawn capacitance (placeholder)
+     - Drawn capacitance
      - Level per unit coefficient
    * - V1′
-     - 33 pF
-     - 0.9546 pF
+     - 32.5 pF
+     - 0.9414 pF
    * - I2
-     - 33 pF
-     - 28.986 pF
+     - 32.7 pF
+     - 28.730 pF
    * - V3
-     - 41 pF
-     - 0.6960 pF
+     - 40.8 pF
+     - 0.6927 pF
    * - I4
-     - 27 pF
-     - 23.511 pF
+     - 27.2 pF
+     - 23.661 pF
    * - V5′
-     - 22 pF
-     - 0.4238 pF
+     - 22.1 pF
+     - 0.4266 pF
 
 The currents are at gm/Id = 14.4 /V, the design review's figure at ss for the
 hv input devices, with 4 Id per OTA (a tail of 2 Id and two folded branches
 of Id). Every OTA has ε = 3.98e-3.
 
-.. list-table:: Per-OTA targets, placeholder loads, I2 and I4 holding in φ2
+.. list-table:: Per-OTA targets with the table's loads, I2 and I4 holding in φ2
    :header-rows: 1
    :widths: 10 10 9 11 12 12 10 10 12 12
 
@@ -154,34 +155,34 @@ of Id). Every OTA has ε = 3.98e-3.
      - gm
      - Id
      - Supply
-     - Budget
+     - Estimate
    * - V1′
      - φ2
      - 0.737
-     - 10.89 pF
-     - 35.0 ns
+     - 10.77 pF
+     - 34.9 ns
      - 73.6 ns
-     - 0.423 mS
-     - 29.3 µA
-     - 117 µA
+     - 0.418 mS
+     - 29.0 µA
+     - 116 µA
      - 170 µA
    * - I2
      - φ2
      - 1.000
-     - 5.26 pF
-     - 35.0 ns
+     - 5.20 pF
+     - 34.9 ns
      - 73.6 ns
-     - 0.150 mS
-     - 10.4 µA
-     - 42 µA
+     - 0.149 mS
+     - 10.3 µA
+     - 41 µA
      - 90 µA
    * - V3
      - φ2
      - 0.729
-     - 23.62 pF
-     - 35.0 ns
+     - 23.58 pF
+     - 34.9 ns
      - 73.6 ns
-     - 0.927 mS
+     - 0.925 mS
      - 64.3 µA
      - 257 µA
      - 170 µA
@@ -189,7 +190,7 @@ of Id). Every OTA has ε = 3.98e-3.
      - φ2
      - 1.000
      - 4.65 pF
-     - 35.0 ns
+     - 34.9 ns
      - 73.6 ns
      - 0.133 mS
      - 9.2 µA
@@ -198,39 +199,33 @@ of Id). Every OTA has ε = 3.98e-3.
    * - V5′
      - φ2
      - 0.535
-     - 12.89 pF
-     - 35.0 ns
+     - 12.92 pF
+     - 34.9 ns
      - 73.6 ns
-     - 0.690 mS
-     - 47.9 µA
+     - 0.691 mS
+     - 48.0 µA
      - 192 µA
      - 170 µA
 
 The φ2 network has modes of 73.6, 47.8, 40.3, 22.7 and 4.8 ns. Coupling
 makes the slowest mode 2.1 times the time constant that each OTA would have
 alone, as the design review found (175 ns against 77 ns with its table). With
-these gm's, I2 and I4 settle in φ1 with 26.7 and 26.3 ns. The worst output
+these gm's, I2 and I4 settle in φ1 with 26.7 and 26.4 ns. The worst output
 residual from a charge at any virtual ground, with the modes' own weights, is
 1.6e-3 in φ2, so the slowest-mode rule is the stricter one here.
 
-The OTAs draw 0.645 mA in all, and 0.745 mA with the bias (40 µA), the clock
+The OTAs draw 0.644 mA in all, and 0.744 mA with the bias (40 µA), the clock
 drivers (50 µA) and the reference (10 µA). That is within the architecture's
 estimate of 0.8 mA and the 1.5 mA limit. V3 needs 257 µA and V5′ 192 µA
 against 170 µA each in the supply estimate, while V1′, I2 and I4 need less
 than theirs. With I2 and I4 held as ideal sources in φ2 (the three-OTA
-model), the node OTAs need the same gm, I2 and I4 need only 0.055 and
-0.047 mS for φ1, and the total is 0.594 mA.
+model), the node OTAs need the same gm, I2 and I4 need only 0.054 and
+0.048 mS for φ1, and the total is 0.593 mA.
 
-When the capacitor table arrives
---------------------------------
-
-The DC gain target and the residual will not change, because they depend on
-capacitor ratios only. The gm's will change with the loads. Each C_eff is a
-sum of capacitors at the levels of the integrators around that OTA, plus the
-fixed 2 pF on VOUT, and the modes scale with them. Every gm and current will
-therefore follow the drawn capacitance around its OTA in the table, and V3's
-and V5′'s currents should be held against their 170 µA lines again. The placeholder totals in ``misolt.filter.ota``
-(``PLACEHOLDER_TOTALS_F``) are then replaced by the table's levels.
+These figures are from ``python -m misolt.filter.ota`` with the capacitor table
+of commit c7b989b. Earlier, with the design review's drawn capacitance in
+place of the table (33, 33, 41, 27 and 22 pF), the same model gave within 1 %
+of them, because the table's totals lie within 4 % of the review's.
 
 The model leaves out the bottom-plate parasitics of the capacitors, the
 switches' on-resistance, the OTAs' own input and output capacitance, their

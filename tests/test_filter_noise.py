@@ -89,3 +89,51 @@ def test_no_source_and_bad_target():
         noise.total_uv([])
     with pytest.raises(NoiseError, match="target"):
         noise.optimal_levels(lossy(), FS, Conditions(UNIT), 0.0)
+
+
+# OTA noise targets
+
+@pytest.mark.parametrize("ktc, total, ota, expected", [
+    (54.95, 60.0, 25.0, math.sqrt(60.0 ** 2 - 54.95 ** 2)),  # the total binds
+    (40.0, 60.0, 25.0, 25.0),                                # the OTA's own budget binds
+    (25.0, 60.0, 25.0, 25.0),
+])
+def test_ota_share(ktc, total, ota, expected):
+    assert noise.ota_share_uv(ktc, total, ota) == pytest.approx(expected, rel=1e-12)
+
+
+def test_ota_share_without_room_fails():
+    with pytest.raises(NoiseError, match="leaves no room"):
+        noise.ota_share_uv(60.0, 60.0, 25.0)
+    with pytest.raises(NoiseError, match="OTA budget"):
+        noise.ota_share_uv(50.0, 60.0, -1.0)
+
+
+def test_ota_targets_spend_the_share_by_hand():
+    # one integrator: the white part (1 - f) P at density e_w with fold 2 f_nbw / fs, the flicker part f P
+    net = lossy()
+    tau = 35e-9
+    target = noise.ota_noise_targets(net, FS, {"A": tau}, 10.0, 0.5)["A"]
+    gains = noise.ota_gains(net, FS)["A"]
+    assert target.fold == pytest.approx(2 / (4 * tau) / FS, rel=1e-12)
+    power = 1e-10
+    assert target.white_density ** 2 * target.fold * gains.white == pytest.approx(0.5 * power, rel=1e-12)
+    assert target.flicker_k * gains.flicker == pytest.approx(0.5 * power, rel=1e-12)
+    # a voltage at the virtual ground of this integrator enters through its two switched branches
+    # (2 + 3) and its integrating capacitor, 5 + 20 (1 - q), against 2 + 20 (1 - q): 2.5 at DC, so
+    # over a narrow band the input-referred gain is (2.5 / 1.5)^2 per Hz and the flicker gain that
+    # times ln(edge / low)
+    narrow = noise.ota_gains(net, FS, edge=200.0, low=1.0)["A"]
+    assert narrow.white == pytest.approx((2.5 / 1.5) ** 2 * 200.0, rel=1e-3)
+    assert narrow.flicker == pytest.approx((2.5 / 1.5) ** 2 * math.log(200.0), rel=1e-3)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, -0.5])
+def test_ota_targets_refuse_a_bad_fraction(fraction):
+    with pytest.raises(NoiseError, match="flicker fraction"):
+        noise.ota_noise_targets(lossy(), FS, {"A": 35e-9}, 10.0, fraction)
+
+
+def test_ota_targets_need_every_time_constant():
+    with pytest.raises(NoiseError, match="no loop time constant for the OTA of A"):
+        noise.ota_noise_targets(lossy(), FS, {}, 10.0)

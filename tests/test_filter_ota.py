@@ -20,7 +20,7 @@ def ladder():
 
 @pytest.fixture(scope="module")
 def levels(ladder):
-    return ota.levels_for_totals(ladder, ota.PLACEHOLDER_TOTALS_F)
+    return ota.levels_for_totals(ladder, ota.REVIEW_TOTALS_F)
 
 
 def lossy():
@@ -201,9 +201,9 @@ def test_greater_gm_of_two_phases_is_kept_in_either_order(ladder, levels, order)
     assert min(asked) < 0.5 * max(asked)
 
 
-def test_placeholder_levels_sum_to_the_totals(ladder, levels):
+def test_review_levels_sum_to_the_totals(ladder, levels):
     from misolt.filter import scaling
-    for name, total in ota.PLACEHOLDER_TOTALS_F.items():
+    for name, total in ota.REVIEW_TOTALS_F.items():
         assert levels[name] * sum(scaling.capacitors_of(ladder, name)) == pytest.approx(total, rel=1e-12)
 
 
@@ -211,9 +211,9 @@ def test_bad_loads_are_refused(ladder, levels):
     with pytest.raises(TargetError, match="no drawn capacitance"):
         ota.levels_for_totals(ladder, {"V1'": 33e-12})
     with pytest.raises(TargetError, match="drawn capacitance of V1'"):
-        ota.levels_for_totals(ladder, dict(ota.PLACEHOLDER_TOTALS_F, **{"V1'": -1e-12}))
+        ota.levels_for_totals(ladder, dict(ota.REVIEW_TOTALS_F, **{"V1'": -1e-12}))
     with pytest.raises(TargetError, match="which is no integrator"):
-        ota.levels_for_totals(ladder, dict(ota.PLACEHOLDER_TOTALS_F, V9=1e-12))
+        ota.levels_for_totals(ladder, dict(ota.REVIEW_TOTALS_F, V9=1e-12))
     with pytest.raises(TargetError, match="no integrator settles"):
         ota.phase_circuit(ladder, levels, ())
     with pytest.raises(TargetError, match="is no integrator"):
@@ -243,6 +243,6 @@ def test_report_prints_every_section(ladder):
     ota.report(ladder, out=out)
     text = out.getvalue()
     for heading in ("DC gain for a 0.05 dB gain share", "Settling residual for a 0.08 dB settling share",
-                    "placeholder totals", "holding OTAs ideal", "I2 and I4 holding in phase 2", "OTAs in all"):
+                    "capacitor table", "holding OTAs ideal", "I2 and I4 holding in phase 2", "OTAs in all"):
         assert heading in text
     assert "70.67 dB" in text

@@ -180,3 +180,51 @@ def ota_gains(network, fs, edge=20e3, low=1.0, points=4001):
         flicker = float(np.trapezoid(h2_log, np.log(logs))) / gain ** 2
         result[name] = OtaGains(name, white, flicker)
     return result
+
+
+@dataclass(frozen=True)
+class OtaNoiseTarget:
+    integrator: str
+    white_density: float   # V/sqrt(Hz), input-referred
+    flicker_k: float       # V^2, of a density K / f
+    fold: float            # 2 f_nbw / fs
+
+    @property
+    def corner_hz(self):
+        """Where the allowed flicker density meets the allowed white one."""
+        return self.flicker_k / self.white_density ** 2
+
+
+def ota_share_uv(ktc_uv, total_uv, ota_uv):
+    """The OTA share that keeps both its own budget and the total's: min(ota, sqrt(total^2 - ktc^2))."""
+    for what, value in (("kT/C share", ktc_uv), ("total budget", total_uv), ("OTA budget", ota_uv)):
+        _positive(what, value)
+    if ktc_uv >= total_uv:
+        raise NoiseError(f"the kT/C share of {ktc_uv} uV leaves no room in a total of {total_uv} uV")
+    return min(ota_uv, math.sqrt(total_uv ** 2 - ktc_uv ** 2))
+
+
+def ota_noise_targets(network, fs, taus, share_uv, flicker_fraction=0.5, edge=20e3, low=1.0):
+    """Per OTA, the white density and flicker K that spend an equal part of share_uv.
+
+    Each OTA gets share^2 / (number of OTAs) of input-referred power, flicker_fraction
+    of it for flicker from low to the edge and the rest for white noise. The white
+    noise reaches the sampled sequence over the loop's noise bandwidth 1/(4 tau),
+    folded into 0 to fs/2, so its density in the sequence is 2 f_nbw / fs times
+    the OTA's own.
+    """
+    _positive("OTA share", share_uv)
+    if not 0 < flicker_fraction < 1:
+        raise NoiseError(f"flicker fraction {flicker_fraction!r} is not inside 0 to 1")
+    gains = ota_gains(network, fs, edge, low)
+    missing = [name for name in gains if name not in taus]
+    if missing:
+        raise NoiseError(f"no loop time constant for the OTA of {missing[0]}")
+    each = (share_uv * 1e-6) ** 2 / len(gains)
+    targets = {}
+    for name, g in gains.items():
+        _positive(f"time constant of {name}", taus[name])
+        fold = 2 * (1 / (4 * taus[name])) / fs
+        white = math.sqrt((1 - flicker_fraction) * each / (g.white * fold))
+        targets[name] = OtaNoiseTarget(name, white, flicker_fraction * each / g.flicker, fold)
+    return targets

@@ -47,12 +47,24 @@ SUPPLY_PER_ID = 4.0
 OTHER_SUPPLY_A = 100e-6
 SUPPLY_ESTIMATE_A = 0.8e-3
 SUPPLY_LIMIT_A = 1.5e-3
+
+# noise budget: the OTA share, the totals at the worst crossing and at the
+# signed-off corners, and the part of each OTA's power left to flicker
+NOISE_OTA_UV = 25.0
+NOISE_TOTAL_WORST_UV = 60.0
+NOISE_TOTAL_CORNER_UV = 56.0
+FLICKER_FRACTION = 0.5
 OTA_BUDGET_A = {"V1'": 170e-6, "I2": 90e-6, "V3": 170e-6, "I4": 90e-6, "V5'": 170e-6}
 
-# Placeholders for the capacitor table: the design review's drawn capacitance
-# per integrator at its noise-optimal level. Each integrator's level is set so
-# that its capacitors sum to this figure, until the table replaces it.
-PLACEHOLDER_TOTALS_F = {"V1'": 33e-12, "I2": 33e-12, "V3": 41e-12, "I4": 27e-12, "V5'": 22e-12}
+# The design review's drawn capacitance per integrator at its noise-optimal
+# level, kept for the tests; the report takes the capacitor table's.
+REVIEW_TOTALS_F = {"V1'": 33e-12, "I2": 33e-12, "V3": 41e-12, "I4": 27e-12, "V5'": 22e-12}
+
+
+def table_totals():
+    """{integrator: drawn capacitance in F} of the filter's capacitor table."""
+    from misolt.filter import captable
+    return {name: pf * 1e-12 for name, pf in captable.capacitance_pf(captable.design()).items()}
 
 # integrators that take charge in each phase, and the OTAs that hold their
 # outputs while those drive capacitors into the settling virtual grounds
@@ -450,7 +462,8 @@ def _settling_table(write, targets, results):
           f" limit {SUPPLY_LIMIT_A * 1e3:.1f} mA)\n")
 
 
-def report(network, fs=FS_HZ, totals=PLACEHOLDER_TOTALS_F, out=sys.stdout):
+def report(network, fs=FS_HZ, totals=None, out=sys.stdout):
+    totals = totals or table_totals()
     write = out.write
     write("OTA targets of bitas_lowpass, scaled ladder at 20 kHz and 1.024 MHz\n\n")
 
@@ -473,7 +486,7 @@ def report(network, fs=FS_HZ, totals=PLACEHOLDER_TOTALS_F, out=sys.stdout):
     write(f"  slowest mode in {WINDOW_S * 1e9:.0f} ns     {time_constant_for(residual) * 1e9:.1f} ns\n\n")
 
     levels = levels_for_totals(network, totals)
-    write("Impedance levels from the placeholder totals, not the capacitor table\n")
+    write("Impedance levels from the drawn capacitance of the capacitor table\n")
     for name in network.integrators:
         write(f"  {name:<4} {totals[name] * 1e12:5.1f} pF  {levels[name] * 1e12:7.4f} pF per unit coefficient\n")
     write("\n")
@@ -482,7 +495,30 @@ def report(network, fs=FS_HZ, totals=PLACEHOLDER_TOTALS_F, out=sys.stdout):
     write("holding OTAs ideal\n")
     _settling_table(write, *settling_targets(network, levels, residual))
     write(f"I2 and I4 holding in phase 2\n")
-    _settling_table(write, *settling_targets(network, levels, residual, holding=HOLDING))
+    targets, results = settling_targets(network, levels, residual, holding=HOLDING)
+    _settling_table(write, targets, results)
+    write("\n")
+
+    # noise: the OTA share that the kT/C share of the table leaves, at the worst crossing
+    from misolt import kit as kitmod
+    from misolt.filter import captable, noise
+    table = captable.design()
+    worst = captable.noise_report(table, kitmod.load())
+    ktc = worst[captable.WORST[0]][0]
+    share = noise.ota_share_uv(ktc, NOISE_TOTAL_WORST_UV, NOISE_OTA_UV)
+    corners = {name: noise.ota_share_uv(total, NOISE_TOTAL_CORNER_UV, NOISE_OTA_UV)
+               for name, (total, _) in worst.items() if name != captable.WORST[0]}
+    write(f"Noise: kT/C {ktc:.2f} uV at {captable.WORST[0]} leaves the OTAs {share:.2f} uV "
+          f"(at most {NOISE_OTA_UV} uV, total at most {NOISE_TOTAL_WORST_UV} uV there); at the corners "
+          + ", ".join(f"{k} {v:.2f}" for k, v in corners.items()) + f" uV (total at most {NOISE_TOTAL_CORNER_UV})\n")
+    noise_targets = noise.ota_noise_targets(network, fs, {t.name: t.isolated_tau for t in targets}, share,
+                                            FLICKER_FRACTION)
+    write(f"  each OTA {share / math.sqrt(len(noise_targets)):.2f} uV, {FLICKER_FRACTION:.0%} of its power "
+          f"for flicker from 1 Hz to 20 kHz\n")
+    write("  OTA   fold  white nV/rtHz  flicker K/V2  at 1 kHz nV/rtHz  corner/kHz\n")
+    for t in noise_targets.values():
+        write(f"  {t.integrator:<4} {t.fold:5.1f}  {t.white_density * 1e9:13.2f}  {t.flicker_k:12.3e}"
+              f"  {math.sqrt(t.flicker_k / 1e3) * 1e9:16.1f}  {t.corner_hz / 1e3:10.1f}\n")
 
 
 def main(argv=None):
