@@ -61,7 +61,7 @@ def test_bias_and_spread_over_200_seeds(source):
 @pytest.mark.parametrize("source", study.SOURCES)
 def test_long_record_reads_the_analytic_value(source):
     ratio = study.estimates(source, seeds=[study.LONG_SEED], periods=study.LONG_RECORD)[0]
-    # eight seeds of 2^16 periods spread by 1.1 % (input) and 1.3 % (charge)
+    # the 1024-period spread scaled to 2^16 periods is about 1.5 %, so this is over three sigma
     assert abs(ratio - 1) < 0.05
 
 
@@ -82,7 +82,7 @@ def test_build_up_leaves_the_chosen_handling_and_biases_the_mean_only_one(refere
 def test_tone_inside_the_band_reads_its_rms(reference, frequency):
     _, _, poles = reference
     reading = noise.input_noise(tone(frequency), FS, EDGE, 0.5, poles)
-    # the fit's white-noise correction lifts a tone by about 1.4 %
+    # the fit's white-noise factor (1.054 in power) lifts a tone by up to 2.7 %
     assert reading == pytest.approx(0.1 / math.sqrt(2) / 0.5, rel=0.03)
 
 

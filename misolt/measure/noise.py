@@ -114,19 +114,26 @@ def band_power(records, fs, band_edge, basis, tapers):
     residual = records - (records @ basis) @ basis.T
     weights = _bin_weights(count, fs, band_edge)
     power = np.zeros(len(records))
+    for taper in tapers:
+        taper = taper / math.sqrt(taper @ taper)
+        power += np.abs(np.fft.rfft(taper * residual, axis=1)) ** 2 @ weights / fs
+    return power / len(tapers) * fit_factor(count, fs, band_edge, basis, tapers)
+
+
+def fit_factor(count, fs, band_edge, basis, tapers):
+    """The factor that restores the in-band power of white noise after the fit on basis.
+
+    White noise of unit variance reads 2 band_edge / fs before the fit and
+    that, less its share along the basis, after it.
+    """
+    weights = _bin_weights(count, fs, band_edge)
     removed = 0.0
     for taper in tapers:
         taper = taper / math.sqrt(taper @ taper)
-        spectrum = np.fft.rfft(taper * residual, axis=1)
-        power += np.abs(spectrum) ** 2 @ weights / fs
         fitted = np.fft.rfft(taper[:, None] * basis, axis=0)
         removed += weights @ (np.abs(fitted) ** 2).sum(axis=1) / fs
-    power /= len(tapers)
-    removed /= len(tapers)
-
-    # white noise of unit variance reads 2 band_edge / fs before the fit, and that less removed after it
     white = 2 * band_edge / fs
-    return power * white / (white - removed)
+    return white / (white - removed / len(tapers))
 
 
 def input_noise(samples, fs, band_edge, passband_gain, poles):

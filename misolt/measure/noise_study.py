@@ -211,12 +211,29 @@ def summary(out=sys.stdout):
               f"{LONG_RECORD} periods, seed {LONG_SEED}: {100 * (long - 1):+.2f} %", file=out)
 
 
+def hand_checks(out=sys.stdout):
+    model, gain, poles = reference()
+    factor = noise.fit_factor(RECORD, FS_HZ, BAND_EDGE_HZ, noise.mode_basis(RECORD, poles),
+                              noise.slepian_tapers(RECORD))
+    density = output_density(model, "charge", [0.0, BAND_EDGE_HZ])
+    print(f"white-noise factor of the fit, {RECORD} periods: {factor:.4f}; charge source's output density "
+          f"at {BAND_EDGE_HZ:g} Hz against DC: {density[1] / density[0]:.2f}", file=out)
+    n = np.arange(RECORD)
+    for frequency in (5e3, 60e3):
+        record = 0.7 + 0.1 * np.sin(2 * np.pi * frequency / FS_HZ * n + 0.3)
+        readings = [noise.input_noise(record, FS_HZ, BAND_EDGE_HZ, 1.0, used) / (0.1 / math.sqrt(2))
+                    for used in (poles, ())]
+        print(f"0.1 V tone at {frequency:g} Hz, reading over its rms: {readings[0]:.4f} "
+              f"({readings[1]:.4f} with the mean removed only)", file=out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m misolt.measure.noise_study", description=__doc__)
     parser.add_argument("--summary", action="store_true", help="print the chosen estimator's figures only")
     args = parser.parse_args(argv)
     if not args.summary:
         compare()
+        hand_checks()
     summary()
 
 
