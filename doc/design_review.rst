@@ -40,7 +40,12 @@ First review
      - serious
      - The z-model's node peaks in the capacitor table. Total MIM area and
        block area in the build report. The thd row at ss.
-     - not built yet, ``unbuilt:review:2_scaling``
+     - Node peaks, MIM total (141,978 µm²) and the array and block area
+       estimates built with the capacitor table (``make captable``,
+       ``views/bitas_lowpass_caps.csv``, ``tests/test_filter_captable.py``).
+       The areas miss their budgets (``budget:array_area``,
+       ``budget:block_area``). The thd row not built yet,
+       ``unbuilt:review:2_scaling``
    * - 3
      - Fractional remainders below the MIM.a width stopped the build
      - serious
@@ -61,7 +66,12 @@ First review
      - serious
      - Estimator tests over 200 seeds of known noise on the z-model. Two
        runs of the noise bench with the same seed.
-     - not built yet, ``unbuilt:review:5_noise_estimator``
+     - Estimator built (``misolt.measure.noise``, ``doc/noise_estimator.rst``,
+       ``tests/test_measure_noise.py``). Over 200 seeds of 1024 periods it
+       reads −1.1 % on average with a spread of 11.2 % (input noise) and
+       12.3 % (charge at every virtual ground), above the 11 % assumed, and
+       56 µV plus three sigma is 76.7 µV, inside 80 µV. The same-seed runs
+       not built yet, ``unbuilt:review:5_noise_estimator``
    * - 6
      - Noise sources sized at a coarse step read kT/C low
      - serious
@@ -82,7 +92,10 @@ First review
      - serious
      - Coupled-settling run of the five integrators with the capacitor
        table's loads. The supply_current row.
-     - not built yet, ``unbuilt:review:8_coupled_settling``
+     - The lag model of the coupled integrators with the table's loads
+       (``misolt.filter.ota``, ``doc/ota_targets.rst``) asks 0.644 mA for
+       the OTAs, 0.744 mA in all. The run with OTAs and the supply row not
+       built yet, ``unbuilt:review:8_coupled_settling``
    * - 9
      - The distortion fit read −15 dB on a linear filter
      - moderate

@@ -227,6 +227,66 @@ of commit c7b989b. Earlier, with the design review's drawn capacitance in
 place of the table (33, 33, 41, 27 and 22 pF), the same model gave within 1 %
 of them, because the table's totals lie within 4 % of the review's.
 
+Noise
+-----
+
+The OTAs get the share of the noise budget that the capacitor table's kT/C
+leaves. At the worst crossing (85 °C, cap_bcs) the kT/C share is 54.95 µV, so
+a total of at most 60 µV leaves the OTAs 24.10 µV, below their own 25 µV. At
+the signed-off corners the total of 56 µV leaves more than 25 µV, so there the
+OTAs' own budget binds.
+
+An OTA's input-referred noise e stands at its virtual ground, where the
+z-model carries it through every capacitor there (``Network.vg_weights``,
+``noise.ota_gains``). Its white part is sampled over the loop's noise
+bandwidth 1/(4τ) and folds into 0 to fs/2, which multiplies its density in
+the sampled sequence by 2 f_nbw/fs. With τ the time constant that each OTA has
+alone (34.9 ns above), the fold is 14.0. Its flicker part, K/f from 1 Hz to
+20 kHz, lies far below fs/2 and does not fold. We give each of the five OTAs
+an equal fifth of the power of 24.10 µV (10.78 µV each) and half of that to
+flicker.
+
+.. list-table:: Input-referred noise allowed per OTA
+   :header-rows: 1
+
+   * - OTA
+     - White density
+     - Flicker K
+     - Flicker density at 1 kHz
+     - Flicker corner
+   * - V1′
+     - 4.29 nV/√Hz
+     - 5.45e-13 V²
+     - 23.3 nV/√Hz
+     - 29.6 kHz
+   * - I2
+     - 4.95 nV/√Hz
+     - 1.54e-12 V²
+     - 39.2 nV/√Hz
+     - 62.6 kHz
+   * - V3
+     - 4.14 nV/√Hz
+     - 7.03e-13 V²
+     - 26.5 nV/√Hz
+     - 41.1 kHz
+   * - I4
+     - 5.87 nV/√Hz
+     - 2.34e-12 V²
+     - 48.4 nV/√Hz
+     - 68.1 kHz
+   * - V5′
+     - 7.24 nV/√Hz
+     - 1.62e-12 V²
+     - 40.2 nV/√Hz
+     - 30.8 kHz
+
+These are from ``python -m misolt.filter.ota`` with the capacitor table of
+commit c7b989b. The white densities are tight because of the fold. A slower
+loop folds less, so an OTA whose gm exceeds its settling target must meet a
+tighter white density by the same factor. The equal split and the half for
+flicker are our choice, and the OTA issue may move power between the OTAs as
+long as their sum stays within 24.10 µV at the worst crossing.
+
 The model leaves out the bottom-plate parasitics of the capacitors, the
 switches' on-resistance, the OTAs' own input and output capacitance, their
 second pole and slewing. Each of these adds load or delay that the model
