@@ -237,6 +237,41 @@ which the analysis reproduces within 1e-4 when its band reaches fs/2, and its
 input switch of 3 units leaves 1.5 times that. A factor of 2 in the charge
 variance or in the one-sided density would show as a factor of 2 there.
 
+OTA targets
+-----------
+
+The OTAs are specified from the same z-model with the table's loads
+(``doc/ota_targets.rst``, ``python -m misolt.filter.ota``). The figures that
+the OTA design takes over are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Target
+     - Value
+   * - DC gain, every OTA, for the 0.05 dB gain share
+     - at least 70.7 dB (70 dB costs 0.054 dB)
+   * - Settling residual at the end of the 407 ns window, every integrator,
+       for the 0.08 dB settling share
+     - at most 3.98e-3, a slowest coupled mode of at most 73.6 ns
+   * - gm at ss (V1′, I2, V3, I4, V5′)
+     - 0.42, 0.15, 0.92, 0.13 and 0.69 mS
+   * - Supply of the OTAs at gm/Id = 14.4 /V and 4 Id each
+     - 0.644 mA, 0.744 mA with bias, clock drivers and reference
+   * - OTA noise share at the worst crossing
+     - 24.10 µV, 10.78 µV for each OTA
+   * - White input noise density (V1′, I2, V3, I4, V5′), half of each OTA's
+       power
+     - 4.29, 4.95, 4.14, 5.87 and 7.24 nV/√Hz
+   * - Flicker density at 1 kHz, the other half
+     - 23.3, 39.2, 26.5, 48.4 and 40.2 nV/√Hz
+
+The architecture's OTA table asks at least 70 dB, which the model shows
+0.004 dB short of its share, so the OTA is designed to 70.7 dB. V3's OTA
+needs 257 µA and V5′'s 192 µA against 170 µA each in the architecture's
+supply estimate, while the total stays inside the estimate of 0.8 mA.
+
 Capacitor table
 ---------------
 
