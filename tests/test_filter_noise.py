@@ -89,3 +89,28 @@ def test_no_source_and_bad_target():
         noise.total_uv([])
     with pytest.raises(NoiseError, match="target"):
         noise.optimal_levels(lossy(), FS, Conditions(UNIT), 0.0)
+
+
+def test_a_noise_factor_adds_exactly_that_branch_power():
+    net = lossy()
+    conditions = Conditions(UNIT)
+    base = noise.kt_c_sources(net, FS, conditions)
+    doubled = noise.kt_c_sources(net, FS, conditions, factors={"A from A (direct)": 2.0})
+    by_label = {s.label: s.power for s in base}
+    assert sum(s.power for s in doubled) == pytest.approx(sum(by_label.values()) + by_label["damping"], rel=1e-12)
+    assert noise.branch_names(net) == ["A from A (direct)", "A from VIN (direct)"]
+
+
+@pytest.mark.parametrize("factors, says", [({"A from B (direct)": 2.0}, "no switched branch"),
+                                           ({"A from A (direct)": -1.0}, "at least zero"),
+                                           ({"A from A (direct)": "2"}, "at least zero")])
+def test_bad_noise_factors(factors, says):
+    with pytest.raises(NoiseError, match=says):
+        noise.kt_c_sources(lossy(), FS, Conditions(UNIT), factors=factors)
+
+
+def test_two_branches_of_one_name():
+    net = Network({"A": 20.0}, (Branch("A", "A", 2.0, "direct", -1), Branch("A", "A", 1.0, "direct", -1)),
+                  output="A")
+    with pytest.raises(NoiseError, match=r"named 'A from A \(direct\)'"):
+        noise.branch_names(net)

@@ -66,6 +66,20 @@ def switched_branches(network):
     return [b for b in network.branches if b.op != "unswitched"]
 
 
+def branch_name(branch):
+    """A branch's name by its nets and phasing, such as 'V3 from I4 (direct)'."""
+    return f"{branch.into} from {branch.source} ({branch.op})"
+
+
+def branch_names(network):
+    """The switched branches' names in the network's order; two branches of one name are an error."""
+    names = [branch_name(b) for b in switched_branches(network)]
+    for name in names:
+        if names.count(name) > 1:
+            raise NoiseError(f"two switched branches are named {name!r}")
+    return names
+
+
 def band(fs, edge, points):
     """Frequencies from 0 to the band edge for the integral."""
     _positive("band edge", edge)
@@ -82,8 +96,20 @@ def simpson(values, freqs):
     return h / 3 * (values[0] + values[-1] + 4 * values[1:-1:2].sum() + 2 * values[2:-1:2].sum())
 
 
-def kt_c_sources(network, fs, conditions, edge=20e3, points=801):
-    """Every switched branch's input-referred in-band kT/C power, as Sources."""
+def kt_c_sources(network, fs, conditions, edge=20e3, points=801, factors=None):
+    """Every switched branch's input-referred in-band kT/C power, as Sources.
+
+    factors: {branch name: factor} on some branches' charge variances, for
+    noise only (the transfer keeps the drawn capacitor).
+    """
+    factors = dict(factors or {})
+    names = branch_names(network)
+    for name, factor in factors.items():
+        if name not in names:
+            raise NoiseError(f"noise factor for {name!r}, which is no switched branch")
+        if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not math.isfinite(factor) \
+                or factor < 0:
+            raise NoiseError(f"noise factor {factor!r} of {name} is not a number of at least zero")
     model = zmodel.ZModel(network, fs)
     freqs = band(fs, edge, points)
     gain = abs(model.output_response([0.0])[0])
@@ -93,11 +119,11 @@ def kt_c_sources(network, fs, conditions, edge=20e3, points=801):
     kt = BOLTZMANN * conditions.kelvin
     responses = {}
     sources = []
-    for b in switched_branches(network):
+    for b, name in zip(switched_branches(network), names):
         if b.into not in responses:
             responses[b.into] = np.abs(model.injection_response(freqs, b.into)[out_index]) ** 2
         # charge 2kT C_b a period, in units of the unit capacitor times volts: variance 2kT c / Cu
-        variance = 2 * kt * b.coefficient / conditions.unit
+        variance = 2 * kt * b.coefficient / conditions.unit * factors.get(name, 1.0)
         psd = responses[b.into] * network.output_gain ** 2 * 2 * variance / fs
         power = simpson(psd, freqs) / gain ** 2
         sources.append(Source(b.into, b.label, b.source, b.coefficient, power))
