@@ -154,3 +154,17 @@ def test_a_recursion_that_never_settles():
     net = Network({"A": 10.0}, (Branch("A", "VIN", 1.0, "direct", +1),), output="A")
     with pytest.raises(NoiseError, match="never settles"):
         noise_time.records(net, FS, {"A from VIN (direct)": 1.0}, 64, [1, 2])
+
+
+@pytest.mark.xfail(strict=True, reason="at the report's count (64 runs of 65536 periods, seed 20260101) I4's own "
+                   "sources read 2.56 sigma below the analysis, outside the 2 sigma bound; the estimator's "
+                   "expectation is 0.05 % from the analysis")
+def test_i4_at_the_report_count(worst):
+    network, conditions = worst
+    sources = noise.kt_c_sources(network, FS, conditions)
+    own = {name: (value if s.into == "I4" else 0.0)
+           for (name, value), s in zip(noise_time.charge_variances(network, conditions).items(), sources)}
+    powers = noise_time.run_powers(network, FS, own, noise_time.REPORT_PERIODS,
+                                   noise_time.seeds_of(noise_time.REPORT_RUNS), noise_time.REPORT_SEGMENT)
+    estimate = noise_time.Estimate.of(powers)
+    assert noise_time.agrees(estimate.power, sum(s.power for s in sources if s.into == "I4"), estimate.spread)
