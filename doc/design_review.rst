@@ -33,7 +33,13 @@ First review
      - serious
      - Noise analysis on the z-model, compared with a time-domain run of its
        recursion with random charge sources. The noise bench at every corner.
-     - not built yet, ``unbuilt:review:1_noise_budget``
+     - Analysis built (``misolt.filter.noise``, ``doc/bitas_lowpass.rst``,
+       section Noise analysis) and held by the recursion
+       (``misolt.filter.noise_time``, ``doc/noise_check.rst``): 54.95 µV
+       against 55.08 µV at the worst crossing, and a doubled source moves both
+       by the same. I4's own sources miss the recursion's 2σ bound
+       (``crosscheck:noise_time_i4``). The noise bench not built yet,
+       ``unbuilt:review:1_noise_budget``
    * - 2
      - Scaling the internal nodes to VOUT's peak blew up capacitance, area
        and current
