@@ -666,6 +666,52 @@ field solver would be needed for the residual. The shield adds capacitance
 from CLK to VSS instead, which the clock driver must carry (21.91 fF against
 8.83 fF on TopMetal1).
 
+Denser arrays
+-------------
+
+The filter's five arrays, planned with the generator of the sections above at
+12 µm units, take about 0.483 mm² and 141,978 µm² of MIM with dummies, against
+an array budget of 0.30 mm² and 140,000 µm² (80 % of MIM.gR). This section is
+the scheme that brings them within it, written before it was built.
+
+Ring dummies of reduced depth. A ring dummy keeps the unit's extent along the
+ring and is RING_DEPTH (4 µm) deep across it, and a corner dummy is 4 µm by
+4 µm. It stands at the same gap from the edge units as an inner neighbour, so
+an edge unit sees a dummy plate edge where an inner unit sees a neighbour's.
+The field between a unit's plates and its neighbour's reaches about the height
+of the stack between Metal5 and TopMetal1, so a plate 4 µm deep stands in for a
+whole unit there. This removes most of the ring's MIM and about the depth of a
+unit less 4 µm on every side of the array. An extraction with a bottom net per
+unit (as in Small units) must show the edge units within well under the ratio
+limit of the inner units, with the full dummies and with the new ones.
+
+Three top nets. Every column has one top net on its left side and one on its
+right, and its units stub to the channel on that side. With one or two nets
+the columns keep their present sides. With three, the largest net takes the
+left side of every column, and the right side of each column carries the
+second or the third net. The third net (the smallest) gets the centre column,
+or the two centre columns where the count of columns is even, and the second
+net every other column, so the assignment is mirror-symmetric about the
+centre. A capacitor's units stand only in columns that offer its net, its
+whole units in point-symmetric pairs and its singles in the innermost places
+that offer its net. A channel carries the right net of the column on its left
+and the left net of the column on its right, one route each, with the lanes,
+Metal5 strip and shield lines of a channel of two nets. The second and third
+nets' buses both leave at the bottom, the third below the second, and the
+routes of the third pass the second's bus through a gap in it (its shield
+lines broken around them as around a stub).
+
+The unit. With reduced dummies the MIM cost of a larger unit falls, and
+larger or oblong units need fewer columns and so fewer channels. The unit is
+chosen by the footprint of the five arrays (``caparray.footprint``) among
+12 µm, 17 µm, 24 µm and oblong units of the same areas, wider along the rows.
+
+Not in this scheme: one channel shared by two mirrored columns, and top-plate
+routes over the array on a higher metal. The first needs columns of one top
+net each, which the filter's arrays of two and three nets cannot have without
+partly empty columns; the second puts TopMetal2 over the arrays, which the
+layer plan of the architecture keeps for supply straps away from them.
+
 Limits of this version
 ----------------------
 
