@@ -687,19 +687,23 @@ limit of the inner units, with the full dummies and with the new ones.
 
 Three top nets. Every column has one top net on its left side and one on its
 right, and its units stub to the channel on that side. With one or two nets
-the columns keep their present sides. With three, the largest net takes the
-left side of every column, and the right side of each column carries the
-second or the third net. The third net (the smallest) gets the centre column,
-or the two centre columns where the count of columns is even, and the second
-net every other column, so the assignment is mirror-symmetric about the
-centre. A capacitor's units stand only in columns that offer its net, its
-whole units in point-symmetric pairs and its singles in the innermost places
-that offer its net. A channel carries the right net of the column on its left
-and the left net of the column on its right, one route each, with the lanes,
-Metal5 strip and shield lines of a channel of two nets. The second and third
-nets' buses both leave at the bottom, the third below the second, and the
-routes of the third pass the second's bus through a gap in it (its shield
-lines broken around them as around a stub).
+the columns keep their present sides. With three, the second net (by units)
+takes the left side of every column, the largest the right side of every
+column but the centre one, and the smallest the centre column's right side
+(the two centre columns' where the count of columns is even, one on each
+side). The assignment is then mirror-symmetric about the centre. A
+capacitor's units stand only in columns that offer its net, its whole units
+in point-symmetric pairs and its singles in the innermost places that offer
+its net. A channel carries the right net of the column on its left and the
+left net of the column on its right, one route each, with the lanes, Metal5
+strip and shield lines of a channel of two nets. The largest net's routes run
+down to its bus at the bottom. The second net's run up to a bus at the top
+that is split at the centre into a left and a right half, each with its port
+at its own end of the cell, so that the smallest net's route can rise between
+the halves to its port at the top edge. The two halves of the second net are
+one net joined by the level above (signoff's ``joined``), which keeps the
+virtual ground (the largest net, holding the integrating capacitor) in one
+piece inside the array.
 
 The unit. With reduced dummies the MIM cost of a larger unit falls, and
 larger or oblong units need fewer columns and so fewer channels. The unit is
