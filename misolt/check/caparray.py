@@ -44,6 +44,15 @@ class TableArray:
     cols: int
     rows: int
     capacitors: list = field(default_factory=list)
+    ring_depth: float = None  # None: ring dummies of the unit's size
+
+    def ring_size(self, at_ring_column, at_ring_row):
+        """The dummy's size at a ring place: the unit's extent along the ring, ring_depth (or less) across."""
+        uw, ul = self.unit
+        depth = self.ring_depth
+        width = min(depth, uw) if depth is not None and at_ring_column else uw
+        length = min(depth, ul) if depth is not None and at_ring_row else ul
+        return width, length
 
 
 def read_table(path):
@@ -71,6 +80,7 @@ def read_table(path):
             if row["fraction_width_um"].strip() or row["fraction_length_um"].strip():
                 fraction = (float(row["fraction_width_um"]), float(row["fraction_length_um"]))
             unit = (float(row["unit_width_um"]), float(row["unit_length_um"]))
+            depth = float(row["ring_depth_um"]) if (row.get("ring_depth_um") or "").strip() else None
             capacitor = TableCapacitor(row["capacitor"], float(row["ratio"]), row["top"], row["bottom"],
                                        int(row["whole_units"]), fraction)
             cols, rows = int(row["cols"]), int(row["rows"])
@@ -81,8 +91,8 @@ def read_table(path):
                 raise ValueError("a value out of range")
         except ValueError as error:
             raise CheckError(f"capacitor table {path}, line {number}: {error}") from None
-        array = arrays.setdefault(row["array"], TableArray(row["array"], unit, cols, rows))
-        if (array.unit, array.cols, array.rows) != (unit, cols, rows):
+        array = arrays.setdefault(row["array"], TableArray(row["array"], unit, cols, rows, [], depth))
+        if (array.unit, array.cols, array.rows, array.ring_depth) != (unit, cols, rows, depth):
             raise CheckError(f"capacitor table {path}, line {number}: array {array.name} changes its unit or grid")
         if any((c.top, c.bottom) == (capacitor.top, capacitor.bottom) for c in array.capacitors):
             raise CheckError(f"capacitor table {path}, line {number}: {capacitor.name} shares its top and bottom "
@@ -408,8 +418,9 @@ def check_array(array, gds, kit):
         ring = [(x, y) for x in xs for y in ys if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])]
         empty = []
         for x, y in ring:
+            width, length = array.ring_size(x in (xs[0], xs[-1]), y in (ys[0], ys[-1]))
             here = [d for d in dummies if abs(d["x"] - x) <= 0.01 and abs(d["y"] - y) <= 0.01
-                    and _close(d["width"], uw) and _close(d["length"], ul)]
+                    and _close(d["width"], width) and _close(d["length"], length)]
             if not here:
                 empty.append((round(x, 3), round(y, 3)))
         if empty:

@@ -24,6 +24,8 @@ from misolt.kit import cmim_capacitance_ff, snap, snap_down, snap_up
 VSS = "VSS"
 SNAP_TOLERANCE = 1e-9
 MAX_TOP_NETS = 2
+# depth of the ring dummies across the ring, in um; a unit smaller keeps its own
+RING_DEPTH = 4.0
 # Metal5 ring, buses and bottom-net collectors, in um
 RING_WIDTH = 3.0
 BUS_HEIGHT = 2.0
@@ -184,9 +186,24 @@ def plan(capacitors, unit_width, unit_length, kit):
     return {c.name: plan_capacitor(c, unit_width, unit_length, kit) for c in capacitors}
 
 
+def ring_depth(unit_width, unit_length):
+    """(depth across a ring column, depth across a ring row) of the ring dummies."""
+    return min(RING_DEPTH, unit_width), min(RING_DEPTH, unit_length)
+
+
+def ring_piece(gcol, grow, cols, rows, unit_width, unit_length):
+    """The dummy at a place of the ring: the unit's extent along the ring, RING_DEPTH across it."""
+    depth_x, depth_y = ring_depth(unit_width, unit_length)
+    width = depth_x if gcol in (0, cols + 1) else unit_width
+    length = depth_y if grow in (0, rows + 1) else unit_length
+    return Piece("dummy", "dummy", width, length)
+
+
 def device_sizes(pieces_by_cap, unit_width, unit_length):
-    """Plate sizes that an array draws: the unit, its dummies and every trimmed unit."""
-    sizes = {(unit_width, unit_length)} | {(p.width, p.length) for v in pieces_by_cap.values() for p in v}
+    """Plate sizes that an array draws: the unit, its ring dummies and every trimmed unit."""
+    depth_x, depth_y = ring_depth(unit_width, unit_length)
+    sizes = {(unit_width, unit_length), (depth_x, unit_length), (unit_width, depth_y), (depth_x, depth_y)}
+    sizes |= {(p.width, p.length) for v in pieces_by_cap.values() for p in v}
     return sorted(sizes)
 
 
@@ -387,17 +404,19 @@ def footprint(capacitors, unit_width, unit_length, kit, tm1_ext=None):
     enclosure = kit.rule("Mim_c")
     gap = snap_up(max(2 * enclosure + kit.rule("Mn_f") + 0.05, space + 2 * tm1_ext))
     channels, _ = channel_plan(cols, tops)
-    grid_width = (cols + 2) * cell_width + sum(
+    depth_x, depth_y = ring_depth(unit_width, unit_length)
+    grid_width = cols * cell_width + 2 * depth_x + sum(
         snap(2 * tm1_ext + (4 * len(v) + 3) * lane) if v else gap for v in channels.values())
-    grid_height = (rows + 1) * snap(cell_length + gap) + cell_length
+    grid_height = rows * cell_length + 2 * depth_y + (rows + 1) * gap
     ring = enclosure + RING_WIDTH
     collectors = COLLECTOR_OFFSET + len(bottoms) * COLLECTOR_WIDTH + (len(bottoms) - 1) * COLLECTOR_SPACE
     width = collectors + ring + grid_width + ring + space + lane
     bus = space + BUS_HEIGHT + space + lane + SHIELD_OVERHANG
     height = grid_height + 2 * ring + bus * len(tops)
     plates = sum(p.width * p.length for v in pieces.values() for p in v)
-    dummies = (cols + 2) * (rows + 2) - sum(len(v) for v in pieces.values())
-    return cols, rows, width, height, plates + dummies * unit_width * unit_length
+    inner = cols * rows - sum(len(v) for v in pieces.values())
+    ring = 2 * (cols * unit_width * depth_y + rows * depth_x * unit_length) + 4 * depth_x * depth_y
+    return cols, rows, width, height, plates + inner * unit_width * unit_length + ring
 
 
 class _Drawer:
@@ -488,17 +507,23 @@ class _Drawer:
 
         # cell columns: ring column 0, active 1..cols, ring column cols+1
         # boundary b lies right of grid column b (ring column 0 is grid column 0)
+        depth_x, depth_y = ring_depth(self.unit_width, self.unit_length)
+        self.col_w = [depth_x] + [self.cell_width] * self.cols + [depth_x]
+        self.row_h = [depth_y] + [self.cell_length] * self.rows + [depth_y]
         xs = [0.0]
         for b in range(self.cols + 1):
-            xs.append(snap(xs[-1] + self.cell_width + self.channel_width[b]))
+            xs.append(snap(xs[-1] + self.col_w[b] + self.channel_width[b]))
         self.column_x = xs
         self.row_pitch = snap(self.cell_length + self.gap_min)
-        self.row_y = [snap(r * self.row_pitch) for r in range(self.rows + 2)]
+        ys = [0.0]
+        for r in range(self.rows + 1):
+            ys.append(snap(ys[-1] + self.row_h[r] + self.gap_min))
+        self.row_y = ys
 
     def lane_x(self, boundary, element):
         """Left edge of lane element (0-based) of the channel at boundary."""
         left_col = boundary  # the grid column left of this boundary (ring column 0 for boundary 0)
-        start = self.column_x[left_col] + self.cell_width + self.tm1_ext
+        start = self.column_x[left_col] + self.col_w[left_col] + self.tm1_ext
         return snap(start + element * self.lane)
 
     def route_element(self, boundary, net):
@@ -508,8 +533,8 @@ class _Drawer:
     # drawing
 
     def cell_origin(self, gcol, grow, piece):
-        x = self.column_x[gcol] + (self.cell_width - piece.width) / 2
-        y = self.row_y[grow] + (self.cell_length - piece.length) / 2
+        x = self.column_x[gcol] + (self.col_w[gcol] - piece.width) / 2
+        y = self.row_y[grow] + (self.row_h[grow] - piece.length) / 2
         return snap(x), snap(y)
 
     def draw(self):
@@ -527,7 +552,10 @@ class _Drawer:
         for grow in range(grid_rows):
             for gcol in range(grid_cols):
                 ring = gcol in (0, grid_cols - 1) or grow in (0, grid_rows - 1)
-                piece = dummy if ring else self.assignment.get((gcol - 1, grow - 1), dummy)
+                if ring:
+                    piece = ring_piece(gcol, grow, self.cols, self.rows, self.unit_width, self.unit_length)
+                else:
+                    piece = self.assignment.get((gcol - 1, grow - 1), dummy)
                 x, y = self.cell_origin(gcol, grow, piece)
                 size = (piece.width, piece.length)
                 top.add(gdstk.Reference(self.device_cells[size], (x, y)))
@@ -571,9 +599,9 @@ class _Drawer:
     def draw_ring(self):
         e = self.m5_enclosure
         left = self.column_x[0] - e
-        right = self.column_x[-1] + self.cell_width + e
+        right = self.column_x[-1] + self.col_w[-1] + e
         bottom = self.row_y[0] - e
-        top = self.row_y[-1] + self.cell_length + e
+        top = self.row_y[-1] + self.row_h[-1] + e
         self.ring_inner = ((left, bottom), (right, top))
         width = self.ring_width = RING_WIDTH
         self.ring_outer = ((snap(left - width), snap(bottom - width)), (snap(right + width), snap(top + width)))
@@ -622,7 +650,7 @@ class _Drawer:
         for boundary, nets in self.channels.items():
             if not nets:
                 continue
-            x0 = snap(self.column_x[boundary] + self.cell_width + e + self.wide_space)
+            x0 = snap(self.column_x[boundary] + self.col_w[boundary] + e + self.wide_space)
             x1 = snap(self.column_x[boundary + 1] - e - self.wide_space)
             shapes.rect(self.top, ((x0, self.ring_inner[0][1]), (x1, self.ring_inner[1][1])), self.L["Metal5"])
 
