@@ -11,7 +11,7 @@ def draw_devices(out_dir):
     """Draws every device variant of the sweep in one KLayout run."""
     kit = kitmod.load()
     wanted = set()
-    for capacitors, width, length in sweeps.CAPARRAYS.values():
+    for capacitors, width, length in sweeps.all_arrays().values():
         wanted.update(caparray.needed_devices(capacitors, width, length, kit))
     for nmos_width, pmos_width, length, fingers in sweeps.TGATES.values():
         wanted.update(tgate.needed_devices(nmos_width, pmos_width, length, fingers))
@@ -22,7 +22,7 @@ def draw_devices(out_dir):
 
 
 def build_caparrays(out_dir, names=None):
-    for name, (capacitors, width, length) in sweeps.CAPARRAYS.items():
+    for name, (capacitors, width, length) in sweeps.all_arrays().items():
         if names and name not in names:
             continue
         intent = caparray.build(name, capacitors, width, length, out_dir=out_dir,

@@ -1,5 +1,7 @@
 """The primitive sweep that signoff/primitives.toml signs off, cell by cell."""
 
+from functools import lru_cache
+
 from misolt.layout.caparray import Capacitor as C
 
 # name: (capacitors, unit width um, unit length um)
@@ -42,3 +44,21 @@ GUARDRINGS = {
     "guardring_n_large": (40.0, 40.0, "n", 2.0),
     "guardring_p_oblong": (60.0, 3.0, "p", 0.5),
 }
+
+
+@lru_cache(maxsize=None)
+def filter_arrays():
+    """The five arrays of the filter's capacitor table, one a cell per integrator, by cell name."""
+    from misolt.filter import captable
+    table = captable.design()
+    return {FILTER_CELLS[name]: (capacitors, *table.unit_um)
+            for name, capacitors in captable.arrays(table).items()}
+
+
+# the filter's arrays by integrator
+FILTER_CELLS = {"V1'": "caps_v1", "I2": "caps_i2", "V3": "caps_v3", "I4": "caps_i4", "V5'": "caps_v5"}
+
+
+def all_arrays():
+    """The primitive sweep's arrays and the filter's, by cell name."""
+    return {**CAPARRAYS, **filter_arrays()}

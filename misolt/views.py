@@ -27,9 +27,9 @@ COLUMNS = ["array", "capacitor", "ratio", "top", "bottom", "whole_units", "fract
 
 def caparray_rows(kit):
     rows = []
-    for name, (capacitors, width, length) in sweeps.CAPARRAYS.items():
+    for name, (capacitors, width, length) in sweeps.all_arrays().items():
         pieces = caparray.plan(capacitors, width, length, kit)
-        _, _, cols, grid_rows = caparray.grid_for(pieces)
+        _, _, cols, grid_rows, _, _ = caparray.arrange(capacitors, pieces)
         for c in capacitors:
             whole = [p for p in pieces[c.name] if p.kind == "unit"]
             fraction = [p for p in pieces[c.name] if p.kind == "fraction"]

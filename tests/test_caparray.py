@@ -218,7 +218,8 @@ BAD_INPUTS = {
                               "unit area 1.2996 um2 is below MIM.f"),
     "duplicate_name": ([C("A", 1, "TOP", "BA"), C("A", 2, "TOP", "BB")], {}, "capacitor A is given twice"),
     "kit_nokit": ([C("A", 1, "TOP", "BA")], {"kit_name": "nokit"}, "nokit"),
-    "three_top_nets": ([C("A", 1, "T1", "BA"), C("B", 2, "T2", "BB"), C("D", 3, "T3", "BD")], {}, "3 top nets"),
+    "four_top_nets": ([C("A", 1, "T1", "BA"), C("B", 2, "T2", "BB"), C("D", 3, "T3", "BD"), C("E", 4, "T4", "BE")],
+                      {}, "4 top nets"),
     "top_is_other_bottom": ([C("A", 1, "TOP", "BA"), C("B", 2, "BA", "BB")], {},
                             "net BA is both a top and a bottom net"),
     "shared_nets": ([C("A", 1, "TOP", "BA"), C("B", 2, "TOP", "BA")], {},
@@ -236,3 +237,25 @@ def test_bad_input_fails_and_writes_nothing(tmp_path, device_dir, case):
         caparray.build("arr", capacitors, out_dir=out, device_dir=device_dir, **arguments)
     for sub in ("gds", "spice", "intent"):
         assert not (out / sub).exists()
+
+
+def test_three_top_nets_get_an_odd_count_of_columns(kit):
+    # the V1' array of the filter at the unit that gave an even count: its centre net needs one centre column
+    from misolt.filter import captable
+    table = captable.design(unit_um=(28.8, 20.0), kit=kit)
+    capacitors = captable.arrays(table)["V1'"]
+    pieces = caparray.plan(capacitors, 28.8, 20.0, kit)
+    _, _, cols, rows, sides, assignment = caparray.arrange(capacitors, pieces)
+    assert cols % 2 == 1
+    centre = sides[2]
+    for (col, row), piece in assignment.items():
+        top = {c.name: c.top for c in capacitors}[piece.capacitor]
+        if top == centre:
+            assert col == cols // 2
+        if top == sides[1]:
+            assert col != cols // 2
+
+
+def test_three_top_nets_refuse_an_even_count():
+    with pytest.raises(caparray.CapArrayError, match="odd count of columns"):
+        caparray.channel_plan(6, ["VG", "TD", "TQ"], ("TD", "VG", "TQ"))

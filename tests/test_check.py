@@ -564,3 +564,58 @@ def test_kit_drc_reports_mn_f_on_the_case(tmp_path):
         pytest.xfail("tool: the kit's DRC deck, as signoff run runs it, reports no Mn.f between the two "
                      "plates; listed in signoff/pending as kitdrc:mn_f")
     assert "FAIL  drc" in done.stdout, done.stdout
+
+
+# a route that leaves at a port on the top edge, above the units' rows
+
+def exit_case(path, left_line_to_top=True):
+    """A unit, its stub and a route rising past the unit to the cell's top edge, lines beside it."""
+    kit = kitmod.load()
+    cell = gdstk.Cell("exit_case")
+
+    def box(layer, x0, y0, x1, y1):
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=kit.layer(layer)[0], datatype=kit.layer(layer)[1]))
+
+    box("MIM", 0, 0, 10, 30)
+    box("Metal5", -0.6, -0.6, 10.6, 30.6)
+    cell.add(gdstk.Label("BOT", (0, 0), layer=kit.layer("Metal5", "text")[0], texttype=kit.layer("Metal5", "text")[1]))
+    box("Vmim", 4, 14, 6, 16)
+    box("TopMetal1", 0.5, 0.5, 9.5, 29.5)
+    route_x = 16.0
+    box("TopMetal1", 5, 27.86, route_x + LINE, 29.5)
+    box("TopMetal1", route_x, 1, route_x + LINE, 50)
+    cell.add(gdstk.Label("TOP", (route_x + 0.8, 49), layer=kit.layer("TopMetal1", "text")[0],
+                         texttype=kit.layer("TopMetal1", "text")[1]))
+    box("Metal5", 11.25, -4, 30, 50)
+    cell.add(gdstk.Label("VSS", (29, 32), layer=kit.layer("Metal5", "text")[0], texttype=kit.layer("Metal5", "text")[1]))
+    left_top = 50 if left_line_to_top else 30
+    for x, y0, y1 in ((route_x + LINE + SPACE, -2, 50), (route_x - SPACE - LINE, -2, 27.86 - SPACE),
+                      (route_x - SPACE - LINE, 29.5 + SPACE, left_top)):
+        box("TopMetal1", x, y0, x + LINE, y1)
+        box("TopVia1", x + 0.61, y0 + 0.5, x + 1.03, y0 + 0.92)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    lib.write_gds(str(path))
+    return path
+
+
+def test_route_to_a_port_on_the_top_edge_passes(tmp_path):
+    assert shield(exit_case(tmp_path / "exit.gds")) == []
+
+
+def test_route_above_the_rows_without_its_line_fails(tmp_path):
+    # the left line stops at y = 30, so 20 um of route above the rows has none
+    failures = shield(exit_case(tmp_path / "exit_short.gds", left_line_to_top=False))
+    assert len(failures) == 1 and "route edge with no VSS line" in failures[0]
+    length = float(failures[0].split(" has ")[1].split(" um")[0])
+    assert length == pytest.approx(20.0, abs=0.05)
+
+
+@pytest.mark.parametrize("at_column, at_row, size", [
+    (False, False, (12.0, 12.0)), (True, False, (4.0, 12.0)), (False, True, (12.0, 4.0)), (True, True, (4.0, 4.0))])
+def test_ring_dummy_sizes(at_column, at_row, size):
+    array = TableArray("a", (12.0, 12.0), 3, 3, [], 4.0)
+    assert array.ring_size(at_column, at_row) == size
+    # a unit below the depth keeps its own size, and no depth means whole units
+    assert TableArray("b", (3.0, 3.0), 3, 3, [], 4.0).ring_size(at_column, at_row) == (3.0, 3.0)
+    assert TableArray("c", (12.0, 12.0), 3, 3, [], None).ring_size(at_column, at_row) == (12.0, 12.0)

@@ -228,10 +228,11 @@ def shield_failures(traced, top_nets, kit):
     Covered: every part of a top-plate net on TopMetal1 outside the units'
     plates lies over Metal5 on VSS, except where a stub crosses the gap between
     its unit's own bottom plate and the strip (within MIM.c plus Mn.f plus
-    50 nm of the MIM). Flanked: every vertical edge of it beside the units'
-    rows, and every horizontal edge of it above or below them (the buses), has
+    50 nm of the MIM). Flanked: every vertical edge of it (the routes), and
+    every horizontal edge of it above or below the units' rows (the buses), has
     TopMetal1 on VSS within one TM1.b, except for the TM1.b plus TM1.a of each
-    edge next to a junction of two of its own pieces.
+    edge next to a junction of two of its own pieces, and a route's end on the
+    outline of the cell, which is its port.
     """
     dbu = traced.dbu
     space, width = kit.rule("TM1_b"), kit.rule("TM1_a")
@@ -251,6 +252,9 @@ def shield_failures(traced, top_nets, kit):
     box = mim.bbox()
     rows = kdb.Region(kdb.Box(box.left - 10 ** 9, box.bottom, box.right + 10 ** 9, box.top))
     near_vss = grow(vss_tm1, space + tolerance)
+    # a route's end on the outline of the cell is its port
+    outline = traced.top.bbox()
+    ports = kdb.Region(outline) - kdb.Region(outline.enlarged(-round(tolerance / dbu), -round(tolerance / dbu)))
 
     failures = []
     for net in top_nets:
@@ -266,7 +270,7 @@ def shield_failures(traced, top_nets, kit):
             failures.append(f"shield: {net} on TopMetal1 lies over no Metal5 VSS, {area} um2 from {where}")
 
         edges = outside.edges() - grow(plates, tolerance)
-        beside = edges.with_angle(90, False) & rows
+        beside = edges.with_angle(90, False)
         along = edges.with_angle(0, False) - rows
         junctions = {corner.bbox().center() for corner in outside.corners(90, 90, 1).each()}
         trimmed = kdb.Edges()
@@ -280,7 +284,7 @@ def shield_failures(traced, top_nets, kit):
                 p2 = edge.p2 + (edge.p1 - edge.p2) * (min(reach, length) / length)
             if (p2 - p1).sprod(edge.p2 - edge.p1) > 0:
                 trimmed.insert(kdb.Edge(p1, p2))
-        open_edges = trimmed - near_vss
+        open_edges = (trimmed - near_vss) - ports
         if not open_edges.is_empty():
             first = min(open_edges.each(), key=lambda e: (e.p1.x, e.p1.y))
             length = sum(e.length() for e in open_edges.each()) * dbu

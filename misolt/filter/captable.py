@@ -25,13 +25,16 @@ from misolt.layout import caparray
 
 FS_HZ = study.FS_HZ
 FC_HZ = study.FC_HZ
-UNIT_UM = (12.0, 12.0)
+UNIT_UM = (24.0, 12.0)
 KTC_BUDGET_UV = 55.0
 MIN_REMAINDER = 0.1
 LEVEL_SLACK = 0.05
 LEVEL_STEPS = 2000
 MIM_LIMIT_UM2 = 174800.0
 ARRAY_BUDGET_UM2 = 320000.0
+# the denser generator's own targets: arrays with room under the budget, MIM 80 % of MIM.gR
+ARRAY_TARGET_UM2 = 300000.0
+MIM_TARGET_UM2 = 140000.0
 BLOCK_LIMIT_UM2 = 500000.0
 OTHER_BUDGET_UM2 = 100000.0
 QUANTISATION_DB = 0.03
@@ -219,24 +222,9 @@ def arrays(table):
 
 
 def array_estimate(capacitors, unit_um, kit):
-    """(active cols, rows, MIM with dummies um2, area um2) of one array, by the generator's footprint.
-
-    An array of more top nets than the generator routes is estimated with the
-    channel of its widest net count in every column's place.
-    """
-    tops = []
-    for c in capacitors:
-        if c.top not in tops:
-            tops.append(c.top)
-    if len(tops) <= caparray.MAX_TOP_NETS:
-        cols, rows, width, height, mim = caparray.footprint(capacitors, *unit_um, kit)
-        return cols, rows, mim, width * height
-    # two nets' plan with the channel of all of them: a channel of 4 n + 3 lanes in every place
-    merged = [replace(c, top=tops[0] if c.top == tops[0] else tops[1]) for c in capacitors]
-    cols, rows, width, height, mim = caparray.footprint(merged, *unit_um, kit)
-    lanes_extra = 4 * (len(tops) - 2) * kit.rule("TM1_a")
-    bus = kit.rule("TM1_b") * 2 + caparray.BUS_HEIGHT + kit.rule("TM1_a") + caparray.SHIELD_OVERHANG
-    return cols, rows, mim, (width + (cols + 1) * lanes_extra) * (height + bus * (len(tops) - 2))
+    """(active cols, rows, MIM with dummies um2, area um2) of one array, by the generator's footprint."""
+    cols, rows, width, height, mim = caparray.footprint(capacitors, *unit_um, kit)
+    return cols, rows, mim, width * height
 
 
 def noise_report(table, kit=None):
@@ -303,9 +291,10 @@ def report(out=sys.stdout, kit=None):
         area_total += area
         say(f"array {name}: {len(capacitors)} capacitors, {cols} x {rows} places, MIM with dummies {mim:.0f} um2, "
             f"area about {area / 1e6:.4f} mm2")
-    say(f"MIM with dummies {mim_total:.0f} um2 (MIM.gR {MIM_LIMIT_UM2:.0f}); arrays about {area_total / 1e6:.3f} mm2 "
-        f"(budget {ARRAY_BUDGET_UM2 / 1e6:.2f}); block about {(area_total + OTHER_BUDGET_UM2) / 1e6:.3f} mm2 "
-        f"with {OTHER_BUDGET_UM2 / 1e6:.2f} mm2 for the rest (limit {BLOCK_LIMIT_UM2 / 1e6:.2f})")
+    say(f"MIM with dummies {mim_total:.0f} um2 (MIM.gR {MIM_LIMIT_UM2:.0f}, target {MIM_TARGET_UM2:.0f}); arrays "
+        f"about {area_total / 1e6:.3f} mm2 (budget {ARRAY_BUDGET_UM2 / 1e6:.2f}, target {ARRAY_TARGET_UM2 / 1e6:.2f}); "
+        f"block about {(area_total + OTHER_BUDGET_UM2) / 1e6:.3f} mm2 with {OTHER_BUDGET_UM2 / 1e6:.2f} mm2 for the rest "
+        f"(limit {BLOCK_LIMIT_UM2 / 1e6:.2f})")
     say()
     for name, (total, shares) in noise_report(table, kit).items():
         say(f"kT/C at {name}: {total:.2f} uV rms; " + ", ".join(f"{k} {v:.2f}" for k, v in shares.items()))

@@ -23,7 +23,7 @@ from misolt.kit import cmim_capacitance_ff, snap, snap_down, snap_up
 
 VSS = "VSS"
 SNAP_TOLERANCE = 1e-9
-MAX_TOP_NETS = 2
+MAX_TOP_NETS = 3
 # depth of the ring dummies across the ring, in um; a unit smaller keeps its own
 RING_DEPTH = 4.0
 # Metal5 ring, buses and bottom-net collectors, in um
@@ -262,9 +262,19 @@ def symmetric_slots(cols, rows):
     return pairs
 
 
-def place(pieces_by_cap, cols, rows):
-    """Maps (col, row) of the active grid to a Piece; empty cells become dummies."""
+def place(pieces_by_cap, cols, rows, allowed=None):
+    """Maps (col, row) of the active grid to a Piece; empty cells become dummies.
+
+    allowed maps a capacitor to the columns that offer its top net (all where
+    not given); the sets are mirror-symmetric, so a pair's two places always
+    suit the same capacitors.
+    """
+    allowed = allowed or {}
     capacitors = list(pieces_by_cap)
+
+    def fits(name, cell):
+        return name not in allowed or cell[0] in allowed[name]
+
     unit_pairs = {}
     singles = []
     for name in capacitors:
@@ -278,37 +288,66 @@ def place(pieces_by_cap, cols, rows):
             singles.append((size, 1, name, fraction))
     # the smallest capacitors' singles nearest the centre, trimmed units first
     singles.sort(key=lambda s: (s[0], -s[1], capacitors.index(s[2])))
-    single_pieces = [s[3] for s in singles]
+    waiting = [(s[2], s[3]) for s in singles]
 
     slots = symmetric_slots(cols, rows)
     assignment = {}
     slot_index = 0
-    if slots and len(slots[0]) == 1 and single_pieces:
-        assignment[slots[0][0]] = single_pieces.pop(0)
-        slot_index = 1
-    elif slots and len(slots[0]) == 1:
-        slot_index = 1  # centre stays a dummy
-    while single_pieces:
-        pair = slots[slot_index]
+    while waiting:
+        if slot_index >= len(slots):
+            raise CapArrayError(f"no place of the {cols} x {rows} grid suits the single of {waiting[0][0]}")
+        for cell in slots[slot_index]:
+            # the single held to the fewest columns first, so that none is crowded out of the centre
+            fitting = [k for k, (name, _) in enumerate(waiting) if fits(name, cell)]
+            if fitting:
+                pick = min(fitting, key=lambda k: (len(allowed.get(waiting[k][0], range(cols))), k))
+                assignment[cell] = waiting.pop(pick)[1]
         slot_index += 1
-        assignment[pair[0]] = single_pieces.pop(0)
-        if single_pieces:
-            assignment[pair[1]] = single_pieces.pop(0)
 
     total = sum(len(v) for v in unit_pairs.values())
     given = {name: 0 for name in capacitors}
-    for step in range(total):
-        name = max(
-            (n for n in capacitors if given[n] < len(unit_pairs[n])),
-            key=lambda n: (len(unit_pairs[n]) * (step + 1) / total - given[n], len(unit_pairs[n]), -capacitors.index(n)),
-        )
+    step = 0
+    while step < total:
+        if slot_index >= len(slots):
+            left = [n for n in capacitors if given[n] < len(unit_pairs[n])]
+            raise CapArrayError(f"the {cols} x {rows} grid has no pair of places left for {left[0]}")
         pair = slots[slot_index]
         slot_index += 1
+        if len(pair) == 1 or pair[0] in assignment or pair[1] in assignment:
+            continue
+        candidates = [n for n in capacitors if given[n] < len(unit_pairs[n]) and fits(n, pair[0])]
+        if not candidates:
+            continue
+        # a capacitor held to fewer columns goes first where it may stand
+        name = max(candidates, key=lambda n: (-len(allowed.get(n, range(cols))),
+                                              len(unit_pairs[n]) * (step + 1) / total - given[n],
+                                              len(unit_pairs[n]), -capacitors.index(n)))
         first, second = unit_pairs[name][given[name]]
         given[name] += 1
         assignment[pair[0]] = first
         assignment[pair[1]] = second
+        step += 1
     return assignment
+
+
+def net_sides(capacitors, pieces_by_cap=None):
+    """(left, right, centre) top nets of the columns; centre is None with fewer than three nets.
+
+    One net: both sides. Two: the first on the left, the second on the right.
+    Three: the second largest by units on the left of every column, the
+    largest on the right, the smallest on the right of the centre column.
+    """
+    tops = []
+    for c in capacitors:
+        if c.top not in tops:
+            tops.append(c.top)
+    if len(tops) == 1:
+        return tops[0], tops[0], None
+    if len(tops) == 2:
+        return tops[0], tops[1], None
+    size = {net: sum(c.ratio for c in capacitors if c.top == net) for net in tops}
+    big, mid, small = sorted(tops, key=lambda n: (-size[n], tops.index(n)))
+    return mid, big, small
 
 
 # geometry
@@ -349,16 +388,31 @@ def _via_array(cell, box, layer, size, space, enclosure):
     return boxes
 
 
-def channel_plan(cols, top_nets):
+def channel_plan(cols, top_nets, sides=None):
     """The nets of every channel ({boundary: [net, ...]}) and the channel each column's net uses.
 
     With two top nets the first always goes left and the second right; with one,
-    the left half of the columns goes left and the right half right. A channel
-    left empty keeps the width of its mirror's, so the array stays symmetric.
+    the left half of the columns goes left and the right half right. With three
+    (sides from net_sides), every column's left net goes left, and its right net,
+    the centre column's own, goes right. A channel left empty keeps the width of
+    its mirror's, so the array stays symmetric.
     """
     connect = {}
     channels = {b: [] for b in range(cols + 1)}
-    if len(top_nets) == 2:
+    if len(top_nets) == 3:
+        left, right, centre = sides
+        if cols % 2 == 0:
+            raise CapArrayError(f"three top nets need an odd count of columns, not {cols}")
+        for col in range(cols):
+            own = centre if col == cols // 2 else right
+            connect[(col, left)] = col
+            connect[(col, own)] = col + 1
+        for b in range(cols + 1):
+            if b >= 1:
+                channels[b].append(centre if b - 1 == cols // 2 else right)
+            if b <= cols - 1:
+                channels[b].append(left)
+    elif len(top_nets) == 2:
         for b in range(cols + 1):
             if b >= 1:
                 channels[b].append(top_nets[1])
@@ -379,6 +433,51 @@ def channel_plan(cols, top_nets):
     return channels, connect
 
 
+def three_net_grid(capacitors, pieces_by_cap, cols, rows, sides):
+    """An odd count of columns, and rows enough that every net's units fit the columns that offer it."""
+    _, right, centre = sides
+    if cols % 2 == 0:
+        cols += 1
+    count = {net: sum(len(pieces_by_cap[c.name]) for c in capacitors if c.top == net) for net in sides}
+    while count[centre] > rows or count[right] > (cols - 1) * rows or \
+            count[centre] + count[right] + count[sides[0]] > cols * rows:
+        rows += 1
+    return cols, rows
+
+
+GRID_TRIES = 20
+
+
+def arrange(capacitors, pieces_by_cap):
+    """(cell width, cell length, cols, rows, sides, assignment) of an array's pieces.
+
+    With three top nets a grid that the placement cannot fill under the
+    columns' nets is grown by a row at a time, at most GRID_TRIES times.
+    """
+    cell_width, cell_length, cols, rows = grid_for(pieces_by_cap)
+    sides = net_sides(capacitors)
+    if sides[2] is None:
+        return cell_width, cell_length, cols, rows, sides, place(pieces_by_cap, cols, rows)
+    cols, rows = three_net_grid(capacitors, pieces_by_cap, cols, rows, sides)
+    for _ in range(GRID_TRIES):
+        try:
+            return (cell_width, cell_length, cols, rows, sides,
+                    place(pieces_by_cap, cols, rows, allowed_columns(capacitors, cols, sides)))
+        except CapArrayError:
+            rows += 1
+    raise CapArrayError(f"no grid of {cols} columns and up to {rows} rows holds the three nets' units")
+
+
+def allowed_columns(capacitors, cols, sides):
+    """{capacitor: columns that offer its top net} for three nets; None for fewer."""
+    left, right, centre = sides
+    if centre is None:
+        return None
+    every = set(range(cols))
+    return {c.name: every if c.top == left else ({cols // 2} if c.top == centre else every - {cols // 2})
+            for c in capacitors}
+
+
 def footprint(capacitors, unit_width, unit_length, kit, tm1_ext=None):
     """(active cols, rows, width um, height um, MIM with dummies um2) of the array the generator draws.
 
@@ -391,7 +490,7 @@ def footprint(capacitors, unit_width, unit_length, kit, tm1_ext=None):
     right and the buses' shields above and below.
     """
     pieces = plan(capacitors, unit_width, unit_length, kit)
-    cell_width, cell_length, cols, rows = grid_for(pieces)
+    cell_width, cell_length, cols, rows, sides, _ = arrange(capacitors, pieces)
     if tm1_ext is None:
         narrowest = min(min(p.width, p.length) for v in pieces.values() for p in v)
         tm1_ext = snap_up(max(0.0, (kit.rule("TM1_a") - narrowest) / 2))
@@ -403,7 +502,7 @@ def footprint(capacitors, unit_width, unit_length, kit, tm1_ext=None):
     lane, space = kit.rule("TM1_a"), kit.rule("TM1_b")
     enclosure = kit.rule("Mim_c")
     gap = snap_up(max(2 * enclosure + kit.rule("Mn_f") + 0.05, space + 2 * tm1_ext))
-    channels, _ = channel_plan(cols, tops)
+    channels, _ = channel_plan(cols, tops, sides)
     depth_x, depth_y = ring_depth(unit_width, unit_length)
     grid_width = cols * cell_width + 2 * depth_x + sum(
         snap(2 * tm1_ext + (4 * len(v) + 3) * lane) if v else gap for v in channels.values())
@@ -412,7 +511,7 @@ def footprint(capacitors, unit_width, unit_length, kit, tm1_ext=None):
     collectors = COLLECTOR_OFFSET + len(bottoms) * COLLECTOR_WIDTH + (len(bottoms) - 1) * COLLECTOR_SPACE
     width = collectors + ring + grid_width + ring + space + lane
     bus = space + BUS_HEIGHT + space + lane + SHIELD_OVERHANG
-    height = grid_height + 2 * ring + bus * len(tops)
+    height = grid_height + 2 * ring + bus * min(len(tops), 2)
     plates = sum(p.width * p.length for v in pieces.values() for p in v)
     inner = cols * rows - sum(len(v) for v in pieces.values())
     ring = 2 * (cols * unit_width * depth_y + rows * depth_x * unit_length) + 4 * depth_x * depth_y
@@ -461,8 +560,8 @@ class _Drawer:
 
     def layout_plan(self):
         self.pieces = plan(self.capacitors, self.unit_width, self.unit_length, self.kit)
-        self.cell_width, self.cell_length, self.cols, self.rows = grid_for(self.pieces)
-        self.assignment = place(self.pieces, self.cols, self.rows)
+        (self.cell_width, self.cell_length, self.cols, self.rows, self.sides,
+         self.assignment) = arrange(self.capacitors, self.pieces)
 
     def _device_sizes(self):
         return device_sizes(self.pieces, self.unit_width, self.unit_length)
@@ -497,7 +596,7 @@ class _Drawer:
         self.tm1_ext = snap_up(ext)
         self.gap_min = snap_up(max(2 * self.m5_enclosure + self.wide_space, self.tm1_space + 2 * self.tm1_ext))
 
-        self.channels, self.connect = channel_plan(self.cols, self.top_nets)
+        self.channels, self.connect = channel_plan(self.cols, self.top_nets, self.sides)
         channels = self.channels
         self.lane = self.tm1  # lane width and spacing inside a channel
         self.channel_width = {
@@ -695,34 +794,71 @@ class _Drawer:
 
         # The first top net leaves at the top edge, the second at the bottom. Each bus
         # runs between two VSS lines over Metal5 VSS to its port at the right edge.
+        # With three nets the left net's bus at the top is split around the centre
+        # net's single route, which rises between the halves to the top edge.
         self.bus_height = bus_height = BUS_HEIGHT
-        self.port_x = snap(self.ring_outer[1][0] + self.shield_space + lane)
-        self.buses = {}
-        self.route_spans = {}
-        for index, net in enumerate(self.top_nets):
-            upward = index == 0
+        s, w = self.shield_space, lane
+        self.port_x = snap(self.ring_outer[1][0] + s + lane)
+        bottoms = len(self.bottom_nets)
+        self.left_edge = snap(self.ring_outer[0][0] - COLLECTOR_OFFSET - bottoms * COLLECTOR_WIDTH
+                              - (bottoms - 1) * COLLECTOR_SPACE)
+        left_net, right_net, centre_net = self.sides
+        if len(self.top_nets) == 1:
+            upward_nets = {self.top_nets[0]}
+        elif len(self.top_nets) == 2:
+            upward_nets = {self.top_nets[0]}
+        else:
+            upward_nets = {left_net, centre_net}
+        self.buses = []
+        self.rising = []    # x of every route that leaves through the top ring band
+        self.falling = []   # and through the bottom one
+        self.joined = []
+        by_top = snap(self.ring_outer[1][1] + s)
+        by_bottom = snap(self.ring_outer[0][1] - s - bus_height)
+        self.top_edge = snap(by_top + bus_height + s + w + self.shield_overhang)
+        for net in self.top_nets:
+            upward = net in upward_nets
             spans = {}
             for boundary, stub_net, y0, y1, _ in self.stubs:
                 if stub_net == net:
                     low, high = spans.get(boundary, (y0, y1))
                     spans[boundary] = (min(low, y0), max(high, y1))
-            if upward:
-                by0 = snap(self.ring_outer[1][1] + self.shield_space)
-            else:
-                by0 = snap(self.ring_outer[0][1] - self.shield_space - bus_height)
+            by0 = by_top if upward else by_bottom
             by1 = snap(by0 + bus_height)
             xs = []
-            for boundary, (low, high) in spans.items():
+            for boundary, (low, high) in sorted(spans.items()):
                 x0 = self.lane_x(boundary, self.route_element(boundary, net))
-                y0, y1 = (low, by1) if upward else (by0, high)
+                if net == centre_net:
+                    y0, y1 = low, self.top_edge
+                else:
+                    y0, y1 = (low, by1) if upward else (by0, high)
                 shapes.rect(self.top, ((x0, y0), (x0 + lane, y1)), self.L["TopMetal1"])
                 xs.append(x0)
-                self.route_spans[(boundary, net)] = (x0, snap(x0 + lane))
-            bus = ((min(xs), by0), (self.port_x, by1))
-            shapes.rect(self.top, bus, self.L["TopMetal1"])
-            self.buses[net] = (bus, upward, sorted(xs))
-            self.top.add(gdstk.Label(net, (snap(self.port_x - lane / 2), snap(by0 + bus_height / 2)),
-                                     layer=self.T["TopMetal1"][0], texttype=self.T["TopMetal1"][1]))
+                (self.rising if upward else self.falling).append(x0)
+            if net == centre_net:
+                self.centre_x = xs[0]
+                self.top.add(gdstk.Label(net, (snap(xs[0] + lane / 2), snap(self.top_edge - lane / 2)),
+                                         layer=self.T["TopMetal1"][0], texttype=self.T["TopMetal1"][1]))
+                continue
+            if net == left_net and centre_net is not None:
+                xc = self.centre_x_of(centre_net)
+                halves = [((self.left_edge, snap(xc - 2 * s - w)), [x for x in xs if x < xc], "left"),
+                          ((snap(xc + 2 * w + 2 * s), self.port_x), [x for x in xs if x > xc], "right")]
+                self.joined.append(net)
+            else:
+                halves = [((min(xs), self.port_x), xs, "right")]
+            for (x0, x1), joining, port in halves:
+                bus = ((x0, by0), (x1, by1))
+                shapes.rect(self.top, bus, self.L["TopMetal1"])
+                self.buses.append({"net": net, "box": bus, "upward": upward, "port": port})
+                label_x = snap(x1 - lane / 2) if port == "right" else snap(x0 + lane / 2)
+                self.top.add(gdstk.Label(net, (label_x, snap(by0 + bus_height / 2)),
+                                         layer=self.T["TopMetal1"][0], texttype=self.T["TopMetal1"][1]))
+
+    def centre_x_of(self, net):
+        """Left edge of the single route of the centre net, in the channel right of the centre column."""
+        boundary = self.cols // 2 + 1
+        return self.lane_x(boundary, self.route_element(boundary, net))
 
     def _shield_line(self, box, vertical):
         """One TopMetal1 VSS line over Metal5 VSS; its TopVia1 row is placed last, clear of every other via."""
@@ -782,7 +918,7 @@ class _Drawer:
         (rl, rb), (rr, rt) = self.ring_outer
         flank_top = (snap(rt - w), rt)
         flank_bottom = (rb, snap(rb + w))
-        two_buses = len(self.top_nets) == 2
+        two_buses = any(not bus["upward"] for bus in self.buses)
 
         # channel lines, from flank line to flank line (or into the bottom ring band)
         for boundary, nets in self.channels.items():
@@ -802,26 +938,44 @@ class _Drawer:
                 for y0, y1 in self._open((bottom, flank_top[1]), gaps):
                     self._shield_line(((x0, y0), (snap(x0 + w), y1)), vertical=True)
 
-        # bus lines: the flank line over the ring band, the outer line, and an end cap
-        for net, (bus, upward, xs) in self.buses.items():
-            (bx0, by0), (bx1, by1) = bus
-            left = snap(bx0 - s - w)
-            inner = flank_top if upward else flank_bottom
-            outer = (snap(by1 + s), snap(by1 + s + w)) if upward else (snap(by0 - s - w), snap(by0 - s))
-            gaps = [(snap(x - s), snap(x + w + s)) for x in xs]
-            for x0, x1 in self._open((left, self.port_x), gaps):
+        # bus lines: the flank line over the ring band, broken where routes cross it,
+        # the outer line, and an end cap at each end that is no port
+        for upward, inner, crossing in ((True, flank_top, self.rising), (False, flank_bottom, self.falling)):
+            buses = [bus for bus in self.buses if bus["upward"] == upward]
+            if not buses:
+                continue
+            reach = [self._bus_reach(bus) for bus in buses]
+            span = (min(r[0] for r in reach), max(r[1] for r in reach))
+            gaps = [(snap(x - s), snap(x + w + s)) for x in crossing]
+            for x0, x1 in self._open(span, gaps):
                 self._shield_line(((x0, inner[0]), (x1, inner[1])), vertical=False)
-            self._shield_line(((left, outer[0]), (self.port_x, outer[1])), vertical=False)
-            cap_y = (min(inner[0], outer[0]), max(inner[1], outer[1]))
-            self._shield_line(((left, cap_y[0]), (snap(left + w), cap_y[1])), vertical=True)
+            for bus, (x0, x1) in zip(buses, reach):
+                (bx0, by0), (bx1, by1) = bus["box"]
+                outer = (snap(by1 + s), snap(by1 + s + w)) if upward else (snap(by0 - s - w), snap(by0 - s))
+                self._shield_line(((x0, outer[0]), (x1, outer[1])), vertical=False)
+                cap_y = (min(inner[0], outer[0]), max(inner[1], outer[1]))
+                if bus["port"] != "left":
+                    self._shield_line(((x0, cap_y[0]), (snap(x0 + w), cap_y[1])), vertical=True)
+                if bus["port"] != "right":
+                    self._shield_line(((snap(x1 - w), cap_y[0]), (x1, cap_y[1])), vertical=True)
 
-            # Metal5 VSS under the bus, its lines and its port, joined to the ring
+            # Metal5 VSS under the buses, their lines and their ports, joined to the ring
             overhang = self.shield_overhang
+            x0, x1 = snap(span[0] - (overhang if buses[0]["port"] != "left" else 0)), span[1]
+            outer_edge = snap(rt + s + self.bus_height + s + w) if upward else snap(rb - s - self.bus_height - s - w)
             if upward:
-                m5 = ((snap(left - overhang), snap(rt - w - overhang)), (self.port_x, snap(outer[1] + overhang)))
+                m5 = ((x0, snap(rt - w - overhang)), (x1, snap(outer_edge + overhang)))
             else:
-                m5 = ((snap(left - overhang), snap(outer[0] - overhang)), (self.port_x, snap(rb + w + overhang)))
+                m5 = ((x0, snap(outer_edge - overhang)), (x1, snap(rb + w + overhang)))
             shapes.rect(self.top, m5, self.L["Metal5"])
+
+    def _bus_reach(self, bus):
+        """x span of a bus with its end caps: a cap one space and one line past each end that is no port."""
+        s, w = self.shield_space, self.lane
+        (bx0, _), (bx1, _) = bus["box"]
+        x0 = bx0 if bus["port"] == "left" else snap(bx0 - s - w)
+        x1 = bx1 if bus["port"] == "right" else snap(bx1 + s + w)
+        return x0, x1
 
     def draw_bottom_routes(self):
         # tracks: one Metal4 track per bottom net present in the row, VSS for inner dummies
@@ -990,6 +1144,7 @@ def build(name, capacitors, unit_width, unit_length, out_dir="build", kit_name=k
         "cols": drawer.cols,
         "rows": drawer.rows,
         "top_nets": drawer.top_nets,
+        "joined": drawer.joined,
         "bottom_nets": drawer.bottom_nets,
         "capacitors": [asdict(c) for c in capacitors],
         "units": [{k: v for k, v in u.items() if k != "tm1"} for u in drawer.units],

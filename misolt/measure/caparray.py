@@ -122,8 +122,16 @@ def deck_name(array):
 def write_decks(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for array, (capacitors, _, _) in sweeps.CAPARRAYS.items():
+    for array, (capacitors, _, _) in benched().items():
         (folder / deck_name(array)).write_text(deck(array, capacitors))
+
+
+def benched():
+    """The arrays with a bench: every array of the primitive sweep and the filter's of the largest spread."""
+    filters = sweeps.filter_arrays()
+    spread = {name: max(c.ratio for c in caps) / min(c.ratio for c in caps) for name, (caps, _, _) in filters.items()}
+    widest = max(spread, key=lambda name: spread[name])
+    return {**sweeps.CAPARRAYS, widest: filters[widest]}
 
 
 def main(argv=None):
@@ -134,9 +142,10 @@ def main(argv=None):
     if args.write_decks:
         write_decks(args.write_decks)
         return
-    if args.array not in sweeps.CAPARRAYS:
+    arrays = sweeps.all_arrays()
+    if args.array not in arrays:
         raise MeasureError(f"array {args.array!r} is not in the sweep")
-    capacitors, width, length = sweeps.CAPARRAYS[args.array]
+    capacitors, width, length = arrays[args.array]
     measured = parse_log(run_log(MeasureError), [c.name for c in capacitors])
 
     errors = ratio_errors_pct(measured, capacitors)
