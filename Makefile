@@ -71,3 +71,8 @@ clean:
 # coupling from a clock line beside caparray_ref, with and without the shield
 shield-study: venv
 	$(PYTHON) scripts/shield_study.py --out $(BUILD)/study/shield
+
+# every unit's extracted capacitance at the array's edge and inside, with full and reduced ring dummies
+.PHONY: dummy-study
+dummy-study: venv
+	$(PYTHON) scripts/dummy_study.py --out $(BUILD)/study/dummy
