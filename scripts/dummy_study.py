@@ -25,6 +25,7 @@ from misolt import kit as kitmod
 from misolt.layout import caparray
 from misolt.layout.caparray import Capacitor
 from misolt.measure import caparray as measure
+from misolt.measure import coupling
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/study/dummy.toml"
@@ -42,6 +43,8 @@ CELLS = {
     "dummy_full_u24x12": (24.0, 12.0, True),
     "dummy_reduced_u24x12": (24.0, 12.0, False),
 }
+# (full, reduced) of each unit size, whose extracted wiring is compared
+PAIRS = (("dummy_full_u12", "dummy_reduced_u12"), ("dummy_full_u24x12", "dummy_reduced_u24x12"))
 CLASSES = ("corner", "edge", "inner")
 # signoff runs at once, to share the cores
 WORKERS = 2
@@ -148,6 +151,18 @@ def class_statistics(values, classes):
     }
 
 
+def wiring_difference(full, reduced):
+    """(net, full less reduced in fF) of the largest difference in coupling to the top net, VSS left out."""
+    if set(full) != set(reduced):
+        odd = sorted(set(full) ^ set(reduced))[0]
+        raise StudyError(f"net {odd} touches the top net in one netlist only")
+    nets = [n for n in full if n != caparray.VSS]
+    if not nets:
+        raise StudyError("the top net couples to no net but VSS")
+    net = max(nets, key=lambda n: (abs(full[n] - reduced[n]), n))
+    return net, full[net] - reduced[net]
+
+
 def read_values(log_text, names):
     try:
         return measure.parse_log(log_text, names)
@@ -222,7 +237,19 @@ def main(argv=None):
                 unit_rows.append({"cell": name, "corner": corner, "unit": unit, "col": col, "row": row,
                                   "class": classes[unit], "c_ff": round(values[unit], 4)})
 
-    for file_name, rows in (("units.csv", unit_rows), ("summary.csv", summary)):
+    # wiring to the top net, full against reduced dummies
+    wiring_rows, wiring = [], []
+    for full, reduced in PAIRS:
+        tops = {name: coupling.coupling_ff((out / "extracted" / f"{name}.spice").read_text(), name, TOP_NET)
+                for name in (full, reduced)}
+        net, difference = wiring_difference(tops[full], tops[reduced])
+        wiring.append(f"{full} less {reduced}: largest difference {difference:.6f} fF ({net} to {TOP_NET}); "
+                      f"{TOP_NET} to {caparray.VSS} {tops[full][caparray.VSS]:.2f} fF and "
+                      f"{tops[reduced][caparray.VSS]:.2f} fF")
+        for name in (full, reduced):
+            wiring_rows += [{"cell": name, "net": n, "to_top_ff": round(v, 6)} for n, v in tops[name].items()]
+
+    for file_name, rows in (("units.csv", unit_rows), ("summary.csv", summary), ("wiring.csv", wiring_rows)):
         with open(out / file_name, "w", newline="") as handle:
             writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
             writer.writeheader()
@@ -237,13 +264,14 @@ def main(argv=None):
         print(f"{row['cell']:22} {row['corner']:6} {row['corner_ff']:10.3f} {row['edge_ff']:10.3f} "
               f"{row['inner_ff']:10.3f} {row['worst_unit']:>6} {row['worst_pct']:8.3f} "
               f"{row['inner_spread_pct']:9.3f}")
-    print(f"wrote {out / 'summary.csv'} and {out / 'units.csv'}")
+    print("\n".join(wiring))
+    print(f"wrote {out / 'summary.csv'}, {out / 'units.csv'} and {out / 'wiring.csv'}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (StudyError, caparray.CapArrayError, kitmod.KitError, OSError) as error:
+    except (StudyError, caparray.CapArrayError, coupling.CouplingError, kitmod.KitError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -204,3 +204,34 @@ def test_ring_depth_is_restored(study):
             raise KeyError
     assert study.caparray.RING_DEPTH == product
     assert study.caparray.ring_depth(24.0, 12.0) == (product, product)
+
+
+# wiring of full against reduced dummies
+
+@pytest.mark.parametrize("b00, b01, net, difference", [
+    ((1.2, 1.1), (1.0, 1.05), "B00", 0.1),
+    ((1.0, 1.05), (1.2, 1.1), "B01", 0.1),
+    ((1.1, 1.2), (1.0, 1.05), "B00", -0.1),
+    ((1.0, 1.05), (1.1, 1.2), "B01", -0.1),
+])
+def test_wiring_difference_in_either_order(study, b00, b01, net, difference):
+    full = {"B00": b00[0], "B01": b01[0], "VSS": 225.5}
+    reduced = {"B00": b00[1], "B01": b01[1], "VSS": 208.4}
+    found, value = study.wiring_difference(full, reduced)
+    assert found == net
+    assert value == pytest.approx(difference)
+
+
+def test_equal_wiring_differs_by_zero(study):
+    full = {"B00": 1.2, "B01": 1.1, "VSS": 225.5}
+    assert study.wiring_difference(full, {**full, "VSS": 208.4})[1] == 0.0
+
+
+def test_wiring_of_other_nets_fails(study):
+    with pytest.raises(study.StudyError, match="net a_1_n touches the top net in one netlist only"):
+        study.wiring_difference({"B00": 1.2, "VSS": 225.5}, {"B00": 1.2, "a_1_n": 0.1, "VSS": 208.4})
+
+
+def test_wiring_to_vss_alone_fails(study):
+    with pytest.raises(study.StudyError, match="no net but VSS"):
+        study.wiring_difference({"VSS": 225.5}, {"VSS": 208.4})
