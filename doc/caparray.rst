@@ -666,6 +666,131 @@ field solver would be needed for the residual. The shield adds capacitance
 from CLK to VSS instead, which the clock driver must carry (21.91 fF against
 8.83 fF on TopMetal1).
 
+Dummy depth
+-----------
+
+The ring dummies are 4 µm deep across the ring (RING_DEPTH, see Denser arrays)
+rather than a whole unit. To see whether an edge unit still matches an inner
+one, we build study arrays of 24 capacitors of ratio 1, each on its own bottom
+net and all on one top net, so that the array's bench deck (written by
+``misolt.measure.caparray.deck``) reads every unit alone. There are four
+cells, at a 12 µm unit (a grid of 6 × 4) and at 24 µm × 12 µm (4 × 6), each
+once with full dummies and once with dummies 4 µm deep. For the full dummies
+the study raises RING_DEPTH to 1e6 µm in its own process, so that every ring
+dummy is a whole unit. Every unit is classed by its place in the active grid
+as a corner (4 units), an edge unit next to the ring on one side (12) or an
+inner unit (8).
+
+The figures are from ``make dummy-study`` (``scripts/dummy_study.py``) at
+commit ee3ade2. It runs ``signoff extract signoff/study/dummy.toml`` and
+``signoff sim signoff/study/dummy.toml CELL --corner tt`` (and ``--corner
+ff``) for each cell, and writes every unit's capacitance to
+``build/study/dummy/units.csv``. It also sums, in each extracted netlist, the
+capacitors between the top net and every other port (``wiring.csv``) and
+prints the largest difference between the full and the reduced cell of a unit
+size. The largest difference is that of the edge or corner unit farthest from
+the inner mean, and the spread is the range of the inner units over their
+mean. At the same commit ``signoff run signoff/study/dummy.toml --only
+drc,lvs`` passed on all four cells.
+
+.. list-table:: Edge and corner units against the inner mean (limit of the ratio error 0.5 %)
+   :header-rows: 1
+   :widths: 22 10 8 12 12 12 14 10
+
+   * - Cell (unit, ring dummies)
+     - Area (µm²)
+     - Corner
+     - Corner mean (fF)
+     - Edge mean (fF)
+     - Inner mean (fF)
+     - Largest difference
+     - Inner spread
+   * - dummy_full_u12 (12 µm, whole unit)
+     - 20,805
+     - tt
+     - 219.01
+     - 219.03
+     - 219.08
+     - −0.058 % (edge)
+     - 0.032 %
+   * - dummy_full_u12
+     -
+     - ff
+     - 197.37
+     - 197.38
+     - 197.43
+     - −0.065 % (edge)
+     - 0.035 %
+   * - dummy_reduced_u12 (12 µm, 4 µm)
+     - 16,055
+     - tt
+     - 219.01
+     - 219.03
+     - 219.08
+     - −0.058 % (edge)
+     - 0.032 %
+   * - dummy_reduced_u12
+     -
+     - ff
+     - 197.37
+     - 197.38
+     - 197.43
+     - −0.065 % (edge)
+     - 0.035 %
+   * - dummy_full_u24x12 (24 µm × 12 µm, whole unit)
+     - 29,910
+     - tt
+     - 436.46
+     - 436.58
+     - 436.69
+     - −0.058 % (corner)
+     - 0.002 %
+   * - dummy_full_u24x12
+     -
+     - ff
+     - 393.17
+     - 393.29
+     - 393.40
+     - −0.064 % (corner)
+     - 0.002 %
+   * - dummy_reduced_u24x12 (24 µm × 12 µm, 4 µm)
+     - 21,735
+     - tt
+     - 436.46
+     - 436.58
+     - 436.69
+     - −0.058 % (corner)
+     - 0.002 %
+   * - dummy_reduced_u24x12
+     -
+     - ff
+     - 393.17
+     - 393.29
+     - 393.40
+     - −0.064 % (corner)
+     - 0.002 %
+
+Areas are signoff's ``CELL.area_um2`` of the DRC and LVS run, and the deck
+prints each capacitance to 0.001 fF. Every edge and corner unit stays within
+0.065 % of the inner mean, well under the ratio limit. The largest differences
+are at ff, where the capacitance is lowest and the wiring weighs most. Each
+unit of the top or bottom row reads 0.07 fF to 0.14 fF (12 µm) or 0.14 fF to
+0.18 fF (24 µm × 12 µm) below the unit of its column in the next row at tt. We
+take this to come from the neighbours, as in Small units. A unit of the top or
+bottom row has a dummy on VSS above or below it where an inner unit has a
+neighbour whose top plate is on the top net.
+
+The full and the reduced dummies give the same figures to the printed digits.
+The two extracted netlists of each unit size hold the same capacitance between
+every bottom net and the top net (the study prints a largest difference of
+0.000000 fF). The depth changes only the capacitance to VSS (the top net to
+VSS is 225.52 fF with full and 208.41 fF with reduced dummies at 12 µm,
+231.11 fF and 215.30 fF at 24 µm × 12 µm), which the bench does not read.
+Note that this is what Magic computes. The cap_cmim model gives every unit the
+same capacitance, so only the extracted wiring can set one unit apart, and
+Magic takes no coupling past the kit's side halo of 8 µm (see Shield study).
+A field solver would be needed for any effect of the depth beyond that.
+
 Denser arrays
 -------------
 
