@@ -15,7 +15,7 @@ PYTHON := python3
 CONFIGS := signoff/primitives.toml
 BUILD := build
 
-.PHONY: all venv devices gds spice views views-update signoff check test benchmark study-prototype captable shield-study clean
+.PHONY: all venv devices gds spice views views-update signoff check test benchmark study-prototype captable shield-study dummy-study clean
 
 all: venv signoff
 
@@ -73,6 +73,5 @@ shield-study: venv
 	$(PYTHON) scripts/shield_study.py --out $(BUILD)/study/shield
 
 # every unit's extracted capacitance at the array's edge and inside, with full and reduced ring dummies
-.PHONY: dummy-study
 dummy-study: venv
 	$(PYTHON) scripts/dummy_study.py --out $(BUILD)/study/dummy

@@ -184,8 +184,9 @@ g_k ∝ √(n_k/a_k), with n_k the integrator's power and a_k its capacitance at
 unit level. We set the levels so that the kT/C share is 55 µV at the worst
 crossing (85 °C, cap_bcs, where every capacitor is 10 % low), and then raise a
 level by the least amount, at most 5 %, that leaves every capacitor of its
-integrator a remainder of zero or of at least 0.1 unit. V3 rose by 0.40 % and
-V5′ by 0.57 %, the others needed no raise.
+integrator a remainder of zero or of at least 0.1 unit. With the unit of
+24 µm × 12 µm, V3 rose by 1.18 %, V5′ by 0.37 % and I2 by 0.06 %, and the
+others needed no raise.
 
 .. list-table:: kT/C share of the drawn table (µV rms, input-referred, 0 to 20 kHz)
    :header-rows: 1
@@ -199,34 +200,34 @@ V5′ by 0.57 %, the others needed no raise.
      - Total (budget)
    * - 85 °C, cap_bcs
      - 25.19
-     - 25.26
-     - 28.10
+     - 25.25
+     - 27.99
      - 23.02
-     - 20.67
-     - 54.95 (55)
+     - 20.69
+     - 54.90 (55)
    * - tt, 27 °C
      - 21.88
-     - 21.94
-     - 24.40
+     - 21.93
+     - 24.31
      - 19.99
-     - 17.95
-     - 47.72
+     - 17.97
+     - 47.68
    * - ss, 85 °C, cap_wcs
      - 22.79
-     - 22.85
-     - 25.42
+     - 22.84
+     - 25.32
      - 20.82
-     - 18.69
-     - 49.70
+     - 18.71
+     - 49.66
    * - ff, −40 °C, cap_bcs
      - 20.33
-     - 20.38
-     - 22.67
-     - 18.57
-     - 16.67
-     - 44.33
+     - 20.37
+     - 22.58
+     - 18.58
+     - 16.69
+     - 44.30
 
-The figures are from ``python -m misolt.filter.captable`` at commit c7b989b.
+The figures are from ``python -m misolt.filter.captable`` at commit 6a2bf6d.
 Each integrator carries a similar share, as the noise-optimal levels make
 them, so no integrator can be left out of the budget.
 
@@ -242,7 +243,11 @@ OTA targets
 
 The OTAs are specified from the same z-model with the table's loads
 (``doc/ota_targets.rst``, ``python -m misolt.filter.ota``). The figures that
-the OTA design takes over are these.
+the OTA design takes over are these. They were taken with the table at a
+12 µm unit (commit c7b989b). The table at 24 µm × 12 µm differs by at most
+0.8 % in any integrator's capacitance (V3, 40.81 to 41.12 pF), and its kT/C
+share at the worst crossing is 54.90 µV instead of 54.95 µV, so the gm and
+noise targets move by about as much; they have not been printed again.
 
 .. list-table::
    :header-rows: 1
@@ -285,12 +290,13 @@ note), its ratio in units, whole units and trimmed or enlarged unit as the
 array generator plans them, the drawn ratio, its top and bottom net in its
 integrator's array and the peak of the node that drives it.
 
-We take a unit of 12 µm × 12 µm (217.92 fF by the cap_cmim formula). Its
-mismatch is about 0.08 % per unit (1 %/√144), the smallest capacitor of the
-table then holds almost 4 units, and the trimmed units keep remainders down to
-0.1 unit at the MIM.a width. A smaller unit costs more channel area per unit
-in the present generator, and a larger one more MIM per dummy. The denser
-array generator may revisit this choice with figures.
+We take a unit of 24 µm × 12 µm (434.88 fF by the cap_cmim formula), chosen
+with the denser array generator by the area of the five arrays
+(``doc/caparray.rst``, section Denser arrays). Its mismatch is about 0.06 %
+per unit (1 %/√288), and every capacitor keeps at least one whole unit (the
+smallest, V5′'s damping branch, holds 1.96 units). The first table, at a 12 µm
+unit and with the generator of commit c67cc91, came to about 0.483 mm² of
+arrays.
 
 Top plates are on the integrator's virtual ground (VG) for the integrating
 capacitor and the unswitched couplings, and on one of two switched top nets
@@ -298,54 +304,53 @@ for the switched branches, TD for the non-delayed and TQ for the delayed
 ones, each the node of one shared switch pair on the virtual-ground side. Only
 V1′ needs all three, because of its delayed input branch.
 
-.. list-table:: Totals of the table (``python -m misolt.filter.captable``, commit c7b989b)
+.. list-table:: Totals of the table and the arrays as built (``python -m misolt.filter.captable`` and ``signoff run signoff/primitives.toml``, commit 6a2bf6d)
    :header-rows: 1
 
    * - Integrator
      - Capacitors
      - Capacitance (pF)
-     - Places, MIM with dummies
-     - Array area estimate
+     - Array, places
+     - Area, MIM with dummies
    * - V1′
      - 6
      - 32.54
-     - 17 × 9, 29,855 µm²
-     - 0.122 mm²
+     - caps_v1, 7 × 11
+     - 60,733 µm², 24,014 µm²
    * - I2
      - 3
-     - 32.71
-     - 17 × 9, 29,821 µm²
-     - 0.098 mm²
+     - 32.73
+     - caps_i2, 7 × 11
+     - 59,672 µm², 24,137 µm²
    * - V3
      - 5
-     - 40.81
-     - 19 × 10, 35,890 µm²
-     - 0.119 mm²
+     - 41.12
+     - caps_v3, 7 × 14
+     - 73,851 µm², 30,270 µm²
    * - I4
      - 3
      - 27.17
-     - 9 × 14, 25,155 µm²
-     - 0.076 mm²
+     - caps_i4, 8 × 8
+     - 52,213 µm², 20,362 µm²
    * - V5′
      - 4
-     - 22.15
-     - 8 × 13, 21,256 µm²
-     - 0.068 mm²
+     - 22.10
+     - caps_v5, 6 × 9
+     - 44,370 µm², 17,003 µm²
    * - All
      - 21
-     - 155.38
-     - 141,978 µm² (MIM.gR 174,800 µm²)
-     - 0.483 mm² (budget 0.32 mm²)
+     - 155.66
+     -
+     - 0.291 mm² (budget 0.32 mm²), 115,786 µm² (MIM.gR 174,800 µm²)
 
-The areas come from the capacitor array generator's own outline
-(``misolt.layout.caparray.footprint``, which the tests hold to the built
-arrays of the sweep), with the channel of all three top nets in every column
-of V1′'s array, whose three nets the generator cannot route yet. With the
-0.10 mm² for OTAs, switches, clock generator and wiring, the block comes to
-about 0.58 mm² against its limit of 0.5 mm². Both misses are rows of
-``signoff/pending`` until the denser array generator brings the arrays within
-their budget.
+The five arrays are cells of the primitive sweep, each DRC and LVS clean and
+held by the layout check against ``views/caparray_table.csv``, whose rows for
+them come from this table. The capacitor array generator's footprint, which
+the tests hold to the built arrays, gives the same areas. With the 0.10 mm²
+for OTAs, switches, clock generator and wiring, the block comes to about
+0.39 mm² against its limit of 0.5 mm², before the join of caps_v1's split net
+and the wiring between the arrays.
 
 The drawn ratios differ from the exact ones by the grid of the trimmed units.
-The z-model with the drawn ratios deviates from the exact one by 0.0005 dB in
+The z-model with the drawn ratios deviates from the exact one by 0.0003 dB in
 the passband, against the 0.03 dB share of the passband budget.

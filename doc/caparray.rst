@@ -73,8 +73,8 @@ Parameters
        that would hold them. For two capacitors on one bottom net the
        smallest square unit that holds its track is 1.715 µm.
    * - top nets
-     - At most two per array. A top net may not be VSS or another
-       capacitor's bottom net.
+     - At most three per array (see Denser arrays). A top net may not be VSS
+       or another capacitor's bottom net.
    * - nets
      - Two capacitors may not share both their top and their bottom net,
        because their units could not be told apart in the layout.
@@ -794,60 +794,209 @@ A field solver would be needed for any effect of the depth beyond that.
 Denser arrays
 -------------
 
-The filter's five arrays, planned with the generator of the sections above at
-12 µm units, take about 0.483 mm² and 141,978 µm² of MIM with dummies, against
-an array budget of 0.30 mm² and 140,000 µm² (80 % of MIM.gR). This section is
-the scheme that brings them within it, written before it was built.
+The filter's five arrays, planned with the generator as it stood at commit
+c67cc91 (12 µm units, a ring of whole-unit dummies, at most two top nets),
+took about 0.483 mm² and 141,978 µm² of MIM with dummies, against the array
+target of 0.30 mm² and 140,000 µm² (80 % of MIM.gR). The scheme below was
+written into this section before it was built and given to a reviewer with
+the requirements. The findings of that review, their fixes and the tests that
+cover them are in ``doc/design_review.rst`` (section Review of the denser
+arrays).
 
 Ring dummies of reduced depth. A ring dummy keeps the unit's extent along the
-ring and is RING_DEPTH (4 µm) deep across it, and a corner dummy is 4 µm by
-4 µm. It stands at the same gap from the edge units as an inner neighbour, so
-an edge unit sees a dummy plate edge where an inner unit sees a neighbour's.
-The field between a unit's plates and its neighbour's reaches about the height
-of the stack between Metal5 and TopMetal1, so a plate 4 µm deep stands in for a
-whole unit there. This removes most of the ring's MIM and about the depth of a
-unit less 4 µm on every side of the array. An extraction with a bottom net per
-unit (as in Small units) must show the edge units within well under the ratio
-limit of the inner units, with the full dummies and with the new ones.
+ring and is RING_DEPTH (4 µm, or the unit's own extent where that is smaller)
+deep across it, and a corner dummy is 4 µm by 4 µm. It stands at the same gap
+from the edge units as an inner neighbour, so an edge unit sees a dummy plate
+edge where an inner unit sees a neighbour's. The committed table
+(``views/caparray_table.csv``) carries the depth, and the layout check's
+dummy-ring test holds every ring place to a dummy of that size. The section
+Dummy depth above shows by extraction that edge and corner units stay within
+0.065 % of the inner units with either dummy.
 
 Three top nets. Every column has one top net on its left side and one on its
 right, and its units stub to the channel on that side. With one or two nets
 the columns keep their present sides. With three, the second net (by units)
 takes the left side of every column, the largest the right side of every
-column but the centre one, and the smallest the centre column's right side
-(the two centre columns' where the count of columns is even, one on each
-side). The assignment is then mirror-symmetric about the centre. A
-capacitor's units stand only in columns that offer its net, its whole units
-in point-symmetric pairs and its singles in the innermost places that offer
-its net. A channel carries the right net of the column on its left and the
-left net of the column on its right, one route each, with the lanes, Metal5
-strip and shield lines of a channel of two nets. The largest net's routes run
-down to its bus at the bottom. The second net's run up to a bus at the top
-that is split at the centre into a left and a right half, each with its port
-at its own end of the cell, so that the smallest net's route can rise between
-the halves to its port at the top edge. The two halves of the second net are
-one net joined by the level above (signoff's ``joined``), which keeps the
-virtual ground (the largest net, holding the integrating capacitor) in one
-piece inside the array.
+column but the centre one, and the smallest the centre column's right side.
+The count of columns is made odd, and a grid that the placement cannot fill
+under the columns' nets grows by a row. A capacitor's units stand only in
+columns that offer its net, its whole units in point-symmetric pairs and its
+singles in the innermost places that offer its net, the single held to the
+fewest columns first. A channel carries the right net of the column on its
+left and the left net of the column on its right, one route each. The largest
+net's routes run down to its bus at the bottom. The second net's run up to a
+bus at the top that is split at the centre into a left and a right half, each
+with its port at its own end of the cell, and the smallest net's single route
+rises between the halves to its port at the top edge. The two halves are one
+net that the level above joins (signoff's ``joined``, given for caps_v1 in
+``signoff/primitives.toml``), which keeps the virtual ground, the largest net,
+in one piece inside the array.
 
-The unit. With reduced dummies the MIM cost of a larger unit falls, and
-larger or oblong units need fewer columns and so fewer channels. The unit is
-chosen by the footprint of the five arrays (``caparray.footprint``) among
-12 µm, 17 µm, 24 µm and oblong units of the same areas, wider along the rows.
+The unit. With reduced dummies the MIM of a larger unit no longer grows with
+its dummies, and an oblong unit, wider along the rows, needs fewer columns and
+so fewer channels. The footprint of the five arrays (``caparray.footprint``,
+``python -m misolt.filter.captable`` with each unit at commit 5d8598a plus the
+three-net grid) gave these figures.
+
+.. list-table:: The filter's five arrays by unit, with 4 µm ring dummies
+   :header-rows: 1
+
+   * - Unit
+     - Arrays
+     - MIM with dummies
+     - Smallest capacitor
+   * - 12 µm × 12 µm
+     - 0.405 mm²
+     - 115,418 µm²
+     - 3.9 units
+   * - 17 µm × 17 µm
+     - 0.329 mm²
+     - 116,392 µm²
+     - 2.0 units
+   * - 24 µm × 12 µm
+     - 0.291 mm²
+     - 115,786 µm²
+     - 1.96 units
+   * - 24 µm × 24 µm
+     - 0.285 mm²
+     - 117,742 µm²
+     - 0.98 unit
+   * - 36 µm × 12 µm
+     - 0.268 mm²
+     - 122,231 µm²
+     - 1.3 units
+
+We take 24 µm × 12 µm (434.88 fF). It meets 0.30 mm² with about 3 % to spare,
+and every capacitor keeps a whole unit at least (the smallest, V5′'s damping
+branch, is one whole and one trimmed unit). A larger unit saves 2 to 8 % more
+area but leaves the smallest capacitors a single trimmed unit or a whole and a
+sliver. The mismatch of the unit is about 0.06 % (1 %/√288).
 
 Not in this scheme: one channel shared by two mirrored columns, and top-plate
 routes over the array on a higher metal. The first needs columns of one top
 net each, which the filter's arrays of two and three nets cannot have without
-partly empty columns; the second puts TopMetal2 over the arrays, which the
-layer plan of the architecture keeps for supply straps away from them.
+partly empty columns. The second puts TopMetal2 over the arrays, which the
+layer plan of the architecture keeps for supply straps away from them. The
+chosen levers met the targets without them.
+
+.. list-table:: The filter's five arrays as built (cells of ``signoff/primitives.toml``, commit 6a2bf6d)
+   :header-rows: 1
+
+   * - Array
+     - Top nets
+     - Grid
+     - Size (µm)
+     - Area (µm²)
+     - MIM with dummies (µm²)
+     - Plate efficiency
+   * - caps_v1
+     - 3
+     - 7 × 11
+     - 329.64 × 184.24
+     - 60,733
+     - 24,014
+     - 35.5 %
+   * - caps_i2
+     - 2
+     - 7 × 11
+     - 323.88 × 184.24
+     - 59,672
+     - 24,137
+     - 36.3 %
+   * - caps_v3
+     - 2
+     - 7 × 14
+     - 327.08 × 225.79
+     - 73,851
+     - 30,270
+     - 36.9 %
+   * - caps_i4
+     - 2
+     - 8 × 8
+     - 365.92 × 142.69
+     - 52,213
+     - 20,362
+     - 34.5 %
+   * - caps_v5
+     - 2
+     - 6 × 9
+     - 283.44 × 156.54
+     - 44,370
+     - 17,003
+     - 33.0 %
+   * - All five
+     -
+     -
+     -
+     - 290,839 (target 300,000)
+     - 115,786 (target 140,000)
+     - 35.5 %
+
+Plate efficiency is the MIM of the capacitors' own units over the array's
+area. With the generator of commit c67cc91 the same table at 12 µm units came
+to about 0.483 mm² (estimate), 141,978 µm² of MIM and about 21 %. All five
+arrays pass DRC, LVS and the layout check (``signoff run
+signoff/primitives.toml`` at commit 6a2bf6d, SIGNOFF PASS). caps_v1, the array
+of the largest ratio spread (its integrating capacitor against a branch of
+2.47 units, about 20.6 : 1), has a ratio bench of its own (row
+``cap_ratio_error_v1``), which read 0.041 % at tt, 0.041 % at ss and 0.040 %
+at ff in that run. Its integrating capacitor C0 read 22,192.8 fF at tt against
+22,110.2 fF by the cap_cmim formula, 0.37 % above it.
+
+In the primitive sweep the reduced dummies shrank every array of a unit above
+4 µm (caparray_ref from 13,971 to 10,190 µm², caparray_pair from 4,785 to
+2,758, caparray_rem from 9,090 to 5,974, caparray_large from 54,270 to 52,327,
+caparray_rect from 10,348 to 7,523), and left caparray_min and caparray_small,
+whose units are below 4 µm, as they were. Every ratio error of the sweep read
+the same to four digits as at commit c67cc91 (section Extracted ratios),
+because the extraction gives no coupling between the dummies and any net but
+VSS (section Dummy depth).
+
+.. list-table:: Wiring of caps_v1 between its top nets and its bottom nets (extracted, commit 6a2bf6d)
+   :header-rows: 1
+
+   * - Nets
+     - Capacitance
+     - Against
+   * - OUT to VG (C0's own)
+     - 82.6 fF
+     - 0.37 % of C0
+   * - X_V3 to VG (C8's own)
+     - 13.4 fF
+     - 0.39 % of C8
+   * - S_I2_D to TD (C9's own)
+     - 10.2 fF
+     - 0.34 % of C9
+   * - S_V1_D to TD (C5's own)
+     - 7.0 fF
+     - 0.37 % of C5
+   * - S_VIN_D to TD, S_VIN_Q to TQ (C6's, C7's own)
+     - 3.8 and 3.7 fF
+     - 0.36 % and 0.34 %
+   * - a bottom net to another capacitor's top net
+     - 0.13 to 1.55 fF (largest OUT to TD, S_I2_D to VG 1.23 fF)
+     - at most 0.04 % of the smaller capacitor
+   * - TD to VG, TD to TQ (top to top)
+     - 10.7 and 5.3 fF
+     - switched top nets that sit at ground or at the virtual ground
+
+Each capacitor's own wiring is between 0.34 % and 0.39 % of it, so the ratios
+hold to 0.05 %. The old generator could not build this array (three top nets),
+so there is no old figure for it. For the ring dummies the study of the
+section Dummy depth found no difference at all between the full and the
+reduced dummies in any top-to-bottom coupling.
 
 Limits of this version
 ----------------------
 
-* At most two top nets per array. The filter's arrays may need three; that
-  case is listed in ``signoff/pending``.
+* At most three top nets per array.
 * The shield study ran at commit 32d35f4, before the stubs moved to the top
-  of their plates and the tracks out from under them.
+  of their plates, the tracks out from under them and the ring dummies to
+  4 µm.
+* The second top net of a three-net array is split at the top and must be
+  joined by the level above, which has to cross the third net's route or the
+  first net's port to do so (``doc/design_review.rst``, review of the denser
+  arrays, finding 1).
 * Channels take a whole lane set for every column. At a 12 µm unit, one top
   net and the 1.85 µm row gap, a unit costs about 23.5 µm × 13.85 µm
   (325 µm²) before the rings. The filter's area budget estimates about

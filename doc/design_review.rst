@@ -119,9 +119,10 @@ First review
        ``signoff/primitives.toml``, each a patch in ``tests/faults/``. On the
        filter, the same count against the filter's own table, and c9_short.
      - built for the primitive sweep, where the three faults fail as
-       expected in ``signoff run signoff/primitives.toml``. Filter part not
-       built yet, ``unbuilt:review:10_filter_count`` and
-       ``unbuilt:fault:c9_short``
+       expected in ``signoff run signoff/primitives.toml``. The count runs
+       on the filter's five arrays as well (caps_v1 to caps_v5, whose rows
+       in ``views/caparray_table.csv`` come from the capacitor table).
+       c9_short not built yet, ``unbuilt:fault:c9_short``
    * - 11
      - The T/40 arithmetic was wrong
      - minor
@@ -350,3 +351,95 @@ Benches) and a row on the pending list.
        measured. The response bench drives VIN from a hold that steps on the
        rising edge.
      - not built yet, ``unbuilt:review2:4_clock_edges``
+
+Review of the denser arrays
+---------------------------
+
+The scheme of the denser capacitor arrays (``doc/caparray.rst``, section
+Denser arrays) was written before it was built and given with the
+requirements to a reviewer who had no part in it. The reviewer worked failing
+cases through it, with figures from the generator's footprint and small
+scripts, and changed no product code. Each finding, its fix and what covers
+it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 33 24
+
+   * - \#
+     - Finding
+     - Severity
+     - Fix
+     - Test or run, state
+   * - 1
+     - The second net's split bus cannot be joined without a crossing: over
+       the top the join crosses the third net's port, round the bottom the
+       first net's
+     - serious
+     - Not fixed in the array. The join belongs to the block's wiring, which
+       must cross on another layer, for example a short bridge of the third
+       net under the second's bus, with its coupling measured
+     - open, ``review12:1_td_join``. Inside the array the halves are one net
+       to signoff (``joined``), and the V1′ ratio bench reads the second
+       net's capacitors through them
+   * - 2
+     - With an even count of columns the largest net does not fit and the
+       third net's two centre routes split the second net three ways (for
+       example V1′ at 28.8 µm × 20 µm, 8 columns)
+     - serious
+     - The three-net grid takes an odd count of columns and grows by a row
+       until the placement fills it, in the generator and in its footprint
+       alike (``caparray.arrange``)
+     - ``tests/test_caparray.py``: the V1′ table at 28.8 µm × 20 µm gets an
+       odd count, every unit in a column that offers its net; an even count
+       is refused
+   * - 3
+     - The area target is met only at the larger units, with little margin,
+       and the capacitor table's estimate disagreed with the scheme's
+       footprint
+     - moderate
+     - The table's estimate is now the generator's own footprint, which the
+       tests hold to the built arrays, and the report names the targets of
+       0.30 mm² and 140,000 µm² beside the architecture's budgets
+     - ``tests/test_filter_captable.py``; built: 290,839 µm² and
+       115,786 µm² for the five arrays (``doc/caparray.rst``)
+   * - 4
+     - The layout check failed a correct route to a port on the top edge and
+       missed a route above the rows with one of its lines missing
+     - moderate
+     - A route's end on the outline of the cell is its port; vertical route
+       edges are checked above and below the rows as well
+     - ``tests/test_check.py``: the route to the top edge with both lines
+       passes, and with its left line missing above the stub it fails over
+       the 17 µm up to the port
+   * - 5
+     - The dummy-ring test would reject every dummy of reduced depth
+     - moderate
+     - The committed table carries the ring depth and the test expects the
+       unit's extent along the ring and the depth across it
+     - ``tests/test_check.py`` (ring dummy sizes); the ``dummy_removed``
+       fault is still caught in ``signoff run signoff/primitives.toml``
+   * - 6
+     - A depth of 4 µm is deeper than the small units and would grow
+       caparray_min and caparray_small
+     - minor
+     - The depth is the smaller of 4 µm and the unit's extent across the
+       ring
+     - caparray_min and caparray_small keep their areas (1,894.5 and
+       4,091.5 µm²)
+   * - 7
+     - An extraction cannot tell 4 µm dummies from whole ones, because Magic
+       takes no coupling beyond its halo and none from a VSS plate to the
+       array's nets, so it cannot bound a process edge effect of the lighter
+       dummy
+     - minor
+     - Stated in the datasheet: the study of the section Dummy depth shows the
+       edge units within 0.065 % of the inner ones with both dummies, and
+       nothing here bounds an edge effect of the process beyond extraction
+     - open, ``review12:7_dummy_edge``
+
+What held in the review: the 4 µm dummies pass MIM.a, MIM.f and MIM.g at
+1.715 µm and at 24 µm, Mn.f holds between a wide plate and a dummy (0.65 µm),
+TopMetal1 keeps 1.64 µm at the split, the singles of the odd-count grids fit
+the places that the check counts as nearest the centre, and the bottom tracks
+keep clear of the stubs.

@@ -223,7 +223,9 @@ model), the node OTAs need the same gm, I2 and I4 need only 0.054 and
 0.048 mS for φ1, and the total is 0.593 mA.
 
 These figures are from ``python -m misolt.filter.ota`` with the capacitor table
-of commit c7b989b. Earlier, with the design review's drawn capacitance in
+of commit c7b989b, at a 12 µm unit. The table at 24 µm × 12 µm that replaced
+it differs by at most 0.8 % in any integrator's capacitance, and these figures
+have not been printed again with it. Earlier, with the design review's drawn capacitance in
 place of the table (33, 33, 41, 27 and 22 pF), the same model gave within 1 %
 of them, because the table's totals lie within 4 % of the review's.
 

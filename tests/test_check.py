@@ -588,9 +588,10 @@ def exit_case(path, left_line_to_top=True):
                          texttype=kit.layer("TopMetal1", "text")[1]))
     box("Metal5", 11.25, -4, 30, 50)
     cell.add(gdstk.Label("VSS", (29, 32), layer=kit.layer("Metal5", "text")[0], texttype=kit.layer("Metal5", "text")[1]))
-    left_top = 50 if left_line_to_top else 30
-    for x, y0, y1 in ((route_x + LINE + SPACE, -2, 50), (route_x - SPACE - LINE, -2, 27.86 - SPACE),
-                      (route_x - SPACE - LINE, 29.5 + SPACE, left_top)):
+    lines = [(route_x + LINE + SPACE, -2, 50), (route_x - SPACE - LINE, -2, 27.86 - SPACE)]
+    if left_line_to_top:
+        lines.append((route_x - SPACE - LINE, 29.5 + SPACE, 50))
+    for x, y0, y1 in lines:
         box("TopMetal1", x, y0, x + LINE, y1)
         box("TopVia1", x + 0.61, y0 + 0.5, x + 1.03, y0 + 0.92)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -604,11 +605,12 @@ def test_route_to_a_port_on_the_top_edge_passes(tmp_path):
 
 
 def test_route_above_the_rows_without_its_line_fails(tmp_path):
-    # the left line stops at y = 30, so 20 um of route above the rows has none
+    # the left line stops below the stub, so the route's left edge from the stub's junction
+    # (its top at 29.5 um, exempt for TM1.b plus TM1.a) up to the port at 50 um has none
     failures = shield(exit_case(tmp_path / "exit_short.gds", left_line_to_top=False))
     assert len(failures) == 1 and "route edge with no VSS line" in failures[0]
     length = float(failures[0].split(" has ")[1].split(" um")[0])
-    assert length == pytest.approx(20.0, abs=0.05)
+    assert length == pytest.approx(50 - 29.5 - (SPACE + LINE), abs=0.02)
 
 
 @pytest.mark.parametrize("at_column, at_row, size", [
