@@ -94,6 +94,13 @@ def gate_bar(top, placed, kit, left=0.0, right=0.0):
     return metal
 
 
+def via_count(box, kit):
+    """How many Via1 via_column puts in box."""
+    via, via_space = kit.rule("V1_a"), kit.rule("V1_b")
+    usable = box[1][1] - box[0][1] - 2 * max(kit.rule("V1_c1"), kit.rule("Vn_c1"))
+    return int((usable + via_space) / (via + via_space) + 1e-9)
+
+
 def via_column(top, box, kit):
     """A column of Via1 centred in box, with the endcaps of Metal1 and Metal2 kept, and Metal1 over box."""
     via, via_space = kit.rule("V1_a"), kit.rule("V1_b")
@@ -101,7 +108,7 @@ def via_column(top, box, kit):
     (x0, y0), (x1, y1) = box
     pitch = via + via_space
     usable = y1 - y0 - 2 * endcap
-    count = int((usable + via_space) / pitch + 1e-9)
+    count = via_count(box, kit)
     if count < 1 or x1 - x0 < via + 2 * kit.rule("V1_c") - 1e-9:
         raise MosError(f"no room for a Via1 in {box}")
     xa = snap_down((x0 + x1 - via) / 2)
@@ -111,3 +118,57 @@ def via_column(top, box, kit):
         shapes.rect(top, ((xa, ya), (xa + via, ya + via)), kit.layer("Via1"))
     shapes.rect(top, box, kit.layer("Metal1"))
     return count
+
+
+def metal2_width(kit):
+    """Metal2 over a via column, with the endcap on both sides."""
+    return snap_up(kit.rule("V1_a") + 2 * kit.rule("Vn_c1"))
+
+
+def gate_pad(top, placed, kit, side, via=True):
+    """Gate bar with a pad beside the outer strip on side "left" or "right", clear of that strip's Metal2.
+
+    With via, the pad gets a Via1 column and Metal2. Returns (bar, pad).
+    """
+    width, space = metal2_width(kit), kit.rule("Mn_b")
+    if side == "left":
+        edge = (placed.strips[0][0][0] + placed.strips[0][1][0]) / 2 - width / 2
+        pad_x1 = snap(edge - space)
+        pad_x0 = snap(pad_x1 - width)
+        bar = gate_bar(top, placed, kit, left=snap(placed.gates[0][0][0] - pad_x0))
+    elif side == "right":
+        edge = (placed.strips[-1][0][0] + placed.strips[-1][1][0]) / 2 + width / 2
+        pad_x0 = snap(edge + space)
+        pad_x1 = snap(pad_x0 + width)
+        bar = gate_bar(top, placed, kit, right=snap(pad_x1 - placed.gates[-1][1][0]))
+    else:
+        raise MosError(f"gate pad side {side!r} is not left or right")
+    yc = (bar[0][1] + bar[1][1]) / 2
+    pad = ((pad_x0, snap(yc - width / 2)), (pad_x1, snap(yc - width / 2 + width)))
+    if via:
+        via_column(top, pad, kit)
+        shapes.rect(top, pad, kit.layer("Metal2"))
+    return bar, pad
+
+
+def strip_columns(top, placed, kit, via=True):
+    """Metal1 over every source/drain strip, with a Via1 column unless via is off.
+
+    Returns (x0 of the strip's Metal2 column, y0, y1) and the Metal1 box of each strip.
+    """
+    via_width = snap_up(kit.rule("V1_a") + 2 * kit.rule("V1_c"))
+    width2 = metal2_width(kit)
+    columns, boxes = [], []
+    for (sx0, sy0), (sx1, sy1) in placed.strips:
+        xc = (sx0 + sx1) / 2
+        # a short strip is widened to keep M1.d
+        width = max(via_width, snap_up(kit.rule("M1_d") / (sy1 - sy0)))
+        x0 = snap(xc - width / 2)
+        box = ((x0, sy0), (snap(x0 + width), sy1))
+        if via:
+            via_column(top, box, kit)
+        else:
+            shapes.rect(top, box, kit.layer("Metal1"))
+        columns.append((snap(xc - width2 / 2), sy0, sy1))
+        boxes.append(box)
+    return columns, boxes

@@ -95,12 +95,8 @@ class _Drawer:
         k = kit
         self.L = {n: k.layer(n) for n in ("Metal1", "Via1", "Metal2", "ThickGateOx", "GatPoly")}
         self.T = {n: k.layer(n, "text") for n in ("Metal1", "Metal2")}
-        self.via = k.rule("V1_a")
         self.m2_space = k.rule("Mn_b")
-        # Metal2 over a via column, with the endcap on both sides
-        self.m2_width = snap_up(self.via + 2 * k.rule("Vn_c1"))
-        # Metal1 over a strip where a via column sits
-        self.m1_via_width = snap_up(self.via + 2 * k.rule("V1_c"))
+        self.m2_width = mos.metal2_width(k)
         self.bus_height = snap_up(max(1.0, k.rule("Mn_a")))
         self.port_length = 1.0
 
@@ -110,31 +106,9 @@ class _Drawer:
         device = self.devices[pcell]
         placed = mos.place(cell, device, self.paths[device], library, self.kit)
 
-        # gate exit pad beside the outer strip, clear of that strip's Metal2
-        if exit_side == "left":
-            edge = (placed.strips[0][0][0] + placed.strips[0][1][0]) / 2 - self.m2_width / 2
-            pad_x1 = snap(edge - self.m2_space)
-            pad_x0 = snap(pad_x1 - self.m2_width)
-            bar = mos.gate_bar(cell, placed, self.kit, left=snap(placed.gates[0][0][0] - pad_x0))
-        else:
-            edge = (placed.strips[-1][0][0] + placed.strips[-1][1][0]) / 2 + self.m2_width / 2
-            pad_x0 = snap(edge + self.m2_space)
-            pad_x1 = snap(pad_x0 + self.m2_width)
-            bar = mos.gate_bar(cell, placed, self.kit, right=snap(pad_x1 - placed.gates[-1][1][0]))
-        yc = (bar[0][1] + bar[1][1]) / 2
-        pad = ((pad_x0, snap(yc - self.m2_width / 2)), (pad_x1, snap(yc - self.m2_width / 2 + self.m2_width)))
-        mos.via_column(cell, pad, self.kit)
-        shapes.rect(cell, pad, self.L["Metal2"])
-
-        # via columns on every source/drain strip
-        columns = []
-        for (sx0, sy0), (sx1, sy1) in placed.strips:
-            xc = (sx0 + sx1) / 2
-            # a short strip is widened to keep M1.d
-            width = max(self.m1_via_width, snap_up(self.kit.rule("M1_d") / (sy1 - sy0)))
-            x0 = snap(xc - width / 2)
-            mos.via_column(cell, ((x0, sy0), (snap(x0 + width), sy1)), self.kit)
-            columns.append((snap(xc - self.m2_width / 2), sy0, sy1))
+        # gate exit pad beside the outer strip, and via columns on every source/drain strip
+        bar, pad = mos.gate_pad(cell, placed, self.kit, exit_side)
+        columns, _ = mos.strip_columns(cell, placed, self.kit)
 
         # ThickGateOx over the gate bar as well as the device
         tgo = [p for p in placed.cell.polygons if (p.layer, p.datatype) == self.L["ThickGateOx"]]

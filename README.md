@@ -21,7 +21,7 @@ The project needs `signoff`, the sign-off command on the machine. `make` runs `s
 |---|---|
 | misolt/kit.py | SG13G2 layers and rules, read from the kit's technology files |
 | misolt/devices.py, misolt/klayout/ | the device runner and the script that `klayout -zz -r` runs |
-| misolt/layout/ | gdstk primitives (caparray, guardring, tgate) and the MOS wiring helpers (mos) |
+| misolt/layout/ | gdstk primitives (caparray, guardring, tgate), the MOS wiring helpers (mos) and the MOS row (mosrow) |
 | misolt/circuit.py | netlist objects and the SPICE writer |
 | misolt/filter/ | the LC prototype, BITAS sizing, SBLP1 recovery, scaling and the ideal z-model (`python -m misolt.filter.study`; note in `doc/bitas_sizing.rst`) |
 | misolt/check/ | the layout check (`python -m misolt.check`) |
