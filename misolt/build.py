@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from misolt import devices, kit as kitmod, sweeps
-from misolt.layout import caparray, guardring, mos, shapes, tgate
+from misolt.layout import caparray, diffpair, guardring, mos, mosrow, shapes, tgate
 
 
 def draw_devices(out_dir):
@@ -17,6 +17,8 @@ def draw_devices(out_dir):
         wanted.update(tgate.needed_devices(nmos_width, pmos_width, length, fingers))
     for _, _, kind, _ in sweeps.GUARDRINGS.values():
         wanted.update(guardring.needed_devices(kind, kit))
+    for device, finger_width, length, _, _ in sweeps.DIFFPAIRS.values():
+        wanted.update(diffpair.needed_devices(device, finger_width, length))
     paths = devices.ensure(wanted, f"{out_dir}/devices", kit)
     print(f"{len(paths)} device variants in {out_dir}/devices")
 
@@ -49,6 +51,16 @@ def build_tgates(out_dir, names=None):
         print(f"{name}: {intent['width_um']} x {intent['height_um']} um")
 
 
+def build_diffpairs(out_dir, names=None):
+    for name, (device, finger_width, length, fingers, pattern) in sweeps.DIFFPAIRS.items():
+        if names and name not in names:
+            continue
+        intent = diffpair.build(name, device, finger_width, length, fingers, pattern, out_dir=out_dir,
+                                device_dir=f"{out_dir}/devices")
+        print(f"{name}: {device} {fingers} x {finger_width} um a side, {pattern}, "
+              f"{intent['width_um']} x {intent['height_um']} um")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build")
@@ -62,7 +74,9 @@ def main(argv=None):
             build_caparrays(args.out, names)
             build_guardrings(args.out, names)
             build_tgates(args.out, names)
-    except (caparray.CapArrayError, guardring.GuardRingError, tgate.TGateError, mos.MosError, shapes.DrawError,
+            build_diffpairs(args.out, names)
+    except (caparray.CapArrayError, guardring.GuardRingError, tgate.TGateError, diffpair.DiffPairError,
+            mosrow.MosRowError, mos.MosError, shapes.DrawError,
             kitmod.KitError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

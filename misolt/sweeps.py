@@ -62,3 +62,15 @@ FILTER_CELLS = {"V1'": "caps_v1", "I2": "caps_i2", "V3": "caps_v3", "I4": "caps_
 def all_arrays():
     """The primitive sweep's arrays and the filter's, by cell name."""
     return {**CAPARRAYS, **filter_arrays()}
+
+# name: (device, finger width um, length um, fingers a side, pattern)
+DIFFPAIRS = {
+    "diffpair_n_min": ("nmos", 0.3, 0.45, 2, "abba"),
+    "diffpair_p_min": ("pmos", 0.3, 0.45, 2, "cross"),
+    "diffpair_n_cross": ("nmos", 2.0, 1.0, 4, "cross"),
+    "diffpair_p_abba": ("pmos", 3.0, 0.5, 4, "abba"),
+    # the OTA's input pair: 40 um a side at 1 um in 8 fingers
+    "diffpair_ref": ("nmos", 5.0, 1.0, 8, "abba"),
+}
+
+DIFFPAIR_REFERENCE = "diffpair_ref"

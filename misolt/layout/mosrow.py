@@ -26,6 +26,8 @@ API, for the primitives that draw rows:
   {net: Track}, ties (each dummy's Metal1 plate), extent, centre of the active
   units' gates, ``gates(label)`` and ``wiring(net)`` (Metal2 and Metal3 length
   and via count of a net).
+- ``track_via(cell, x, track, kit)``: a Via2 at x in a track, for straps that
+  join the tracks of two rows.
 """
 
 from dataclasses import dataclass, field
@@ -191,9 +193,8 @@ def draw(cell, library, pcell, finger_width, length, units, above, below, kit, d
     device = needed_devices(pcell, float(finger_width), float(length), unit_fingers)[0]
     path = devmod.ensure([device], device_dir, kit)[device]
     layer = kit.layer
-    via2, endcap = kit.rule("Vn_a"), kit.rule("Vn_c1")
     stub_width = mos.metal2_width(kit)
-    track_height = snap_up(max(kit.rule("Mn_a"), via2 + 2 * endcap))
+    track_height = stub_width
     track_pitch = snap_up(track_height + kit.rule("Mn_b"))
     space = max(kit.rule(r) for r in ("Act_b", "Gat_b", "M1_b", "Mn_b", "V1_b", "Cnt_b"))
 
@@ -258,8 +259,7 @@ def draw(cell, library, pcell, finger_width, length, units, above, below, kit, d
             stub = ((x0, y0), (snap(x0 + stub_width), ty1)) if track.side == "above" else \
                 ((x0, ty0), (snap(x0 + stub_width), y1))
             shapes.rect(cell, stub, layer("Metal2"))
-            xa, ya = snap((x0 + x0 + stub_width - via2) / 2), snap((ty0 + ty1 - via2) / 2)
-            shapes.rect(cell, ((xa, ya), (snap(xa + via2), snap(ya + via2))), layer("Via2"))
+            track_via(cell, snap(x0 + stub_width / 2), track, kit)
             d.stubs.setdefault(net, []).append(stub)
             d.vias.setdefault(net, []).append(first + 1)
 
@@ -277,3 +277,11 @@ def draw(cell, library, pcell, finger_width, length, units, above, below, kit, d
     centre = (sum(x for x, _ in gate_centres) / len(gate_centres), sum(y for _, y in gate_centres) / len(gate_centres))
     return Row(pcell, drawn, tracks, ties, shapes.union(*boxes), pitch, centre)
 
+
+
+def track_via(cell, x, track, kit):
+    """A Via2 centred on x in a track, where a Metal2 stub or strap ends."""
+    via2 = kit.rule("Vn_a")
+    (_, y0), (_, y1) = track.box
+    xa, ya = snap(x - via2 / 2), snap((y0 + y1 - via2) / 2)
+    shapes.rect(cell, ((xa, ya), (snap(xa + via2), snap(ya + via2))), kit.layer("Via2"))
