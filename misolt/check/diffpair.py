@@ -1,0 +1,229 @@
+"""Layout check of the differential pairs, on the built GDS and the committed table.
+
+Gate fingers are GatPoly over Activ. Each finger's side comes from the net
+that its poly reaches through contacts, metal and vias: the G1 label makes it
+side A, G2 side B, and the ring's net B a dummy. The sides' centroids are held
+against the centre of all fingers, the rows' ends against dummies, the ring
+against closure, and the fingers against the committed table, never against
+the generator's intent file, which a patched generator would patch too.
+"""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from misolt import kit as kitmod
+
+GRID = 0.005
+PLACE_TOLERANCE = 0.003  # um, below the grid
+SIDES = {"G1": "A", "G2": "B", "B": "dummy"}
+COLUMNS = ("cell", "device", "finger_width_um", "length_um", "fingers", "pattern", "side", "x_um", "y_um")
+
+
+class CheckError(ValueError):
+    """An input that can't be read: the check fails without a verdict."""
+
+
+def read_table(path):
+    """{cell: {"device": ..., "gates": [(side, x, y)]}} from the committed table."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"pair table {path} is missing")
+    numbered = [(n, line) for n, line in enumerate(path.read_text().splitlines(), start=1)
+                if line.strip() and not line.startswith("#")]
+    if not numbered:
+        raise CheckError(f"pair table {path} is empty")
+    reader = csv.DictReader(line for _, line in numbered)
+    missing = set(COLUMNS) - set(reader.fieldnames or [])
+    if missing:
+        raise CheckError(f"pair table {path} lacks the columns {', '.join(sorted(missing))}")
+    cells = {}
+    for index, row in enumerate(reader, start=1):
+        number = numbered[index][0]
+        try:
+            if None in row or any(row[key] is None or not row[key].strip() for key in COLUMNS):
+                raise ValueError("wrong number of fields or an empty field")
+            if row["side"] not in SIDES.values() or row["device"] not in ("nmos", "pmos"):
+                raise ValueError(f"side {row['side']!r} or device {row['device']!r} is not known")
+            gate = (row["side"], float(row["x_um"]), float(row["y_um"]))
+        except ValueError as error:
+            raise CheckError(f"pair table {path}, line {number}: {error}") from None
+        cell = cells.setdefault(row["cell"], {"device": row["device"], "gates": []})
+        if cell["device"] != row["device"]:
+            raise CheckError(f"pair table {path}, line {number}: cell {row['cell']} changes its device")
+        cell["gates"].append(gate)
+    return cells
+
+
+class Traced:
+    """Gate fingers of one GDS with their sides, and the tap rings."""
+
+    def __init__(self, gds, kit):
+        gds = Path(gds)
+        if not gds.is_file():
+            raise CheckError(f"{gds} is missing")
+        layout = kdb.Layout()
+        try:
+            layout.read(str(gds))
+        except RuntimeError as error:
+            raise CheckError(f"{gds} can't be read: {error}") from None
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise CheckError(f"{gds} has {len(tops)} top cells, expected one")
+        self.dbu = layout.dbu
+        l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, tops[0], []))
+        self.l2n = l2n
+
+        def drawn(name):
+            return l2n.make_layer(layout.layer(*kit.layer(name)), name)
+
+        L = {name: drawn(name) for name in ("Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Via1",
+                                            "Metal2", "Via2", "Metal3")}
+        diffusion = L["Activ"] - L["GatPoly"]
+        l2n.register(diffusion, "diffusion")
+        chain = ["Metal3", "Via2", "Metal2", "Via1", "Metal1", "Cont"]
+        for name in chain + ["GatPoly"]:
+            l2n.connect(L[name])
+        l2n.connect(diffusion)
+        for lower, upper in zip(chain, chain[1:]):
+            l2n.connect(L[lower], L[upper])
+        l2n.connect(L["Cont"], L["GatPoly"])
+        l2n.connect(L["Cont"], diffusion)
+        for name in ("Metal1", "Metal3"):
+            l2n.connect(L[name], l2n.make_text_layer(layout.layer(*kit.layer(name, "text")), name + "_text"))
+        l2n.extract_netlist()
+
+        self.gates = []
+        for polygon in (L["GatPoly"] & L["Activ"]).merged().each():
+            centre = polygon.bbox().center()
+            net = l2n.probe_net(L["GatPoly"], kdb.DPoint(centre.x * self.dbu, centre.y * self.dbu))
+            name = net.name if net is not None else None
+            self.gates.append((SIDES.get(name), round(centre.x * self.dbu, 4), round(centre.y * self.dbu, 4), name))
+        if not self.gates:
+            raise CheckError(f"{gds} holds no gate finger")
+        self.rings = {"p": (L["Activ"] & L["pSD"]).merged(), "n": ((L["Activ"] - L["pSD"]) & L["NWell"]).merged()}
+        self.diffusion = diffusion
+        self.L = L
+
+    def ring_net(self, polygon):
+        point = next(polygon.each_point_hull())
+        for dx, dy in ((1, 1), (-1, 1), (1, -1), (-1, -1)):
+            probe = kdb.Point(point.x + dx * 10, point.y + dy * 10)
+            if polygon.inside(probe):
+                net = self.l2n.probe_net(self.diffusion, kdb.DPoint(probe.x * self.dbu, probe.y * self.dbu))
+                return net.name if net is not None else None
+        return None
+
+
+def centroid_failures(cell, gates):
+    """FAIL lines for sides whose centroid is off the fingers' centre by more than a grid step."""
+    failures = []
+    xs, ys = [g[1] for g in gates], [g[2] for g in gates]
+    centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
+    for side in ("A", "B"):
+        points = [(g[1], g[2]) for g in gates if g[0] == side]
+        if not points:
+            failures.append(f"FAIL {cell}: centroid: side {side} has no finger")
+            continue
+        cx, cy = sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points)
+        off = max(abs(cx - centre[0]), abs(cy - centre[1]))
+        if off > GRID + 1e-9:
+            failures.append(f"FAIL {cell}: centroid: side {side} at ({cx:.4f}, {cy:.4f}) is {off:.4f} um off "
+                            f"the centre ({centre[0]:.4f}, {centre[1]:.4f})")
+    return failures
+
+
+def dummy_failures(cell, gates):
+    """FAIL lines for rows whose first or last finger is not a dummy."""
+    rows = {}
+    for gate in gates:
+        rows.setdefault(round(gate[2], 3), []).append(gate)
+    failures = []
+    for y, row in sorted(rows.items(), reverse=True):
+        row.sort(key=lambda g: g[1])
+        for end, gate in (("left", row[0]), ("right", row[-1])):
+            if gate[0] != "dummy":
+                failures.append(f"FAIL {cell}: dummies: the row at y = {y} has no dummy at its {end} end")
+    return failures
+
+
+def ring_failures(cell, traced, device, bulk="B"):
+    kind = "p" if device == "nmos" else "n"
+    xs, ys = [g[1] for g in traced.gates], [g[2] for g in traced.gates]
+    fingers = kdb.DBox(min(xs), min(ys), max(xs), max(ys)).to_itype(traced.dbu)
+    for polygon in traced.rings[kind].each():
+        for hole in range(polygon.holes()):
+            inner = kdb.Polygon(list(polygon.each_point_hole(hole)))
+            if inner.bbox().contains(fingers.p1) and inner.bbox().contains(fingers.p2):
+                net = traced.ring_net(polygon)
+                if net != bulk:
+                    return [f"FAIL {cell}: guard ring: the {kind} ring is on net {net}, not {bulk}"]
+                return []
+    return [f"FAIL {cell}: guard ring: no closed {kind} tap ring around the fingers"]
+
+
+def table_failures(cell, drawn, table):
+    if len(drawn) != len(table):
+        return [f"FAIL {cell}: table: {len(drawn)} fingers drawn, {len(table)} in the table"]
+    for (side, x, y, *_), (t_side, tx, ty) in zip(sorted(drawn, key=lambda g: (g[2], g[1])),
+                                                  sorted(table, key=lambda g: (g[2], g[1]))):
+        if side != t_side or abs(x - tx) > PLACE_TOLERANCE or abs(y - ty) > PLACE_TOLERANCE:
+            return [f"FAIL {cell}: table: finger {side} at ({x}, {y}) against {t_side} at ({tx}, {ty}) in the table"]
+    return []
+
+
+def check_cell(cell, gds, entry, kit):
+    traced = Traced(gds, kit)
+    failures = []
+    unknown = [g for g in traced.gates if g[0] is None]
+    for side, x, y, net in unknown:
+        failures.append(f"FAIL {cell}: side: the finger at ({x}, {y}) is on net {net}, not G1, G2 or B")
+    gates = [g for g in traced.gates if g[0] is not None]
+    if gates:
+        failures += centroid_failures(cell, gates)
+        failures += dummy_failures(cell, gates)
+    failures += ring_failures(cell, traced, entry["device"])
+    failures += table_failures(cell, traced.gates, entry["gates"])
+    return failures
+
+
+def run(table_path, gds_dir, cells=None):
+    """Prints one line per failure and per passing cell; returns how many cells fail."""
+    kit = kitmod.load()
+    table = read_table(table_path)
+    names = sorted(cells) if cells else sorted(table)
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise CheckError(f"{', '.join(unknown)} not in the pair table {table_path}")
+    failed = 0
+    for name in names:
+        failures = check_cell(name, Path(gds_dir) / f"{name}.gds", table[name], kit)
+        for line in failures:
+            print(line)
+        if failures:
+            failed += 1
+        else:
+            print(f"PASS {name}: {len(table[name]['gates'])} fingers")
+    return failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="layout check of the differential pairs in the committed table")
+    parser.add_argument("--table", default="views/diffpair_table.csv")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    try:
+        failed = run(args.table, args.gds, set(args.cells))
+    except (CheckError, kitmod.KitError, OSError, RuntimeError) as error:
+        print(f"FAIL pair check: {error}")
+        return 2
+    print(f"pair check: {'FAIL' if failed else 'PASS'}, {failed} pair(s) failing")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
