@@ -180,7 +180,8 @@ def check_cell(cell, gds, entry, kit):
     failures = []
     unknown = [g for g in traced.gates if g[0] is None]
     for side, x, y, net in unknown:
-        failures.append(f"FAIL {cell}: side: the finger at ({x}, {y}) is on net {net}, not G1, G2 or B")
+        failures.append(f"FAIL {cell}: side: the finger at ({x}, {y}) is on net {net or '(unlabelled)'}, "
+                        f"not G1, G2 or B")
     gates = [g for g in traced.gates if g[0] is not None]
     if gates:
         failures += centroid_failures(cell, gates)
