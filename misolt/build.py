@@ -2,9 +2,10 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from misolt import devices, kit as kitmod, sweeps
-from misolt.layout import caparray, diffpair, guardring, mos, mosrow, shapes, tgate
+from misolt.layout import caparray, diffpair, guardring, mirror, mos, mosrow, shapes, tgate
 
 
 def draw_devices(out_dir):
@@ -19,6 +20,8 @@ def draw_devices(out_dir):
         wanted.update(guardring.needed_devices(kind, kit))
     for device, finger_width, length, _, _ in sweeps.DIFFPAIRS.values():
         wanted.update(diffpair.needed_devices(device, finger_width, length))
+    for parameters in sweeps.MIRRORS.values():
+        wanted.update(mirror.needed_devices(*parameters))
     paths = devices.ensure(wanted, f"{out_dir}/devices", kit)
     print(f"{len(paths)} device variants in {out_dir}/devices")
 
@@ -61,6 +64,22 @@ def build_diffpairs(out_dir, names=None):
               f"{intent['width_um']} x {intent['height_um']} um")
 
 
+def build_mirrors(out_dir, names=None):
+    """Builds the swept mirrors and writes their gate table into out_dir/views."""
+    intents = []
+    for name, parameters in sweeps.MIRRORS.items():
+        if names and name not in names:
+            continue
+        intent = mirror.build(name, *parameters, out_dir=out_dir, device_dir=f"{out_dir}/devices")
+        intents.append(intent)
+        n, m = intent["ratio"]
+        print(f"{name}: {intent['device']} {n}:{m}, {intent['width_um']} x {intent['height_um']} um")
+    if not names:
+        folder = Path(out_dir) / "views"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "mirror_table.csv").write_text(mirror.table(intents))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build")
@@ -75,8 +94,9 @@ def main(argv=None):
             build_guardrings(args.out, names)
             build_tgates(args.out, names)
             build_diffpairs(args.out, names)
+            build_mirrors(args.out, names)
     except (caparray.CapArrayError, guardring.GuardRingError, tgate.TGateError, diffpair.DiffPairError,
-            mosrow.MosRowError, mos.MosError, shapes.DrawError,
+            mirror.MirrorError, mosrow.MosRowError, mos.MosError, shapes.DrawError,
             kitmod.KitError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -74,3 +74,16 @@ DIFFPAIRS = {
 }
 
 DIFFPAIR_REFERENCE = "diffpair_ref"
+
+# name: (device, width um, length um, fingers, cascode width um, cascode length um, cascode fingers, (n, m));
+# widths are per unit, totals over the unit's fingers
+MIRRORS = {
+    "mirror_n_1to1": ("nmos", 4.0, 1.0, 2, 4.0, 1.0, 2, (1, 1)),
+    "mirror_n_1to4": ("nmos", 2.0, 0.5, 1, 2.0, 0.5, 1, (1, 4)),
+    "mirror_p_4to1": ("pmos", 4.0, 1.0, 2, 4.0, 0.5, 2, (4, 1)),
+    "mirror_p_2to3_l2": ("pmos", 3.0, 2.0, 1, 3.0, 2.0, 1, (2, 3)),
+    # the OTA's load: 10 um at 1 um a unit, mirror and cascode, for about 30 uA
+    "mirror_ref": ("nmos", 10.0, 1.0, 2, 10.0, 1.0, 2, (1, 1)),
+}
+
+MIRROR_REFERENCE = "mirror_ref"
