@@ -49,6 +49,7 @@ signoff: gds views
 
 check: venv gds
 	$(PYTHON) -m misolt.check --table views/caparray_table.csv --gds $(BUILD)/gds
+	$(PYTHON) -m misolt.check.mirror --table views/mirror_table.csv --gds $(BUILD)/gds
 
 test: venv check
 	$(PYTHON) -m pytest -q tests
