@@ -15,7 +15,7 @@ PYTHON := python3
 CONFIGS := signoff/primitives.toml
 BUILD := build
 
-.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png study-prototype captable shield-study dummy-study clean
+.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png study-prototype captable shield-study dummy-study clean
 
 all: venv signoff
 
@@ -60,6 +60,12 @@ diffpair-png: gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$(BUILD)/gds/diffpair_ref.gds \
 		-rd png=doc/diffpair_layout.png -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
 		-rd width=1400 -rd height=420 -r scripts/render_layout.py
+
+# the mirror's layout figure for its datasheet
+mirror-png: gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$(BUILD)/gds/mirror_ref.gds \
+		-rd png=doc/mirror_layout.png -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+		-rd width=800 -rd height=900 -r scripts/render_layout.py
 
 benchmark: venv
 	$(PYTHON) scripts/benchmark_caparray.py --out $(BUILD)/benchmark
