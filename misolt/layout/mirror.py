@@ -141,7 +141,7 @@ def needed_devices(device, width, length, fingers, cascode_width, cascode_length
 
 def schematic(name, device, width, length, fingers, cascode_width, cascode_length, cascode_fingers, ratio,
               nets):
-    """One instance per drawn slot of each branch, as the parameters give them.
+    """One instance per drawn unit of each branch, as the parameters give them.
 
     The dummies are left out: all their pins are on the rail, and sign-off's
     LVS drops such devices on both sides.
@@ -152,7 +152,7 @@ def schematic(name, device, width, length, fingers, cascode_width, cascode_lengt
     model = MODELS[DEVICES[device]]
     rail = nets["RAIL"]
     parts = 2 if needs_split(ratio) else 1
-    halves = ["A", "B"][:parts] if parts == 2 else [""]
+    halves = ["A", "B"] if parts == 2 else [""]
     mirror_size = {"w": format_um(width / parts), "l": format_um(length), "ng": str(fingers // parts)}
     cascode_size = {"w": format_um(cascode_width / parts), "l": format_um(cascode_length),
                     "ng": str(cascode_fingers // parts)}
