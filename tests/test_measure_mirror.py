@@ -7,7 +7,7 @@ import pytest
 from misolt.measure import mirror as measure
 from misolt.measure.mirror import MeasureError
 
-PARAMETERS = ("nmos", 5.0, 1.0, 2, 5.0, 1.0, 2, (1, 4))
+PARAMETERS = ("nmos", 10.0, 1.0, 2, 10.0, 1.0, 2, (1, 4))
 
 
 def log_text(iref="3.000000e-05", low="3.001067e-05", high="3.005044e-05",
@@ -115,3 +115,12 @@ def test_missing_log_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError, match="run.log is missing"):
         measure.main([])
+
+
+def test_committed_deck_is_the_generated_one():
+    from pathlib import Path
+
+    from misolt import sweeps
+    committed = (Path(__file__).resolve().parent.parent / "benches" / measure.DECK).read_text()
+    cell = sweeps.MIRROR_REFERENCE
+    assert committed == measure.deck(cell, sweeps.MIRRORS[cell])

@@ -6,7 +6,7 @@ from misolt.measure import mirror_hand as hand
 from misolt.measure.mirror_hand import HandError
 
 # the reference mirror's sizes: 10 um units of two fingers at 1 um
-PARAMETERS = ("nmos", 5.0, 1.0, 2, 5.0, 1.0, 2, (1, 1))
+PARAMETERS = ("nmos", 10.0, 1.0, 2, 10.0, 1.0, 2, (1, 1))
 
 
 def op_text(**values):

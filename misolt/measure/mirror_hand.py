@@ -26,8 +26,8 @@ def deck(parameters, vout, corner=CORNER):
     device, width, length, fingers, cascode_width, cascode_length, cascode_fingers, (n, m) = parameters
     if device != "nmos":
         raise HandError(f"the hand check takes an NMOS mirror, not {device}")
-    unit = f"w={width * fingers:g}u l={length:g}u ng={fingers}"
-    cascode = f"w={cascode_width * cascode_fingers:g}u l={cascode_length:g}u ng={cascode_fingers}"
+    unit = f"w={width:g}u l={length:g}u ng={fingers}"
+    cascode = f"w={cascode_width:g}u l={cascode_length:g}u ng={cascode_fingers}"
     lines = ["* mirror hand check: devices of the reference mirror at one output voltage",
              *ngspice.kit_header(*corner),
              f"IREF VDD IREF {mirror.IREF_A * 1e6:g}u",
@@ -93,8 +93,8 @@ def hand_figures(op, vout_high=mirror.VOUT_HIGH):
 def schematic(cell, parameters):
     """The mirror as kit devices, in the cell's port order, for the large-signal run outside signoff."""
     _, width, length, fingers, cascode_width, cascode_length, cascode_fingers, (n, m) = parameters
-    unit = f"w={width * fingers:g}u l={length:g}u ng={fingers}"
-    cascode = f"w={cascode_width * cascode_fingers:g}u l={cascode_length:g}u ng={cascode_fingers}"
+    unit = f"w={width:g}u l={length:g}u ng={fingers}"
+    cascode = f"w={cascode_width:g}u l={cascode_length:g}u ng={cascode_fingers}"
     lines = [f".subckt {cell} IREF IOUT VCASC RAIL"]
     lines += [f"XR{i + 1} X1 IREF RAIL RAIL sg13_hv_nmos {unit}" for i in range(n)]
     lines += [f"XO{i + 1} X2 IREF RAIL RAIL sg13_hv_nmos {unit}" for i in range(m)]
