@@ -1,6 +1,6 @@
 # Misolt
 
-Misolt is a Python library of layout primitives for switched-capacitor circuits on IHP SG13G2 at 3.3 V, and the blocks built from them. Each primitive gives two views from one parameter set: a layout, drawn in gdstk around devices that the kit's SG13_dev PCells draw in KLayout, and a SPICE schematic written from the circuit description. The first primitive is the ratioed cap_cmim array in common centroid with a dummy ring and a guard ring (`misolt.layout.caparray`); its datasheet is `doc/caparray.rst`. The transmission gate (`misolt.layout.tgate`, `doc/tgate.rst`) and the guard ring (`misolt.layout.guardring`, `doc/guardring.rst`) follow it.
+Misolt is a Python library of layout primitives for switched-capacitor circuits on IHP SG13G2 at 3.3 V, and the blocks built from them. Each primitive gives two views from one parameter set: a layout, drawn in gdstk around devices that the kit's SG13_dev PCells draw in KLayout, and a SPICE schematic written from the circuit description. The first primitive is the ratioed cap_cmim array in common centroid with a dummy ring and a guard ring (`misolt.layout.caparray`); its datasheet is `doc/caparray.rst`. The transmission gate (`misolt.layout.tgate`, `doc/tgate.rst`), the guard ring (`misolt.layout.guardring`, `doc/guardring.rst`), the common-centroid differential pair (`misolt.layout.diffpair`, `doc/diffpair.rst`) and the cascode current mirror (`misolt.layout.mirror`, `doc/mirror.rst`) follow it.
 
 ## Setting up and running
 
@@ -21,11 +21,11 @@ The project needs `signoff`, the sign-off command on the machine. `make` runs `s
 |---|---|
 | misolt/kit.py | SG13G2 layers and rules, read from the kit's technology files |
 | misolt/devices.py, misolt/klayout/ | the device runner and the script that `klayout -zz -r` runs |
-| misolt/layout/ | gdstk primitives (caparray, guardring, tgate), the MOS wiring helpers (mos) and the MOS row (mosrow) |
+| misolt/layout/ | gdstk primitives (caparray, guardring, tgate, diffpair, mirror), the MOS wiring helpers (mos), the MOS row (mosrow) and the shared shapes (shapes) |
 | misolt/circuit.py | netlist objects and the SPICE writer |
 | misolt/filter/ | the LC prototype, BITAS sizing, SBLP1 recovery, scaling and the ideal z-model (`python -m misolt.filter.study`; note in `doc/bitas_sizing.rst`) |
-| misolt/check/ | the layout check (`python -m misolt.check`) |
-| misolt/measure/ | post scripts of the benches |
+| misolt/check/ | the layout checks (`python -m misolt.check` for the arrays, `misolt.check.diffpair` and `misolt.check.mirror`) |
+| misolt/measure/ | post scripts of the benches, their hand checks and the mirror's deck writer |
 | benches/ | ngspice decks; benches/study/ holds study decks that are never signed off (`make study-prototype`) |
 | signoff/ | configurations, the locked limits and the pending list |
 | views/ | small generated views, committed with their generator (`make views-update`) |
