@@ -103,7 +103,7 @@ Sweep
 
 Every cell below is built by ``python -m misolt.build --out build`` and is a
 cell of ``signoff/primitives.toml``. DRC and LVS passed on each in the
-sign-off run named under Sign-off below. Sizes are from the build,
+sign-off run named under Sign-off. Sizes are from the build,
 areas are signoff's ``CELL.area_um2``.
 
 .. list-table::
@@ -203,7 +203,8 @@ magnitude, gm and gm/Id.
      - 15.6 /V
 
 These figures are from ``signoff sim signoff/primitives.toml diffpair
---corner C --samples 0`` on the sign-off commit named below.
+--corner C --samples 0`` on commit 657a69e, and the sign-off run named
+under Sign-off gave the same offset magnitudes and gm.
 
 The stretch row pair_gm holds gm against the V1′ OTA's target of 0.418 mS
 (OTA targets, per-OTA table), and it is missed at tt and ss. The targets were
@@ -232,7 +233,16 @@ each). For sg13_hv_nmos, delvto_mm is 7 mV and factuo_mm 0.5 %. A side of
 mismatch library, and ``tests/test_measure_pelgrom.py`` repeats them by hand.
 The row pair_offset_sigma holds the Monte Carlo sigma of 30 samples at tt
 within a factor of √2 of the hand figure (1.111 mV to 2.222 mV), so that a
-sigma off by a factor of 2 either way fails. ``signoff sim
-signoff/primitives.toml diffpair --corner tt`` gave 1.380 mV, 0.88 of the
+sigma off by a factor of 2 either way fails. The sign-off run gave 1.380 mV, 0.88 of the
 hand figure, which is within the sampling sigma of a 30-sample estimate
 (about 13 %).
+
+Sign-off
+--------
+
+``signoff run signoff/primitives.toml``, run by ``bash .ci/run`` on a clean
+clone of commit b7b6906 on 2026-12-23 with an empty HOME, ended SIGNOFF PASS: DRC and LVS passed on 34 of 34 cells (the five
+diffpair cells among them), the spec check on 15 of 15 rows and the planted
+faults on 10 of 10. The rows pair_offset, pair_offset_sigma and pair_gm in the tables above
+hold the same figures as that run's ``spec/values.csv``. The lock check was
+not applicable there, since no shared folder stood beside the clone.

@@ -91,7 +91,7 @@ Sweep
 
 Every cell below is built by ``python -m misolt.build --out build`` and is a
 cell of ``signoff/primitives.toml``. DRC and LVS passed on each in the
-sign-off run named under Sign-off below. Areas are signoff's
+sign-off run named under Sign-off. Areas are signoff's
 ``CELL.area_um2``.
 
 .. list-table::
@@ -203,7 +203,8 @@ output resistance is 1 V over the current step between them.
      - 59.9
 
 These figures are from ``signoff sim signoff/primitives.toml mirror --corner
-C`` on the sign-off commit named below.
+C`` on commit 657a69e, and the sign-off run named under Sign-off gave the
+same rows.
 
 Hand check
 ----------
@@ -217,7 +218,8 @@ and the output current. ``python -m misolt.measure.mirror_hand`` reads g_m,
 g_mb and g_ds of the output cascode and g_ds of the output mirror device from
 an operating point of the reference mirror's devices at tt, halfway between
 the IREF node and 2.0 V, and runs the bench's own deck on the same devices
-as a schematic beside it:
+as a schematic beside it. The figures below are from that command on commit
+b7b6906:
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +245,13 @@ as a schematic beside it:
 ``tests/test_mirror_hand.py`` holds the hand figures within 20 % of the swept
 ones at 1:1, 1:4 and 4:1, which a factor of 2 or an error of the wrong sense
 would leave.
+
+Sign-off
+--------
+
+``signoff run signoff/primitives.toml``, run by ``bash .ci/run`` on a clean
+clone of commit b7b6906 on 2026-12-23 with an empty HOME, ended SIGNOFF PASS: DRC and LVS passed on 34 of 34 cells (the five
+mirror cells among them), the spec check on 15 of 15 rows and the planted
+faults on 10 of 10. The rows mirror_ratio_error and mirror_rout_gain in the tables above
+hold the same figures as that run's ``spec/values.csv``. The lock check was
+not applicable there, since no shared folder stood beside the clone.
