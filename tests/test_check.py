@@ -14,6 +14,7 @@ from misolt import kit as kitmod
 from misolt import sweeps, views
 from misolt.check import caparray as check
 from misolt.check.caparray import CheckError, TableArray, TableCapacitor
+from misolt.filter import captable
 from misolt.layout import caparray
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -621,3 +622,152 @@ def test_ring_dummy_sizes(at_column, at_row, size):
     # a unit below the depth keeps its own size, and no depth means whole units
     assert TableArray("b", (3.0, 3.0), 3, 3, [], 4.0).ring_size(at_column, at_row) == (3.0, 3.0)
     assert TableArray("c", (12.0, 12.0), 3, 3, [], None).ring_size(at_column, at_row) == (12.0, 12.0)
+
+
+# the filter's arrays against the filter's capacitor table
+
+FILTER_ARRAY = "caps_v3"
+FILTER_TABLE = ROOT / "views" / "bitas_lowpass_caps.csv"
+ARRAY_TABLE = ROOT / "views" / "caparray_table.csv"
+
+FILTER_BUILD = """
+import sys
+from misolt import sweeps
+from misolt.layout import caparray
+capacitors, width, length = sweeps.filter_arrays()["caps_v3"]
+caparray.build("caps_v3", capacitors, width, length, out_dir=sys.argv[1], device_dir=sys.argv[2])
+"""
+
+
+def build_filter_array(folder, device_dir, fault=None):
+    """GDS folder of caps_v3, built by a copy of the package with the fault's patch applied."""
+    shutil.copytree(ROOT / "misolt", folder / "misolt", ignore=shutil.ignore_patterns("__pycache__"))
+    if fault:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
+                       cwd=folder, check=True)
+    done = subprocess.run([sys.executable, "-c", FILTER_BUILD, str(folder / "out"), str(device_dir)],
+                          cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return folder / "out" / "gds"
+
+
+@pytest.fixture(scope="module")
+def filter_array(tmp_path_factory, device_dir):
+    return build_filter_array(tmp_path_factory.mktemp("caps_v3"), device_dir)
+
+
+def run_filter(gds_dir, filter_table=FILTER_TABLE, table=ARRAY_TABLE, names=(FILTER_ARRAY,)):
+    lines = []
+    failed = check.run(table, gds_dir, set(names), out=lines.append, filter_table_path=filter_table)
+    return failed, lines
+
+
+def filter_edited(capacitor, columns=None, **changes):
+    """The committed filter table with one capacitor of V3 changed, comment lines kept."""
+    lines = FILTER_TABLE.read_text().splitlines(keepends=True)
+    comments = "".join(line for line in lines if line.startswith("#"))
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    for row in rows:
+        if row["integrator"] == "V3" and row["capacitor"] == capacitor:
+            row.update(changes)
+    buffer = io.StringIO()
+    writer = csv.DictWriter(buffer, fieldnames=columns or captable.COLUMNS, lineterminator="\n",
+                            extrasaction="ignore")
+    writer.writeheader()
+    writer.writerows(rows)
+    return comments + buffer.getvalue()
+
+
+def test_filter_array_passes_against_the_committed_tables(filter_array):
+    failed, lines = run_filter(filter_array)
+    assert failed == 0, lines
+    assert lines[0].startswith("PASS caps_v3: ") and "counts as in the filter's capacitor table" in lines[0]
+
+
+@pytest.mark.parametrize("whole_units", [69, 67], ids=["one_short", "one_over"])
+def test_count_off_the_filter_table_fails(filter_array, tmp_path, whole_units):
+    bad = tmp_path / "bitas_lowpass_caps.csv"
+    bad.write_text(filter_edited("C2", whole_units=str(whole_units)))
+    failed, lines = run_filter(filter_array, bad)
+    assert failed == 1
+    assert f"C2 has 68 whole units, the filter's capacitor table says {whole_units}" in lines[0]
+
+
+@pytest.mark.parametrize("width", ["22.725", "22.745"])
+def test_trimmed_unit_off_the_filter_table_fails(filter_array, tmp_path, width):
+    bad = tmp_path / "bitas_lowpass_caps.csv"
+    bad.write_text(filter_edited("C2", fraction_width_um=width))
+    failed, lines = run_filter(filter_array, bad)
+    assert failed == 1
+    assert f"C2 has trimmed units [(22.735, 12.0)], the filter's capacitor table says [({float(width)}, 12.0)]" \
+        in lines[0]
+
+
+def test_capacitor_missing_from_the_filter_table_fails(filter_array, tmp_path):
+    lines = FILTER_TABLE.read_text().splitlines(keepends=True)
+    bad = tmp_path / "bitas_lowpass_caps.csv"
+    bad.write_text("".join(line for line in lines if not line.startswith("V3,C14,")))
+    failed, printed = run_filter(filter_array, bad)
+    assert failed == 1
+    assert "C14 of the array table is not in the filter's capacitor table" in printed[0]
+
+
+def test_nets_off_the_filter_table_fail(filter_array, tmp_path):
+    bad = tmp_path / "bitas_lowpass_caps.csv"
+    bad.write_text(filter_edited("C12", bottom="X_V2"))
+    failed, lines = run_filter(filter_array, bad)
+    assert failed == 1
+    assert "C12 lies between VG and X_V1 in the array table, between VG and X_V2" in lines[0]
+
+
+def test_filter_array_without_the_filter_table_fails(filter_array):
+    with pytest.raises(CheckError, match="caps_v3 are the filter's and need its capacitor table"):
+        run_filter(filter_array, None)
+
+
+def garbled_filter(case):
+    text = FILTER_TABLE.read_text()
+    if case == "empty":
+        return "# a header alone\n"
+    if case == "missing_column":
+        return filter_edited("C2", columns=[c for c in captable.COLUMNS if c != "whole_units"])
+    if case == "whole_units_not_a_number":
+        return filter_edited("C2", whole_units="sixty-eight")
+    if case == "negative_fraction":
+        return filter_edited("C2", fraction_width_um="-22.735")
+    if case == "unknown_integrator":
+        return text.replace("\nV3,C2,", "\nV9,C2,")
+    if case == "too_few_fields":
+        return "".join(",".join(line.split(",")[:6]) + "\n" if line.startswith("V3,C2,") else line
+                       for line in text.splitlines(keepends=True))
+    if case == "duplicate":
+        row = next(line for line in text.splitlines(keepends=True) if line.startswith("V3,C2,"))
+        return text + row
+    raise ValueError(case)
+
+
+GARBLED_FILTER = {
+    "missing_file": "is missing",
+    "empty": "is empty",
+    "missing_column": "lacks the columns whole_units",
+    "whole_units_not_a_number": "'sixty-eight'",
+    "negative_fraction": "a value out of range",
+    "unknown_integrator": "integrator 'V9' has no array",
+    "too_few_fields": "wrong number of fields",
+    "duplicate": "C2 appears twice in caps_v3",
+}
+
+
+@pytest.mark.parametrize("case", GARBLED_FILTER)
+def test_garbled_filter_table_fails(filter_array, tmp_path, case):
+    bad = tmp_path / "bitas_lowpass_caps.csv"
+    if case != "missing_file":
+        bad.write_text(garbled_filter(case))
+    with pytest.raises(CheckError, match=GARBLED_FILTER[case]):
+        run_filter(filter_array, bad)
+    done = subprocess.run([sys.executable, "-m", "misolt.check", "--table", str(ARRAY_TABLE), "--filter-table",
+                           str(bad), "--gds", str(filter_array), FILTER_ARRAY],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2, done.stdout + done.stderr
+    assert done.stdout.startswith("FAIL layout check: ")
+

@@ -3,8 +3,9 @@
 The nets of every MIM unit are traced from the geometry (top plate through
 Vmim and TopMetal1, bottom plate through Metal5 down to Metal3) to the port
 labels. Units are counted per capacitor and held against the committed
-capacitor table, never against the generator's own intent file, because a
-patched generator writes a patched intent file too.
+table, those of the filter's arrays against the filter's committed capacitor
+table, never against the generator's own intent file, because a patched
+generator writes a patched intent file too.
 """
 
 import csv
@@ -15,6 +16,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from misolt import kit as kitmod
+from misolt import sweeps
 
 VSS = "VSS"
 SIZE_TOLERANCE = 0.003  # um, below the 5 nm grid
@@ -45,6 +47,7 @@ class TableArray:
     rows: int
     capacitors: list = field(default_factory=list)
     ring_depth: float = None  # None: ring dummies of the unit's size
+    counts_from: str = "the table"
 
     def ring_size(self, at_ring_column, at_ring_row):
         """The dummy's size at a ring place: the unit's extent along the ring, ring_depth (or less) across."""
@@ -99,6 +102,81 @@ def read_table(path):
                              f"nets with another capacitor of {array.name}, so its units can't be told apart")
         array.capacitors.append(capacitor)
     return arrays
+
+
+FILTER_COLUMNS = {"integrator", "capacitor", "whole_units", "fraction_width_um", "fraction_length_um", "top",
+                  "bottom"}
+
+
+def read_filter_table(path):
+    """{cell: {capacitor: TableCapacitor}} of the filter's committed capacitor table.
+
+    Only the counts and nets are read; the ratio is left at zero, since the
+    check holds the geometry to whole units and the trimmed unit alone.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"the filter's capacitor table {path} is missing")
+    numbered = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+                if line.strip() and not line.startswith("#")]
+    if not numbered:
+        raise CheckError(f"the filter's capacitor table {path} is empty")
+    file_lines = [number for number, _ in numbered]
+    reader = csv.DictReader(line for _, line in numbered)
+    missing = FILTER_COLUMNS - set(reader.fieldnames or [])
+    if missing:
+        raise CheckError(f"the filter's capacitor table {path} lacks the columns {', '.join(sorted(missing))}")
+    cells = {}
+    for index, row in enumerate(reader, start=1):
+        number = file_lines[index]
+        try:
+            if None in row or any(row[key] is None for key in FILTER_COLUMNS):
+                raise ValueError("wrong number of fields")
+            cell = sweeps.FILTER_CELLS.get(row["integrator"])
+            if cell is None:
+                raise ValueError(f"integrator {row['integrator']!r} has no array")
+            fraction = None
+            if row["fraction_width_um"].strip() or row["fraction_length_um"].strip():
+                fraction = (float(row["fraction_width_um"]), float(row["fraction_length_um"]))
+            capacitor = TableCapacitor(row["capacitor"], 0.0, row["top"], row["bottom"], int(row["whole_units"]),
+                                       fraction)
+            if not all(math.isfinite(v) and v > 0 for v in fraction or ()) or capacitor.whole_units < 0 \
+                    or not capacitor.name or not capacitor.top or not capacitor.bottom:
+                raise ValueError("a value out of range")
+        except ValueError as error:
+            raise CheckError(f"the filter's capacitor table {path}, line {number}: {error}") from None
+        capacitors = cells.setdefault(cell, {})
+        if capacitor.name in capacitors:
+            raise CheckError(f"the filter's capacitor table {path}, line {number}: {capacitor.name} "
+                             f"appears twice in {cell}")
+        capacitors[capacitor.name] = capacitor
+    return cells
+
+
+def hold_to_filter_table(array, listed):
+    """The array with its counts taken from the filter's capacitor table, and where the two tables disagree."""
+    failures = []
+    names = [c.name for c in array.capacitors]
+    for name in sorted(set(listed) - set(names)):
+        failures.append(f"{name} of the filter's capacitor table is no capacitor of the array table")
+    capacitors = []
+    for c in array.capacitors:
+        own = listed.get(c.name)
+        if own is None:
+            failures.append(f"{c.name} of the array table is not in the filter's capacitor table")
+            capacitors.append(c)
+            continue
+        if (own.top, own.bottom) != (c.top, c.bottom):
+            failures.append(f"{c.name} lies between {c.top} and {c.bottom} in the array table, between {own.top} "
+                            f"and {own.bottom} in the filter's capacitor table")
+        if (own.whole_units, own.fraction) != (c.whole_units, c.fraction):
+            failures.append(f"{c.name} has {c.whole_units} whole units and trimmed unit {c.fraction or 'none'} in "
+                            f"the array table, {own.whole_units} and {own.fraction or 'none'} in the filter's "
+                            f"capacitor table")
+        capacitors.append(TableCapacitor(c.name, c.ratio, c.top, c.bottom, own.whole_units, own.fraction))
+    held = TableArray(array.name, array.unit, array.cols, array.rows, capacitors, array.ring_depth,
+                      "the filter's capacitor table")
+    return held, failures
 
 
 class Traced:
@@ -405,12 +483,13 @@ def check_array(array, gds, kit):
         whole = [u for u in counted[c.name] if _close(u["width"], uw) and _close(u["length"], ul)]
         others = [u for u in counted[c.name] if u not in whole]
         if len(whole) != c.whole_units:
-            failures.append(f"{c.name} has {len(whole)} whole units, the table says {c.whole_units}")
+            failures.append(f"{c.name} has {len(whole)} whole units, {array.counts_from} says {c.whole_units}")
         expected = [c.fraction] if c.fraction else []
         got = [(u["width"], u["length"]) for u in others]
         if len(got) != len(expected) or any(not (_close(g[0], e[0]) and _close(g[1], e[1]))
                                             for g, e in zip(got, expected)):
-            failures.append(f"{c.name} has trimmed units {got or 'none'}, the table says {expected or 'none'}")
+            failures.append(f"{c.name} has trimmed units {got or 'none'}, {array.counts_from} says "
+                            f"{expected or 'none'}")
 
     # dummy ring
     xs = _clusters(u["x"] for u in units)
@@ -482,17 +561,37 @@ def check_array(array, gds, kit):
     return failures, summary
 
 
-def run(table_path, gds_dir, names=None, out=print):
-    """Checks every array of the table; returns the number of failing arrays."""
+def run(table_path, gds_dir, names=None, out=print, filter_table_path=None):
+    """Checks every array of the table; returns the number of failing arrays.
+
+    The filter's arrays are counted against the filter's capacitor table,
+    which every run that checks one of them must be given.
+    """
     kit = kitmod.load()
     arrays = read_table(table_path)
+    filter_cells = read_filter_table(filter_table_path) if filter_table_path is not None else None
+    if filter_cells is not None:
+        absent = sorted(set(filter_cells) - set(arrays))
+        if absent:
+            raise CheckError(f"arrays {', '.join(absent)} of the filter's capacitor table are not in the "
+                             f"capacitor table")
     if names:
         unknown = sorted(set(names) - set(arrays))
         if unknown:
             raise CheckError(f"arrays {', '.join(unknown)} are not in the capacitor table")
         arrays = {n: a for n, a in arrays.items() if n in names}
+    filter_arrays = sorted(set(arrays) & set(sweeps.FILTER_CELLS.values()))
+    if filter_arrays and filter_cells is None:
+        raise CheckError(f"arrays {', '.join(filter_arrays)} are the filter's and need its capacitor table")
     failed = 0
     for name, array in arrays.items():
+        disagreements = []
+        if name in filter_arrays:
+            if name not in filter_cells:
+                out(f"FAIL {name}: the filter's capacitor table has no row of it")
+                failed += 1
+                continue
+            array, disagreements = hold_to_filter_table(array, filter_cells[name])
         gds = Path(gds_dir) / f"{name}.gds"
         if not gds.is_file():
             out(f"FAIL {name}: {gds} is missing")
@@ -504,9 +603,11 @@ def run(table_path, gds_dir, names=None, out=print):
             out(f"FAIL {name}: {error}")
             failed += 1
             continue
+        failures = disagreements + failures
         if failures:
             out(f"FAIL {name}: " + "; ".join(failures))
             failed += 1
         else:
-            out(f"PASS {name}: {summary}")
+            counted = ", counts as in the filter's capacitor table" if name in filter_arrays else ""
+            out(f"PASS {name}: {summary}{counted}")
     return failed
