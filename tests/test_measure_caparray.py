@@ -1,5 +1,6 @@
 """Post script of the caparray bench: log parsing, ratio error and hand check."""
 
+import csv
 import os
 import re
 import subprocess
@@ -125,3 +126,42 @@ def test_main_fails_on_garbled_log(tmp_path):
     result = run_main(tmp_path, "cu_ff = abc\nc1_ff = 464.2\nc9_ff = 1932.7\n")
     assert result.returncode != 0
     assert "cu_ff = 'abc'" in result.stderr
+
+
+# the filter's array of the largest spread
+
+# C0 of caps_v1 at 24 x 12 um: 50 whole units and a trimmed unit of 20.2 x 12 um, so
+# 50 * (1.5 * 288 + 0.04 * 72) + 1.5 * 20.2 * 12 + 0.04 * 2 * 32.2 = 21744 + 363.6 + 2.576 fF
+V1_C0_HAND_FF = 22110.176
+V1_UNIT_FF = 434.88
+
+
+def test_widest_spread_of_the_committed_table_is_benched():
+    # integrating capacitor over the smallest branch, from the committed table
+    lines = (ROOT / "views" / "bitas_lowpass_caps.csv").read_text().splitlines()
+    integrating, smallest = {}, {}
+    for row in csv.DictReader(line for line in lines if not line.startswith("#")):
+        ratio = float(row["ratio_units"])
+        if row["kind"] == "integrating":
+            integrating[row["integrator"]] = ratio
+        else:
+            smallest[row["integrator"]] = min(ratio, smallest.get(row["integrator"], ratio))
+    spread = {name: integrating[name] / smallest[name] for name in integrating}
+    assert spread["V1'"] == pytest.approx(20.593, abs=0.001)
+    assert max(spread, key=spread.get) == "V1'"
+    assert [name for name in measure.benched() if name.startswith("caps_")] == ["caps_v1"]
+
+
+@pytest.mark.parametrize("deviation_pct", [-2.1, -1.9, 1.9, 2.1])
+def test_filter_hand_check_either_side_of_its_limit(tmp_path, deviation_pct):
+    from misolt import sweeps
+    capacitors, _, _ = sweeps.filter_arrays()["caps_v1"]
+    values = {c.name: c.ratio * V1_UNIT_FF for c in capacitors}
+    values["C0"] = V1_C0_HAND_FF * (1 + deviation_pct / 100)
+    (tmp_path / "run.log").write_text("".join(f"{name.lower()}_ff = {value!r}\n" for name, value in values.items()))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CAP="typ", SIGNOFF_TEMP="27")
+    result = subprocess.run([sys.executable, "-m", "misolt.measure.caparray", "caps_v1"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout, "c0_hand_ff") == pytest.approx(V1_C0_HAND_FF, abs=0.001)
+    assert printed(result.stdout, "hand_dev_pct") == pytest.approx(deviation_pct, abs=1e-3)
