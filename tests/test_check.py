@@ -656,6 +656,11 @@ def filter_array(tmp_path_factory, device_dir):
     return build_filter_array(tmp_path_factory.mktemp("caps_v3"), device_dir)
 
 
+@pytest.fixture(scope="module")
+def c9_short(tmp_path_factory, device_dir):
+    return build_filter_array(tmp_path_factory.mktemp("c9_short"), device_dir, "c9_short")
+
+
 def run_filter(gds_dir, filter_table=FILTER_TABLE, table=ARRAY_TABLE, names=(FILTER_ARRAY,)):
     lines = []
     failed = check.run(table, gds_dir, set(names), out=lines.append, filter_table_path=filter_table)
@@ -682,6 +687,12 @@ def test_filter_array_passes_against_the_committed_tables(filter_array):
     failed, lines = run_filter(filter_array)
     assert failed == 0, lines
     assert lines[0].startswith("PASS caps_v3: ") and "counts as in the filter's capacitor table" in lines[0]
+
+
+def test_c9_short_fails_on_its_count(c9_short):
+    failed, lines = run_filter(c9_short)
+    assert failed == 1
+    assert "C2 has 67 whole units, the filter's capacitor table says 68" in lines[0]
 
 
 @pytest.mark.parametrize("whole_units", [69, 67], ids=["one_short", "one_over"])
@@ -771,3 +782,9 @@ def test_garbled_filter_table_fails(filter_array, tmp_path, case):
     assert done.returncode == 2, done.stdout + done.stderr
     assert done.stdout.startswith("FAIL layout check: ")
 
+
+def test_c9_short_fails_on_the_command_line(c9_short):
+    done = subprocess.run([sys.executable, "-m", "misolt.check", "--table", str(ARRAY_TABLE), "--gds", str(c9_short),
+                           FILTER_ARRAY], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "FAIL caps_v3: C2 has 67 whole units, the filter's capacitor table says 68" in done.stdout
