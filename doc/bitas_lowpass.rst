@@ -343,9 +343,12 @@ V1′ needs all three, because of its delayed input branch.
      -
      - 0.291 mm² (budget 0.32 mm²), 115,786 µm² (MIM.gR 174,800 µm²)
 
-The five arrays are cells of the primitive sweep, each DRC and LVS clean and
-held by the layout check against ``views/caparray_table.csv``, whose rows for
-them come from this table. The capacitor array generator's footprint, which
+The five arrays are cells of the primitive sweep, each DRC and LVS clean. The
+layout check holds the units that it counts in each built array against
+``views/caparray_table.csv`` and, for these five, against this table as well
+(``python -m misolt.check --filter-table views/bitas_lowpass_caps.csv``, the
+default), so that a generator that drops a unit cannot pass by rewriting its
+own view. The capacitor array generator's footprint, which
 the tests hold to the built arrays, gives the same areas. With the 0.10 mm²
 for OTAs, switches, clock generator and wiring, the block comes to about
 0.39 mm² against its limit of 0.5 mm², before the join of caps_v1's split net
@@ -354,3 +357,41 @@ and the wiring between the arrays.
 The drawn ratios differ from the exact ones by the grid of the trimmed units.
 The z-model with the drawn ratios deviates from the exact one by 0.0003 dB in
 the passband, against the 0.03 dB share of the passband budget.
+
+The array with the largest spread of its integrating capacitor over its
+smallest branch is V1′'s (C0 over C6, 20.59 units over 2.47, against 18.60
+for I4, 14.47 for I2, 13.52 for V3 and 12.88 for V5′). Its ratio bench
+(``benches/caps_v1.sp``) holds every ratio of the extracted array within
+0.5 % of the drawn one (row cap_ratio_error_v1), and its largest capacitor
+is held against the cap_cmim formula within ±2 % (row cap_hand_check_v1).
+
+.. list-table:: caps_v1 on the extracted netlist (``signoff run signoff/primitives.toml``, commit 551ef11)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Largest ratio error (row cap_ratio_error_v1, at most 0.5 %)
+     - 0.0408 %
+     - 0.0410 %
+     - 0.0401 %
+   * - C0 extracted
+     - 22,192.8 fF
+     - 24,394.3 fF
+     - 19,991.8 fF
+   * - C0 by the cap_cmim formula
+     - 22,110.2 fF
+     - 24,311.8 fF
+     - 19,909.2 fF
+   * - Deviation (row cap_hand_check_v1, within ±2 %)
+     - +0.37 %
+     - +0.34 %
+     - +0.41 %
+
+SBLP1's C9 is V3's integrating capacitor (C2 of caps_v3, 68 whole units and
+a trimmed unit). The planted fault c9_short drops one whole unit of it from
+the layout (1.45 % of C2), and LVS catches it on caps_v3 (the layout's
+cap_cmim area falls from 19,857 to 19,569 against the schematic's). The
+layout check catches it as well (67 whole units against the table's 68).
+The fault's entry in ``signoff/primitives.toml`` checks LVS.
