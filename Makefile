@@ -15,7 +15,7 @@ PYTHON := python3
 CONFIGS := signoff/primitives.toml
 BUILD := build
 
-.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png study-prototype captable shield-study dummy-study clean
+.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png study-prototype captable behavioural shield-study dummy-study clean
 
 all: venv signoff
 
@@ -78,6 +78,19 @@ captable: venv
 # ngspice AC loss of the LC prototype against its ABCD analysis
 study-prototype: venv
 	$(PYTHON) -m misolt.filter.lc_study --out $(BUILD)/study/lc_prototype
+
+# the behavioural SC deck against the z-model of the drawn table, held and plain sine inputs, and the
+# response rows' figures of the deck and of its copy with one switch on the other phase; outside CI
+behavioural: venv
+	$(PYTHON) -m misolt.filter.behavioural --out $(BUILD)/study/behavioural
+	@# a plain sine misses the 0.01 dB limit above about 18 kHz, which this run shows
+	-$(PYTHON) -m misolt.filter.behavioural --sine --out $(BUILD)/study/behavioural
+	$(PYTHON) -m misolt.filter.behavioural --deviation --out $(BUILD)/study/behavioural/base
+	rm -rf $(BUILD)/study/behavioural/swap && mkdir -p $(BUILD)/study/behavioural/swap
+	cp benches/study/bitas_behavioural.sp $(BUILD)/study/behavioural/swap/
+	patch -s $(BUILD)/study/behavioural/swap/bitas_behavioural.sp benches/study/bitas_behavioural_phase_swap.patch
+	$(PYTHON) -m misolt.filter.behavioural --deviation --deck $(BUILD)/study/behavioural/swap/bitas_behavioural.sp \
+		--out $(BUILD)/study/behavioural/swap
 
 clean:
 	rm -rf $(BUILD)
