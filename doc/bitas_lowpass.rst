@@ -395,3 +395,341 @@ the layout (1.45 % of C2), and LVS catches it on caps_v3 (the layout's
 cap_cmim area falls from 19,857 to 19,569 against the schematic's). The
 layout check catches it as well (67 whole units against the table's 68).
 The fault's entry in ``signoff/primitives.toml`` checks LVS.
+
+Switched network
+----------------
+
+``misolt.filter.network`` describes the sign-inverted network of eqs. 8 to 10
+(the BITAS paper, Fig. 4) once, from the capacitor table, and names every net
+and device as the transistor-level schematic will. Each integrator has its
+OTA (``V1_OTA`` and so on), its integrating capacitor between the virtual
+ground (``V1_VG``) and the output (``V1``, and ``VOUT`` for V5′), and two
+reset switches, one across the integrating capacitor and one from the
+virtual ground to VCM, both closed while RST is high. Array nets carry the
+integrator's tag (``V1_TD``, ``V1_S_VIN_D``), capacitors keep the table's
+names C0 to C20, and a switch is named by its tag, its own net and the net it
+closes to (``V1_TD_VG``).
+
+Every top plate is on the virtual-ground side. A non-delayed branch moves its
+charge in φ2 through its integrator's TD pair (to VG on φ2e, to VCM on φ1e),
+and a delayed branch in φ1 through the TQ pair (to VG on φ1e, to VCM on φ2e).
+Branches of one integrator with the same phasing share that pair, so V1′ has
+both pairs and every other integrator one. On the signal side, the late
+phases switch the bottom plate. An inverting branch (sign −1) has its bottom
+plate on the source in the phase in which its charge moves, and a
+non-inverting branch (sign +1) in the other phase. The tests read each
+branch's op and sign back from these phases and hold them to the z-model.
+
+.. list-table:: Branches of the switched network (misolt.filter.network.describe on the capacitor table)
+   :header-rows: 1
+   :widths: 10 10 14 8 16 10 16 16
+
+   * - Into
+     - From
+     - Branch
+     - Capacitor (units)
+     - Arrangement
+     - Charge moves in
+     - Virtual-ground side (to VG, to VCM)
+     - Signal side (to source, to VCM)
+   * - V1′
+     - V1′
+     - integrating
+     - C0 (50.842)
+     - across the OTA
+     - —
+     - VG to VCM on RST
+     - C shorted on RST
+   * - V1′
+     - V1′
+     - 2α1
+     - C5 (4.329)
+     - inverting
+     - φ2
+     - φ2e, φ1e
+     - φ2, φ1
+   * - V1′
+     - VIN
+     - α1
+     - C6 (2.469)
+     - non-inverting
+     - φ2
+     - φ2e, φ1e
+     - φ1, φ2
+   * - V1′
+     - VIN
+     - α1 z⁻²
+     - C7 (2.469)
+     - non-inverting
+     - φ1
+     - φ1e, φ2e
+     - φ2, φ1
+   * - V1′
+     - V3
+     - α2
+     - C8 (7.819)
+     - unswitched
+     - both
+     - unswitched
+     - unswitched
+   * - V1′
+     - I2
+     - unit
+     - C9 (6.904)
+     - inverting
+     - φ2
+     - φ2e, φ1e
+     - φ2, φ1
+   * - I2
+     - I2
+     - integrating
+     - C1 (66.101)
+     - across the OTA
+     - —
+     - VG to VCM on RST
+     - C shorted on RST
+   * - I2
+     - V1′
+     - α5
+     - C10 (4.569)
+     - non-inverting
+     - φ1
+     - φ1e, φ2e
+     - φ2, φ1
+   * - I2
+     - V3
+     - α5
+     - C11 (4.586)
+     - non-inverting
+     - φ1
+     - φ1e, φ2e
+     - φ2, φ1
+   * - V3
+     - V3
+     - integrating
+     - C2 (68.947)
+     - across the OTA
+     - —
+     - VG to VCM on RST
+     - C shorted on RST
+   * - V3
+     - V1′
+     - α2
+     - C12 (5.755)
+     - unswitched
+     - both
+     - unswitched
+     - unswitched
+   * - V3
+     - I2
+     - unit
+     - C13 (5.100)
+     - inverting
+     - φ2
+     - φ2e, φ1e
+     - φ2, φ1
+   * - V3
+     - V5′
+     - α4
+     - C14 (9.580)
+     - unswitched
+     - both
+     - unswitched
+     - unswitched
+   * - V3
+     - I4
+     - unit
+     - C15 (5.171)
+     - inverting
+     - φ2
+     - φ2e, φ1e
+     - φ2, φ1
+   * - I4
+     - I4
+     - integrating
+     - C3 (54.408)
+     - across the OTA
+     - —
+     - VG to VCM on RST
+     - C shorted on RST
+   * - I4
+     - V3
+     - α7
+     - C16 (5.149)
+     - non-inverting
+     - φ1
+     - φ1e, φ2e
+     - φ2, φ1
+   * - I4
+     - V5′
+     - α7
+     - C17 (2.926)
+     - non-inverting
+     - φ1
+     - φ1e, φ2e
+     - φ2, φ1
+   * - V5′
+     - V5′
+     - integrating
+     - C4 (25.213)
+     - across the OTA
+     - —
+     - VG to VCM on RST
+     - C shorted on RST
+   * - V5′
+     - V5′
+     - 2α9
+     - C18 (1.958)
+     - inverting
+     - φ2
+     - φ2e, φ1e
+     - φ2, φ1
+   * - V5′
+     - V3
+     - α4
+     - C19 (18.100)
+     - unswitched
+     - both
+     - unswitched
+     - unswitched
+   * - V5′
+     - I4
+     - unit
+     - C20 (5.551)
+     - inverting
+     - φ2
+     - φ2e, φ1e
+     - φ2, φ1
+
+Note that V1′'s input branches read VIN in both phases, C7 at the end of φ2
+and C6 at the end of φ1, half a period earlier. The z-model takes one input
+value per period for both, so VIN must hold one value from one falling CLK
+edge to the next (next section).
+
+Behavioural deck
+----------------
+
+``python -m misolt.filter.behavioural --write-deck
+benches/study/bitas_behavioural.sp`` writes a study deck from the
+description, which is never signed off. Its switches are ngspice ``sw``
+elements (10 Ω on, 1e12 Ω off), its OTAs VCVS of gain 1e6, and its clock runs
+at 1.024 MHz with φ2 rising 12 ns after CLK rises and φ2e and φ2 falling 2 ns
+and 4 ns after CLK falls (φ1 likewise about the other edge). RST is high for
+the first 8 periods. ``make behavioural`` runs it outside CI, at most four
+ngspice runs at a time with one thread each, and prints the comparison.
+
+VIN is a sine of 0.75 V that steps 20 ns after each falling CLK edge and holds
+for a period, as a DAC clocked on the falling edge would drive it. VOUT is
+read once a period at the falling CLK edge. After the reset and 64 periods of
+settling, a fit over a whole number of signal periods (757 to 1797 clock
+periods) gives the amplitude and phase, with a DC term and the model's five
+decaying modes in the fit. The z-model is that of the same drawn table. The
+figures below are from ``make behavioural`` at commit 405d950.
+
+.. list-table:: Behavioural deck against the z-model, held VIN
+   :header-rows: 1
+
+   * - Frequency (Hz)
+     - Model (dB)
+     - Deck (dB)
+     - Difference (dB)
+   * - 1000
+     - −0.01245
+     - −0.01252
+     - −0.00007
+   * - 5000
+     - −0.21254
+     - −0.21261
+     - −0.00006
+   * - 10000
+     - −0.18126
+     - −0.18132
+     - −0.00007
+   * - 13267.373 (V5′ peak)
+     - −0.00028
+     - −0.00036
+     - −0.00008
+   * - 15000
+     - −0.09066
+     - −0.09075
+     - −0.00009
+   * - 20000 (passband edge)
+     - −0.28051
+     - −0.28072
+     - −0.00020
+   * - 20046.985
+     - −0.33202
+     - −0.33223
+     - −0.00021
+   * - 20290.621
+     - −0.69664
+     - −0.69687
+     - −0.00023
+   * - 20791.878
+     - −2.04517
+     - −2.04544
+     - −0.00027
+   * - 21653.868
+     - −6.03843
+     - −6.03870
+     - −0.00027
+   * - 25000
+     - −25.73187
+     - −25.73205
+     - −0.00018
+   * - 30000
+     - −41.95401
+     - −41.95406
+     - −0.00004
+   * - 31225.112 (stopband minimum)
+     - −41.22604
+     - −41.22610
+     - −0.00006
+   * - 35000
+     - −44.75111
+     - −44.75119
+     - −0.00008
+   * - 40000
+     - −67.79487
+     - −67.79541
+     - −0.00055
+
+The worst difference is −0.00055 dB against the 0.01 dB limit, and the phase
+agrees within 0.002°. The stopband minimum is 35.2054 dB in the model and
+35.2055 dB in the deck (limit ±0.1 dB), read at 31225.11 Hz, the coherent
+frequency nearest the model's 31224.92 Hz. Each frequency takes 2 to 5.6 s
+of ngspice, and the whole ``make behavioural`` took 2 min 16 s.
+
+Three results do not meet what the plan asks, and each stays open in the
+pending list.
+
+- With a plain sine at VIN, C6 and C7 see values half a period apart, so the
+  deck's response differs from the model's by +0.012 dB at the passband edge
+  and +0.049 dB at 40 kHz (the stopband minimum by −0.030 dB, inside its
+  0.1 dB). ``make behavioural`` runs this as ``--sine``, and
+  ``tests/test_filter_behavioural.py`` keeps it as a strict xfail.
+- The response bench rule of the Benches section and the Clock phases
+  section have VIN step on the rising CLK edge. That edge falls at the end
+  of φ1, where C6 samples VIN. The planted patch
+  ``tests/faults/sampling_edge_rising.patch`` moves the deck's step to 20 ns
+  after the rising edge, and the comparison then fails (+0.042 dB and −5.6°
+  at 32 kHz in the short pytest run), as it must. The rule and the VIN
+  timing rows are to be redone, with a design review, before the response
+  bench is written.
+- The sampled node peaks at full scale are within 1.0 V/V (V1′ 0.99998,
+  I2 0.99999, V3 0.99999, I4 0.99996 and V5′ 0.99996), but between the
+  samples V1′ swings to 1.050 V/V and VOUT to 1.056 V/V (about 0.79 V at
+  full scale), because C7 charges V1′ in φ1 and the unswitched capacitors
+  carry that on to VOUT. This is inside the OTA's ±0.9 V swing but above
+  the scaled peak, and it is kept as a strict xfail as well.
+
+The phase-swap study runs a patched copy of the deck
+(``benches/study/bitas_behavioural_phase_swap.patch``) in which C6's VIN-side
+switch closes on φ2 instead of φ1, as a transmission gate whose gates were
+on the φ2 pair would. Its VIN and VCM switches then close together, and the
+DC gain falls to half. Against the model it moves the passband deviation to
+6.02 dB (limit 0.3 dB) and the stopband deviation to +5.17 dB (limit
+±3 dB), where the unpatched deck reads 0.0002 dB and +0.020 dB on the same
+1 kHz grid. For this switch the switch_phase_swap fault is therefore caught
+by the binding rows as well as by LVS. No other switch was tried, and a swap
+in a damping branch would make its integrator lossless.
