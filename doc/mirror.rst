@@ -166,7 +166,7 @@ leaves the mirror devices about 0.45 V of drain-source voltage at ss. The
 output is swept from 1.0 V to 2.0 V, inside the cascode's headroom at ss and
 3.0 V. Beside it the same mirror devices without cascodes, as kit devices of
 the testbench, carry their own 30 µA and share the output voltage. The ratio
-error is the worse of |IOUT / IREF / ratio − 1| at the two points, and each
+error is the worse magnitude of IOUT / IREF / ratio − 1 at the two points, and each
 output resistance is 1 V over the current step between them.
 
 .. list-table:: Reference mirror, extracted with R and C

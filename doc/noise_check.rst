@@ -28,7 +28,7 @@ further run), drawn by numpy's default generator. All runs step together, one
 column each.
 
 The first 1026 periods of each run are discarded. That is where the slowest
-pole (|z| = 0.990) has decayed to 1e-9 in power, so the start-up deficit of
+pole (\|z\| = 0.990) has decayed to 1e-9 in power, so the start-up deficit of
 the noise power is negligible. VOUT of the rest of the record is cut into
 Hann-windowed segments at half overlap, and their periodograms are averaged
 (Welch). The segments are not detrended, because that would remove the power

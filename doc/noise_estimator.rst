@@ -39,7 +39,7 @@ switched capacitance, as kT/C noise has it. Its output density rises about
 six times from DC to the band edge, and a third of its output power lies
 above 20 kHz. Run k uses numpy's Generator
 with seed k, and the true figure is the source variance times the model's
-|H(f)|² integrated from 0 to 20 kHz.
+\|H(f)\|² integrated from 0 to 20 kHz.
 
 Build-up, offsets and the window
 --------------------------------

@@ -11,8 +11,8 @@ the code, and every figure on this page was printed by
 ``python -m misolt.filter.ota``, the gain and residual figures on commit 7a9beff and
 the per-OTA figures with the capacitor table of commit c7b989b.
 
-The passband deviation is the largest difference in dB between |H| of the
-model with the error and |H| of the ideal model, from 0 to 20 kHz, on 2001
+The passband deviation is the largest difference in dB between \|H\| of the
+model with the error and \|H\| of the ideal model, from 0 to 20 kHz, on 2001
 points with the largest polished between its neighbours.
 
 DC gain

@@ -259,8 +259,8 @@ the input at 1.65 V.
 
 The square law uses the model's threshold voltages at the bias (0.912 V for
 the NMOS, 1.195 V for the PMOS, both with the body effect) and a kp for each
-device taken from the model in the linear region at |VGS| = 1.65 V,
-|VDS| = 50 mV and zero bulk bias (1.689e-4 A/V² and 4.50e-5 A/V²). The
+device taken from the model in the linear region at \|VGS\| = 1.65 V,
+\|VDS\| = 50 mV and zero bulk bias (1.689e-4 A/V² and 4.50e-5 A/V²). The
 model card's zero-field value (uo times εox/tox, 2.17e-4 A/V² for the NMOS)
 ignores the mobility degradation and misses the PMOS by about 2.3 times, so it
 could not catch a factor of 2.
