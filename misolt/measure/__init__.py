@@ -48,3 +48,20 @@ def run_log(error):
     if not log.is_file():
         raise error(f"{log} is missing")
     return log.read_text()
+
+
+def print_figures(figures, form=".6g"):
+    """Prints each figure as 'name = number', the form that signoff and the decks use."""
+    for name, value in figures.items():
+        print(f"{name} = {value:{form}}")
+
+
+def run_main(main, *errors):
+    """Runs a script's main; an error of the given kinds goes to stderr and the script exits with 1."""
+    import sys
+
+    try:
+        main()
+    except errors as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

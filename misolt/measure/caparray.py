@@ -9,13 +9,12 @@ capacitor is also held against the cap_cmim formula at the run's corner.
 
 import argparse
 import os
-import sys
 from pathlib import Path
 
 from misolt import kit as kitmod
 from misolt import sweeps
 from misolt.layout import caparray
-from misolt.measure import read_figures, run_log
+from misolt.measure import read_figures, run_log, run_main
 
 # cmim_core temperature coefficients (capacitors_mod.lib)
 TC1, TC2, TNOM = 3.6e-6, 2e-9, 27.0
@@ -167,8 +166,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, kitmod.KitError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main(main, MeasureError, kitmod.KitError, OSError, ValueError)

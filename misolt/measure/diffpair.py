@@ -6,9 +6,7 @@ current through the D1 source at zero input (id1_a, negative because the
 drain draws it out of the source's positive node).
 """
 
-import sys
-
-from misolt.measure import read_figures, run_log
+from misolt.measure import print_figures, read_figures, run_log, run_main
 
 FIGURES = ("offset_v", "gm_s", "id1_a")
 
@@ -43,13 +41,8 @@ def figures(found):
 
 
 def main():
-    for name, value in figures(parse_log(run_log(MeasureError))).items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures(parse_log(run_log(MeasureError))))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main(main, MeasureError, OSError)

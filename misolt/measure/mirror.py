@@ -8,10 +8,9 @@ them.
 """
 
 import argparse
-import sys
 from pathlib import Path
 
-from misolt.measure import read_figures, run_log
+from misolt.measure import print_figures, read_figures, run_log, run_main
 
 FIGURES = ("iref_a", "iout_low_a", "iout_high_a", "plain_low_a", "plain_high_a")
 
@@ -140,13 +139,8 @@ def main(argv=None):
         (Path(args.write_deck) / DECK).write_text(deck(cell, sweeps.MIRRORS[cell]))
         return
     ratio = deck_ratio((Path(__file__).resolve().parents[2] / "benches" / DECK).read_text())
-    for name, value in figures(parse_log(run_log(MeasureError)), ratio).items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures(parse_log(run_log(MeasureError)), ratio))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main(main, MeasureError, OSError)

@@ -9,10 +9,9 @@ over that resistance and the output current. A DC sweep of the same deck gives
 the large-signal figures to hold them against.
 """
 
-import sys
 from pathlib import Path
 
-from misolt.measure import mirror, ngspice
+from misolt.measure import mirror, ngspice, run_main
 
 CORNER = ("tt", 3.3, 27)
 RUN_FOLDER = Path("build/hand/mirror")
@@ -126,8 +125,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (HandError, mirror.MeasureError, ngspice.SpiceError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main(main, HandError, mirror.MeasureError, ngspice.SpiceError, OSError)

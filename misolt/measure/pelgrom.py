@@ -12,11 +12,11 @@ gate-referred sigma, with the current terms scaled by Id / gm.
 import math
 import os
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from misolt import kit as kitmod
+from misolt.measure import run_main
 
 MISMATCH_LIB = "libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 NAMES = ("delvto_mm", "factuo_mm", "dw_mm", "dl_mm")
@@ -100,8 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (PelgromError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main(main, PelgromError, OSError)

@@ -7,9 +7,7 @@ at ss the peak lies between the printed points, and the max/min ratio shows
 how flat the gate is.
 """
 
-import sys
-
-from misolt.measure import read_figures, run_log
+from misolt.measure import read_figures, run_log, run_main
 
 FIGURES = ("ron_low_ohm", "ron_mid_ohm", "ron_high_ohm", "ron_peak_ohm")
 
@@ -50,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main(main, MeasureError, OSError)
