@@ -6,6 +6,7 @@ under PDK_ROOT. A kit name other than the one on this machine is refused.
 """
 
 import json
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -111,7 +112,7 @@ def snap(value, grid=0.005):
 
 
 def snap_down(value, grid=0.005):
-    return round(int(value / grid + 1e-9) * grid, 6)
+    return round(math.floor(value / grid + 1e-9) * grid, 6)
 
 
 def snap_up(value, grid=0.005):

@@ -24,10 +24,7 @@ def test_snap_up_below_the_origin():
     assert snap_up(-1.0) == -1.0
 
 
-@pytest.mark.xfail(strict=True, reason="snap_down truncates toward zero, so below the origin it rounds up, "
-                   "and an exact -1.0 comes out as -0.995; "
-                   "mending it moves shapes of 24 built cells by a grid step, which needs a fresh DRC, LVS "
-                   "and bench run of the whole sweep (pending row kit:snap_down_negative)")
 def test_snap_down_below_the_origin():
     assert snap_down(-1.0) == -1.0
     assert snap_down(-1.0025) == -1.005
+    assert snap_down(-0.004) == -0.005

@@ -220,9 +220,7 @@ class _Drawer:
         mirror = self.row(probe, library, "mirror", (0.0, 0.0))
         cascode = self.row(probe, library, "cascode", (0.0, 0.0))
 
-        # Rows centred on each other, everything at positive x and y:
-        # snap_down truncates towards zero, which would move a contact or a
-        # via at a negative place out of its enclosure.
+        # rows centred on each other, the mirror row at the bottom
         shift = snap(mirror.centre[0] - cascode.centre[0])
         mirror_x, cascode_x = max(0.0, -shift), max(0.0, shift)
         mirror_y = snap_up(-mirror.extent[0][1])
