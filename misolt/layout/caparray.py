@@ -57,17 +57,13 @@ class Piece:
 
 # input checks
 
-def _is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
-
-
 def validate(name, capacitors, unit_width, unit_length, kit):
     if not isinstance(name, str) or not NAME_PATTERN.match(name):
         raise CapArrayError(f"array name {name!r} is not a plain cell name")
     if not capacitors:
         raise CapArrayError(f"array {name}: no capacitors given")
     for label, value in (("unit width", unit_width), ("unit length", unit_length)):
-        if not _is_number(value) or not math.isfinite(value) or value <= 0:
+        if not shapes.is_real(value) or not math.isfinite(value) or value <= 0:
             raise CapArrayError(f"array {name}: {label} {value!r} is not a positive number")
     mim_min = kit.rule("Mim_a")
     for label, value in (("unit width", unit_width), ("unit length", unit_length)):
@@ -92,7 +88,7 @@ def validate(name, capacitors, unit_width, unit_length, kit):
             raise CapArrayError(f"array {name}: capacitor {cap_name} is given twice")
         seen.add(cap_name)
         ratio = capacitor.ratio
-        if not _is_number(ratio) or math.isnan(ratio):
+        if not shapes.is_real(ratio) or math.isnan(ratio):
             raise CapArrayError(f"capacitor {cap_name}: ratio {ratio!r} is not a number")
         if not math.isfinite(ratio):
             raise CapArrayError(f"capacitor {cap_name}: ratio {ratio!r} is not finite")

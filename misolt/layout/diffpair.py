@@ -8,7 +8,6 @@ each end, tied with its gate to the ring, a p-tap ring on B for NMOS and an
 n-tap ring in the n-well on B for PMOS.
 """
 
-import math
 from pathlib import Path
 
 import gdstk
@@ -32,10 +31,6 @@ class DiffPairError(ValueError):
     pass
 
 
-def _is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def validate(name, device, finger_width, length, fingers, pattern, nets, kit):
     if not isinstance(name, str) or not NAME_PATTERN.match(name):
         raise DiffPairError(f"cell name {name!r} is not a plain cell name")
@@ -50,7 +45,7 @@ def validate(name, device, finger_width, length, fingers, pattern, nets, kit):
         raise DiffPairError(f"{name}: fingers {fingers} is odd; the {pattern} pattern needs an even count a side")
     for label, value, least in (("finger_width", finger_width, kit.pcell_limit(f"{pcell}_minW")),
                                 ("length", length, kit.pcell_limit(f"{pcell}_minL"))):
-        if not _is_number(value) or value <= 0:
+        if not shapes.is_number(value) or value <= 0:
             raise DiffPairError(f"{name}: {label} {value!r} is not a positive number")
         if value < least - 1e-9:
             raise DiffPairError(f"{name}: {label} {value} um is below {pcell}'s minimum of {least} um")

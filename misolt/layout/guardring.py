@@ -6,7 +6,6 @@ box, so that a PMOS placed in the box shares the well. Every layer of the ring
 keeps the kit's space to the box, and the port is labelled on Metal1.
 """
 
-import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -114,10 +113,6 @@ def margin(kind, kit):
     return kit.rule("pSD_c") if kind == "p" else kit.rule("NW_e")
 
 
-def _is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def _on_grid(value, kit):
     return abs(snap(value, kit.grid) - value) <= 1e-9
 
@@ -133,7 +128,7 @@ def validate(inner, kind, net, width, kit):
     except (TypeError, ValueError):
         raise GuardRingError(f"inner box {inner!r} is not ((x0, y0), (x1, y1))") from None
     for value in (x0, y0, x1, y1):
-        if not _is_number(value):
+        if not shapes.is_number(value):
             raise GuardRingError(f"inner box {inner!r}: {value!r} is not a finite number")
         if not _on_grid(value, kit):
             raise GuardRingError(f"inner box {inner!r}: {value} um is off the {kit.grid} um grid")
@@ -142,7 +137,7 @@ def validate(inner, kind, net, width, kit):
 
     if width is None:
         width = min_width(kind, kit)
-    if not _is_number(width) or width <= 0:
+    if not shapes.is_number(width) or width <= 0:
         raise GuardRingError(f"width {width!r} is not a positive number")
     if width < min_width(kind, kit) - 1e-9:
         raise GuardRingError(f"width {width} um is below the {kind} ring's minimum of {min_width(kind, kit)} um")
@@ -243,7 +238,7 @@ def build(name, inner_width, inner_height, kind, net=None, width=None, out_dir="
     if not isinstance(name, str) or not NAME_PATTERN.match(name):
         raise GuardRingError(f"cell name {name!r} is not a plain cell name")
     for label, value in (("inner width", inner_width), ("inner height", inner_height)):
-        if not _is_number(value) or value <= 0:
+        if not shapes.is_number(value) or value <= 0:
             raise GuardRingError(f"{name}: {label} {value!r} is not a positive number")
     if net is None:
         net = DEFAULT_NET.get(kind, "VSS")

@@ -10,7 +10,6 @@ two halves with half its fingers.
 
 import csv
 import io
-import math
 from pathlib import Path
 
 import gdstk
@@ -36,10 +35,6 @@ class MirrorError(ValueError):
 
 
 # input checks
-
-def _is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
 
 def _is_count(value):
     return isinstance(value, int) and not isinstance(value, bool)
@@ -84,13 +79,13 @@ def validate(name, device, width, length, fingers, cascode_width, cascode_length
         if split and f % 2:
             raise MirrorError(f"{name}: {prefix}fingers {f} is odd, and the ratio {ratio[0]}:{ratio[1]} splits "
                               f"every unit into two halves, which needs an even count")
-        if not _is_number(l) or l <= 0:
+        if not shapes.is_number(l) or l <= 0:
             raise MirrorError(f"{name}: {prefix}length {l!r} is not a positive number")
         if l < least_length - 1e-9:
             raise MirrorError(f"{name}: {prefix}length {l} um is below {pcell}'s minimum of {least_length} um")
         if _off_grid(l, kit):
             raise MirrorError(f"{name}: {prefix}length {l} um is off the {kit.grid} um grid")
-        if not _is_number(w) or w <= 0:
+        if not shapes.is_number(w) or w <= 0:
             raise MirrorError(f"{name}: {prefix}width {w!r} is not a positive number")
         finger = w / f
         if finger < least_width - 1e-9:

@@ -1,6 +1,7 @@
 """Boxes, rectangles, rings and the written views that every layout primitive shares."""
 
 import json
+import math
 from pathlib import Path
 
 import gdstk
@@ -10,6 +11,16 @@ from misolt.kit import snap
 
 class DrawError(ValueError):
     pass
+
+
+def is_real(value):
+    """An int or a float, not a bool; infinities and NaN included."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def is_number(value):
+    """A finite int or float, not a bool: what a primitive's size parameter must be."""
+    return is_real(value) and math.isfinite(value)
 
 
 def bbox(polygons):

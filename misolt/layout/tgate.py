@@ -8,7 +8,6 @@ bus below them, and each gate bar leaves its ring on Metal2 at the outer side
 (PH on the left, PHB on the right).
 """
 
-import math
 from pathlib import Path
 
 import gdstk
@@ -30,10 +29,6 @@ class TGateError(ValueError):
 
 # input checks
 
-def _is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def min_length(kit):
     return max(kit.pcell_limit(f"{NMOS}_minL"), kit.pcell_limit(f"{PMOS}_minL"))
 
@@ -49,14 +44,14 @@ def validate(name, nmos_width, pmos_width, length, fingers, nets, kit):
         raise TGateError(f"{name}: fingers {fingers!r} is not a whole number")
     if fingers < 1:
         raise TGateError(f"{name}: fingers {fingers} is not positive")
-    if not _is_number(length) or length <= 0:
+    if not shapes.is_number(length) or length <= 0:
         raise TGateError(f"{name}: length {length!r} is not a positive number")
     if length < min_length(kit) - 1e-9:
         raise TGateError(f"{name}: length {length} um is below the kit's minimum of {min_length(kit)} um")
     if abs(snap(length, kit.grid) - length) > 1e-9:
         raise TGateError(f"{name}: length {length} um is off the {kit.grid} um grid")
     for label, pcell, width in (("nmos_width", NMOS, nmos_width), ("pmos_width", PMOS, pmos_width)):
-        if not _is_number(width) or width <= 0:
+        if not shapes.is_number(width) or width <= 0:
             raise TGateError(f"{name}: {label} {width!r} is not a positive number")
         finger = width / fingers
         least = min_finger_width(pcell, kit)
