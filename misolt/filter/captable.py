@@ -10,7 +10,6 @@ generator draws it. `python -m misolt.filter.captable` prints the table and the
 budgets.
 """
 
-import argparse
 import csv
 import io
 import math
@@ -305,14 +304,7 @@ def report(out=sys.stdout, kit=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
-    try:
-        report()
-    except (ValueError, ArithmeticError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return study.report_main(report, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -232,8 +232,9 @@ def report(proto=prototype.CC052548, out=sys.stdout):
     return fit
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def report_main(report, description, argv=None):
+    """The command line of a printed report: no options, and an error of the design exits with 1."""
+    parser = argparse.ArgumentParser(description=description)
     parser.parse_args(argv)
     try:
         report()
@@ -241,6 +242,10 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return report_main(report, __doc__, argv)
 
 
 if __name__ == "__main__":
