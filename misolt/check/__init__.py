@@ -1,1 +1,23 @@
 """Misolt's own layout checks on built GDS files."""
+
+import argparse
+
+
+def table_check_main(argv, description, default_table, run, errors, what, plural):
+    """Command line of a check that holds built GDS files against a committed table.
+
+    run(table, gds_folder, cells) returns the number of failing cells. Exit 0
+    when none fails, 1 when some do, 2 when the check can't run.
+    """
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--table", default=default_table)
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    try:
+        failed = run(args.table, args.gds, set(args.cells))
+    except errors as error:
+        print(f"FAIL {what}: {error}")
+        return 2
+    print(f"{what}: {'FAIL' if failed else 'PASS'}, {failed} {plural} failing")
+    return 1 if failed else 0

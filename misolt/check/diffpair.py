@@ -8,7 +8,6 @@ against closure, and the fingers against the committed table, never against
 the generator's intent file, which a patched generator would patch too.
 """
 
-import argparse
 import csv
 import sys
 from pathlib import Path
@@ -16,6 +15,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from misolt import kit as kitmod
+from misolt.check import table_check_main
 
 GRID = 0.005
 PLACE_TOLERANCE = 0.003  # um, below the grid
@@ -212,18 +212,9 @@ def run(table_path, gds_dir, cells=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="layout check of the differential pairs in the committed table")
-    parser.add_argument("--table", default="views/diffpair_table.csv")
-    parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("cells", nargs="*")
-    args = parser.parse_args(argv)
-    try:
-        failed = run(args.table, args.gds, set(args.cells))
-    except (CheckError, kitmod.KitError, OSError, RuntimeError) as error:
-        print(f"FAIL pair check: {error}")
-        return 2
-    print(f"pair check: {'FAIL' if failed else 'PASS'}, {failed} pair(s) failing")
-    return 1 if failed else 0
+    return table_check_main(argv, "layout check of the differential pairs in the committed table",
+                            "views/diffpair_table.csv", run, (CheckError, kitmod.KitError, OSError, RuntimeError),
+                            "pair check", "pair(s)")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,6 @@ dummy. The fingers are held against the committed table, never against the
 generator's intent file, because a patched generator writes a patched intent.
 """
 
-import argparse
 import csv
 import math
 import sys
@@ -18,6 +17,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from misolt import kit as kitmod
+from misolt.check import table_check_main
 
 GRID = 0.005
 # a finger of the table and one found in the GDS are the same below this distance, in um
@@ -336,19 +336,9 @@ def run(table_path, gds_dir, names=None, out=print):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="python -m misolt.check.mirror: the layout check of every "
-                                                 "mirror in the committed gate table")
-    parser.add_argument("--table", default="views/mirror_table.csv")
-    parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("cells", nargs="*")
-    args = parser.parse_args(argv)
-    try:
-        failed = run(args.table, args.gds, set(args.cells))
-    except (CheckError, kitmod.KitError, OSError, RuntimeError) as error:
-        print(f"FAIL layout check: {error}")
-        return 2
-    print(f"mirror layout check: {'FAIL' if failed else 'PASS'}, {failed} cell(s) failing")
-    return 1 if failed else 0
+    return table_check_main(argv, "layout check of every mirror in the committed gate table",
+                            "views/mirror_table.csv", run, (CheckError, kitmod.KitError, OSError, RuntimeError),
+                            "mirror layout check", "cell(s)")
 
 
 if __name__ == "__main__":
