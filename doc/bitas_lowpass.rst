@@ -354,6 +354,18 @@ for OTAs, switches, clock generator and wiring, the block comes to about
 0.39 mm² against its limit of 0.5 mm², before the join of caps_v1's split net
 and the wiring between the arrays.
 
+Sign-off's DRC judges rule MIM.gR on everything that one configuration lists,
+so the five arrays share the kit's 174,800 µm² with the primitive sweep's own
+arrays. ``make check`` measures the MIM of every cell of
+``signoff/primitives.toml`` on the built GDS (``python -m misolt.check.mim``).
+On the GDS built from commit 5f8d72a the sweep's own arrays hold 15,828 µm²
+and the filter's 115,786 µm², 131,615 µm² in all, so the filter's arrays can
+grow 1.373 times before the configuration reaches MIM.gR. The report fails
+when the sweep's own arrays take more than 20,000 µm², which keeps room for
+the table's expected raise of about 1.2 times for noise (about 139,000 µm²).
+MIM.gR is a per-chip figure, and the filter alone takes 66 % of it, which the
+chip's floorplan must allow for.
+
 The drawn ratios differ from the exact ones by the grid of the trimmed units.
 The z-model with the drawn ratios deviates from the exact one by 0.0003 dB in
 the passband, against the 0.03 dB share of the passband budget.

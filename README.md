@@ -24,7 +24,7 @@ The project needs `signoff`, the sign-off command on the machine. `make` runs `s
 | misolt/layout/ | gdstk primitives (caparray, guardring, tgate, diffpair, mirror), the MOS wiring helpers (mos), the MOS row (mosrow) and the shared shapes (shapes) |
 | misolt/circuit.py | netlist objects and the SPICE writer |
 | misolt/filter/ | the LC prototype, BITAS sizing, SBLP1 recovery, scaling, the ideal z-model (`python -m misolt.filter.study`; note in `doc/bitas_sizing.rst`), the capacitor table, the switched network and its behavioural deck (`make behavioural`, outside CI; `doc/bitas_lowpass.rst`) |
-| misolt/check/ | the layout checks (`python -m misolt.check` for the arrays, `misolt.check.diffpair` and `misolt.check.mirror`) |
+| misolt/check/ | the layout checks (`python -m misolt.check` for the arrays, `misolt.check.diffpair` and `misolt.check.mirror`), and the MIM total of a configuration measured on the built GDS (`misolt.check.mim`, run by `make check`) |
 | misolt/measure/ | post scripts of the benches, their hand checks and the mirror's deck writer |
 | benches/ | ngspice decks; benches/study/ holds study decks that are never signed off (`make study-prototype`) |
 | signoff/ | configurations, the locked limits and the pending list |
