@@ -10,10 +10,9 @@ small ngspice decks on the SG13G2 models. The plan was then fixed, and the
 architecture describes the fixed version.
 
 We keep one row per finding here, with the test or run that is meant to catch
-it. The project is at its first primitive, the capacitor array, so most of
-these tests do not exist yet. Such a row says "not built yet" and gives its
-key in the sign-off pending list (``signoff/pending``), so that it stays
-visible until the test is written. This page names tests and runs. Their
+it. Where that test does not exist yet, the row says "not built yet" and
+gives its key in the sign-off pending list (``signoff/pending``), so that it
+stays visible until the test is written. This page names tests and runs. Their
 results are in the CI record and in the sign-off reports.
 
 First review
@@ -443,3 +442,146 @@ What held in the review: the 4 µm dummies pass MIM.a, MIM.f and MIM.g at
 TopMetal1 keeps 1.64 µm at the split, the singles of the odd-count grids fit
 the places that the check counts as nearest the centre, and the bottom tracks
 keep clear of the stubs.
+
+Third review
+------------
+
+After the OTA targets, the capacitor table and the behavioural deck were
+built, the OTA targets were worked again with code independent of the
+project, a first folded cascode was run in ``.noise``, and a reviewer with no
+part in the work read the changed sections of the plan against the
+requirements. The noise budget, the OTA targets, the noise bench, the VIN
+rule, the area budget and the order of work changed. Each finding, its fix
+and what covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 33 24
+
+   * - \#
+     - Finding
+     - Severity
+     - Fix
+     - Test or run, state
+   * - R3.1
+     - The OTA white-noise targets (4.1 to 7.2 nV/√Hz a side, 25 µV of
+       OTA noise, 60 µV in all) are out of reach. A sampled OTA's white
+       noise power goes as X·kT·β/C_eff, where X is its input-referred
+       density over 8kT/gm of the input pair, so more gm buys nothing. With
+       each OTA's own 34.9 ns (a fold of 14), X = 1 already gives 40.5 µV at
+       85 °C with cap_bcs. A first NMOS-input folded cascode (40 µm / 1 µm
+       pair at 30 µA, gm/Id 11.76 at ss) read X = 2.19 to 2.87 in
+       ``.noise``, about 62.7 µV, and 83 µV in all with the 54.9 µV of kT/C
+     - serious
+     - Shares of 50, 45 and 20 µV (kT/C, OTA white, flicker) under a total
+       of 72 µV. The OTA noise is carried through the coupled network's own
+       modes, and the capacitor table is raised, about 1.2 times, once the
+       OTA's noise is known
+     - not built yet, ``unbuilt:review3:1_ota_white_noise``: the OTA noise
+       through the coupled network with a second method, and the total at
+       every corner and the worst crossing against 72 µV
+   * - R3.2
+     - X ≤ 1.4 does not fit VCM ± 0.9 V at the first operating point. At
+       3.0 V the output spans 0.6 to 2.4 V, which leaves each current source
+       about 0.40 V. A strong-inversion source there, with the pair at
+       11.7 /V and the cascode branch at the side current, gives X of 1.57
+       to 1.65
+     - serious
+     - The pair at 15 /V or more at ss and 85 °C, or a cascode branch of
+       about half the side current. The supply estimate follows the choice
+     - not built yet, ``unbuilt:review3:2_ota_headroom``: schematic benches
+       of X and of the output swing at ss and 3.0 V
+   * - R3.3
+     - Flicker is about six times over its share, and its cure loads the
+       virtual grounds. About 28 µV per OTA at its virtual ground, through
+       in-band gains of about two, gives more than 100 µV at the input
+       against 20 µV. A single sg13_hv_nmos of 100 µm by 2 µm reads
+       55.5 nV/√Hz at 1 kHz at ss and 85 °C and an sg13_hv_pmos of the same
+       size 49.9 nV/√Hz, steeper below 100 Hz, so the PMOS pair gives no
+       advantage. About 600 µm² per input device is needed, about 2 pF at
+       each virtual ground
+     - serious
+     - The pair's gate capacitance enters β, the settling targets and the
+       impedance levels. Correlated double sampling and chopping are weighed
+       in the OTA's own design review
+     - not built yet, ``unbuilt:review3:3_flicker``: flicker gains of the
+       five virtual grounds from the z-model, ``.noise`` of both pair kinds
+       at equal area, settling and levels with the pair's gate capacitance
+   * - R3.4
+     - The control-variate noise bench as first written misses its own
+       precision gate and can keep a bias. With 20 ns held OTA sources and
+       loop time constants of 35 to 74 ns, a model that takes the last held
+       value captures only 42 to 68 % of the OTA part's power, which gives a
+       3σ spread of 18 to 26 % against a 5 % gate. ngspice reports a held
+       source's old value at the step's own instant, which shifts every
+       sequence by one step, and the analysis' expected power is not the
+       expectation of the bench's estimator
+     - serious
+     - Every source holds one value a phase and is read at mid-phase, and
+       the model's expectation is taken through the same estimator from many
+       model runs with the bench's own source sizes
+     - not built yet, ``unbuilt:review3:4_control_variate``: the estimator's
+       tests over 200 seeds with and without the control variate, and a
+       source doubled in circuit and model and in the circuit alone, each
+       read at its true value. The plain estimator and its 200-seed tests
+       are built (``doc/noise_estimator.rst``)
+   * - R3.5
+     - The CI budget is broken by the benches as counted. At 1.3 s a period,
+       three times that for noise at a 20 ns step, the filter's benches come
+       to about 348 core-minutes, 43 minutes on 8 cores before extraction and
+       the LVS faults, so CI would take at least 63 minutes. A noise run
+       split three ways leaves parts of about 340 periods that spend most of
+       their length building up
+     - serious
+     - Per-phase noise sources, which add no time points. The first
+       extracted slice's measured cost per period decides the record
+       lengths before the benches are written. No gated row is dropped
+     - not built yet, ``unbuilt:review3:5_ci_budget``, with
+       ``unbuilt:review:7_slice_cost`` for the slice's cost itself
+   * - R3.6
+     - A wrong-edge VIN read is invisible to the binding rows. The two read
+       conventions differ in abs(H) by cos(πf/fs), 0.016 dB at 20 kHz and
+       0.030 dB at 26.9 kHz, far inside 0.3 dB and ±3 dB
+     - serious
+     - The response bench fits the phase of the response and holds it
+       against the model's as a row of the project's own (a half period is
+       3.5° at 20 kHz). The reviewer also read the VIN row of the port table
+       as contradicting the phasing. The network reads VIN at the end of φ1
+       through the direct branch C6 and at the end of φ2 through the delayed
+       branch C7, and the behavioural deck agrees with the model within
+       0.00055 dB with VIN held between falling edges, so the row stands
+     - not built yet, ``unbuilt:review3:6_phase_row``: the phase row of the
+       response bench, which the planted rising-edge step must fail. On the
+       behavioural deck the planted step
+       (``tests/faults/sampling_edge_rising.patch``) already fails the
+       comparison with the model (``tests/test_filter_behavioural.py``)
+   * - R3.7
+     - The MIM total leaves room for only a 1.37 times raise of the filter's
+       arrays with the sweep's own arrays in the same configuration:
+       (174,800 − 15,800) / 115,800 = 1.37. At 1.2 times the filter alone
+       uses 80 % of the MIM that the kit allows a chip
+     - minor
+     - Each configuration's MIM total is printed, and the sweep's own arrays
+       stay small. The filter's share of a chip's MIM is stated in its
+       datasheet
+     - ``python -m misolt.check.mim`` in ``make check`` measures every cell
+       of ``signoff/primitives.toml`` on the built GDS and fails when the
+       sweep's own arrays pass 20,000 µm² (``tests/test_mim_total.py``). On
+       the GDS of commit 5f8d72a: 15,828 µm² of the sweep's own, 115,786 µm²
+       of the filter's, room for 1.373 times
+   * - R3.8
+     - The flicker share is gated in the noise row but never simulated a
+       second way
+     - minor
+     - A time-domain run of the z-model recursion driven by 1/f sequences of
+       at least 2^20 periods, at one point
+     - not built yet, ``unbuilt:review3:8_flicker_time``
+   * - R3.9
+     - The area budget added parts that must share one height. Near-square
+       arrays of about 0.06 mm² each and one of 0.11 mm², in slices side by
+       side, fill a box of 0.435 mm² although the parts add to less
+     - minor
+     - The arrays' aspect ratio becomes a parameter of the generator, chosen
+       for the floorplan, and the area row is the block's bounding box
+     - not built yet, ``unbuilt:review3:9_array_aspect``, and the area row
+       itself under ``unbuilt:bitas_lowpass:spec:area``
