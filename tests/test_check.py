@@ -433,9 +433,9 @@ def test_shield_line_just_too_far_fails(tmp_path, side):
     failures = shield(shield_case(tmp_path / "far.gds", **{side: SPACE + 0.01}))
     assert len(failures) == 1
     assert "TOP has" in failures[0] and "no VSS line within 1.64 um" in failures[0]
-    # the whole edge away from the stub's junction: 28 um less two exempt stretches on the left
+    # the whole edge away from the stub's junction: 28 um less the stub and its two gaps on the left
     length = float(failures[0].split(" has ")[1].split(" um")[0])
-    assert length == pytest.approx(28.0 if side == "right_gap" else 28.0 - 1.64 - 2 * (SPACE + LINE), abs=0.02)
+    assert length == pytest.approx(28.0 if side == "right_gap" else 28.0 - 1.64 - 2 * (SPACE + 0.005), abs=0.002)
 
 
 def test_shield_line_missing_fails(tmp_path):
@@ -606,12 +606,12 @@ def test_route_to_a_port_on_the_top_edge_passes(tmp_path):
 
 
 def test_route_above_the_rows_without_its_line_fails(tmp_path):
-    # the left line stops below the stub, so the route's left edge from the stub's junction
-    # (its top at 29.5 um, exempt for TM1.b plus TM1.a) up to the port at 50 um has none
+    # the left line stops below the stub, so the route's left edge from the stub's gap (TM1.b
+    # above its top at 29.5 um) up to the port's last 0.5 um below the edge at 50 um has none
     failures = shield(exit_case(tmp_path / "exit_short.gds", left_line_to_top=False))
     assert len(failures) == 1 and "route edge with no VSS line" in failures[0]
     length = float(failures[0].split(" has ")[1].split(" um")[0])
-    assert length == pytest.approx(50 - 29.5 - (SPACE + LINE), abs=0.02)
+    assert length == pytest.approx(50 - 29.5 - (SPACE + 0.005) - (check.PORT_REACH + 0.005), abs=0.002)
 
 
 @pytest.mark.parametrize("at_column, at_row, size", [

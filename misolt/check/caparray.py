@@ -1,8 +1,8 @@
 """Layout check of the capacitor arrays, on the built GDS and the committed table.
 
 The nets of every MIM unit are traced from the geometry (top plate through
-Vmim and TopMetal1, bottom plate through Metal5 down to Metal3) to the port
-labels. Units are counted per capacitor and held against the committed
+Vmim and TopMetal1, on up through TopVia2 to TopMetal2, bottom plate through
+Metal5 down to Metal3) to the port labels. Units are counted per capacitor and held against the committed
 table, those of the filter's arrays against the filter's committed capacitor
 table, never against the generator's own intent file, because a patched
 generator writes a patched intent file too.
@@ -23,6 +23,11 @@ SIZE_TOLERANCE = 0.003  # um, below the 5 nm grid
 GRID = 0.005
 # a unit's top plate on TopMetal1 may reach this far past its MIM
 PLATE_MARGIN = 0.6
+# A route that leaves at the cell's edge runs this far past the ends of its
+# shield lines, over the Metal5 that reaches past the lines' TopVia1.
+PORT_REACH = 0.5
+# the layers above the plates, which no array draws
+UPPER = ("TopVia2", "TopMetal2")
 
 
 class CheckError(ValueError):
@@ -202,7 +207,7 @@ class Traced:
             return l2n.make_text_layer(layout.layer(*kit.layer(name, "text")), name + "_text")
 
         names = ["MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5", "Via4", "Metal4", "Via3", "Metal3",
-                 "Via2", "Metal2", "Via1", "Metal1", "Cont", "Activ", "pSD"]
+                 "Via2", "Metal2", "Via1", "Metal1", "Cont", "Activ", "pSD", *UPPER]
         self.layers = {name: drawn(name) for name in names}
         L = self.layers
         ptap = L["Activ"] & L["pSD"]
@@ -214,7 +219,13 @@ class Traced:
             l2n.connect(L[name])
         for lower, upper in zip(chain, chain[1:]):
             l2n.connect(L[lower], L[upper])
-        for name in ("TopMetal1", "Metal5", "Metal4", "Metal3", "Metal1"):
+
+        # TopMetal1 to TopMetal2 through TopVia2, as the kit's LVS deck connects them
+        for name in UPPER:
+            l2n.connect(L[name])
+        l2n.connect(L["TopMetal1"], L["TopVia2"])
+        l2n.connect(L["TopVia2"], L["TopMetal2"])
+        for name in ("TopMetal2", "TopMetal1", "Metal5", "Metal4", "Metal3", "Metal1"):
             l2n.connect(L[name], text(name))
         l2n.extract_netlist()
 
@@ -245,6 +256,28 @@ class Traced:
                 shapes = self.l2n.shapes_of_net(net, self.layers[layer], True)
                 result.setdefault(net.name, kdb.Region()).insert(shapes)
         return result
+
+    def layer_by_net(self, layer):
+        """[(net name or None, Region)] of every net with shapes on a layer, unlabelled nets included.
+
+        Shapes that no net holds are returned under None as well, so that
+        nothing drawn on the layer is left out.
+        """
+        circuit = self.l2n.netlist().circuit_by_name(self.top_name)
+        found = []
+        held = kdb.Region()
+        for net in circuit.each_net() if circuit is not None else ():
+            shapes = kdb.Region()
+            shapes.insert(self.l2n.shapes_of_net(net, self.layers[layer], True))
+            if not shapes.is_empty():
+                found.append((net.name or None, shapes))
+                held += shapes
+        drawn = kdb.Region()
+        drawn.insert(self.layers[layer].merged())
+        rest = drawn - held
+        if not rest.is_empty():
+            found.append((None, rest))
+        return found
 
     def region_um(self, region):
         """A region's first box corner and its area in um and um2, for messages."""
@@ -292,6 +325,11 @@ def _clusters(values, tolerance=0.01):
     return result
 
 
+def _mim_box(unit, dbu):
+    return kdb.Box(round((unit["x"] - unit["width"] / 2) / dbu), round((unit["y"] - unit["length"] / 2) / dbu),
+                   round((unit["x"] + unit["width"] / 2) / dbu), round((unit["y"] + unit["length"] / 2) / dbu))
+
+
 def _central_pitch(places, centre):
     """Centre distance of the two places nearest the centre: the pitch that a centroid is held to."""
     if len(places) < 2:
@@ -308,9 +346,11 @@ def shield_failures(traced, top_nets, kit):
     its unit's own bottom plate and the strip (within MIM.c plus Mn.f plus
     50 nm of the MIM). Flanked: every vertical edge of it (the routes), and
     every horizontal edge of it above or below the units' rows (the buses), has
-    TopMetal1 on VSS within one TM1.b, except for the TM1.b plus TM1.a of each
-    edge next to a junction of two of its own pieces, and a route's end on the
-    outline of the cell, which is its port.
+    a TopMetal1 VSS line beside it within one TM1.b, measured across the edge.
+    Exempt are the gap that the line leaves open at a junction of two of the
+    net's own pieces (one TM1.b from the junction), a stretch between two such
+    gaps too short for a line of TM1.a, and a route's end at the outline of
+    the cell, which is its port (the last PORT_REACH of it).
     """
     dbu = traced.dbu
     space, width = kit.rule("TM1_b"), kit.rule("TM1_a")
@@ -329,10 +369,22 @@ def shield_failures(traced, top_nets, kit):
     plates = grow(mim, PLATE_MARGIN)
     box = mim.bbox()
     rows = kdb.Region(kdb.Box(box.left - 10 ** 9, box.bottom, box.right + 10 ** 9, box.top))
-    near_vss = grow(vss_tm1, space + tolerance)
+    # a line flanks an edge only from beside it, so VSS grows across the edge alone
+    reach = round((space + tolerance) / dbu)
+    beside_vss = {90: vss_tm1.sized(reach, 0, 2), 0: vss_tm1.sized(0, reach, 2)}
+    gap, line, slack = round(space / dbu), round(width / dbu), round(tolerance / dbu)
     # a route's end on the outline of the cell is its port
     outline = traced.top.bbox()
-    ports = kdb.Region(outline) - kdb.Region(outline.enlarged(-round(tolerance / dbu), -round(tolerance / dbu)))
+    inner_outline = outline.enlarged(-slack, -slack)
+    ports = kdb.Region(outline) - kdb.Region(inner_outline)
+
+    def exempt(point, junctions):
+        """How much of an edge from this end the lines may leave open."""
+        if point in junctions:
+            return gap + slack
+        if not inner_outline.contains(point):
+            return round(PORT_REACH / dbu) + slack
+        return 0
 
     failures = []
     for net in top_nets:
@@ -350,24 +402,79 @@ def shield_failures(traced, top_nets, kit):
         edges = outside.edges() - grow(plates, tolerance)
         beside = edges.with_angle(90, False)
         along = edges.with_angle(0, False) - rows
+        # concave corners, where a stub, route or bus meets another of the net's pieces
         junctions = {corner.bbox().center() for corner in outside.corners(90, 90, 1).each()}
-        trimmed = kdb.Edges()
-        reach = round((space + width + tolerance) / dbu)
-        for edge in (beside + along).each():
-            p1, p2 = edge.p1, edge.p2
-            length = edge.length()
-            if p1 in junctions:
-                p1 = edge.p1 + (edge.p2 - edge.p1) * (min(reach, length) / length)
-            if p2 in junctions:
-                p2 = edge.p2 + (edge.p1 - edge.p2) * (min(reach, length) / length)
-            if (p2 - p1).sprod(edge.p2 - edge.p1) > 0:
+        open_edges = kdb.Edges()
+        for angle, edges in ((90, beside), (0, along)):
+            trimmed = kdb.Edges()
+            for edge in edges.each():
+                length = edge.length()
+                at_p1, at_p2 = edge.p1 in junctions, edge.p2 in junctions
+                if at_p1 and at_p2 and length - 2 * gap < line:
+                    continue
+                cut1, cut2 = exempt(edge.p1, junctions), exempt(edge.p2, junctions)
+                if cut1 + cut2 >= length:
+                    continue
+                p1 = edge.p1 + (edge.p2 - edge.p1) * (cut1 / length)
+                p2 = edge.p2 + (edge.p1 - edge.p2) * (cut2 / length)
                 trimmed.insert(kdb.Edge(p1, p2))
-        open_edges = (trimmed - near_vss) - ports
+            open_edges += (trimmed - beside_vss[angle]) - ports
         if not open_edges.is_empty():
             first = min(open_edges.each(), key=lambda e: (e.p1.x, e.p1.y))
             length = sum(e.length() for e in open_edges.each()) * dbu
             failures.append(f"shield: {net} has {length:.3f} um of route edge with no VSS line within "
                             f"{space} um, first at ({first.p1.x * dbu:.3f}, {first.p1.y * dbu:.3f})")
+    return failures
+
+
+def upper_layer_failures(traced, top_nets, owners):
+    """The shield rule of the datasheet, section Shielding, on the layers above the plates.
+
+    A top-plate net may run on TopVia2 and TopMetal2 only over its own
+    TopMetal1 (its plates, stubs, routes and buses). A shape on those layers on
+    any other net, or on none, must keep off the capacitors' plates and off
+    every top net's TopMetal1, because a strap there couples what it crosses.
+    owners holds (capacitor name or "dummy", top net, MIM box) of every unit.
+    """
+    tm1 = traced.net_shapes("TopMetal1")
+    own = {net: tm1.get(net, kdb.Region()) for net in top_nets}
+    margin = round(PLATE_MARGIN / traced.dbu)
+    plates = [(name, top, kdb.Region(box.enlarged(margin, margin))) for name, top, box in owners]
+    all_plates = kdb.Region()
+    guarded = kdb.Region()
+    for name, _, plate in plates:
+        all_plates += plate
+        if name != "dummy":
+            guarded += plate
+    for net in top_nets:
+        guarded += own[net]
+
+    def crossing(region, net):
+        under = {name for name, top, plate in plates if top != net and not (region & plate).is_empty()}
+        names = sorted(under - {"dummy"}) + (["dummies"] if "dummy" in under else [])
+        off_plates = region - all_plates
+        routes = [other for other in top_nets if other != net and not (off_plates & own[other]).is_empty()]
+        parts = (["over units of " + ", ".join(names)] if names else []) + \
+            (["over routes of " + ", ".join(routes)] if routes else [])
+        return " and ".join(parts)
+
+    failures = []
+    for layer in UPPER:
+        for net, shapes in traced.layer_by_net(layer):
+            if net in own:
+                stray = (shapes - own[net]).merged()
+            else:
+                stray = (shapes & guarded).merged()
+            if stray.is_empty():
+                continue
+            where, area = traced.region_um(stray)
+            what = crossing(stray, net)
+            if net in own:
+                failures.append(f"shield: {net} on {layer} runs beyond its own TopMetal1{', ' + what if what else ''}, "
+                                f"{area} um2 from {where}")
+            else:
+                what = what or "over a top net's TopMetal1"
+                failures.append(f"shield: {layer} on {net or 'no labelled net'} runs {what}, {area} um2 from {where}")
     return failures
 
 
@@ -512,8 +619,7 @@ def check_array(array, gds, kit):
     # guard ring
     mim_box = kdb.Box()
     for u in units:
-        mim_box += kdb.Box(round((u["x"] - u["width"] / 2) / traced.dbu), round((u["y"] - u["length"] / 2) / traced.dbu),
-                           round((u["x"] + u["width"] / 2) / traced.dbu), round((u["y"] + u["length"] / 2) / traced.dbu))
+        mim_box += _mim_box(u, traced.dbu)
     enclosing = []
     for polygon, net in traced.guard_rings():
         for h in range(polygon.holes()):
@@ -548,11 +654,17 @@ def check_array(array, gds, kit):
     failures += placement_failures(array, counted, xs, ys)
     failures += wide_metal5_failures(traced.layers["Metal5"], traced.dbu, kit)
 
-    # shield
+    # shield, above the plates and on TopMetal1
     top_nets = []
     for c in array.capacitors:
         if c.top not in top_nets:
             top_nets.append(c.top)
+    owners = []
+    for unit in units:
+        pair = (unit["top"], unit["bottom"])
+        name = "dummy" if pair == (VSS, VSS) else by_pair[pair].name if pair in by_pair else f"top {unit['top']}"
+        owners.append((name, unit["top"], _mim_box(unit, traced.dbu)))
+    failures += upper_layer_failures(traced, top_nets, owners)
     failures += shield_failures(traced, top_nets, kit)
 
     summary = (f"{sum(len(v) for v in counted.values())} units in {len(array.capacitors)} capacitors, "
