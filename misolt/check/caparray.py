@@ -2,10 +2,10 @@
 
 The nets of every MIM unit are traced from the geometry (top plate through
 Vmim and TopMetal1, on up through TopVia2 to TopMetal2, bottom plate through
-Metal5 down to Metal3) to the port labels. Units are counted per capacitor and held against the committed
-table, those of the filter's arrays against the filter's committed capacitor
-table, never against the generator's own intent file, because a patched
-generator writes a patched intent file too.
+Metal5 down to Metal3) to the port labels. Units are counted per capacitor
+and held against the committed table, those of the filter's arrays against
+the filter's committed capacitor table, never against the generator's own
+intent file, because a patched generator writes a patched intent file too.
 """
 
 import csv
@@ -434,25 +434,29 @@ def upper_layer_failures(traced, top_nets, owners):
     TopMetal1 (its plates, stubs, routes and buses). A shape on those layers on
     any other net, or on none, must keep off the capacitors' plates and off
     every top net's TopMetal1, because a strap there couples what it crosses.
-    owners holds (capacitor name or "dummy", top net, MIM box) of every unit.
+    owners holds (capacitor name, "dummy" or a name for a unit of no
+    capacitor, top net, MIM box) of every unit.
     """
     tm1 = traced.net_shapes("TopMetal1")
     own = {net: tm1.get(net, kdb.Region()) for net in top_nets}
     margin = round(PLATE_MARGIN / traced.dbu)
     plates = [(name, top, kdb.Region(box.enlarged(margin, margin))) for name, top, box in owners]
-    all_plates = kdb.Region()
     guarded = kdb.Region()
     for name, _, plate in plates:
-        all_plates += plate
         if name != "dummy":
             guarded += plate
     for net in top_nets:
         guarded += own[net]
 
     def crossing(region, net):
-        under = {name for name, top, plate in plates if top != net and not (region & plate).is_empty()}
-        names = sorted(under - {"dummy"}) + (["dummies"] if "dummy" in under else [])
-        off_plates = region - all_plates
+        """The other capacitors' units and the other top nets' routes that a region lies over."""
+        under = [(name, plate) for name, top, plate in plates
+                 if (net not in own or top != net) and not (region & plate).is_empty()]
+        named = {name for name, _ in under}
+        names = sorted(named - {"dummy"}) + (["dummies"] if "dummy" in named else [])
+        off_plates = region.dup()
+        for _, plate in under:
+            off_plates -= plate
         routes = [other for other in top_nets if other != net and not (off_plates & own[other]).is_empty()]
         parts = (["over units of " + ", ".join(names)] if names else []) + \
             (["over routes of " + ", ".join(routes)] if routes else [])
@@ -473,7 +477,6 @@ def upper_layer_failures(traced, top_nets, owners):
                 failures.append(f"shield: {net} on {layer} runs beyond its own TopMetal1{', ' + what if what else ''}, "
                                 f"{area} um2 from {where}")
             else:
-                what = what or "over a top net's TopMetal1"
                 failures.append(f"shield: {layer} on {net or 'no labelled net'} runs {what}, {area} um2 from {where}")
     return failures
 
@@ -662,7 +665,8 @@ def check_array(array, gds, kit):
     owners = []
     for unit in units:
         pair = (unit["top"], unit["bottom"])
-        name = "dummy" if pair == (VSS, VSS) else by_pair[pair].name if pair in by_pair else f"top {unit['top']}"
+        name = "dummy" if pair == (VSS, VSS) else by_pair[pair].name if pair in by_pair else \
+            f"the unit at ({unit['x']:.3f}, {unit['y']:.3f})"
         owners.append((name, unit["top"], _mim_box(unit, traced.dbu)))
     failures += upper_layer_failures(traced, top_nets, owners)
     failures += shield_failures(traced, top_nets, kit)
