@@ -177,20 +177,58 @@ in ``views/caparray_table.csv``, from the geometry and the nets it traces.
   crosses the gap between its unit's bottom plate and the strip (within
   MIM.c plus Mn.f plus 50 nm, 1.25 µm, of the MIM).
 * Flanked. Every vertical edge of such a net beside the units' rows, and every
-  horizontal edge above or below them (the buses), has TopMetal1 on VSS within
-  1.64 µm. The 3.28 µm of an edge next to a junction of two of its own pieces
-  (a stub or route meeting a route or bus) is exempt, because the shield line
-  has its gap there. Stubs, which cross the lines, are held by the first test
-  only.
+  horizontal edge above or below them (the buses), has a TopMetal1 VSS line
+  beside it within 1.64 µm, measured across the edge, so a line that ends
+  early leaves its stretch of edge open even where its end is close. Three
+  stretches are exempt. The first is the 1.64 µm of an edge next to a
+  junction of two of the net's own pieces (a stub or route meeting a route or
+  bus), which is exactly the gap the shield line must leave there for the
+  other piece to pass. The second is a stretch between two such gaps that is
+  shorter than a line (1.64 µm), where no line fits, as between the stubs of
+  ``caparray_small``. The third is the last 0.5 µm of a route before its port
+  at the edge of the cell, where the lines end over the Metal5 that reaches
+  past their TopVia1. Stubs, which cross the lines, are held by the first
+  test only.
+* Above the plates. The check follows the top nets on up through TopVia2 to
+  TopMetal2, as the kit's LVS deck connects them. A top net may have TopVia2
+  or TopMetal2 only over its own TopMetal1 (its plates, stubs, routes and
+  buses). A shape on those layers on any other net (VSS, a bottom net, or no
+  net at all, like a floating strap) keeps off the capacitors' plates and off
+  every top net's TopMetal1. The generator draws neither layer. A strap of a
+  top net over other capacitors' units would couple it to their top plates,
+  which the shields are there to prevent, and LVS can't see it because the
+  nets stay the same. The message names the net, the layer, the capacitors
+  and routes that the strap crosses, and the corner and area of the part
+  that breaks the rule.
 
 A shield piece that no TopVia1 ties to VSS is on no net and so counts as
-missing. Two planted patches are [[fault]] entries of
+missing. Three planted patches are [[fault]] entries of
 ``signoff/primitives.toml``. ``shield_removed`` drops the Metal5 strip of one
-channel of caparray_ref and ``shield_lines_removed`` draws no TopMetal1 VSS
-line in caparray_ref, and the check must fail on each. ``tests/test_check.py``
-also holds the rule on a drawn route with its lines at 1.64 µm and at
-1.65 µm, with one line missing, and with the strip 1.25 µm and 1.27 µm from
-the plate.
+channel of caparray_ref, ``shield_lines_removed`` draws no TopMetal1 VSS
+line in caparray_ref, and ``tq_strap`` ties caps_v1's two whole units of C7
+(top net TQ) through TopVia2 to a TopMetal2 strap that runs down the middle
+of the next column's units (C0, C8 and C9), with TQ's TopMetal1 route kept.
+The check must fail on each. ``tests/test_check.py`` also holds the rule on a
+drawn route with its lines at 1.64 µm and at 1.65 µm, with one line missing,
+and with the strip 1.25 µm and 1.27 µm from the plate.
+
+``tests/test_check_top_nets.py`` plants faults in copies of the built
+caps_v1 and caps_i2. In caps_v1 these are the strap of ``tq_strap`` beside
+TQ's route, the same strap with the route cut beside the row below the upper
+plate so that the strap alone carries TQ there, the strap left floating, a
+TopMetal2 pad on TQ's own plate that ends at the plate's edge and one that
+reaches 5 nm past it, and a floating pad at a C0 plate's margin and 5 nm over
+it. Without the strap the cut leaves two units of C7 on no net, and with it
+the check must name the strap. Copies with the strap, with and without the
+cut, passed the kit's DRC and LVS (``signoff run`` with ``--only drc,lvs``).
+In caps_i2 the first VSS line piece above a stub's gap is cut short by 2 µm,
+10 nm and 5 nm, with the TopVia1 that would lose their TV1.d enclosure
+taken out. The generator leaves exactly TM1.b open there, so no cut on the
+5 nm grid stays inside the allowed gap. The 5 nm cut passes only through the
+check's tolerance of one grid step, and the others fail. The 5 nm and 2 µm
+cuts passed the same DRC. The same file holds the exempt stretch between two
+stubs on drawn routes, 5 nm below and at two gaps plus a line apart, and
+lines that end 0.5 µm and 0.51 µm short of a port.
 
 Between its plate and the strip every stub crosses a gap of 0.65 µm (Mn.f
 plus 50 nm) with no Metal5 under it. A bottom-plate track under that gap
