@@ -119,7 +119,7 @@ def test_pad_on_its_own_plate_either_side_of_the_edge(built, tmp_path, overhang,
     failed, line = run(copy)
     assert (failed == 0) == passes, line
     if not passes:
-        plate = cases._whole(units, "TQ", width)[0]
+        plate = cases.whole_units(units, "TQ", width)[0]
         where = (round(edge, 3), round(plate["y"] + plate["length"] / 2 - 1.0, 3))
         assert line == f"FAIL caps_v1: shield: TQ on TopMetal2 runs beyond its own TopMetal1, 0.01 um2 from {where}"
 

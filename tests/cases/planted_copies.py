@@ -25,7 +25,7 @@ def _unit(units, col, row):
     return found[0]
 
 
-def _whole(units, net, unit_width):
+def whole_units(units, net, unit_width):
     """The whole units of a top net, bottom row first; the cases need two in one column."""
     plates = sorted((u for u in units if u["top"] == net and abs(u["width"] - unit_width) < 1e-6),
                     key=lambda u: u["row"])
@@ -48,7 +48,7 @@ def strap(gds, out, units, unit_width, net="TQ", vias=True):
     kit = kitmod.load()
     layout, top = _read(gds)
     tm2, tv2 = _index(layout, kit, "TopMetal2"), _index(layout, kit, "TopVia2")
-    plates = _whole(units, net, unit_width)
+    plates = whole_units(units, net, unit_width)
     beside = next(u for u in units if u["col"] == plates[0]["col"] + 1 and abs(u["width"] - unit_width) < 1e-6)
     strap_x = beside["x"] + beside["width"] / 2
     half = STRAP_WIDTH / 2
@@ -74,7 +74,7 @@ def route_cut(gds, out, units, unit_width, net="TQ"):
     kit = kitmod.load()
     layout, top = _read(gds)
     dbu = layout.dbu
-    upper = _whole(units, net, unit_width)[1]
+    upper = whole_units(units, net, unit_width)[1]
     col = upper["col"]
     below = _unit(units, col, upper["row"] - 1)
     if below["top"] == net:
@@ -106,7 +106,7 @@ def plate_pad(gds, out, units, unit_width, overhang, net="TQ"):
     layout, top = _read(gds)
     dbu = layout.dbu
     tm1, tm2, tv2 = (_index(layout, kit, name) for name in ("TopMetal1", "TopMetal2", "TopVia2"))
-    plate = _whole(units, net, unit_width)[0]
+    plate = whole_units(units, net, unit_width)[0]
     via_x, via_y = plate["x"] + plate["width"] - 3.0, plate["y"] + plate["length"] / 2
     half = STRAP_WIDTH / 2
 
