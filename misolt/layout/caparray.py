@@ -2,8 +2,10 @@
 
 Each capacitor is split into whole units and at most one trimmed unit. The
 units are placed on a grid, point-symmetric about the array centre, singles
-and trimmed units nearest the centre. One ring of dummy units with both plates
-on VSS surrounds them, a Metal5 VSS ring holds the dummies' plates, and a p+
+and trimmed units nearest the centre. Singles exchange places where they
+would pull a centroid more than half a pitch out, and an array that still
+breaks the placement rules is refused. One ring of dummy units with both
+plates on VSS surrounds them, a Metal5 VSS ring holds the dummies' plates, and a p+
 guard ring runs under it. Top plates are joined on TopMetal1 through vertical
 routes in the channels between columns; bottom plates drop through Via4 to
 Metal4 tracks under each row, which Metal3 collectors join at the left edge.
@@ -24,6 +26,9 @@ from misolt.kit import cmim_capacitance_ff, snap, snap_down, snap_up
 VSS = "VSS"
 SNAP_TOLERANCE = 1e-9
 MAX_TOP_NETS = 3
+# a centroid may lie this many pitches from the array centre, in x and in y
+HALF_PITCH = 0.5
+OFFSET_TOLERANCE = 1e-9
 # depth of the ring dummies across the ring, in um; a unit smaller keeps its own
 RING_DEPTH = 4.0
 # Metal5 ring, buses and bottom-net collectors, in um
@@ -299,6 +304,8 @@ def place(pieces_by_cap, cols, rows, allowed=None):
                 pick = min(fitting, key=lambda k: (len(allowed.get(waiting[k][0], range(cols))), k))
                 assignment[cell] = waiting.pop(pick)[1]
         slot_index += 1
+    hold_singles_at_centre(assignment, cols, rows, allowed)
+    balance_singles(pieces_by_cap, assignment, cols, rows, allowed)
 
     total = sum(len(v) for v in unit_pairs.values())
     given = {name: 0 for name in capacitors}
@@ -324,6 +331,166 @@ def place(pieces_by_cap, cols, rows, allowed=None):
         assignment[pair[1]] = second
         step += 1
     return assignment
+
+
+def centroid_offsets(pieces_by_cap, assignment, cols, rows):
+    """Each capacitor's centroid from the grid centre, (x, y) in pitches, from the pieces placed so far.
+
+    Whole units still to be placed go in mirror pairs, so they add area but no offset.
+    """
+    centre_x, centre_y = (cols - 1) / 2, (rows - 1) / 2
+    moments = {name: [0.0, 0.0] for name in pieces_by_cap}
+    for (col, row), piece in assignment.items():
+        if not (0 <= col < cols and 0 <= row < rows):
+            raise CapArrayError(f"place ({col}, {row}) lies outside the {cols} x {rows} grid")
+        if piece.capacitor not in moments:
+            raise CapArrayError(f"place ({col}, {row}) holds a piece of {piece.capacitor}, "
+                                f"which is no capacitor of the array")
+        area = piece.width * piece.length
+        moments[piece.capacitor][0] += area * (col - centre_x)
+        moments[piece.capacitor][1] += area * (row - centre_y)
+    offsets = {}
+    for name, (moment_x, moment_y) in moments.items():
+        area = sum(p.width * p.length for p in pieces_by_cap[name])
+        if not area > 0:
+            raise CapArrayError(f"capacitor {name} has no plate area to place")
+        offsets[name] = (moment_x / area, moment_y / area)
+    return offsets
+
+
+def _worst_offset(offsets):
+    """(offset, name) of the capacitor whose centroid lies farthest out in x or y, the first of equals."""
+    return max(((max(abs(x), abs(y)), -k, name) for k, (name, (x, y)) in enumerate(offsets.items())))[::2]
+
+
+def _held(name, cols, allowed):
+    """Why a capacitor may stand in only some columns, for a message; empty where it may stand anywhere."""
+    columns = sorted((allowed or {}).get(name, range(cols)))
+    if len(columns) == cols:
+        return ""
+    return f", which its top net holds to column{'s' if len(columns) > 1 else ''} {', '.join(map(str, columns))}"
+
+
+def hold_singles_at_centre(singles, cols, rows, allowed=None):
+    """Refuses a placement whose singles do not all stand among the places nearest the centre.
+
+    There are as many of those places as singles, counted by distance in
+    places, ties included. The farthest single is named, the first by place
+    of equals.
+    """
+    if not singles:
+        return
+    centre_x, centre_y = (cols - 1) / 2, (rows - 1) / 2
+
+    def distance(cell):
+        return round((cell[0] - centre_x) ** 2 + (cell[1] - centre_y) ** 2, 9)
+
+    for col, row in singles:
+        if not (0 <= col < cols and 0 <= row < rows):
+            raise CapArrayError(f"place ({col}, {row}) lies outside the {cols} x {rows} grid")
+    ranked = sorted(distance((c, r)) for c in range(cols) for r in range(rows))
+    reach = ranked[len(singles) - 1]
+    farthest = max(sorted(singles), key=distance)
+    if distance(farthest) > reach:
+        piece = singles[farthest]
+        kind = "trimmed unit" if piece.kind == "fraction" else "single unit"
+        raise CapArrayError(
+            f"capacitor {piece.capacitor}: its {kind} at {farthest} is not among the {len(singles)} places "
+            f"nearest the centre of the {cols} x {rows} grid{_held(piece.capacitor, cols, allowed)}")
+
+
+def balance_singles(pieces_by_cap, assignment, cols, rows, allowed=None):
+    """Exchanges singles between their places until every centroid lies within half a pitch of the centre.
+
+    Singles weigh by area, so a capacitor of one whole and one trimmed unit
+    whose trimmed unit takes the centre has its centroid more than half a
+    pitch out. Each round makes the exchange of two singles that leaves the
+    least worst offset; where none brings it down, the array is refused.
+    """
+    def fits(name, cell):
+        return allowed is None or name not in allowed or cell[0] in allowed[name]
+
+    offsets = centroid_offsets(pieces_by_cap, assignment, cols, rows)
+    worst, name = _worst_offset(offsets)
+    while worst > HALF_PITCH + OFFSET_TOLERANCE:
+        cells = sorted(assignment)
+        best = None
+        for i, first in enumerate(cells):
+            for second in cells[i + 1:]:
+                a, b = assignment[first], assignment[second]
+                if a == b or not (fits(a.capacitor, second) and fits(b.capacitor, first)):
+                    continue
+                trial = {**assignment, first: b, second: a}
+                trial_worst = _worst_offset(centroid_offsets(pieces_by_cap, trial, cols, rows))[0]
+                if best is None or trial_worst < best[0] - OFFSET_TOLERANCE:
+                    best = (trial_worst, first, second)
+        if best is None or best[0] >= worst - OFFSET_TOLERANCE:
+            places = ", ".join(f"({c}, {r})" for (c, r), p in sorted(assignment.items()) if p.capacitor == name)
+            x, y = offsets[name]
+            raise CapArrayError(
+                f"capacitor {name}: its singles at {places} of the {cols} x {rows} grid put its centroid "
+                f"({x:.3f}, {y:.3f}) pitches from the centre, more than half a pitch, and no exchange of "
+                f"singles brings it closer{_held(name, cols, allowed)}")
+        _, first, second = best
+        assignment[first], assignment[second] = assignment[second], assignment[first]
+        offsets = centroid_offsets(pieces_by_cap, assignment, cols, rows)
+        worst, name = _worst_offset(offsets)
+
+
+def _central_pitch(centres, middle, tolerance):
+    """Distance of the two places nearest the middle: the pitch that a centroid is held to.
+
+    Centres within tolerance of the last one make one place, since a trimmed
+    unit centred in its cell may stand a grid step off the whole units.
+    """
+    places = []
+    for centre in sorted(centres):
+        if not places or centre - places[-1] > tolerance:
+            places.append(centre)
+    if len(places) < 2:
+        return 0.0
+    nearest = sorted(places, key=lambda c: (abs(c - middle), c))[:2]
+    return abs(nearest[1] - nearest[0])
+
+
+def refuse_stray_centroids(units, tolerance):
+    """Refuses drawn units whose capacitor's centroid lies more than half the central pitch from the centre.
+
+    The centre is that of the units' extent, ring included, and the pitch is
+    the distance of the two unit centres nearest it, in x and in y, as the
+    datasheet's placement rules give them. The capacitor that strays farthest
+    beyond its allowance is named, the first of equals.
+    """
+    if not units:
+        raise CapArrayError("no units to hold to the common-centroid rule")
+    try:
+        boxes = [(u["capacitor"], float(u["x"]), float(u["y"]), float(u["width"]), float(u["length"]))
+                 for u in units]
+    except (KeyError, TypeError, ValueError) as error:
+        raise CapArrayError(f"a unit record can't be read for the common-centroid rule: {error!r}") from None
+    if any(not (w > 0 and l > 0) for _, _, _, w, l in boxes):
+        raise CapArrayError("a unit of no area can't be held to the common-centroid rule")
+    mid_x = (min(x for _, x, _, _, _ in boxes) + max(x + w for _, x, _, w, _ in boxes)) / 2
+    mid_y = (min(y for _, _, y, _, _ in boxes) + max(y + l for _, _, y, _, l in boxes)) / 2
+    half_x = _central_pitch([x + w / 2 for _, x, _, w, _ in boxes], mid_x, 2 * tolerance) / 2
+    half_y = _central_pitch([y + l / 2 for _, _, y, _, l in boxes], mid_y, 2 * tolerance) / 2
+
+    moments = {}
+    for name, x, y, w, l in boxes:
+        if name is None:
+            continue
+        area, moment_x, moment_y = moments.get(name, (0.0, 0.0, 0.0))
+        moments[name] = (area + w * l, moment_x + w * l * (x + w / 2), moment_y + w * l * (y + l / 2))
+    worst = None
+    for name, (area, moment_x, moment_y) in moments.items():
+        dx, dy = abs(moment_x / area - mid_x), abs(moment_y / area - mid_y)
+        beyond = max(dx - half_x, dy - half_y)
+        if beyond > tolerance and (worst is None or beyond > worst[0]):
+            worst = (beyond, name, dx, dy)
+    if worst is not None:
+        _, name, dx, dy = worst
+        raise CapArrayError(f"capacitor {name}: its centroid lies ({dx:.3f}, {dy:.3f}) um from the array centre, "
+                            f"more than half the central pitch ({half_x:.3f}, {half_y:.3f}) um")
 
 
 def net_sides(capacitors, pieces_by_cap=None):
@@ -459,9 +626,11 @@ def arrange(capacitors, pieces_by_cap):
         try:
             return (cell_width, cell_length, cols, rows, sides,
                     place(pieces_by_cap, cols, rows, allowed_columns(capacitors, cols, sides)))
-        except CapArrayError:
+        except CapArrayError as error:
+            last = error
             rows += 1
-    raise CapArrayError(f"no grid of {cols} columns and up to {rows} rows holds the three nets' units")
+    raise CapArrayError(f"no grid of {cols} columns and up to {rows - 1} rows holds the three nets' units; "
+                        f"at {rows - 1} rows: {last}")
 
 
 def allowed_columns(capacitors, cols, sides):
@@ -1127,6 +1296,7 @@ def build(name, capacitors, unit_width, unit_length, out_dir="build", kit_name=k
     drawer = _Drawer(name, capacitors, unit_width, unit_length, kit, device_dir or out_dir / "devices")
     drawer.layout_plan()
     library = drawer.draw()
+    refuse_stray_centroids(drawer.units, kit.grid)
     circuit = schematic(name, capacitors, drawer.pieces)
 
     (x0, y0), (x1, y1) = drawer.top.bounding_box()
