@@ -5,7 +5,7 @@ Each study array holds 24 capacitors of one unit each, all on the top net TOP
 and each on its own bottom net, so that the bench deck of
 misolt.measure.caparray reads every unit alone. The arrays are built at a
 12 um unit and at 24 um x 12 um, once with ring dummies of a whole unit
-(caparray.RING_DEPTH raised in this process only) and once with the product's
+(the unit plan's RING_DEPTH raised in this process only) and once with the product's
 depth. Every unit is classed by its place in the active grid as corner, edge
 or inner, and each class is held against the inner mean.
 """
@@ -24,6 +24,7 @@ from pathlib import Path
 from misolt import kit as kitmod
 from misolt.layout import caparray
 from misolt.layout.caparray import Capacitor
+from misolt.layout.caparray import units as caparray_units
 from misolt.measure import caparray as measure
 from misolt.measure import coupling
 
@@ -60,12 +61,13 @@ def study_capacitors(count=UNITS):
 
 @contextmanager
 def ring_depth(depth):
-    saved = caparray.RING_DEPTH
-    caparray.RING_DEPTH = depth
+    # the unit plan reads RING_DEPTH from its own module, not from the package
+    saved = caparray_units.RING_DEPTH
+    caparray_units.RING_DEPTH = depth
     try:
         yield
     finally:
-        caparray.RING_DEPTH = saved
+        caparray_units.RING_DEPTH = saved
 
 
 def drawn_depth(intent):
