@@ -21,7 +21,7 @@ The project needs `signoff`, the sign-off command on the machine. `make` runs `s
 |---|---|
 | misolt/kit.py | SG13G2 layers and rules, read from the kit's technology files |
 | misolt/devices.py, misolt/klayout/ | the device runner and the script that `klayout -zz -r` runs |
-| misolt/layout/ | gdstk primitives (caparray, guardring, tgate, diffpair, mirror), the MOS wiring helpers (mos), the MOS row (mosrow) and the shared shapes (shapes) |
+| misolt/layout/ | gdstk primitives (caparray, guardring, tgate, diffpair, mirror), the MOS wiring helpers (mos), the MOS row (mosrow) and the shared shapes (shapes). The capacitor array is a package of one module per step (units, placement, channels, ring, routes, shields, netlist) and the shared vias in boxes, which drawer ties together in build |
 | misolt/circuit.py | netlist objects and the SPICE writer |
 | misolt/filter/ | the LC prototype, BITAS sizing, SBLP1 recovery, scaling, the ideal z-model (`python -m misolt.filter.study`; note in `doc/bitas_sizing.rst`), the capacitor table, the switched network and its behavioural deck (`make behavioural`, outside CI; `doc/bitas_lowpass.rst`) |
 | misolt/check/ | the layout checks (`python -m misolt.check` for the arrays, `misolt.check.diffpair` and `misolt.check.mirror`) |
