@@ -83,3 +83,11 @@ unit = [12.0, 12.0]
 capacitors = [["K0", 1.153, "T0", "B0"], ["K1", 3, "T0", "B1"], ["K2", 2.069, "T0", "B2"], ["K3", 1, "T0", "B3"]]
 expect = "refused"
 refused = "K2"
+
+# One capacitor built as a single enlarged unit draws no plate of the unit's own size, and its
+# GDS once held that unused device cell as a second top cell, which the check refuses to read.
+[[array]]
+name = "single_enlarged_unit"
+unit = [8.0, 8.0]
+capacitors = [["A", 1.061, "TA", "BA"]]
+expect = "pass"

@@ -188,6 +188,12 @@ class _Drawer(GridSteps, RingSteps, RouteSteps, ShieldSteps):
         self.draw_dummy_ties()
         self.place_shield_vias()
         library.add(top)
+
+        # A device size that no place uses (the unit's own, where a single
+        # capacitor is one enlarged unit) would stand as a second top cell.
+        used = {cell.name for cell in top.dependencies(True)}
+        for cell in [c for c in library.cells if c is not top and c.name not in used]:
+            library.remove(cell)
         return library
 
 
