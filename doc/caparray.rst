@@ -283,6 +283,30 @@ trimmed unit next to the centre and one place out), and the Mn.f test at
 9.9 µm. A patch that drops the Metal5 strips in every array
 (``strips_removed``) must fail the shield test on every array of the sweep.
 
+The generator holds the same rules before it writes anything, so it never
+writes an array that the check fails. Singles weigh by their area, so a
+capacitor with few pairs can sit off the centre even when every single is
+near it. With three top nets the smallest net's capacitors may stand only in
+the centre column, and an array of C1 = 25 on T2, C2 = 11.729 on T0 and
+C3 = 1.934 on T1 at 13.79 µm once put C3's whole unit one row below its
+trimmed unit, 8.088 µm off the centre against an allowance of 7.820 µm.
+After the singles are placed, the generator now exchanges singles where an
+exchange brings the worst centroid closer. An array that no exchange brings
+within half a pitch, or that leaves a single outside the places nearest the
+centre, is refused with a ``CapArrayError`` that names the capacitor and the
+columns its top net holds it to. After drawing, the centroids are measured in
+µm as the check measures them, because one top net on an even count of
+columns has a narrower centre channel, and a stray capacitor is refused there
+too. ``tests/cases/centroid_arrays.toml`` holds the reported array and
+twelve others (three top nets, two on odd and even columns, one on even
+columns, and one capacitor built as a single enlarged unit), each built and
+run through the layout check by ``tests/test_caparray_centroid.py``. Eleven
+pass the check and two are refused, which the file records. Before the fix,
+five of the first twelve were built and then failed the check, and the
+single enlarged unit wrote its unused unit-size device as a second top cell,
+which the check could not read. The exchange tries one swap at a time, so it
+may refuse an array that a wider search could place.
+
 Sweep
 -----
 
