@@ -3,6 +3,8 @@
 import io
 from pathlib import Path
 
+import pytest
+
 from misolt import views
 from misolt.filter import study
 
@@ -33,3 +35,25 @@ def test_sodlp1_rows_cover_every_label():
     by_label = {row.label: row for row in rows}
     assert abs(by_label["C15"].difference_pct) < 0.01
     assert abs(by_label["C17"].difference_pct) < 0.01
+
+
+# naming the nearest branch
+
+@pytest.mark.parametrize("values, index", [([1.1, 1.05], 1), ([1.05, 1.1], 0), ([1 / 1.04, 1.05], 0),
+                                           ([1.05, 1 / 1.04], 1)])
+def test_nearest_in_ratio_in_either_order(values, index):
+    assert study.first_nearest(1.0, values) == index
+
+
+@pytest.mark.parametrize("apart, index", [(0.5e-9, 0), (2e-9, 1)])
+def test_values_within_the_same_value_limit_name_the_first(apart, index):
+    # the first value is farther by apart in ratio: within SAME_VALUE it still names the branch
+    assert study.SAME_VALUE == 1e-9
+    assert study.first_nearest(1.0, [1.05 * (1 + apart), 1.05]) == index
+    assert study.first_nearest(1.0, [1.05, 1.05 * (1 + apart)]) == 0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [0.0, 1.0], [-1.0, 1.0]])
+def test_nearest_of_garbled_values_fails(values):
+    with pytest.raises(ValueError):
+        study.first_nearest(1.0, values)

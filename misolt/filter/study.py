@@ -11,6 +11,7 @@ import math
 import sys
 from dataclasses import dataclass
 
+from misolt import figures
 from misolt.filter import bitas, prototype, recovery, scaling, table3, zmodel
 from misolt.filter.extrema import least
 
@@ -23,9 +24,26 @@ FS_HZ = 1.024e6
 # within 0.3 %, while VOUT's own peak of 0.5 makes V1's 65 % larger.
 SODLP1_PEAK = 1.0
 
+# Branches whose values agree this closely in ratio are one value, and the
+# first of them in the network's order is named. Their last binary places
+# differ from one machine to the next and must not pick the name.
+SAME_VALUE = 1e-9
+
 
 def label_order(labels):
     return sorted(labels, key=lambda label: int(label[1:]))
+
+
+def first_nearest(target, values):
+    """Index of the first of values nearest to target in ratio, within SAME_VALUE of the nearest."""
+    distances = [abs(math.log(value / target)) for value in values]
+    _, nearest = least(distances)
+    return next(k for k, distance in enumerate(distances) if distance <= nearest + SAME_VALUE)
+
+
+def nearest_candidate(target, pool):
+    """The first candidate of pool nearest to target, by first_nearest."""
+    return pool[first_nearest(target, [c.value for c in pool])]
 
 
 def levels_for(proto, t, alpha2):
@@ -63,14 +81,14 @@ def sblp1_rows(proto, fit):
     """Our value beside every SBLP1 label at the recovered t, unit level."""
     rows = []
     mapped = {m.label: m for m in fit.mapped}
-    unmapped = {label: near for label, _, near in fit.unmapped}
+    pool = recovery.candidates(proto, fit.t)
     for label in label_order(table3.SBLP1):
         published = table3.SBLP1[label]
         if label in mapped:
             m = mapped[label]
             rows.append(Row(label, published, " | ".join(m.branches), m.model, "mapped"))
         else:
-            best = unmapped[label][0]
+            best = nearest_candidate(published, pool)
             rows.append(Row(label, published, best.name, best.value, "nearest, not mapped"))
     return rows
 
@@ -80,9 +98,11 @@ def level_rows(proto, fit):
     result = {}
     for reading, (alpha2, levels) in level_readings(proto, fit.t).items():
         mapped, still = recovery.map_labels(table3.SBLP1, proto, fit.t, recovery.TOLERANCE, levels)
+        pool = recovery.candidates(proto, fit.t, levels)
         rows = [Row(m.label, m.value, " | ".join(m.branches), m.model, f"level 1/{alpha2:.5g}") for m in mapped]
-        rows += [Row(label, value, near[0].name, near[0].value, "nearest, not mapped")
-                 for label, value, near in still]
+        for label, value, _ in still:
+            best = nearest_candidate(value, pool)
+            rows.append(Row(label, value, best.name, best.value, "nearest, not mapped"))
         result[reading] = sorted(rows, key=lambda row: int(row.label[1:]))
     return result
 
@@ -108,8 +128,8 @@ def sodlp1_rows(proto, fit, fs):
             result.append(Row(label, published, "", math.nan, "no branch"))
             continue
         names = branches[label]
-        k, _ = least([abs(math.log(values[name] / published)) for name in names])
-        others = "; ".join(f"{name} {values[name]:.4f}" for name in names if name != names[k])
+        k = first_nearest(published, [values[name] for name in names])
+        others = "; ".join(f"{name} {figures.fixed(values[name], 4)}" for name in names if name != names[k])
         how = "one branch" if len(names) == 1 else f"nearest of {len(names)}: {others}"
         result.append(Row(label, published, names[k], values[names[k]], how))
     return result
@@ -142,8 +162,8 @@ def _csv(header, columns, rows):
     return buffer.getvalue()
 
 
-def _number(value, digits=6):
-    return "" if isinstance(value, float) and math.isnan(value) else f"{value:.{digits}g}"
+def _number(value, digits=6, scale=None):
+    return "" if isinstance(value, float) and math.isnan(value) else figures.significant(value, digits, scale)
 
 
 def views(header, proto=prototype.CC052548):
@@ -160,15 +180,15 @@ def views(header, proto=prototype.CC052548):
     for row in sblp1_rows(proto, fit):
         other = level_by_label.get(row.label)
         sblp1.append([row.label, _number(row.published), row.how, row.branch, _number(row.ours),
-                      _number(row.difference, 4), _number(row.difference_pct, 4),
+                      _number(row.difference, 4, row.published), _number(row.difference_pct, 4, 100),
                       other.branch if other else "", _number(other.ours) if other else "",
-                      _number(other.difference_pct, 4) if other else ""])
+                      _number(other.difference_pct, 4, 100) if other else ""])
     sblp1_csv = _csv(header, ["label", "published", "mapping", "branch", "ours", "difference",
                               "difference_pct", "branch_at_level_1_over_alpha2", "ours_at_level",
                               "difference_at_level_pct"], sblp1)
 
     sodlp1 = [[row.label, _number(row.published), row.branch, _number(row.ours),
-               _number(row.difference, 4), _number(row.difference_pct, 4), row.how]
+               _number(row.difference, 4, row.published), _number(row.difference_pct, 4, 100), row.how]
               for row in sodlp1_rows(proto, fit, table3.FS_HZ)]
     sodlp1_csv = _csv(header, ["label", "published", "branch", "ours", "difference", "difference_pct",
                                "note"], sodlp1)
