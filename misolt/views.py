@@ -9,6 +9,7 @@ from pathlib import Path
 
 from misolt import kit as kitmod
 from misolt import sweeps
+from misolt.figures import RATIO_DIGITS, fixed, significant
 from misolt.filter import captable, study
 from misolt.layout import caparray, diffpair, guardring, mirror, tgate
 
@@ -27,33 +28,34 @@ COLUMNS = ["array", "capacitor", "ratio", "top", "bottom", "whole_units", "fract
            "fraction_length_um", "unit_width_um", "unit_length_um", "cols", "rows", "drawn_ratio", "ring_depth_um"]
 
 
-def caparray_rows(kit):
+def caparray_rows(kit, arrays=None):
+    """One row per capacitor of every array (by default the sweep's and the filter's), as planned."""
     rows = []
-    for name, (capacitors, width, length) in sweeps.all_arrays().items():
+    for name, (capacitors, width, length) in (arrays or sweeps.all_arrays()).items():
         pieces = caparray.plan(capacitors, width, length, kit)
         _, _, cols, grid_rows, _, _ = caparray.arrange(capacitors, pieces)
         for c in capacitors:
             whole = [p for p in pieces[c.name] if p.kind == "unit"]
             fraction = [p for p in pieces[c.name] if p.kind == "fraction"]
             rows.append({
-                "array": name, "capacitor": c.name, "ratio": repr(float(c.ratio)), "top": c.top,
+                "array": name, "capacitor": c.name, "ratio": significant(c.ratio, RATIO_DIGITS), "top": c.top,
                 "bottom": c.bottom, "whole_units": len(whole),
-                "fraction_width_um": f"{fraction[0].width:.3f}" if fraction else "",
-                "fraction_length_um": f"{fraction[0].length:.3f}" if fraction else "",
-                "unit_width_um": f"{width:.3f}", "unit_length_um": f"{length:.3f}",
+                "fraction_width_um": fixed(fraction[0].width, 3) if fraction else "",
+                "fraction_length_um": fixed(fraction[0].length, 3) if fraction else "",
+                "unit_width_um": fixed(width, 3), "unit_length_um": fixed(length, 3),
                 "cols": cols, "rows": grid_rows,
-                "drawn_ratio": f"{caparray.drawn_ratio(pieces[c.name], width, length):.6f}",
-                "ring_depth_um": f"{caparray.RING_DEPTH:.3f}",
+                "drawn_ratio": fixed(caparray.drawn_ratio(pieces[c.name], width, length), 6),
+                "ring_depth_um": fixed(caparray.RING_DEPTH, 3),
             })
     return rows
 
 
-def caparray_table(kit=None):
+def caparray_table(kit=None, arrays=None):
     buffer = io.StringIO()
     buffer.write(HEADER)
     writer = csv.DictWriter(buffer, fieldnames=COLUMNS, lineterminator="\n")
     writer.writeheader()
-    writer.writerows(caparray_rows(kit or kitmod.load()))
+    writer.writerows(caparray_rows(kit or kitmod.load(), arrays))
     return buffer.getvalue()
 
 
@@ -66,54 +68,69 @@ def _table(header, columns, rows):
     return buffer.getvalue()
 
 
+def tgate_row(name, parameters, intent):
+    """The table row of one transmission gate from its sweep parameters and intent."""
+    nmos_width, pmos_width, length, fingers = parameters
+    return {
+        "cell": name, "nmos_width_um": fixed(nmos_width, 3), "pmos_width_um": fixed(pmos_width, 3),
+        "length_um": fixed(length, 3), "fingers": fingers,
+        "nmos_finger_width_um": fixed(intent["nmos_finger_width"], 3),
+        "pmos_finger_width_um": fixed(intent["pmos_finger_width"], 3),
+        "width_um": fixed(intent["width_um"], 3), "height_um": fixed(intent["height_um"], 3),
+        "area_um2": fixed(intent["width_um"] * intent["height_um"], 2),
+    }
+
+
 def tgate_rows(device_dir=DEVICE_DIR):
     """One row per swept transmission gate, with the size of the cell as drawn."""
     rows = []
     with tempfile.TemporaryDirectory() as scratch:
-        for name, (nmos_width, pmos_width, length, fingers) in sweeps.TGATES.items():
-            intent = tgate.build(name, nmos_width, pmos_width, length, fingers, out_dir=scratch,
-                                 device_dir=device_dir)
-            rows.append({
-                "cell": name, "nmos_width_um": f"{nmos_width:.3f}", "pmos_width_um": f"{pmos_width:.3f}",
-                "length_um": f"{length:.3f}", "fingers": fingers,
-                "nmos_finger_width_um": f"{intent['nmos_finger_width']:.3f}",
-                "pmos_finger_width_um": f"{intent['pmos_finger_width']:.3f}",
-                "width_um": f"{intent['width_um']:.3f}", "height_um": f"{intent['height_um']:.3f}",
-                "area_um2": f"{intent['width_um'] * intent['height_um']:.2f}",
-            })
+        for name, parameters in sweeps.TGATES.items():
+            intent = tgate.build(name, *parameters, out_dir=scratch, device_dir=device_dir)
+            rows.append(tgate_row(name, parameters, intent))
     return rows
+
+
+def guardring_row(name, parameters, intent):
+    """The table row of one guard ring cell from its sweep parameters and intent."""
+    inner_width, inner_height, kind, _ = parameters
+    return {
+        "cell": name, "kind": kind, "net": intent["net"], "inner_width_um": fixed(inner_width, 3),
+        "inner_height_um": fixed(inner_height, 3), "ring_width_um": fixed(intent["width"], 3),
+        "probe": intent["probe"], "width_um": fixed(intent["width_um"], 3),
+        "height_um": fixed(intent["height_um"], 3),
+        "area_um2": fixed(intent["width_um"] * intent["height_um"], 2),
+    }
 
 
 def guardring_rows(device_dir=DEVICE_DIR):
     """One row per swept guard ring cell, with its probe device and size."""
     rows = []
     with tempfile.TemporaryDirectory() as scratch:
-        for name, (inner_width, inner_height, kind, width) in sweeps.GUARDRINGS.items():
+        for name, parameters in sweeps.GUARDRINGS.items():
+            inner_width, inner_height, kind, width = parameters
             intent = guardring.build(name, inner_width, inner_height, kind, width=width, out_dir=scratch,
                                      probe=True, device_dir=device_dir)
-            rows.append({
-                "cell": name, "kind": kind, "net": intent["net"], "inner_width_um": f"{inner_width:.3f}",
-                "inner_height_um": f"{inner_height:.3f}", "ring_width_um": f"{intent['width']:.3f}",
-                "probe": intent["probe"], "width_um": f"{intent['width_um']:.3f}",
-                "height_um": f"{intent['height_um']:.3f}",
-                "area_um2": f"{intent['width_um'] * intent['height_um']:.2f}",
-            })
+            rows.append(guardring_row(name, parameters, intent))
     return rows
+
+
+def diffpair_cell_rows(name, parameters, intent):
+    """The table rows of one pair's gate fingers from its sweep parameters and intent."""
+    device, finger_width, length, fingers, pattern = parameters
+    return [{
+        "cell": name, "device": device, "finger_width_um": fixed(finger_width, 3), "length_um": fixed(length, 3),
+        "fingers": fingers, "pattern": pattern, "side": side, "x_um": fixed(x, 4), "y_um": fixed(y, 4),
+    } for side, x, y in intent["gates"]]
 
 
 def diffpair_rows(device_dir=DEVICE_DIR):
     """One row per gate finger of each swept pair: its side (A, B or dummy) and centre as drawn."""
     rows = []
     with tempfile.TemporaryDirectory() as scratch:
-        for name, (device, finger_width, length, fingers, pattern) in sweeps.DIFFPAIRS.items():
-            intent = diffpair.build(name, device, finger_width, length, fingers, pattern, out_dir=scratch,
-                                    device_dir=device_dir)
-            for side, x, y in intent["gates"]:
-                rows.append({
-                    "cell": name, "device": device, "finger_width_um": f"{finger_width:.3f}",
-                    "length_um": f"{length:.3f}", "fingers": fingers, "pattern": pattern, "side": side,
-                    "x_um": f"{x:.4f}", "y_um": f"{y:.4f}",
-                })
+        for name, parameters in sweeps.DIFFPAIRS.items():
+            intent = diffpair.build(name, *parameters, out_dir=scratch, device_dir=device_dir)
+            rows += diffpair_cell_rows(name, parameters, intent)
     return rows
 
 

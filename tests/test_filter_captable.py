@@ -108,3 +108,13 @@ def test_bad_target_and_unit():
     for unit in ((0.0, 12.0), (1.0, 12.0), ("12", 12.0)):
         with pytest.raises(TableError, match="at least MIM.a"):
             captable.design(unit_um=unit)
+
+
+def test_ratios_carry_their_digits_from_the_source(table):
+    # the generator and the schematic take the ratio as the views print it
+    from misolt import figures
+    for row in table.rows:
+        assert row.ratio == figures.rounded(row.ratio, figures.RATIO_DIGITS)
+        assert float(figures.significant(row.ratio, figures.RATIO_DIGITS)) == row.ratio
+    for capacitors, _, _ in sweeps.filter_arrays().values():
+        assert all(c.ratio == figures.rounded(c.ratio) for c in capacitors)

@@ -18,6 +18,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from misolt import figures
 from misolt import kit as kitmod
 from misolt.filter import bitas, noise, prototype, recovery, scaling, study, table3, zmodel
 from misolt.layout import caparray
@@ -167,6 +168,10 @@ def design(target_uv=KTC_BUDGET_UV, unit_um=UNIT_UM, fs=FS_HZ, fc=FC_HZ, kit=Non
 
 
 def _row(integrator, branch, name, value, labels, peaks, unit_um, kit):
+    # The generator, the schematic and the views take the ratio to
+    # figures.RATIO_DIGITS, so that the last binary places of the scaling,
+    # which differ between machines, never reach a drawn unit.
+    value = figures.rounded(value)
     top, bottom = nets_of(integrator, branch)
     capacitor = caparray.Capacitor("C", value, top, bottom)
     pieces = caparray.plan_capacitor(capacitor, *unit_um, kit)
@@ -251,10 +256,10 @@ def view(table, header=HEADER):
     writer = csv.writer(buffer, lineterminator="\n")
     writer.writerow(COLUMNS)
     for k, row in enumerate(table.rows):
-        writer.writerow([row.integrator, f"C{k}", row.label, row.branch, row.kind, f"{row.ratio:.6f}",
-                         row.whole_units, f"{row.fraction[0]:.3f}" if row.fraction else "",
-                         f"{row.fraction[1]:.3f}" if row.fraction else "", f"{row.drawn_ratio:.6f}", row.top,
-                         row.bottom, f"{row.peak:.4f}"])
+        fraction = [figures.fixed(side, 3) for side in row.fraction] or ["", ""]
+        writer.writerow([row.integrator, f"C{k}", row.label, row.branch, row.kind,
+                         figures.significant(row.ratio, figures.RATIO_DIGITS), row.whole_units, *fraction,
+                         figures.fixed(row.drawn_ratio, 6), row.top, row.bottom, figures.fixed(row.peak, 4)])
     return buffer.getvalue()
 
 
