@@ -15,6 +15,10 @@ On a fresh machine of the project's kind (Python 3.11, KLayout, Magic, Netgen, n
 
 The project needs `signoff`, the sign-off command on the machine. `make` runs `signoff run` on every configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. The locked limits in `signoff/*.limits.toml` are copies of the specification and are never edited here.
 
+## Views
+
+The tables in `views/` come out the same on every machine, whatever vector code paths numpy takes on its CPU. Every figure is rounded at the 13th significant digit of its scale before it is rounded to the digits that its view carries (`misolt.figures`), and the filter's capacitor ratios are rounded to nine significant digits where the capacitor table makes them, so the generator draws the same units everywhere. `tests/test_views_rebuild.py` rebuilds every view from inputs moved a few units in the last place, up and down, and compares it with the committed text, and its test that draws the primitives again fails unless `make devices` has filled `build/devices`.
+
 ## Layout
 
 | Path | Content |
