@@ -168,9 +168,9 @@ def design(target_uv=KTC_BUDGET_UV, unit_um=UNIT_UM, fs=FS_HZ, fc=FC_HZ, kit=Non
 
 
 def _row(integrator, branch, name, value, labels, peaks, unit_um, kit):
-    # The generator, the schematic and the views take the ratio to
-    # figures.RATIO_DIGITS, so that the last binary places of the scaling,
-    # which differ between machines, never reach a drawn unit.
+    # Round the ratio to figures.RATIO_DIGITS here, where the generator, the
+    # schematic and the views take it from. The scaling's last binary places
+    # differ between machines and must not reach a drawn unit.
     value = figures.rounded(value)
     top, bottom = nets_of(integrator, branch)
     capacitor = caparray.Capacitor("C", value, top, bottom)
