@@ -130,11 +130,6 @@ def test_array_table_from_nudged_ratios(monkeypatch, filter_ratios, nudge):
     assert not moved_lines(views.caparray_table(), "caparray_table.csv")
 
 
-@pytest.mark.xfail(strict=True, reason="choose_grid in misolt.layout.caparray picks the grid by float comparisons "
-                                        "that tie exactly for these units: a square unit's grid against its "
-                                        "transpose, and caps_i4's 8 x 8 grid of 24 x 12 um cells at its aspect "
-                                        "limit of 2. A last-place move of a unit side turns caparray_ref, "
-                                        "caparray_large, caparray_small or caps_i4.")
 def test_array_table_from_nudged_unit_sizes(monkeypatch, filter_inputs, nudge):
     nudged_arrays = {name: (capacitors, nudge(width), nudge(length))
                      for name, (capacitors, width, length) in sweeps.CAPARRAYS.items()}

@@ -16,6 +16,10 @@ OFFSET_TOLERANCE = 1e-9
 GRID_TRIES = 20
 
 
+# decimals of the grid skew that the choice compares
+SKEW_DECIMALS = 9
+
+
 def grid_for(pieces_by_cap):
     """Cell size (the largest plate) and active grid of an array's pieces."""
     pieces = [p for v in pieces_by_cap.values() for p in v]
@@ -26,14 +30,20 @@ def grid_for(pieces_by_cap):
 
 
 def choose_grid(count, cell_width, cell_length):
-    """Columns and rows near square in size, with the fewest empty cells."""
+    """Columns and rows near square in size, with the fewest empty cells.
+
+    The skew is compared at nine decimals, so that a grid and its transpose
+    of a square cell, or a grid at the aspect limit of 2, tie exactly
+    whatever the last bits of the unit's sides. A tie goes to fewer rows.
+    """
     best = None
+    limit = round(math.log(2.0), SKEW_DECIMALS)
     for rows in range(1, count + 1):
         cols = math.ceil(count / rows)
         slack = cols * rows - count
         aspect = (cols * cell_width) / (rows * cell_length)
-        skew = abs(math.log(aspect))
-        in_range = skew <= math.log(2.0)
+        skew = round(abs(math.log(aspect)), SKEW_DECIMALS)
+        in_range = skew <= limit
         key = (0 if in_range else 1, slack if in_range else skew, skew)
         if best is None or key < best[0]:
             best = (key, cols, rows)
