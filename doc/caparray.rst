@@ -1014,6 +1014,24 @@ the same to four digits as at commit c67cc91 (section Extracted ratios),
 because the extraction gives no coupling between the dummies and any net but
 VSS (section Dummy depth).
 
+The grid choice compares each candidate grid's skew (the log of its aspect)
+at nine decimals, and a tie goes to the grid of fewer rows. It used to
+compare the raw floating-point skews, so that a grid and its transpose of a
+square unit, or caps_i4's 8 × 8 grid at the aspect limit of 2, were decided by
+the last bits of the unit's sides. The test that rebuilds the views from
+inputs moved by a few units in the last place (``tests/test_views_rebuild.py``)
+turned caparray_ref, caparray_large, caparray_small and caps_i4 that way.
+The old ties had gone to fewer rows for caparray_ref and to more rows for
+caparray_large and caparray_small, so no one rule keeps all three. We keep
+the reference array and transpose the other two. caparray_large becomes
+17 × 12 (55,061 µm², was 52,327) and caparray_small 5 × 4 (4,730 µm², was
+4,092), because the extra columns bring extra channels. Their ratio errors
+read 0.0271, 0.0242 and 0.0303 % (caparray_large) and 0.2633, 0.2409 and
+0.2909 % (caparray_small) at tt, ss and ff, against 0.5 %. Every other cell
+kept its polygons, labels and netlist. These figures are from ``make`` at
+commit 0146a10, whose ``signoff run signoff/primitives.toml`` ended SIGNOFF
+PASS with 12 of 12 faults caught.
+
 .. list-table:: Wiring of caps_v1 between its top nets and its bottom nets (extracted, commit 6a2bf6d)
    :header-rows: 1
 
