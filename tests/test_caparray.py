@@ -17,16 +17,6 @@ RATIO_TOLERANCE = 3e-4
 REFERENCE = [C("CU", 1, "TOP", "BU"), C("C1", 2.1299, "TOP", "B1"), C("C9", 8.869, "TOP", "B9")]
 
 
-@pytest.fixture(scope="session")
-def device_dir(tmp_path_factory):
-    return tmp_path_factory.mktemp("devices")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kitmod.load()
-
-
 def hand_width(remainder):
     # C(12, 12) = 1.5 * 144 + 0.04 * 48 = 217.92 fF, and
     # 1.5 * 12 * w + 0.04 * 2 * (w + 12) = r * 217.92 gives w = (217.92 * r - 0.96) / 18.08

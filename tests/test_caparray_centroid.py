@@ -6,7 +6,6 @@ from pathlib import Path
 
 import pytest
 
-from misolt import kit as kitmod
 from misolt.check import caparray as check
 from misolt.layout import caparray
 from misolt.layout.caparray import CapArrayError, Piece
@@ -15,16 +14,6 @@ from misolt.layout.caparray import Capacitor as C
 ROOT = Path(__file__).resolve().parent.parent
 CASES = {entry["name"]: entry for entry in
          tomllib.loads((ROOT / "tests" / "cases" / "centroid_arrays.toml").read_text())["array"]}
-
-
-@pytest.fixture(scope="session")
-def device_dir(tmp_path_factory):
-    return tmp_path_factory.mktemp("devices")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kitmod.load()
 
 
 def table_array(name, capacitors, unit_width, unit_length, intent, kit):

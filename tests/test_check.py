@@ -40,11 +40,6 @@ print(misolt.__file__)
 """
 
 
-@pytest.fixture(scope="session")
-def device_dir(tmp_path_factory):
-    return tmp_path_factory.mktemp("devices")
-
-
 @pytest.fixture(scope="module")
 def reference(tmp_path_factory, device_dir):
     folder = tmp_path_factory.mktemp("reference")

@@ -12,11 +12,6 @@ from misolt.layout import diffpair
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return kitmod.load()
-
-
-@pytest.fixture(scope="module")
 def device_dir(tmp_path_factory):
     return tmp_path_factory.mktemp("diffpair_devices")
 

@@ -10,16 +10,6 @@ from misolt import kit as kitmod
 from misolt.layout import guardring
 
 
-@pytest.fixture(scope="session")
-def device_dir(tmp_path_factory):
-    return tmp_path_factory.mktemp("devices")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kitmod.load()
-
-
 def region(path, cell_name, layer):
     layout = kdb.Layout()
     layout.read(str(path))

@@ -3,15 +3,9 @@
 import gdstk
 import pytest
 
-from misolt import kit as kitmod
 from misolt import sweeps
 from misolt.check import mim
 from misolt.layout import caparray
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kitmod.load()
 
 
 def write_gds(path, boxes, kit, cell="top"):

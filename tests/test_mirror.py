@@ -22,11 +22,6 @@ GOOD = dict(zip(("device", "width", "length", "fingers", "cascode_width", "casco
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return kitmod.load()
-
-
-@pytest.fixture(scope="module")
 def device_dir(tmp_path_factory, kit):
     folder = tmp_path_factory.mktemp("mirror_devices")
     wanted = [d for parameters in CASES.values() for d in mirror.needed_devices(*parameters)]

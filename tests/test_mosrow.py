@@ -5,13 +5,7 @@ import re
 import gdstk
 import pytest
 
-from misolt import kit as kitmod
 from misolt.layout import mosrow
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kitmod.load()
 
 
 @pytest.fixture(scope="module")

@@ -10,16 +10,6 @@ from misolt import kit as kitmod
 from misolt.layout import tgate
 
 
-@pytest.fixture(scope="session")
-def device_dir(tmp_path_factory):
-    return tmp_path_factory.mktemp("devices")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kitmod.load()
-
-
 @pytest.fixture(scope="module")
 def reference(tmp_path_factory):
     out = tmp_path_factory.mktemp("tgate")

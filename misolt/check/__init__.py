@@ -1,6 +1,25 @@
 """Misolt's own layout checks on built GDS files."""
 
 import argparse
+from pathlib import Path
+
+import klayout.db as kdb
+
+
+def read_layout(gds, error):
+    """(layout, top cell) of a GDS file that holds exactly one top cell; raises error otherwise."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise error(f"{gds} is missing")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as reason:
+        raise error(f"{gds} can't be read: {reason}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise error(f"{gds} has {len(tops)} top cells, expected one")
+    return layout, tops[0]
 
 
 def table_check_main(argv, description, default_table, run, errors, what, plural):

@@ -17,6 +17,7 @@ import klayout.db as kdb
 
 from misolt import kit as kitmod
 from misolt import sweeps
+from misolt.check import read_layout
 
 VSS = "VSS"
 SIZE_TOLERANCE = 0.003  # um, below the 5 nm grid
@@ -188,14 +189,9 @@ class Traced:
     """The MIM units of one GDS with their top and bottom nets."""
 
     def __init__(self, gds, kit):
-        layout = kdb.Layout()
-        layout.read(str(gds))
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise CheckError(f"{gds} has {len(tops)} top cells, expected one")
+        layout, self.top = read_layout(gds, CheckError)
         self.layout = layout
-        self.top = tops[0]
-        self.top_name = tops[0].name
+        self.top_name = self.top.name
         self.dbu = layout.dbu
         l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, self.top, []))
         self.l2n = l2n

@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from misolt import kit as kitmod
-from misolt.check import table_check_main
+from misolt.check import read_layout, table_check_main
 
 GRID = 0.005
 PLACE_TOLERANCE = 0.003  # um, below the grid
@@ -62,19 +62,9 @@ class Traced:
     """Gate fingers of one GDS with their sides, and the tap rings."""
 
     def __init__(self, gds, kit):
-        gds = Path(gds)
-        if not gds.is_file():
-            raise CheckError(f"{gds} is missing")
-        layout = kdb.Layout()
-        try:
-            layout.read(str(gds))
-        except RuntimeError as error:
-            raise CheckError(f"{gds} can't be read: {error}") from None
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise CheckError(f"{gds} has {len(tops)} top cells, expected one")
+        layout, top = read_layout(gds, CheckError)
         self.dbu = layout.dbu
-        l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, tops[0], []))
+        l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
         self.l2n = l2n
 
         def drawn(name):

@@ -17,6 +17,7 @@ import klayout.db as kdb
 
 from misolt import kit as kitmod
 from misolt import sweeps
+from misolt.check import read_layout
 from misolt.filter.captable import MIM_LIMIT_UM2
 
 # The sweep's own arrays stay below this, so that the filter's first table
@@ -49,22 +50,12 @@ def configured_cells(config_path):
 
 def mim_area_um2(gds_path, kit):
     """Merged MIM area of a GDS file's top cell and everything below it, in um2."""
-    path = Path(gds_path)
-    if not path.is_file():
-        raise MimError(f"{path} is missing")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MimError(f"{path}: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise MimError(f"{path} has {len(tops)} top cells, not one")
+    layout, top = read_layout(gds_path, MimError)
     layer, datatype = kit.layer("MIM")
     index = layout.find_layer(layer, datatype)
     if index is None:
         return 0.0
-    region = kdb.Region(tops[0].begin_shapes_rec(index)).merged()
+    region = kdb.Region(top.begin_shapes_rec(index)).merged()
     return region.area() * layout.dbu ** 2
 
 

@@ -17,7 +17,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from misolt import kit as kitmod
-from misolt.check import table_check_main
+from misolt.check import read_layout, table_check_main
 
 GRID = 0.005
 # a finger of the table and one found in the GDS are the same below this distance, in um
@@ -88,13 +88,9 @@ class Traced:
     """The gate fingers of one GDS with the nets of their gates and source/drain sides."""
 
     def __init__(self, gds, kit):
-        layout = kdb.Layout()
-        layout.read(str(gds))
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise CheckError(f"{gds} has {len(tops)} top cells, expected one")
+        layout, top = read_layout(gds, CheckError)
         self.dbu = layout.dbu
-        l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, tops[0], []))
+        l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
         self.l2n = l2n
 
         def drawn(name):
