@@ -585,3 +585,135 @@ and what covers it:
        for the floorplan, and the area row is the block's bounding box
      - not built yet, ``unbuilt:review3:9_array_aspect``, and the area row
        itself under ``unbuilt:bitas_lowpass:spec:area``
+
+Review of the OTA proposal
+--------------------------
+
+The first proposal for ``ota_folded`` was a single-stage NMOS-input folded
+cascode with a flicker-sized input pair, a cascode branch at half the side
+current and a shared bias cell fed by IBIAS. It was given with the
+requirements to a reviewer who had no part in it. The reviewer built it as a
+schematic sketch on the kit's models at its stated sizes (widths from a
+current-density sweep at ss and 85 °C, one quarter-width diode per cascode
+gate, which was the reviewer's reading of the proposal's bias) and worked the
+cases through it with ngspice and with the project's lag model of the coupled
+settling, each virtual ground carrying the input capacitance that the sketch
+showed. Each finding, the fix adopted and what covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 33 24
+
+   * - \#
+     - Finding
+     - Severity
+     - Fix
+     - Test or run, state
+   * - O1.1
+     - The quarter-width cascode bias puts the folding sources and the NMOS
+       mirror below saturation (M3 at 0.221 V against its 0.264 V at ss,
+       85 °C, 3.0 V), and the DC gain misses 71 dB at every corner (69.5 dB at
+       ss hot, 63.0 dB at ss cold, 63.4 dB at ff cold)
+     - serious
+     - The bias is sized for each stack's own saturation voltage plus a
+       margin and the cascodes' body effect, not by the quarter-width rule
+       (1/9-width diodes gave 89.4 and 86.0 dB in the sketch)
+     - not built yet, ``unbuilt:review_ota:1_bias``: the gain bench at every
+       corner, printing each device's Vds over its saturation voltage
+   * - O1.2
+     - VCM ± 0.9 V with the gain within 6 dB of its peak does not fit a
+       cascode stack at 3.0 V. None of 36 bias settings passed at ss, 85 °C.
+       With every stacked device at 0.15 V of overdrive the gain held 73 dB
+       over the range but sat 8.3 dB under its peak, and X of V3 rose to 2.12
+     - serious
+     - A second stage. The folded cascode drives only the second stage's
+       gate, so its loads can stay quiet, and a class-A common-source output
+       stage swings within about 0.25 V of the rails (the OTA's design, second
+       revision)
+     - not built yet, ``unbuilt:review_ota:2_swing``: the swing bench with X
+       printed from the same sizing
+   * - O1.3
+     - X exceeds 1.4 on V3 and V5′ (1.73 and 1.72 with the proposal's bias,
+       1.58 and 1.57 with every device saturated), because their pairs at
+       L = 2 µm run at only 15 /V
+     - serious
+     - The pair at L = 1 µm with the same area (21.5 /V, X of 1.31 and 1.29 in
+       the sketch), and quiet loads in the first stage of two
+     - not built yet, ``unbuilt:review_ota:3_white_x``: X from ``.noise`` of
+       each of the five sizes at ss and 85 °C, as a row
+   * - O1.4
+     - The flicker share is twice its budget because the loads' flicker was
+       left out: 40.0 µV at ss and 85 °C through the z-model from 1 Hz to
+       20 kHz, against 20 µV, where the pairs alone give 18.6 µV
+     - serious
+     - Loads at L = 4 to 5 µm and at low gm/Id, which lowers their share at
+       the input by the square of their gm over the pair's, and pairs of
+       larger area as the allocation through the z-model asks
+     - not built yet, ``unbuilt:review_ota:4_flicker``: each OTA's ``.noise``
+       spectrum through the z-model at every corner
+   * - O1.5
+     - Settling fails at the proposal's bias (the triode source takes a quarter
+       of the pair's signal current, a residual of 6.9e-3), and with the table
+       raised 1.2 times V3 and V5′ are short of gm even at full
+       transconductance (slowest mode 82.1 ns against 73.6 ns)
+     - serious
+     - The gm targets sized at ss with cap_wcs and the measured gate
+       capacitance at each virtual ground: 0.618, 0.236, 1.286, 0.208 and
+       0.926 mS for V1′, I2, V3, I4 and V5′
+     - not built yet, ``unbuilt:review:8_coupled_settling`` (the
+       coupled-settling run with the OTAs' measured transconductance and input
+       capacitance)
+   * - O1.6
+     - The OTA targets take the typical capacitance at ss, where the corner
+       is cap_wcs, so they come out 10 % low (V1′ 0.461 against 0.419 mS)
+     - moderate
+     - The targets take each corner's capacitor factor
+     - not built yet, ``unbuilt:review_ota:6_targets_wcs``: a test that the
+       ss targets use cap_wcs
+   * - O1.7
+     - The OTA white share misses 45 µV at X = 1.4 with the table raised 1.2
+       times: 47.0 µV through the coupled network's modes at the worst
+       crossing. At X = 1 and the present table the coupled network gives
+       47.6 µV against 40.4 µV from one time constant per OTA
+     - serious
+     - X at or below about 1.25 with the quiet loads, and the capacitor table
+       raised as far as the total needs (up to 1.37 times, the MIM ceiling of
+       R3.7)
+     - not built yet, ``unbuilt:review3:1_ota_white_noise``
+   * - O1.8
+     - Chopping the input pair at fs/2 adds the input switches' R_on·gm to X:
+       two switches of the reference transmission gate's size add 0.63, 1.39
+       and 1.00 to X on V1′, V3 and V5′. Keeping that at 0.1 needs about 81 Ω
+       on V3, about 14 times the reference gate, and V5′ could toggle only in
+       φ2
+     - moderate
+     - Chopping is not adopted. Its switches' charge injection at the virtual
+       ground was not simulated, and it needs an fs/2 divider
+     - none needed while chopping is not used
+   * - O1.9
+     - Correlated double sampling samples the OTA's white noise twice (66.5 µV
+       against 45 µV) and needs the OTA at unity gain in the other phase,
+       which conflicts with VOUT held through φ1
+     - serious if adopted
+     - Dropped
+     - none needed
+
+What held in this round: the bias follows IBIAS linearly with no second
+state, and IBIAS arriving 20 µs late settles in 0.74 µs, inside the 8 reset
+periods. The phase margin at the lightest loads was at least 70.8° (V1′, ff,
+−40 °C). The largest in-band step per phase was 65 to 92 mV, and every
+residual at 407 ns stayed under 2e-5 with the folding nodes of I2 and I4
+collapsing to 0.63 V. Five OTAs, bias and IBIAS took 0.60 to 0.62 mA. The φ1
+window at 55 % duty is 407 ns as well. The gate capacitance measured at the
+virtual grounds was 2.26, 1.29, 1.98, 1.04 and 1.39 pF (V1′, I2, V3, I4, V5′),
+about 0.4 of Cox·WL in weak inversion, and it lowers the sampled white share
+(β/C_eff falls) while it raises the gm needed. The coupled virtual-ground
+variances of the reviewer's matrix method agreed with ngspice ``.noise`` of
+the VCCS network within 0.01 µV. Not checked in this round: layout and
+extracted parasitics, mismatch, the sf and fs corners, THD, a transient of the
+whole filter, chopper charge injection, PSRR and bias-line noise.
+
+The second revision of the proposal answers these findings with a two-stage
+OTA: the folded cascode above with quiet loads and the pair at L = 1 µm, a
+class-A common-source output stage, Miller compensation by a MOS capacitor,
+and the bias sized for each stack's own saturation voltage.
