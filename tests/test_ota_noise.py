@@ -15,7 +15,7 @@ from misolt.filter.zmodel import Branch, Network
 FS = on.FS_HZ
 # the OTA targets' gm (I2 and I4 holding in phase 2) to three digits
 GMS = {"V1'": 0.419e-3, "I2": 0.149e-3, "V3": 0.927e-3, "I4": 0.133e-3, "V5'": 0.693e-3}
-ONE_PHASE = {"phase": {"phases": {"phase 2": ("A",)}, "holding": {}}}["phase"]
+ONE_PHASE = {"phases": {"phase 2": ("A",)}, "holding": {}}
 
 
 @pytest.fixture(scope="module")
@@ -414,3 +414,36 @@ def test_corners_are_the_captable_corners():
     corners = on.corners_of(kitmod.load())
     assert [c[0] for c in corners] == [captable.WORST[0]] + [c[0] for c in captable.CORNERS]
     assert corners[0][1:] == (85.0, pytest.approx(0.9, rel=1e-12))
+
+
+def test_bad_flicker_runs(worst):
+    k = {n: 1e-12 for n in GMS}
+    with pytest.raises(OtaNoiseError, match="flicker K of V3"):
+        on.flicker_time(worst, dict(k, V3=-1e-12), 1 << 12, [1])
+    with pytest.raises(OtaNoiseError, match="every flicker K is zero"):
+        on.flicker_time(worst, {n: 0.0 for n in GMS}, 1 << 12, [1])
+    with pytest.raises(OtaNoiseError, match="no seed"):
+        on.flicker_time(worst, k, 1 << 12, [])
+    with pytest.raises(OtaNoiseError, match="too coarse"):
+        on.flicker_time(worst, k, 1 << 12, [1])
+    with pytest.raises(OtaNoiseError, match="runs"):
+        on.flicker_check(worst, k, 1 << 20, 1)
+
+
+@pytest.mark.parametrize("mean, spread, passed", [
+    (1.0 + 2 * 0.02 * 0.999, 0.02, True),
+    (1.0 + 2 * 0.02 * 1.001, 0.02, False),
+    (1.0 - 2 * 0.02 * 1.001, 0.02, False),
+    (1.0, 0.03 * 0.999, True),
+    (1.0, 0.03 * 1.001, False),
+    (math.nan, 0.02, False),
+])
+def test_the_time_check_just_inside_and_outside_its_bounds(mean, spread, passed):
+    check = on.TimeCheck(mean, spread, 1.0, 1.0, 32, 1 << 20)
+    assert check.passed() is passed
+
+
+def test_without_ngspice_the_second_method_fails(gated, tmp_path, monkeypatch):
+    monkeypatch.setattr(on.shutil, "which", lambda name: None)
+    with pytest.raises(OtaNoiseError, match="not on PATH"):
+        on.spice_comparison(gated, tmp_path)

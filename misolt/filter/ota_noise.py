@@ -278,6 +278,9 @@ class Analysis:
         self.low = low
         self.phases = dict(phases or ota.PHASES)
         holding = dict(ota.HOLDING if holding is None else holding)
+        for phase in self.phases:
+            if phase not in PHASE_DELAY:
+                raise OtaNoiseError(f"{phase!r} is not one of the phases {tuple(PHASE_DELAY)}")
         names = tuple(network.integrators)
         self.gms = _per_ota("gm", gms, names)
         for name, gm in self.gms.items():
@@ -321,15 +324,13 @@ class Analysis:
         index = [lp.circuit.index(self.samples[k].node) for k in rows]
         return lp.covariance(name)[np.ix_(index, index)]
 
-    def power_of_covariances(self, covariances, freqs=None, responses=None):
+    def power_of_covariances(self, covariances):
         """Input-referred in-band power (V^2) of samples white from period to period, {phase: covariance}."""
-        freqs = self.white_freqs if freqs is None else freqs
-        responses = self.white_responses if responses is None else responses
-        density = np.zeros(len(freqs))
+        density = np.zeros(len(self.white_freqs))
         for phase, covariance in covariances.items():
-            g = responses[self._rows(phase)]
+            g = self.white_responses[self._rows(phase)]
             density += np.einsum("mf,mn,nf->f", g, covariance, g.conj()).real * 2 / self.fs
-        return noise.simpson(density, freqs) / self.gain ** 2
+        return noise.simpson(density, self.white_freqs) / self.gain ** 2
 
     def white_unit(self, name):
         """Input-referred in-band power per V^2/Hz of one OTA's white input noise."""
@@ -798,15 +799,17 @@ def flicker_time(analysis, k_values, periods, seeds):
     mean square is the in-band power because nothing outside the band drives it.
     """
     k_values = _per_ota("flicker K", k_values, analysis.names)
+    for name, value in k_values.items():
+        _at_least_zero(f"flicker K of {name}", value)
+    if not any(k_values.values()):
+        raise OtaNoiseError("every flicker K is zero")
     if not seeds:
         raise OtaNoiseError("no seed, so no run")
     model = analysis.model
     nodes = model.nodes
     out = nodes.index(analysis.network.output)
-    freqs, band_powers = {}, {}
-    for name in analysis.names:
-        freqs, band_powers[name] = flicker_band_powers(periods, k_values[name], analysis.low, analysis.edge,
-                                                       analysis.fs)
+    centres, unit_bands = flicker_band_powers(periods, 1.0, analysis.low, analysis.edge, analysis.fs)
+    band_powers = {name: k_values[name] * unit_bands for name in analysis.names}
 
     # the injections of each OTA's phase-1 and phase-2 samples
     drives = {}
@@ -823,12 +826,11 @@ def flicker_time(analysis, k_values, periods, seeds):
         drives[name] = vectors
 
     # expectation from the analysis' transfer at the bins' centres
-    used = flicker_band_powers(periods, 1.0, analysis.low, analysis.edge, analysis.fs)[1] > 0
-    centres = freqs[used]
-    responses = sample_responses(model, analysis.samples, centres)
+    used = unit_bands > 0
+    responses = sample_responses(model, analysis.samples, centres[used])
     expected = 0.0
     for name in analysis.names:
-        h2 = np.abs(analysis.flicker_response(name, centres, responses)) ** 2
+        h2 = np.abs(analysis.flicker_response(name, centres[used], responses)) ** 2
         expected += float(np.sum(h2 * band_powers[name][used]))
     expected /= analysis.gain ** 2
 
