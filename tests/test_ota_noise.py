@@ -19,8 +19,12 @@ ONE_PHASE = {"phases": {"phase 2": ("A",)}, "holding": {}}
 
 
 @pytest.fixture(scope="module")
-def drawn():
-    table = captable.design()
+def table():
+    return captable.design()
+
+
+@pytest.fixture(scope="module")
+def drawn(table):
     return captable.drawn_network(table), table.unit_farad
 
 
@@ -447,3 +451,23 @@ def test_without_ngspice_the_second_method_fails(gated, tmp_path, monkeypatch):
     monkeypatch.setattr(on.shutil, "which", lambda name: None)
     with pytest.raises(OtaNoiseError, match="not on PATH"):
         on.spice_comparison(gated, tmp_path)
+
+
+# gm with the gate capacitance
+
+def test_retargeted_gm(table):
+    settling = on.settling_of(table, residual=3.979e-3)
+    present, _ = on.present_gms(settling)
+    assert on.retargeted_gms(settling, 0.0) == pytest.approx(present, rel=1e-9)
+    gated = on.retargeted_gms(settling, 2e-12)
+    tau = ota.time_constant_for(3.979e-3)
+    slowest = []
+    for phase, group in ota.PHASES.items():
+        circuit = on.with_gates(ota.phase_circuit(settling.ladder, settling.levels, group,
+                                                  ota.HOLDING.get(phase, ())), {n: 2e-12 for n in GMS})
+        slowest.append(ota.slowest(ota.time_constants(circuit, {n: gated[n] for n in circuit.otas})))
+    # phase 2 sets every gm, so its slowest mode is the target and phase 1 is faster
+    assert slowest[0] == pytest.approx(tau, rel=1e-9)
+    assert slowest[1] < tau
+    for name in GMS:
+        assert gated[name] > present[name]

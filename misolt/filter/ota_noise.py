@@ -598,6 +598,7 @@ def worst_input_noise(network, corners, unit_farad, spectra, gms, gate_caps, **o
 # second method: ngspice .noise of each phase's linear network
 
 NGSPICE_GUARD_S = 120
+SPICE_LIMIT = 1e-3
 SPICE_SWEEP = (1.0, 1e12, 50)
 SPICE_SOURCE_OHM = 1e3
 SPICE_OFF_OHM = 1e-9
@@ -904,15 +905,40 @@ def flicker_check(analysis, k_values, periods, runs, seed=SEED):
 
 # report
 
-def present_gms(table):
-    """The OTA targets' gm (I2 and I4 holding in phase 2) for the table's drawn capacitance."""
+@dataclass(frozen=True)
+class Settling:
+    """The OTA targets' setting: the scaled ladder, its levels from the table's drawn capacitance, the residual."""
+    ladder: zmodel.Network
+    levels: dict
+    residual: float
+
+
+def settling_of(table, residual=None):
+    """Settling of a capacitor table; the residual is the settling share's unless given."""
     from misolt.filter import captable
     ladder = ota.scaled_ladder()
     totals = {name: pf * 1e-12 for name, pf in captable.capacitance_pf(table).items()}
     levels = ota.levels_for_totals(ladder, totals)
-    residual = ota.residual_for_share(ladder, FS_HZ)
-    targets, _ = ota.settling_targets(ladder, levels, residual, holding=ota.HOLDING)
+    return Settling(ladder, levels, ota.residual_for_share(ladder, FS_HZ) if residual is None else residual)
+
+
+def present_gms(settling):
+    """({OTA: gm}, {OTA: its own time constant}) of the OTA targets, I2 and I4 holding in phase 2."""
+    targets, _ = ota.settling_targets(settling.ladder, settling.levels, settling.residual, holding=ota.HOLDING)
     return {t.name: t.gm for t in targets}, {t.name: t.isolated_tau for t in targets}
+
+
+def retargeted_gms(settling, gate_caps):
+    """The OTA targets' gm with gate capacitance at the virtual grounds: each phase's gm in proportion to
+    C_eff / beta with the slowest mode at the residual's time constant, and the greater of two phases."""
+    tau = ota.time_constant_for(settling.residual)
+    gate_caps = _per_ota("gate capacitance", gate_caps, tuple(settling.ladder.integrators))
+    asked = {}
+    for phase, group in ota.PHASES.items():
+        circuit = ota.phase_circuit(settling.ladder, settling.levels, group, ota.HOLDING.get(phase, ()))
+        for name, gm in ota.gms_for(with_gates(circuit, gate_caps), tau).items():
+            asked.setdefault(name, []).append(gm)
+    return {name: greatest(asked[name])[1] for name in settling.ladder.integrators}
 
 
 def corners_of(kit):
@@ -934,7 +960,29 @@ def _commit():
     return found.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
 
 
+def _white_rows(say, analyses, corners, ktc, x_values, gate_pf):
+    """Print the white-noise rows; return the (gate, corner) pairs whose samples are not white."""
+    failed = []
+    say(f"  {'X':>4} {'gate':>5}  {'corner':15s} " + " ".join(f"{n:>6s}" for n in analyses[(gate_pf[0],
+        corners[0][0])].names) + f" {'white':>7} {'kT/C':>7} {'total':>7}  white samples")
+    for x in x_values:
+        for pf in gate_pf:
+            for name, _, _ in corners:
+                a = analyses[(pf, name)]
+                memory, _ = a.whiteness()
+                white = memory < MEMORY_LIMIT
+                if not white and (pf, name) not in failed:
+                    failed.append((pf, name))
+                powers = a.white_powers_for_x(x)
+                total = total_uv(sum(powers.values()), (ktc[name] * 1e-6) ** 2, (FLICKER_SHARE_UV * 1e-6) ** 2)
+                say(f"  {x:4.2f} {pf:4g}p  {name:15s} " + " ".join(f"{uv(p):6.2f}" for p in powers.values())
+                    + f" {uv(sum(powers.values())):7.2f} {ktc[name]:7.2f} {total:7.2f}  "
+                    + ("yes" if white else f"NO, memory {memory:.4f}"))
+    return failed
+
+
 def report(out=sys.stdout, x_values=X_VALUES, gate_pf=GATE_PF, spice=None):
+    """Print the report; True where the samples are white at every corner and ngspice agrees."""
     from misolt import kit as kitmod
     from misolt.filter import captable
 
@@ -944,56 +992,61 @@ def report(out=sys.stdout, x_values=X_VALUES, gate_pf=GATE_PF, spice=None):
     kit = kitmod.load()
     table = captable.design(kit=kit)
     network = captable.drawn_network(table)
-    gms, alone = present_gms(table)
+    settling = settling_of(table)
+    gms, alone = present_gms(settling)
     corners = corners_of(kit)
     ktc = {name: total for name, (total, _) in captable.noise_report(table, kit).items()}
     worst = corners[0]
 
     say(f"OTA noise of bitas_lowpass through the phase networks and the z-model (commit {_commit()})")
     say(f"drawn capacitor table, unit {table.unit_farad * 1e15:.2f} fF, output load "
-        f"{ota.OUTPUT_LOAD_F * 1e12:g} pF; gm of the OTA targets: "
+        f"{ota.OUTPUT_LOAD_F * 1e12:g} pF; gm of the OTA targets (settling residual {settling.residual:.3e}): "
         + ", ".join(f"{k} {v * 1e3:.3f} mS" for k, v in gms.items()))
     say("corners: " + ", ".join(f"{n} ({t:g} C, capacitors x{f:g})" for n, t, f in corners))
+    say(f"the samples count as white where every phase's slowest mode decays below {MEMORY_LIMIT:g} over "
+        f"{PHASE_S * 1e9:.0f} ns")
     say()
 
-    analyses = {}
-    for pf in gate_pf:
-        for name, temp, factor in corners:
-            conditions = noise.Conditions(table.unit_farad, temp, factor)
-            analyses[(pf, name)] = Analysis(network, conditions, gms, pf * 1e-12)
+    def analyses_for(chosen):
+        return {(pf, name): Analysis(network, noise.Conditions(table.unit_farad, temp, factor), chosen[pf],
+                                     pf * 1e-12)
+                for pf in gate_pf for name, temp, factor in corners}
 
-    say(f"Modes with these gm at {worst[0]}; over a {PHASE_S * 1e9:.0f} ns phase at the corner where it is "
-        f"greatest, the slowest mode's decay (below {MEMORY_LIMIT:g}, so the samples are white) and the "
-        "sampled variances' change from stationary")
+    analyses = analyses_for({pf: gms for pf in gate_pf})
+    say(f"Modes with these gm at {worst[0]}, and at the corner of the slowest mode its decay over the phase "
+        "and the sampled variances' change from stationary")
     for pf in gate_pf:
-        a = analyses[(pf, worst[0])]
-        figures = {name: analyses[(pf, name)].check_whiteness() for name, _, _ in corners}
-        at = greatest([memory for memory, _ in figures.values()])[0]
-        corner = list(figures)[at]
+        figures = {name: analyses[(pf, name)].whiteness() for name, _, _ in corners}
+        corner = list(figures)[greatest([memory for memory, _ in figures.values()])[0]]
         memory, change = figures[corner]
         modes = "; ".join(f"{phase} " + ", ".join(f"{t * 1e9:.1f}" for t in lp.taus) + " ns"
-                          for phase, lp in a.loops.items())
-        say(f"  gate {pf:g} pF: {modes}; at {corner} memory {memory:.1e}, variance change {change:.1e}")
+                          for phase, lp in analyses[(pf, worst[0])].loops.items())
+        say(f"  gate {pf:g} pF: {modes}; at {corner} decay {memory:.1e}, variance change {change:.1e}")
     say()
 
-    say(f"White noise, input-referred uV rms, 0 to {EDGE_HZ / 1e3:g} kHz (share {WHITE_SHARE_UV:g} uV); "
-        f"total with kT/C and the flicker share of {FLICKER_SHARE_UV:g} uV (budget {TOTAL_SHARE_UV:g} uV)")
-    say(f"  {'X':>4} {'gate':>5}  {'corner':15s} " + " ".join(f"{n:>6s}" for n in network.integrators)
-        + f" {'white':>7} {'kT/C':>7} {'total':>7}")
-    for x in x_values:
-        for pf in gate_pf:
-            for name, _, _ in corners:
-                powers = analyses[(pf, name)].white_powers_for_x(x)
-                white = sum(powers.values())
-                total = total_uv(white, (ktc[name] * 1e-6) ** 2, (FLICKER_SHARE_UV * 1e-6) ** 2)
-                say(f"  {x:4.2f} {pf:4g}p  {name:15s} " + " ".join(f"{uv(p):6.2f}" for p in powers.values())
-                    + f" {uv(white):7.2f} {ktc[name]:7.2f} {total:7.2f}")
+    say(f"White noise with these gm, input-referred uV rms, 0 to {EDGE_HZ / 1e3:g} kHz (share "
+        f"{WHITE_SHARE_UV:g} uV); total with kT/C and the flicker share of {FLICKER_SHARE_UV:g} uV "
+        f"(budget {TOTAL_SHARE_UV:g} uV)")
+    failed = _white_rows(say, analyses, corners, ktc, x_values, gate_pf)
+    say()
+
+    retargeted = {pf: retargeted_gms(settling, pf * 1e-12) for pf in gate_pf}
+    say("gm retargeted with the gate capacitance, so that the slowest mode is again "
+        f"{ota.time_constant_for(settling.residual) * 1e9:.1f} ns at the typical capacitors")
+    for pf in gate_pf:
+        total = sum(retargeted[pf].values())
+        say(f"  gate {pf:g} pF: " + ", ".join(f"{k} {v * 1e3:.3f}" for k, v in retargeted[pf].items())
+            + f" mS; OTAs {total / ota.GM_PER_ID * ota.SUPPLY_PER_ID * 1e3:.3f} mA at gm/Id = "
+              f"{ota.GM_PER_ID:g} /V")
+    again = analyses_for(retargeted)
+    say("White noise with the retargeted gm")
+    failed += [(f"retargeted {pf:g}", name) for pf, name in _white_rows(say, again, corners, ktc, x_values, gate_pf)]
     say()
 
     fs = FS_HZ
-    say(f"Folds at {worst[0]}: the one-time-constant model's 2 f_nbw / fs with each OTA's own time "
-        "constant, the own virtual ground's sampled variance over S fs/2, and the fold that the "
-        "one-time-constant model would need for the same power")
+    say(f"Folds at {worst[0]} with the targets' gm: the one-time-constant model's 2 f_nbw / fs with each "
+        "OTA's own time constant, the own virtual ground's sampled variance over S fs/2, and the fold that "
+        "the one-time-constant model would need for the same power")
     alone_gains = noise.ota_gains(network, fs, EDGE_HZ, FLICKER_LOW_HZ)
     for pf in gate_pf:
         folds = analyses[(pf, worst[0])].folds()
@@ -1020,15 +1073,19 @@ def report(out=sys.stdout, x_values=X_VALUES, gate_pf=GATE_PF, spice=None):
                 f"{uv(p.power):6.2f} {p.oxide_f * 1e12:9.2f}")
         say(f"    pairs in all {sum(p.pair_um2 for p in areas.values()):.0f} um2")
 
+    agreed = True
     if spice is not None:
         say()
-        a = analyses[(2.0, worst[0])] if 2.0 in gate_pf else analyses[(gate_pf[0], worst[0])]
-        difference, rows = spice_comparison(a, spice)
-        say(f"ngspice .noise of the phase networks at {worst[0]}, gate "
-            f"{a.gate_caps[network.output] * 1e12:g} pF: the largest difference of a sampled variance or "
-            f"covariance is {difference:.2e} of the variances it joins ({len(rows)} figures, in {spice})")
-        return difference
-    return None
+        pf = 2.0 if 2.0 in gate_pf else gate_pf[0]
+        difference, rows = spice_comparison(analyses[(pf, worst[0])], spice)
+        agreed = difference < SPICE_LIMIT
+        say(f"ngspice .noise of the phase networks at {worst[0]}, gate {pf:g} pF: the largest difference of a "
+            f"sampled variance or covariance is {difference:.2e} of its source's largest sampled variance "
+            f"({len(rows)} figures, limit {SPICE_LIMIT:g}, in {spice}): {'pass' if agreed else 'FAIL'}")
+    if failed:
+        say()
+        say("samples not white from period to period: " + ", ".join(f"gate {pf} pF at {name}" for pf, name in failed))
+    return agreed and not failed
 
 
 def flicker_report(out=sys.stdout, periods=STUDY_PERIODS, runs=STUDY_RUNS, gate_pf=2.0, seed=SEED):
@@ -1042,7 +1099,7 @@ def flicker_report(out=sys.stdout, periods=STUDY_PERIODS, runs=STUDY_RUNS, gate_
     kit = kitmod.load()
     table = captable.design(kit=kit)
     network = captable.drawn_network(table)
-    gms, _ = present_gms(table)
+    gms, _ = present_gms(settling_of(table))
     name, temp, factor = corners_of(kit)[0]
     a = Analysis(network, noise.Conditions(table.unit_farad, temp, factor), gms, gate_pf * 1e-12)
     areas = pair_areas({n: a.flicker_unit(n) for n in a.names})
@@ -1070,11 +1127,10 @@ def main(argv=None):
     try:
         if args.flicker_time:
             return 0 if flicker_report(periods=args.periods, runs=args.runs) else 1
-        report(x_values=args.x, gate_pf=args.gate_pf, spice=args.spice)
+        return 0 if report(x_values=args.x, gate_pf=args.gate_pf, spice=args.spice) else 1
     except (ValueError, ArithmeticError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":
