@@ -1043,6 +1043,17 @@ def report(out=sys.stdout, x_values=X_VALUES, gate_pf=GATE_PF, spice=None):
     failed += [(f"retargeted {pf:g}", name) for pf, name in _white_rows(say, again, corners, ktc, x_values, gate_pf)]
     say()
 
+    say(f"Each phase's part at {worst[0]}, X = 1, the targets' gm (uV)")
+    for pf in gate_pf:
+        a = analyses[(pf, worst[0])]
+        parts = []
+        for n in a.names:
+            density = white_density(1.0, gms[n], worst[1])
+            parts.append(f"{n} " + " / ".join(
+                f"{uv(density * a.power_of_covariances({p: a.sample_covariance(n, p)})):.2f}" for p in a.phases))
+        say(f"  gate {pf:g} pF ({' / '.join(a.phases)}): " + ", ".join(parts))
+    say()
+
     fs = FS_HZ
     say(f"Folds at {worst[0]} with the targets' gm: the one-time-constant model's 2 f_nbw / fs with each "
         "OTA's own time constant, the own virtual ground's sampled variance over S fs/2, and the fold that "
