@@ -668,8 +668,9 @@ showed. Each finding, the fix adopted and what covers it:
        is cap_wcs, so they come out 10 % low (V1′ 0.461 against 0.419 mS)
      - moderate
      - The targets take each corner's capacitor factor
-     - not built yet, ``unbuilt:review_ota:6_targets_wcs``: a test that the
-       ss targets use cap_wcs
+     - ``misolt.filter.ota.ss_totals`` and
+       ``tests/test_filter_ota.py::test_ss_totals_take_the_wcs_capacitance``:
+       V1′ 0.461 and V3 1.020 mS
    * - O1.7
      - The OTA white share misses 45 µV at X = 1.4 with the table raised 1.2
        times: 47.0 µV through the coupled network's modes at the worst

@@ -229,6 +229,15 @@ have not been printed again with it. Earlier, with the design review's drawn cap
 place of the table (33, 33, 41, 27 and 22 pF), the same model gave within 1 %
 of them, because the table's totals lie within 4 % of the review's.
 
+The targets hold at ss, whose capacitors are cap_wcs, 10 % above typical. The
+figures above took the typical capacitance there, so they are 10 % low (the
+OTA design review, finding O1.6). ``python -m misolt.filter.ota`` now takes
+the table at cap_wcs (``ota.ss_totals``), and at commit 93c3f0d with the
+24 µm × 12 µm table it gives, holding OTAs ideal, 0.461, 0.059, 1.020, 0.052
+and 0.751 mS for V1′, I2, V3, I4 and V5′, 0.651 mA for the five OTAs. These
+still leave out the input pair's gate capacitance at each virtual ground,
+which ``doc/ota_noise.rst`` carries.
+
 Noise
 -----
 

@@ -246,3 +246,21 @@ def test_report_prints_every_section(ladder):
                     "capacitor table", "holding OTAs ideal", "I2 and I4 holding in phase 2", "OTAs in all"):
         assert heading in text
     assert "70.67 dB" in text
+
+
+# the targets' loads at the ss corner
+
+def test_ss_totals_take_the_wcs_capacitance():
+    from misolt import kit as kitmod
+    factor = kitmod.cap_corner_factor("wcs")
+    assert factor == pytest.approx(1.1, rel=0.02)
+    typical, ss = ota.table_totals(), ota.ss_totals()
+    assert set(ss) == set(typical)
+    for name in typical:
+        assert ss[name] == pytest.approx(typical[name] * factor, rel=1e-12)
+
+
+@pytest.mark.parametrize("factor", [0.0, -1.1, float("nan")])
+def test_table_totals_refuse_a_bad_factor(factor):
+    with pytest.raises(ota.TargetError):
+        ota.table_totals(factor)

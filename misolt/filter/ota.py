@@ -61,10 +61,17 @@ OTA_BUDGET_A = {"V1'": 170e-6, "I2": 90e-6, "V3": 170e-6, "I4": 90e-6, "V5'": 17
 REVIEW_TOTALS_F = {"V1'": 33e-12, "I2": 33e-12, "V3": 41e-12, "I4": 27e-12, "V5'": 22e-12}
 
 
-def table_totals():
-    """{integrator: drawn capacitance in F} of the filter's capacitor table."""
+def table_totals(cap_factor=1.0):
+    """{integrator: drawn capacitance in F} of the filter's capacitor table, at a capacitor corner's factor."""
     from misolt.filter import captable
-    return {name: pf * 1e-12 for name, pf in captable.capacitance_pf(captable.design()).items()}
+    _check_positive("capacitor corner factor", cap_factor)
+    return {name: pf * 1e-12 * cap_factor for name, pf in captable.capacitance_pf(captable.design()).items()}
+
+
+def ss_totals(kit=None):
+    """The table's capacitance at ss, whose capacitors are cap_wcs: the loads that the gm targets hold at."""
+    from misolt import kit as kitmod
+    return table_totals(kitmod.cap_corner_factor("wcs", kit))
 
 # integrators that take charge in each phase, and the OTAs that hold their
 # outputs while those drive capacitors into the settling virtual grounds
@@ -463,7 +470,7 @@ def _settling_table(write, targets, results):
 
 
 def report(network, fs=FS_HZ, totals=None, out=sys.stdout):
-    totals = totals or table_totals()
+    totals = totals or ss_totals()
     write = out.write
     write("OTA targets of bitas_lowpass, scaled ladder at 20 kHz and 1.024 MHz\n\n")
 
@@ -486,7 +493,7 @@ def report(network, fs=FS_HZ, totals=None, out=sys.stdout):
     write(f"  slowest mode in {WINDOW_S * 1e9:.0f} ns     {time_constant_for(residual) * 1e9:.1f} ns\n\n")
 
     levels = levels_for_totals(network, totals)
-    write("Impedance levels from the drawn capacitance of the capacitor table\n")
+    write("Impedance levels from the drawn capacitance of the capacitor table at ss (cap_wcs)\n")
     for name in network.integrators:
         write(f"  {name:<4} {totals[name] * 1e12:5.1f} pF  {levels[name] * 1e12:7.4f} pF per unit coefficient\n")
     write("\n")
