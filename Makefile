@@ -15,7 +15,7 @@ PYTHON := python3
 CONFIGS := signoff/primitives.toml
 BUILD := build
 
-.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png study-prototype captable behavioural shield-study dummy-study clean
+.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png study-prototype captable behavioural shield-study dummy-study device-data clean
 
 all: venv signoff
 
@@ -103,3 +103,9 @@ shield-study: venv
 # every unit's extracted capacitance at the array's edge and inside, with full and reduced ring dummies
 dummy-study: venv
 	$(PYTHON) scripts/dummy_study.py --out $(BUILD)/study/dummy
+
+# gm/Id, fT and noise of sg13_hv_nmos and sg13_hv_pmos at three corners into views/device_data.csv, and
+# the datasheet's figure drawn from it; outside CI
+device-data: venv
+	$(PYTHON) -m misolt.measure.device_data --out views --work $(BUILD)/study/device_data
+	$(PYTHON) scripts/plot_device_data.py views/device_data.csv doc/device_data_gm_id.png
