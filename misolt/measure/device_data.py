@@ -266,26 +266,26 @@ def at_density(chosen, column, density):
     """column at a current density in uA per square, interpolated in log-log between neighbouring rows."""
     if not density > 0:
         raise DeviceDataError(f"density {density!r} is not positive")
+    for row in chosen:
+        if row["id_per_sq_ua"] == density:
+            return row[column]
     for low, high in zip(chosen, chosen[1:]):
-        if low["id_per_sq_ua"] <= density <= high["id_per_sq_ua"]:
+        if low["id_per_sq_ua"] < density < high["id_per_sq_ua"]:
             if not (low[column] > 0 and high[column] > 0):
                 raise DeviceDataError(f"{column} must be positive to interpolate in log-log")
             share = math.log(density / low["id_per_sq_ua"]) / math.log(high["id_per_sq_ua"] / low["id_per_sq_ua"])
             return math.exp(math.log(low[column]) + share * math.log(high[column] / low[column]))
-    if len(chosen) == 1 and chosen[0]["id_per_sq_ua"] == density:
-        return chosen[0][column]
     raise DeviceDataError(f"density {density:g} uA per square lies outside "
                           f"{chosen[0]['id_per_sq_ua']:g} to {chosen[-1]['id_per_sq_ua']:g}")
 
 
 def at_gm_id(chosen, column, gm_id):
     """column where gm/Id crosses a value, interpolated linearly in gm/Id; no crossing or two raise."""
-    found = []
+    found = [row[column] for row in chosen if row["gm_id"] == gm_id]
     for low, high in zip(chosen, chosen[1:]):
         a, b = low["gm_id"], high["gm_id"]
-        if min(a, b) <= gm_id <= max(a, b) and a != b:
-            share = (gm_id - a) / (b - a)
-            found.append(low[column] + share * (high[column] - low[column]))
+        if (a - gm_id) * (b - gm_id) < 0:
+            found.append(low[column] + (gm_id - a) / (b - a) * (high[column] - low[column]))
     if len(found) != 1:
         raise DeviceDataError(f"gm/Id crosses {gm_id:g} /V {len(found)} times in the series, not once")
     return found[0]
@@ -299,9 +299,7 @@ def headline(rows, corner="ss", length=2.0, densities=(0.1, 1.0, 10.0), gm_id=6.
     """The figures that a designer reads first, as lines of text."""
     lines = []
     for device in DEVICES:
-        chosen = series(rows, device, corner, length)
-        for row in chosen:
-            row["vov_v"] = overdrive(row)
+        chosen = [dict(row, vov_v=overdrive(row)) for row in series(rows, device, corner, length)]
         lines.append(f"sg13_hv_{device}, {corner}, {CORNERS[corner][1]:g} C, L = {length:g} um")
         for density in densities:
             figures = {column: at_density(chosen, column, density)
