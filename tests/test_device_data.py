@@ -394,9 +394,14 @@ def test_at_density_refuses_a_density_outside_the_series(density):
 @pytest.mark.parametrize("gm_ids, values", [((20, 10, 5), (0.1, 0.2, 0.4)), ((5, 10, 20), (0.4, 0.2, 0.1))])
 def test_at_gm_id_finds_the_crossing_in_either_order(gm_ids, values):
     chosen = made_up_series(gm_ids, values)
-    assert dd.at_gm_id(chosen, "value", 7.5) == pytest.approx(0.3)
-    assert dd.at_gm_id(chosen, "value", 15.0) == pytest.approx(0.15)
+    assert dd.at_gm_id(chosen, "value", 7.5) == pytest.approx(math.sqrt(0.2 * 0.4))
+    assert dd.at_gm_id(chosen, "value", 15.0) == pytest.approx(math.sqrt(0.1 * 0.2))
     assert dd.at_gm_id(chosen, "value", 10.0) == 0.2
+
+
+def test_at_gm_id_refuses_a_column_that_is_not_positive():
+    with pytest.raises(dd.DeviceDataError, match="must be positive"):
+        dd.at_gm_id(made_up_series((20, 10, 5), (0.1, 0.0, 0.3)), "value", 7.5)
 
 
 @pytest.mark.parametrize("gm_id, message", [(4.99, "0 times"), (20.01, "0 times"), (12.0, "2 times")])
@@ -414,4 +419,4 @@ def test_series_of_an_absent_length_fails(rows):
 def test_headline_reads_the_committed_view(rows):
     lines = dd.headline(rows)
     assert lines[0] == "sg13_hv_nmos, ss, 85 C, L = 2 um"
-    assert len(lines) == 2 * 5
+    assert len(lines) == 2 * 7

@@ -280,12 +280,20 @@ def at_density(chosen, column, density):
 
 
 def at_gm_id(chosen, column, gm_id):
-    """column where gm/Id crosses a value, interpolated linearly in gm/Id; no crossing or two raise."""
+    """column where gm/Id crosses a value; no crossing or two raise.
+
+    Between two rows both gm/Id and the logarithm of column are taken as
+    linear in the logarithm of the density, which follows the table's 1-2-5
+    grid far better than a straight line in gm/Id does.
+    """
     found = [row[column] for row in chosen if row["gm_id"] == gm_id]
     for low, high in zip(chosen, chosen[1:]):
         a, b = low["gm_id"], high["gm_id"]
         if (a - gm_id) * (b - gm_id) < 0:
-            found.append(low[column] + (gm_id - a) / (b - a) * (high[column] - low[column]))
+            if not (low[column] > 0 and high[column] > 0):
+                raise DeviceDataError(f"{column} must be positive to interpolate in its logarithm")
+            share = (gm_id - a) / (b - a)
+            found.append(math.exp(math.log(low[column]) + share * math.log(high[column] / low[column])))
     if len(found) != 1:
         raise DeviceDataError(f"gm/Id crosses {gm_id:g} /V {len(found)} times in the series, not once")
     return found[0]
@@ -295,7 +303,7 @@ def overdrive(row):
     return row["vgs_v"] - row["vth_v"]
 
 
-def headline(rows, corner="ss", length=2.0, densities=(0.1, 1.0, 10.0), gm_id=6.0):
+def headline(rows, corner="ss", length=2.0, densities=(0.1, 1.0, 10.0), gm_ids=(5.0, 6.0, 8.0)):
     """The figures that a designer reads first, as lines of text."""
     lines = []
     for device in DEVICES:
@@ -306,9 +314,10 @@ def headline(rows, corner="ss", length=2.0, densities=(0.1, 1.0, 10.0), gm_id=6.
                        for column in ("gm_id", "gamma", "flicker_nv_um", "ft_mhz")}
             lines.append(f"  {density:g} uA/sq: gm/Id {figures['gm_id']:.3g} /V, gamma {figures['gamma']:.3g}, "
                          f"flicker {figures['flicker_nv_um']:.3g} nV/rtHz um, fT {figures['ft_mhz']:.3g} MHz")
-        lines.append(f"  at gm/Id = {gm_id:g} /V: {at_gm_id(chosen, 'id_per_sq_ua', gm_id):.3g} uA/sq, "
-                     f"Vgs-Vth {at_gm_id(chosen, 'vov_v', gm_id):.3g} V, "
-                     f"Vdsat {at_gm_id(chosen, 'vdsat_v', gm_id):.3g} V")
+        for gm_id in gm_ids:
+            lines.append(f"  at gm/Id = {gm_id:g} /V: {at_gm_id(chosen, 'id_per_sq_ua', gm_id):.3g} uA/sq, "
+                         f"Vgs-Vth {at_gm_id(chosen, 'vov_v', gm_id):.3g} V, "
+                         f"Vdsat {at_gm_id(chosen, 'vdsat_v', gm_id):.3g} V")
     return lines
 
 

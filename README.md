@@ -30,6 +30,7 @@ The tables in `views/` come out the same on every machine, whatever vector code 
 | misolt/filter/ | the LC prototype, BITAS sizing, SBLP1 recovery, scaling, the ideal z-model (`python -m misolt.filter.study`; note in `doc/bitas_sizing.rst`), the capacitor table, the switched network and its behavioural deck (`make behavioural`, outside CI; `doc/bitas_lowpass.rst`) |
 | misolt/check/ | the layout checks (`python -m misolt.check` for the arrays, `misolt.check.diffpair` and `misolt.check.mirror`), and the MIM total of a configuration measured on the built GDS (`misolt.check.mim`, run by `make check`) |
 | misolt/measure/ | post scripts of the benches, their hand checks and the mirror's deck writer |
+| misolt/measure/device_data.py | gm/Id, fT, gamma and flicker of sg13_hv_nmos and sg13_hv_pmos over current density at three corners, into `views/device_data.csv` (`make device-data`, outside CI; `doc/device_data.rst`) |
 | benches/ | ngspice decks; benches/study/ holds study decks that are never signed off (`make study-prototype`) |
 | signoff/ | configurations, the locked limits and the pending list |
 | views/ | small generated views, committed with their generator (`make views-update`) |
