@@ -718,3 +718,97 @@ The second revision of the proposal answers these findings with a two-stage
 OTA: the folded cascode above with quiet loads and the pair at L = 1 µm, a
 class-A common-source output stage, Miller compensation by a MOS capacitor,
 and the bias sized for each stack's own saturation voltage.
+
+The second revision went to a second reviewer with no part in it, with the
+requirements and the first round's findings. The reviewer built a V3-sized
+sketch of the two-stage OTA at five corners, characterised the output stage's
+noise and gate capacitance and the C–V curve of MOS capacitors in ngspice,
+and put a two-stage model of each OTA into the project's phase circuits for
+loop gain, coupled settling and white noise (its noise agreed with ngspice
+``.noise`` of the same network to four digits). The sizing was the
+revision's own: gm1 of 0.618, 0.236, 1.286, 0.208 and 0.926 mS, Cc equal to
+each OTA's single-stage C_eff (15.4, 5.6, 32.2, 4.8 and 16.8 pF) and gm2 from
+its 2.2·β·gm1 rule, with noise at the worst crossing and the table raised 1.2
+times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 33 24
+
+   * - \#
+     - Finding
+     - Severity
+     - Fix proposed
+     - Test or run, state
+   * - O2.1
+     - The output stage's noise is missing from the revision's noise model.
+       Above the loop's crossover Cc closes the output stage on itself, and
+       its drain noise reaches the output through about 1/gm2. With Cc equal
+       to C_eff and a nulling resistor of 1/gm2 the OTA white share is
+       55.7 µV at X = 1.25 (57.3 µV at X = 1.4) against 45 µV, where the first
+       stage alone gives 39.3 µV. More gm2 does not lower it
+     - serious
+     - The output stage's noise is modelled as a kT/C-like term of its own. A
+       quiet sink (gm12 about 0.3 of gm11) gives 44.0 µV at Cc = 1.5·C_eff
+     - open, ``review_ota:2_stage_noise``
+   * - O2.2
+     - The Cc that meets 45 µV breaks the supply row. At Cc = C_eff the block
+       takes 1.29 mA, 0.725 mA of it in the output stages. Meeting 45 µV needs
+       Cc of about 3·C_eff with the first round's gate capacitance (2.23 mA),
+       or 1.6 to 2·C_eff with it doubled (1.53 mA or more), against 1.5 mA
+     - serious
+     - A quiet sink, larger input pairs and the table raised to 1.37 times,
+       with the supply redone
+     - open, ``review_ota:2_stage_supply``
+   * - O2.3
+     - A MOS capacitor for Cc loses 40 to 60 % of its capacitance over the
+       swing. A PMOS accumulation capacitor at ss, 85 °C, 3.0 V reads 0.59 of
+       its full value at VCM and 0.40 at VCM + 0.9 V, because the first
+       stage's output sits at 2.13 V. At 0.59 times, the phase margin of I2
+       and I4 falls to 50° and the noise rises to 65.6 µV
+     - serious
+     - A biased back-to-back MOS capacitor (about four times the area), or
+       MIM (three times the area of the gate, and MIM.gR headroom), or a
+       design for 0.4 times
+     - open, ``review_ota:2_stage_cc``
+   * - O2.4
+     - The phase-margin rule taken at the settling phase's load misses I2 and
+       I4 while they hold in φ2: 34.6° and 32.6° without a nulling device,
+       57.5° and 56.2° with Rz = 1/gm2, and the φ2 modes ring at 84.5 ns
+       against 73.6 ns without it
+     - moderate
+     - Rz at or above 1/gm2 from a triode device that tracks gm2, and gm2
+       taken from the worst phase, holding included
+     - open, loop gain of every OTA in each phase it takes part in
+   * - O2.5
+     - Cc takes a large part of the area line: 24,100 to 40,900 µm² of gate at
+       1.5·C_eff, 24 to 60 % of the 0.10 mm² for OTAs, switches, clock and
+       wiring
+     - moderate
+     - Fixes O2.1 to O2.3, and Cc carried as a line of its own
+     - open, the OTA cells' area in the build report
+   * - O2.6
+     - At ff and 85 °C the PMOS cascode M6 keeps only 0.04 to 0.06 V over its
+       saturation voltage (0.761 V available against 0.806 V needed)
+     - minor
+     - The folding sources at Vgt 0.45 V, or M11 at a higher Vgt or longer L
+     - open, a DC bench printing Vds over Vdsat of every device at every corner
+
+What held in the second round: the two-stage output swings within 6 dB of its
+peak over −0.98 to +1.05 V at ss, 85 °C, 3.0 V, and over ±1.05 V at ff, −40 °C,
+3.6 V, with a peak gain of 112.8 to 132.7 dB over five corners, so finding
+O1.2 is answered. Every device was saturated and the output stage's gate sat
+at VDD − 0.76 to 0.96 V. The coupled settling with Rz and gm2 sized for 60°
+left at most 1.1e-4 against 3.98e-3. The first stage's own white share
+follows Cc as the revision said (39.3 µV at Cc = C_eff). Dropping chopping
+and CDS was consistent with the first round. Not checked: flicker with the
+new loads and pairs, the new pairs' gate capacitance, Rz as a triode device
+over corners, the shared bias cell, PSRR, slewing in a transient of the
+coupled network, the sf and fs corners.
+
+Neither revision meets the noise and supply rows together yet. The
+single-stage OTA meets noise and supply but not the swing target (O1.2). The
+two-stage meets the swing but its output stage costs noise, current or area
+(O2.1 to O2.3). The next revision must weigh, with numbers, a quiet output
+stage with a biased or MIM Cc against a raised capacitor table, and it goes
+to a third review round before the OTA is sized.
