@@ -11,6 +11,7 @@ from misolt.filter import ota_noise as on
 from misolt.filter.noise import Conditions
 from misolt.filter.ota_noise import OtaNoiseError
 from misolt.filter.zmodel import Branch, Network
+from misolt.measure import ngspice
 
 FS = on.FS_HZ
 # the OTA targets' gm (I2 and I4 holding in phase 2) to three digits
@@ -448,7 +449,7 @@ def test_the_time_check_just_inside_and_outside_its_bounds(mean, spread, passed)
 
 
 def test_without_ngspice_the_second_method_fails(gated, tmp_path, monkeypatch):
-    monkeypatch.setattr(on.shutil, "which", lambda name: None)
+    monkeypatch.setattr(ngspice.shutil, "which", lambda name: None)
     with pytest.raises(OtaNoiseError, match="not on PATH"):
         on.spice_comparison(gated, tmp_path)
 

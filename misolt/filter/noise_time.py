@@ -279,7 +279,8 @@ def compare(network, fs, conditions, runs, periods, segment, seed=SEED, doubled=
     return sources, lines
 
 
-def _commit():
+def commit():
+    """The checkout's short commit, for a report's first line."""
     try:
         found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=Path(__file__).parent,
                                capture_output=True, text=True, check=True)
@@ -304,7 +305,7 @@ def report(out=sys.stdout, runs=REPORT_RUNS, periods=REPORT_PERIODS, segment=REP
     prefix = startup_periods(zmodel.ZModel(drawn, fs))
     sources, lines = compare(drawn, fs, conditions, runs, periods, segment, seed)
 
-    say(f"kT/C noise of the drawn table at {name}, time domain against analysis (commit {_commit()})")
+    say(f"kT/C noise of the drawn table at {name}, time domain against analysis (commit {commit()})")
     say(f"{runs} runs of {periods} periods after {prefix} discarded, seeds {seed} to {seed + runs - 1}, "
         f"Hann segments of {segment} at half overlap, 0 to {EDGE_HZ:g} Hz")
     say(f"bound: one-sigma spread below {SPREAD_LIMIT:.0%} of the power, agreement within {BOUND_SIGMAS:g} sigma")

@@ -10,8 +10,6 @@ below the loops' bandwidth, so it reaches the samples unchanged.
 
 import argparse
 import math
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,6 +18,7 @@ import numpy as np
 from scipy import linalg
 
 from misolt.filter import noise, noise_time, ota, zmodel
+from misolt.measure import ngspice
 from misolt.filter.extrema import greatest, least
 
 FS_HZ = ota.FS_HZ
@@ -597,7 +596,6 @@ def worst_input_noise(network, corners, unit_farad, spectra, gms, gate_caps, **o
 
 # second method: ngspice .noise of each phase's linear network
 
-NGSPICE_GUARD_S = 120
 SPICE_LIMIT = 1e-3
 SPICE_SWEEP = (1.0, 1e12, 50)
 SPICE_SOURCE_OHM = 1e3
@@ -683,27 +681,10 @@ def parse_spice(text, runs):
 
 def run_spice(deck, folder):
     """Runs ngspice on a deck in folder and returns its log; any error or warning fails the run."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    binary = shutil.which("ngspice")
-    if binary is None:
-        raise OtaNoiseError("ngspice is not on PATH, so the second method cannot run")
-    path = folder / "ota_noise.sp"
-    path.write_text(deck)
     try:
-        done = subprocess.run([binary, "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=NGSPICE_GUARD_S)
-    except subprocess.TimeoutExpired:
-        raise OtaNoiseError(f"ngspice did not finish {path} within {NGSPICE_GUARD_S} s; the run has failed") \
-            from None
-    log = done.stdout + done.stderr
-    (folder / "ota_noise.log").write_text(log)
-    if done.returncode != 0:
-        raise OtaNoiseError(f"ngspice exited with {done.returncode} on {path}")
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith(("error", "warning"))]
-    if errors:
-        raise OtaNoiseError(f"ngspice reported {errors[0].strip()!r} on {path}")
-    return log
+        return ngspice.run(deck, folder)
+    except ngspice.SpiceError as error:
+        raise OtaNoiseError(f"the second method cannot run: {error}") from None
 
 
 def spice_covariances(lp, folder):
@@ -949,17 +930,6 @@ def corners_of(kit):
             (captable.WORST,) + captable.CORNERS]
 
 
-def _commit():
-    try:
-        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=Path(__file__).parent,
-                               capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=Path(__file__).parent, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return found.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
-
-
 def _white_rows(say, analyses, corners, ktc, x_values, gate_pf):
     """Print the white-noise rows; return the (gate, corner) pairs whose samples are not white."""
     failed = []
@@ -998,7 +968,7 @@ def report(out=sys.stdout, x_values=X_VALUES, gate_pf=GATE_PF, spice=None):
     ktc = {name: total for name, (total, _) in captable.noise_report(table, kit).items()}
     worst = corners[0]
 
-    say(f"OTA noise of bitas_lowpass through the phase networks and the z-model (commit {_commit()})")
+    say(f"OTA noise of bitas_lowpass through the phase networks and the z-model (commit {noise_time.commit()})")
     say(f"drawn capacitor table, unit {table.unit_farad * 1e15:.2f} fF, output load "
         f"{ota.OUTPUT_LOAD_F * 1e12:g} pF; gm of the OTA targets (settling residual {settling.residual:.3e}): "
         + ", ".join(f"{k} {v * 1e3:.3f} mS" for k, v in gms.items()))
@@ -1116,7 +1086,7 @@ def flicker_report(out=sys.stdout, periods=STUDY_PERIODS, runs=STUDY_RUNS, gate_
     areas = pair_areas({n: a.flicker_unit(n) for n in a.names})
     k_values = {n: p.density_1k ** 2 * FLICKER_REFERENCE_HZ for n, p in areas.items()}
     check = flicker_check(a, k_values, periods, runs, seed)
-    say(f"Flicker share at {name}, gate {gate_pf:g} pF, pair areas for {FLICKER_SHARE_UV:g} uV (commit {_commit()})")
+    say(f"Flicker share at {name}, gate {gate_pf:g} pF, pair areas for {FLICKER_SHARE_UV:g} uV (commit {noise_time.commit()})")
     say(f"{runs} runs of {periods} periods, seeds {seed} to {seed + runs - 1}, "
         f"{FLICKER_LOW_HZ:g} Hz to {EDGE_HZ / 1e3:g} kHz")
     say(f"  analysis      {check.analysis * 1e12:9.3f} uV2 ({uv(check.analysis):.3f} uV)")
