@@ -477,9 +477,12 @@ and what covers it:
        of 72 µV. The OTA noise is carried through the coupled network's own
        modes, and the capacitor table is raised, about 1.2 times, once the
        OTA's noise is known
-     - not built yet, ``unbuilt:review3:1_ota_white_noise``: the OTA noise
-       through the coupled network with a second method, and the total at
-       every corner and the worst crossing against 72 µV
+     - The OTA noise through the coupled network, with ngspice ``.noise`` of
+       the phase networks as its second method, is built
+       (``misolt.filter.ota_noise``, ``doc/ota_noise.rst``). It reads a fold
+       of 16.5 to 18.6 rather than 14. The total at every corner and the
+       worst crossing against 72 µV waits for the OTA's own spectra,
+       ``unbuilt:review3:1_ota_white_noise``
    * - R3.2
      - X ≤ 1.4 does not fit VCM ± 0.9 V at the first operating point. At
        3.0 V the output spans 0.6 to 2.4 V, which leaves each current source
@@ -575,7 +578,9 @@ and what covers it:
      - minor
      - A time-domain run of the z-model recursion driven by 1/f sequences of
        at least 2^20 periods, at one point
-     - not built yet, ``unbuilt:review3:8_flicker_time``
+     - ``python -m misolt.filter.ota_noise --flicker-time`` (32 runs of
+       2^20 periods, +0.07σ from the analysis, ``doc/ota_noise.rst``), with a
+       short form in ``tests/test_ota_noise.py``
    * - R3.9
      - The area budget added parts that must share one height. Near-square
        arrays of about 0.06 mm² each and one of 0.11 mm², in slices side by
