@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from misolt import devices, kit as kitmod, sweeps
+from misolt.blocks import ota_folded
 from misolt.layout import caparray, diffpair, guardring, mirror, mos, mosrow, shapes, tgate
 
 
@@ -80,6 +81,12 @@ def build_mirrors(out_dir, names=None):
         (folder / "mirror_table.csv").write_text(mirror.table(intents))
 
 
+def build_otas(out_dir, names=None):
+    """Writes the OTA cells and their bias cell; they have no layout yet."""
+    for name in ota_folded.write(out_dir, names):
+        print(f"{name}: schematic only")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build")
@@ -95,8 +102,9 @@ def main(argv=None):
             build_tgates(args.out, names)
             build_diffpairs(args.out, names)
             build_mirrors(args.out, names)
+            build_otas(args.out, names)
     except (caparray.CapArrayError, guardring.GuardRingError, tgate.TGateError, diffpair.DiffPairError,
-            mirror.MirrorError, mosrow.MosRowError, mos.MosError, shapes.DrawError,
+            mirror.MirrorError, ota_folded.OtaError, mosrow.MosRowError, mos.MosError, shapes.DrawError,
             kitmod.KitError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
