@@ -12,7 +12,7 @@ endif
 # the project's Python first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 PYTHON := python3
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/ota.toml
 BUILD := build
 
 .PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png study-prototype captable behavioural shield-study dummy-study clean
