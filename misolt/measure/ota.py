@@ -9,6 +9,7 @@ give X.
 """
 
 import argparse
+import functools
 import math
 import os
 from pathlib import Path
@@ -53,6 +54,7 @@ class MeasureError(ValueError):
     pass
 
 
+@functools.lru_cache(maxsize=1)
 def phase_loads():
     """{integrator: [(C_int, C at VG, C at OUT) in F, one per phase]} from misolt.filter.ota."""
     from misolt.filter import ota
