@@ -349,6 +349,66 @@ def figures(text, folder, vdd, temp_c, cell):
     return result
 
 
+# input devices of equal gate area for the choice of pair kind, at V1''s side current
+PAIR_KIND_WIDTH_UM, PAIR_KIND_LENGTH_UM, PAIR_KIND_CURRENT_UA = 1600.0, 1.0, 30.0
+
+
+def pair_kind_deck(process="ss", vdd=3.0, temp=85.0):
+    """A study deck: .noise of one NMOS and one PMOS input device of equal gate area, each diode-biased at DC."""
+    from misolt.measure import ngspice
+
+    size = f"w={PAIR_KIND_WIDTH_UM:g}u l={PAIR_KIND_LENGTH_UM:g}u ng={ota_folded.fingers_for(PAIR_KIND_WIDTH_UM)}"
+    lines = [
+        "* input devices of equal gate area: gate-referred noise of an NMOS and a PMOS",
+        *ngspice.kit_header(process, vdd, temp),
+        "VDD VDD 0 {vdd}",
+        f"IN VDD DN {PAIR_KIND_CURRENT_UA:g}u",
+        f"XN DN GN 0 0 {ota_folded.NMOS} {size}",
+        "LN DN GN 1e9",
+        "CN GN ACN 1",
+        "VACN ACN 0 dc 0 ac 1",
+        f"IP DP 0 {PAIR_KIND_CURRENT_UA:g}u",
+        f"XP DP GP VDD VDD {ota_folded.PMOS} {size}",
+        "LP DP GP 1e9",
+        "CP GP ACP 1",
+        "VACP ACP 0 dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let gm_n = @n.xn.nsg13_hv_nmos[gm]",
+        "let gm_p = @n.xp.nsg13_hv_pmos[gm]",
+        "print gm_n gm_p",
+        "noise v(DN) vacn dec 20 1 1e7",
+        "setplot previous",
+        "wrdata noise_nmos.txt inoise_spectrum",
+        "noise v(DP) vacp dec 20 1 1e7",
+        "setplot previous",
+        "wrdata noise_pmos.txt inoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pair_kind(folder):
+    """{kind: (gm S, white nV/rtHz, at 1 kHz nV/rtHz, at 10 Hz nV/rtHz, flicker part uV rms over 1 Hz to 20 kHz)}."""
+    from misolt.measure import ngspice
+
+    folder = Path(folder)
+    text = ngspice.run(pair_kind_deck(), folder)
+    gms = read_figures(text, ("gm_n", "gm_p"), MeasureError)
+    result = {}
+    for kind, gm in (("nmos", gms["gm_n"]), ("pmos", gms["gm_p"])):
+        table = read_table(folder / f"noise_{kind}.txt", 1, kind)
+        white, flicker = white_and_flicker(table)
+        band = table[table[:, 0] <= 20e3]
+        excess = np.clip(band[:, 1] ** 2 - white, 0, None)
+        integral = float(np.sum(0.5 * (excess[1:] + excess[:-1]) * np.diff(band[:, 0])))
+        at_10 = float(np.exp(np.interp(np.log(10.0), np.log(table[:, 0]), np.log(table[:, 1]))))
+        result[kind] = (gm, math.sqrt(white) * 1e9, flicker * 1e9, at_10 * 1e9, math.sqrt(integral) * 1e6)
+    return result
+
+
 def _environment(name):
     value = os.environ.get(name)
     if value is None:
@@ -363,7 +423,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("cell", nargs="?", help="the OTA cell of the bench")
     parser.add_argument("--write-decks", metavar="FOLDER", help="write benches/ota_*.sp and stop")
+    parser.add_argument("--pair-kind", metavar="FOLDER", help="run the NMOS and PMOS input devices' .noise and stop")
     args = parser.parse_args(argv)
+    if args.pair_kind:
+        print(f"input device {PAIR_KIND_WIDTH_UM:g} um x {PAIR_KIND_LENGTH_UM:g} um at {PAIR_KIND_CURRENT_UA:g} uA, ss, 85 C")
+        for kind, (gm, white, flicker, at_10, integral) in pair_kind(args.pair_kind).items():
+            print(f"  {kind}: gm {gm * 1e3:.4f} mS, white {white:.3f} nV/rtHz, at 1 kHz {flicker:.2f} nV/rtHz, "
+                  f"at 10 Hz {at_10:.1f} nV/rtHz, flicker part over 1 Hz to 20 kHz {integral:.3f} uV rms")
+        return
     if args.write_decks:
         for path in write_decks(args.write_decks):
             print(f"wrote {path}")
