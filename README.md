@@ -27,6 +27,7 @@ The tables in `views/` come out the same on every machine, whatever vector code 
 | misolt/devices.py, misolt/klayout/ | the device runner and the script that `klayout -zz -r` runs |
 | misolt/layout/ | gdstk primitives (caparray, guardring, tgate, diffpair, mirror), the MOS wiring helpers (mos), the MOS row (mosrow) and the shared shapes (shapes). The capacitor array is a package of one module per step (units, placement, channels, ring, routes, shields, netlist) and the shared vias in boxes, which drawer ties together in build |
 | misolt/circuit.py | netlist objects and the SPICE writer |
+| misolt/blocks/ | the filter's two-stage OTA and its bias cell as schematics (`ota_folded`, `signoff/ota.toml`, `doc/ota_folded.rst`) |
 | misolt/filter/ | the LC prototype, BITAS sizing, SBLP1 recovery, scaling, the ideal z-model (`python -m misolt.filter.study`; note in `doc/bitas_sizing.rst`), the capacitor table, the switched network and its behavioural deck (`make behavioural`, outside CI; `doc/bitas_lowpass.rst`) |
 | misolt/check/ | the layout checks (`python -m misolt.check` for the arrays, `misolt.check.diffpair` and `misolt.check.mirror`), and the MIM total of a configuration measured on the built GDS (`misolt.check.mim`, run by `make check`) |
 | misolt/measure/ | post scripts of the benches, their hand checks and the mirror's deck writer |
