@@ -48,6 +48,8 @@ LOAD_FIGURES = ("cf_light_f", "cvg_light_f", "cl_light_f", "cf_heavy_f", "cvg_he
 GAMMA = 2 / 3
 SWING_FILE = "swing.txt"
 NOISE_FILE = "noise.txt"
+# loop gain in dB and degrees against frequency, for the datasheet's plot
+LOOP_FILES = {"light": "loop_light.txt", "heavy": "loop_heavy.txt"}
 
 
 class MeasureError(ValueError):
@@ -163,6 +165,7 @@ def deck(cell, light, heavy):
         "let phase = 180 / pi * cph(loop)",
         "meas ac fu_heavy_hz when mag=0",
         "meas ac ph_heavy_deg find phase when mag=0",
+        f"wrdata {LOOP_FILES['heavy']} mag phase",
         "",
         "* loop gain, lightest load",
         f"alter cf = {light[0]:.6e}",
@@ -174,6 +177,7 @@ def deck(cell, light, heavy):
         "let phase = 180 / pi * cph(loop)",
         "meas ac fu_light_hz when mag=0",
         "meas ac ph_light_deg find phase when mag=0",
+        f"wrdata {LOOP_FILES['light']} mag phase",
         f"echo cf_light_f = {light[0]:.6e}",
         f"echo cl_light_f = {light[2]:.6e}",
         f"echo cf_heavy_f = {heavy[0]:.6e}",
