@@ -325,6 +325,15 @@ crosses 0 dB, and the white density from the input-referred spectrum at 100 and
 density times gm1 of M2 at the operating point over 8kT. The gain along the
 sweep reads the same to 0.1 dB with reltol = 1e-6 and vntol = 1e-12.
 
+Note that the input-referred density rises again above about 1 MHz, where
+stage 2's noise is divided by a falling stage-1 gain (7.5 nV/√Hz on the plateau
+and 13 nV/√Hz at 10 MHz for ota_v1 at ss, in the figure below). X is read on the
+plateau, so the noise that the loop samples up to its unity-gain frequency is
+somewhat above X·kT·β/Cc. The operating-point figures are read from the
+devices by name (``@n.x1.xm2...``), which holds on the schematic only, so the
+benches must read them another way once the rows are held on extracted
+netlists.
+
 Results on the schematic
 ------------------------
 
