@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 from misolt.circuit import Subcircuit, format_um
 
-NMOS, PMOS, CMIM = "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"
+NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 
 OTA_PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "VBN", "VBP", "VBPC", "VBNC")
 BIAS_PORTS = ("VDD", "VSS", "IBIAS", "VBP", "VBPC", "VBNC")
@@ -27,9 +27,9 @@ class Role:
     density_ua_per_sq: float
 
 
-# Current densities at ss and 85 C, in uA per square (views/device_data.csv of
-# the device-data run). Devices that share a bias line share their role's
-# density, so that the bias cell's diode sets their current.
+# Current densities in uA per square, chosen from a sweep of the kit's models at
+# ss and 85 C. Devices that share a bias line share their role's density, so
+# that the bias cell's diode sets their current.
 ROLES = {
     "tail": Role(NMOS, 2.0, 2.0),
     "fold": Role(PMOS, 4.0, 2.5),
@@ -54,6 +54,7 @@ NULL_SQUARES_PER_UA = 0.12
 # well at 2.1 V falls from 0.43 to 0.17 pF per 100 um2 at ss), and the loop's
 # unity-gain frequency would follow it, so the MIM's linearity is taken.
 CC_UNIT_UM = 30.0
+# cap_cmim's CJ of 1.5 fF/um2 and CJSW of 40 aF/um
 CC_UNIT_PF = 1.5e-3 * CC_UNIT_UM ** 2 + 40e-6 * 4 * CC_UNIT_UM
 
 FINGER_UM = 10.0
@@ -88,9 +89,9 @@ OTAS = {
 FILTER_OTAS = {"V1'": "ota_v1", "I2": "ota_i2", "V3": "ota_v3", "I4": "ota_i4", "V5'": "ota_v5"}
 
 # Bias cell: IBIAS into an NMOS diode, whose gate line is every OTA's VBN, and
-# three 10 uA branches. The cascode
-# diodes run at a higher density than their cascodes, so that each gate stands
-# one Vdsat and a 0.1 V margin beyond the cascode's own Vgs with body effect.
+# three 10 uA branches. The cascode diodes run at a higher density than their
+# cascodes, so that each gate stands one Vdsat and about 0.1 V beyond the
+# cascode's own Vgs with its body effect.
 BIAS_DIODES = {
     "pcasc": Role(PMOS, 2.0, 5.0),
     "ncasc": Role(NMOS, 2.0, 36.0),
