@@ -492,8 +492,9 @@ and what covers it:
      - serious
      - The pair at 15 /V or more at ss and 85 °C, or a cascode branch of
        about half the side current. The supply estimate follows the choice
-     - not built yet, ``unbuilt:review3:2_ota_headroom``: schematic benches
-       of X and of the output swing at ss and 3.0 V
+     - The two-stage OTA's schematic benches of X and of the swing
+       (``signoff/ota.toml``, ``doc/ota_folded.rst``), after the OTA design
+       review's findings O1.2 and O1.3
    * - R3.3
      - Flicker is about six times over its share, and its cure loads the
        virtual grounds. About 28 µV per OTA at its virtual ground, through
@@ -623,8 +624,9 @@ showed. Each finding, the fix adopted and what covers it:
      - The bias is sized for each stack's own saturation voltage plus a
        margin and the cascodes' body effect, not by the quarter-width rule
        (1/9-width diodes gave 89.4 and 86.0 dB in the sketch)
-     - not built yet, ``unbuilt:review_ota:1_bias``: the gain bench at every
-       corner, printing each device's Vds over its saturation voltage
+     - The two-stage OTA's benches (``signoff/ota.toml``) hold the DC gain
+       (120.5 to 124.0 dB) and every device's Vds over its saturation
+       voltage at tt, ss and ff, on the schematic until the layout exists
    * - O1.2
      - VCM ± 0.9 V with the gain within 6 dB of its peak does not fit a
        cascode stack at 3.0 V. None of 36 bias settings passed at ss, 85 °C.
@@ -635,8 +637,8 @@ showed. Each finding, the fix adopted and what covers it:
        gate, so its loads can stay quiet, and a class-A common-source output
        stage swings within about 0.25 V of the rails (the OTA's design, second
        revision)
-     - not built yet, ``unbuilt:review_ota:2_swing``: the swing bench with X
-       printed from the same sizing
+     - The swing row of ``signoff/ota.toml``: the gain falls at most
+       3.07 dB over VCM ± 0.9 V at ss, on the schematic
    * - O1.3
      - X exceeds 1.4 on V3 and V5′ (1.73 and 1.72 with the proposal's bias,
        1.58 and 1.57 with every device saturated), because their pairs at
@@ -644,8 +646,8 @@ showed. Each finding, the fix adopted and what covers it:
      - serious
      - The pair at L = 1 µm with the same area (21.5 /V, X of 1.31 and 1.29 in
        the sketch), and quiet loads in the first stage of two
-     - not built yet, ``unbuilt:review_ota:3_white_x``: X from ``.noise`` of
-       each of the five sizes at ss and 85 °C, as a row
+     - The X row of ``signoff/ota.toml`` on each of the five sizes: 0.91 to
+       1.14 at tt, ss and ff, on the schematic
    * - O1.4
      - The flicker share is twice its budget because the loads' flicker was
        left out: 40.0 µV at ss and 85 °C through the z-model from 1 Hz to
@@ -775,7 +777,10 @@ times.
      - A biased back-to-back MOS capacitor (about four times the area), or
        MIM (three times the area of the gate, and MIM.gR headroom), or a
        design for 0.4 times
-     - open, ``review_ota:2_stage_cc``
+     - The OTA is built with a cap_cmim Miller capacitance, which keeps its
+       value over the swing, at 51,300 µm² of MIM for the five OTAs
+       (``ota_folded:miller_mim``, which the MIM.gR total cannot carry beside
+       a raised table)
    * - O2.4
      - The phase-margin rule taken at the settling phase's load misses I2 and
        I4 while they hold in φ2: 34.6° and 32.6° without a nulling device,
@@ -784,7 +789,9 @@ times.
      - moderate
      - Rz at or above 1/gm2 from a triode device that tracks gm2, and gm2
        taken from the worst phase, holding included
-     - open, loop gain of every OTA in each phase it takes part in
+     - The phase-margin rows of ``signoff/ota.toml`` take both phases with
+       the other phase's OTAs holding, at the lightest load at cap_bcs and the
+       heaviest at cap_wcs: at least 72.1° and 60.7° on the schematic
    * - O2.5
      - Cc takes a large part of the area line: 24,100 to 40,900 µm² of gate at
        1.5·C_eff, 24 to 60 % of the 0.10 mm² for OTAs, switches, clock and

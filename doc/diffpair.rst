@@ -211,7 +211,7 @@ The stretch row pair_gm holds gm against the V1′ OTA's target of 0.418 mS
 worked out at gm/Id = 14.4 /V at ss, and the reference pair reads 11.7 /V
 there. At ss the V1′ OTA would need about 35.6 µA a side with this pair, or
 a wider pair. This stays open for the OTA (pending row
-``ota:gm_per_id``).
+``ota_targets:gm_per_id``).
 
 Mismatch
 --------
