@@ -146,7 +146,7 @@ the folding sources' density. VBPC and VBNC are single diodes at a higher
 density than their cascodes (PMOS, L = 2 µm, 5 µA/sq, and NMOS, L = 2 µm,
 36 µA/sq), so that each cascode gate stands one Vdsat and about 0.1 V beyond
 the cascode's own Vgs with its body effect. The densities were set by
-simulation of the least |Vds| − |Vdsat| over the devices, which the benches
+simulation of the least \|Vds\| − \|Vdsat\| over the devices, which the benches
 print at every corner. The cell draws 41.1 µA at ss with IBIAS.
 
 The Miller capacitance is cap_cmim, not a MOS capacitor as the proposal
@@ -192,7 +192,7 @@ Input pair kind
 
 We keep the NMOS pair of the proposal. At the same current it has 22 % more gm,
 so the OTAs need less side current for their gm targets, and it folds into PMOS
-sources at the top, which leaves stage 1's output at VDD − |Vgs| of the PMOS
+sources at the top, which leaves stage 1's output at VDD − \|Vgs\| of the PMOS
 second stage. Note that the PMOS device gives 22 % less flicker over
 1 Hz to 20 kHz at equal area, so a PMOS pair would need only about 0.6 times
 the area for the same flicker share. That trade is open for the second review
@@ -406,7 +406,7 @@ within 6 dB of its peak gain to the sweep's ends at every corner.
      - 2.22 / 2.17 / 2.34
      - 1.15 / 1.14 / 1.20
      - 1.55 / 1.51 / 1.63
-   * - Least |Vds| − |Vdsat| (V), ≥ 0
+   * - Least \|Vds\| − \|Vdsat\| (V), ≥ 0
      - 0.088 / 0.086 / 0.031
      - 0.088 / 0.086 / 0.038
      - 0.088 / 0.085 / 0.031
