@@ -9,12 +9,9 @@ from misolt.blocks import ota_folded
 from misolt.layout import caparray, diffpair, guardring, mirror, mos, mosrow, shapes, tgate
 
 
-def draw_devices(out_dir):
-    """Draws every device variant of the sweep in one KLayout run."""
-    kit = kitmod.load()
+def primitive_devices(kit):
+    """Device variants of the swept transmission gates, guard rings, pairs and mirrors."""
     wanted = set()
-    for capacitors, width, length in sweeps.all_arrays().values():
-        wanted.update(caparray.needed_devices(capacitors, width, length, kit))
     for nmos_width, pmos_width, length, fingers in sweeps.TGATES.values():
         wanted.update(tgate.needed_devices(nmos_width, pmos_width, length, fingers))
     for _, _, kind, _ in sweeps.GUARDRINGS.values():
@@ -23,6 +20,15 @@ def draw_devices(out_dir):
         wanted.update(diffpair.needed_devices(device, finger_width, length))
     for parameters in sweeps.MIRRORS.values():
         wanted.update(mirror.needed_devices(*parameters))
+    return wanted
+
+
+def draw_devices(out_dir):
+    """Draws every device variant of the sweep in one KLayout run."""
+    kit = kitmod.load()
+    wanted = primitive_devices(kit)
+    for capacitors, width, length in sweeps.all_arrays().values():
+        wanted.update(caparray.needed_devices(capacitors, width, length, kit))
     paths = devices.ensure(wanted, f"{out_dir}/devices", kit)
     print(f"{len(paths)} device variants in {out_dir}/devices")
 

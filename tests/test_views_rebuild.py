@@ -14,9 +14,9 @@ from pathlib import Path
 import pytest
 
 from misolt import kit as kitmod
-from misolt import sweeps, views
+from misolt import build, sweeps, views
 from misolt.filter import captable, prototype, study, table3
-from misolt.layout import caparray, diffpair, guardring, mirror, tgate
+from misolt.layout import caparray, mirror
 
 ROOT = Path(__file__).resolve().parents[1]
 DEVICE_DIR = ROOT / "build" / "devices"
@@ -190,17 +190,7 @@ def test_mirror_rows_from_nudged_figures(nudge):
 # the drawn primitives' tables, drawn again from nudged sizes
 
 def sweep_devices():
-    kit = kitmod.load()
-    wanted = set()
-    for parameters in sweeps.TGATES.values():
-        wanted.update(tgate.needed_devices(*parameters))
-    for _, _, kind, _ in sweeps.GUARDRINGS.values():
-        wanted.update(guardring.needed_devices(kind, kit))
-    for device, finger_width, length, _, _ in sweeps.DIFFPAIRS.values():
-        wanted.update(diffpair.needed_devices(device, finger_width, length))
-    for parameters in sweeps.MIRRORS.values():
-        wanted.update(mirror.needed_devices(*parameters))
-    return wanted
+    return build.primitive_devices(kitmod.load())
 
 
 @pytest.fixture(scope="module")
