@@ -15,7 +15,7 @@ PYTHON := python3
 CONFIGS := signoff/primitives.toml signoff/ota.toml
 BUILD := build
 
-.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png study-prototype captable behavioural shield-study dummy-study device-data clean
+.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png study-prototype captable behavioural shield-study dummy-study device-data noise-total clean
 
 all: venv signoff
 
@@ -109,3 +109,7 @@ dummy-study: venv
 device-data: venv
 	$(PYTHON) -m misolt.measure.device_data --out views --work $(BUILD)/study/device_data
 	$(PYTHON) scripts/plot_device_data.py views/device_data.csv doc/device_data_gm_id.png
+
+# the noise total with the OTAs' own spectra at every corner and the worst crossing, and its second method
+noise-total: venv
+	$(PYTHON) -m misolt.filter.noise_total --out $(BUILD)/study/noise_total

@@ -1,0 +1,475 @@
+"""Noise total of bitas_lowpass with the OTAs' own spectra, at every corner and at the worst crossing.
+
+Each filter OTA runs once per corner in a small ngspice deck with its bias
+cell: .noise gives its input-referred spectrum from 1 Hz to 10 GHz, an AC run
+with the output shorted gives its transconductance gm_eff at 100 kHz, and a
+second AC run its input capacitance. misolt.filter.ota_noise then carries each
+spectrum through the phase networks (OTA as gm_eff with that input noise) and
+the z-model, and adds the drawn table's kT/C. The second method runs .noise on
+one phase network built from the OTAs themselves and compares each settling
+node's noise above fs/2 with the model's.
+"""
+
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from misolt.blocks import ota_folded
+from misolt.filter import noise, noise_time, ota, ota_noise
+from misolt.filter.extrema import greatest
+from misolt.measure import ngspice, read_figures
+
+DEFAULT_OUT = Path("build/study/noise_total")
+WORKERS = 3
+
+# (name, MOS corner, VDD, temperature C, capacitor corner); the last two are the worst crossing
+CORNERS = (
+    ("tt", "tt", 3.3, 27.0, "typ"),
+    ("ss", "ss", 3.0, 85.0, "wcs"),
+    ("ff", "ff", 3.6, -40.0, "bcs"),
+    ("85 C, cap_bcs, mos_ss", "ss", 3.0, 85.0, "bcs"),
+    ("85 C, cap_bcs, mos_ff", "ff", 3.0, 85.0, "bcs"),
+)
+CROSSINGS = ("85 C, cap_bcs, mos_ss", "85 C, cap_bcs, mos_ff")
+
+NOISE_SWEEP = (1.0, 1e10, 20)
+GM_HZ = 100e3
+SPECTRUM_FILE = "spectrum.txt"
+FIGURES = ("gm_eff_s", "gm_roll_s", "cin_f", "supply_a")
+# gm_eff at this frequency over its value at GM_HZ shows how far the OTA is one transconductor
+ROLL_HZ = 10e6
+
+# the second method: noise of the settling nodes above fs/2, transistor network over model
+CHECK_CORNER = "85 C, cap_bcs, mos_ss"
+CHECK_PHASE = "phase 2"
+CHECK_TOP_HZ = 1e10
+CHECK_POINTS_PER_DECADE = 40
+CHECK_RATIO = (0.75, 1.0 / 0.75)
+LEAK_OHM = 1e9
+
+
+class NoiseTotalError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp_c: float
+    cap: str
+
+
+def corners():
+    return [Corner(*row) for row in CORNERS]
+
+
+@dataclass(frozen=True)
+class OtaRun:
+    """One OTA at one corner as a transconductor gm_eff (S) with an input noise density (Hz, V^2/Hz): the
+    short-circuit output noise current over gm_eff squared. gm_roll is gm_eff at ROLL_HZ over gm_eff."""
+    cell: str
+    freqs: np.ndarray
+    density: np.ndarray
+    gm_eff: float
+    gm_roll: float
+    cin: float
+    supply: float
+
+
+# decks
+
+def ota_ports(mapping):
+    """The OTA's port list as nets: the filter's own nets first, every other port shared by name
+    with the bias cell; a port that neither names fails."""
+    nets = []
+    for port in ota_folded.OTA_PORTS:
+        if port in mapping:
+            nets.append(mapping[port])
+        elif port in ota_folded.BIAS_PORTS:
+            nets.append(port)
+        else:
+            raise NoiseTotalError(f"the OTA's port {port} is neither a filter net nor a port of the bias cell")
+    return nets
+
+
+def bias_ports(vdd_net):
+    nets = {"VDD": vdd_net, "VSS": "0", "IBIAS": "IBIAS"}
+    return [nets.get(port, port) for port in ota_folded.BIAS_PORTS]
+
+
+OTA_NETS = {"VDD": "VDDA", "VSS": "0", "INP": "CM", "INN": "INN", "OUT": "OUT", "VBN": "IBIAS"}
+
+
+def _models(corner):
+    return [f".lib cornerMOShv.lib mos_{corner.process}", f".lib cornerCAP.lib cap_{corner.cap}",
+            f".param vdd = {corner.vdd:g}", f".temp {corner.temp_c:g}"]
+
+
+def _subcircuits(cells):
+    text = [ota_folded.bias_schematic().spice()]
+    text += [ota_folded.schematic(cell).spice() for cell in cells]
+    return text
+
+
+def ota_deck(cell, corner):
+    """Deck of one OTA with its bias cell, its output shorted at AC: the short-circuit noise current and gm_eff."""
+    start, stop, per_decade = NOISE_SWEEP
+    lines = [
+        f"* {cell}: input-referred spectrum and gm_eff for the noise total",
+        "* written by misolt.filter.noise_total",
+        *_models(corner),
+        ".param vcm = {vdd/2}",
+        *_subcircuits([cell]),
+        f"X1 {' '.join(ota_ports(OTA_NETS))} {cell}",
+        f"XB {' '.join(bias_ports('VDDB'))} {ota_folded.BIAS_CELL}",
+        "VDDA VDDA 0 {vdd}",
+        "VDDB VDDB 0 {vdd}",
+        f"IREF VDDB IBIAS {ota_folded.IBIAS_UA:g}u",
+        "VCM CM 0 {vcm}",
+        "* servo: OUT at VCM at DC, open at AC",
+        "EFB FB CM OUT CM 1",
+        "LFB FB INN 1e9",
+        "CIN INN ACIN 1",
+        "VAC ACIN 0 dc 0 ac 1",
+        "* output shorted at AC, its current read as a voltage by a noiseless CCVS",
+        "VSH OUT OUTS 0",
+        "CSH OUTS 0 1",
+        "HSH NS 0 VSH 1",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let supply_a = -i(vdda)",
+        "print supply_a",
+        f"ac lin 1 {GM_HZ:g} {GM_HZ:g}",
+        f"let cin_f = -imag(i(vac)) / (2 * pi * {GM_HZ:g})",
+        "let gm_eff_s = -real(i(vsh) / v(inn))",
+        "print cin_f gm_eff_s",
+        f"ac lin 1 {ROLL_HZ:g} {ROLL_HZ:g}",
+        "let gm_roll_s = abs(i(vsh) / v(inn))",
+        "print gm_roll_s",
+        f"noise v(ns) vac dec {per_decade} {start:g} {stop:g}",
+        "setplot previous",
+        f"wrdata {SPECTRUM_FILE} onoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_spectrum(path):
+    """(Hz, A^2/Hz) of a wrdata file of the short-circuit output current's spectrum (A/rtHz)."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseTotalError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise NoiseTotalError(f"{path} is not a table of numbers ({error})") from None
+    if data.shape[1] != 2 or data.shape[0] < 3:
+        raise NoiseTotalError(f"{path} has {data.shape[0]} rows of {data.shape[1]} columns, not rows of two")
+    freqs, density = data[:, 0], data[:, 1]
+    if not np.all(np.isfinite(data)) or np.any(density <= 0):
+        raise NoiseTotalError(f"{path} holds a density that is not a positive number")
+    start, stop, _ = NOISE_SWEEP
+    if freqs[0] > start * 1.001 or freqs[-1] < stop * 0.999:
+        raise NoiseTotalError(f"{path} covers {freqs[0]:g} to {freqs[-1]:g} Hz, not {start:g} to {stop:g} Hz")
+    return freqs, density ** 2
+
+
+def read_run(cell, text, folder):
+    figures = read_figures(text, FIGURES, NoiseTotalError)
+    for name in FIGURES:
+        if figures[name] <= 0:
+            raise NoiseTotalError(f"{cell}: {name} = {figures[name]} is not positive")
+    freqs, current = read_spectrum(Path(folder) / SPECTRUM_FILE)
+    gm = figures["gm_eff_s"]
+    return OtaRun(cell, freqs, current / gm ** 2, gm, figures["gm_roll_s"] / gm, figures["cin_f"], figures["supply_a"])
+
+
+def _folder(out, corner, cell):
+    return Path(out) / corner.name.replace(" ", "_").replace(",", "") / cell
+
+
+def run_otas(out=DEFAULT_OUT, chosen=None, workers=WORKERS):
+    """{corner name: {integrator: OtaRun}} from one ngspice run per OTA and corner."""
+    chosen = chosen or corners()
+    jobs = []
+    for corner in chosen:
+        for integrator, cell in ota_folded.FILTER_OTAS.items():
+            jobs.append((corner, integrator, cell, ota_deck(cell, corner)))
+
+    def one(job):
+        corner, integrator, cell, deck = job
+        folder = _folder(out, corner, cell)
+        try:
+            text = ngspice.run(deck, folder)
+        except ngspice.SpiceError as error:
+            raise NoiseTotalError(f"{cell} at {corner.name}: {error}") from None
+        return corner.name, integrator, read_run(cell, text, folder)
+
+    result = {corner.name: {} for corner in chosen}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for name, integrator, run in pool.map(one, jobs):
+            result[name][integrator] = run
+    return result
+
+
+# the total
+
+@dataclass(frozen=True)
+class Setting:
+    network: object
+    unit_farad: float
+    cap_factors: dict
+
+
+def setting():
+    from misolt import kit as kitmod
+    from misolt.filter import captable
+
+    kit = kitmod.load()
+    table = captable.design(kit=kit)
+    factors = {corner.cap: kitmod.cap_corner_factor(corner.cap, kit) for corner in corners()}
+    return Setting(captable.drawn_network(table), table.unit_farad, factors)
+
+
+def total_at(base, corner, runs):
+    """ota_noise.Result of one corner from its OTA runs {integrator: OtaRun}."""
+    missing = [name for name in base.network.integrators if name not in runs]
+    if missing:
+        raise NoiseTotalError(f"no OTA run of {missing[0]} at {corner.name}")
+    spectra = {name: (run.freqs, run.density) for name, run in runs.items()}
+    gms = {name: run.gm_eff for name, run in runs.items()}
+    gates = {name: run.cin for name, run in runs.items()}
+    triple = (corner.name, corner.temp_c, base.cap_factors[corner.cap])
+    return ota_noise.input_noise(base.network, base.unit_farad, triple, spectra, gms, gates)
+
+
+@dataclass(frozen=True)
+class Verdict:
+    results: list
+    worst_crossing: object
+    misses: list
+
+
+def judge(results, crossings=CROSSINGS):
+    """Verdict of a list of Results: each corner's total and shares against the budget, and the worse crossing."""
+    by_name = {r.corner: r for r in results}
+    missing = [name for name in crossings if name not in by_name]
+    if missing:
+        raise NoiseTotalError(f"no result at the crossing {missing[0]}")
+    chosen = [by_name[name] for name in crossings]
+    worst = chosen[greatest([r.total_uv for r in chosen])[0]]
+    misses = []
+    for r in results:
+        if r.corner in crossings and r is not worst:
+            continue
+        for label, value, limit in (("total", r.total_uv, ota_noise.TOTAL_SHARE_UV),
+                                    ("kT/C", ota_noise.uv(r.ktc), ota_noise.KTC_SHARE_UV),
+                                    ("OTA white", r.white_uv, ota_noise.WHITE_SHARE_UV),
+                                    ("OTA flicker", r.flicker_uv, ota_noise.FLICKER_SHARE_UV)):
+            if not value <= limit:
+                misses.append((r.corner, label, value, limit))
+    return Verdict(results, worst, misses)
+
+
+# second method: .noise of one phase network of the OTAs themselves
+
+def network_deck(lp, corner, runs):
+    """Deck of one phase's network with an OTA subcircuit at every OTA and one shared bias cell.
+
+    Each virtual ground has a noiseless leak to its own output, which sets the DC point with the OTA
+    at unity gain and leaves the noise above a few kHz alone. Returns (deck, {node: label}).
+    """
+    circuit = lp.circuit
+    labels = {node: f"n{k}" for k, node in enumerate(circuit.nodes)}
+    cells = [ota_folded.FILTER_OTAS[name] for name in circuit.otas]
+
+    # the model's circuit holds each OTA's input capacitance, which the subcircuit brings itself
+    c = circuit.capacitance.copy()
+    for name in circuit.otas:
+        k = circuit.index(ota._ground(name))
+        c[k, k] -= runs[name].cin
+    lines = [f"* {CHECK_PHASE} network of bitas_lowpass with its OTAs", "* written by misolt.filter.noise_total",
+             *_models(corner), ".param vcm = {vdd/2}", *_subcircuits(sorted(set(cells)))]
+    count = 0
+    for i in range(len(c)):
+        for j in range(i + 1, len(c)):
+            if c[i, j] != 0:
+                count += 1
+                lines.append(f"c{count} {labels[circuit.nodes[i]]} {labels[circuit.nodes[j]]} {-c[i, j]:.9e}")
+        to_ground = c[i].sum()
+        if abs(to_ground) > 1e-9 * abs(c[i, i]):
+            count += 1
+            lines.append(f"c{count} {labels[circuit.nodes[i]]} 0 {to_ground:.9e}")
+    for k, name in enumerate(circuit.otas):
+        vg, out = labels[ota._ground(name)], labels[ota._out(name)]
+        nets = ota_ports({"VDD": "VDDA", "VSS": "0", "INP": "CM", "INN": vg, "OUT": out, "VBN": "IBIAS"})
+        lines.append(f"xota{k} {' '.join(nets)} {ota_folded.FILTER_OTAS[name]}")
+        lines.append(f"rleak{k} {vg} {out} {LEAK_OHM:g} noisy=0")
+    lines += [f"XB {' '.join(bias_ports('VDDA'))} {ota_folded.BIAS_CELL}", "VDDA VDDA 0 {vdd}",
+              f"IREF VDDA IBIAS {ota_folded.IBIAS_UA:g}u", "VCM CM 0 {vcm}",
+              "vref ref 0 dc 0 ac 1", "rref ref 0 1k noisy=0", ".control", "set num_threads=1", "op"]
+    for name in circuit.otas:
+        node = labels[ota._ground(name)]
+        lines += [f"noise v({node}) vref dec 20 {FS_HALF_HZ:g} {CHECK_TOP_HZ:g}", f"echo tag {node}",
+                  "print onoise_total"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), labels
+
+
+FS_HALF_HZ = ota_noise.FS_HZ / 2
+
+
+def model_band_power(lp, node, runs, low=FS_HALF_HZ, high=CHECK_TOP_HZ):
+    """The model's noise power at node between low and high: each OTA's spectrum through its response."""
+    decades = math.log10(high / low)
+    grid = np.geomspace(low, high, max(3, math.ceil(decades * CHECK_POINTS_PER_DECADE)))
+    h = lp.responses(grid)[:, lp.circuit.index(node), :]
+    power = np.zeros(len(grid))
+    for k, name in enumerate(lp.circuit.otas):
+        run = runs[name]
+        density = np.exp(np.interp(np.log(grid), np.log(run.freqs), np.log(run.density)))
+        power += np.abs(h[:, k]) ** 2 * density
+    return float(np.trapezoid(power, grid))
+
+
+def spice_band_powers(text, labels, otas):
+    """{node label: integrated power} of the network deck's log, every settling node's exactly once."""
+    found = {}
+    lines = text.splitlines()
+    for k, line in enumerate(lines):
+        if line.startswith("tag "):
+            tag = line[4:].strip()
+            following = lines[k + 1] if k + 1 < len(lines) else ""
+            if not following.startswith("onoise_total = "):
+                raise NoiseTotalError(f"no onoise_total after tag {tag} in the ngspice log")
+            try:
+                value = float(following.split("=", 1)[1])
+            except ValueError:
+                raise NoiseTotalError(f"onoise_total of {tag} is not a number") from None
+            if not math.isfinite(value) or value <= 0 or tag in found:
+                raise NoiseTotalError(f"onoise_total of {tag} is {value}, or printed twice")
+            found[tag] = value ** 2
+    wanted = [labels[ota._ground(name)] for name in otas]
+    missing = [tag for tag in wanted if tag not in found]
+    if missing:
+        raise NoiseTotalError(f"the ngspice log has no figure for {missing[0]}")
+    return {tag: found[tag] for tag in wanted}
+
+
+def check_ratios(pairs, limits=CHECK_RATIO):
+    """(worst ratio, passed) of [(name, network power, model power)]: the ratio farthest from 1 in log."""
+    if not pairs:
+        raise NoiseTotalError("no node to compare")
+    ratios = []
+    for name, spice, model in pairs:
+        if not (spice > 0 and model > 0):
+            raise NoiseTotalError(f"{name}: a power that is not positive ({spice}, {model})")
+        ratios.append(spice / model)
+    worst = ratios[greatest([abs(math.log(r)) for r in ratios])[0]]
+    return worst, limits[0] <= worst <= limits[1]
+
+
+def second_method(base, corner, runs, folder):
+    """[(integrator, network power, model power)] of the settling nodes of CHECK_PHASE above fs/2."""
+    gms = {name: run.gm_eff for name, run in runs.items()}
+    gates = {name: run.cin for name, run in runs.items()}
+    conditions = noise.Conditions(base.unit_farad, corner.temp_c, base.cap_factors[corner.cap])
+    analysis = ota_noise.Analysis(base.network, conditions, gms, gates)
+    lp = analysis.loops[CHECK_PHASE]
+    deck, labels = network_deck(lp, corner, runs)
+    try:
+        text = ngspice.run(deck, folder)
+    except ngspice.SpiceError as error:
+        raise NoiseTotalError(f"the second method cannot run: {error}") from None
+    group = ota.PHASES[CHECK_PHASE]
+    spice = spice_band_powers(text, labels, lp.circuit.otas)
+    return [(name, spice[labels[ota._ground(name)]], model_band_power(lp, ota._ground(name), runs))
+            for name in lp.circuit.otas if name in group]
+
+
+# report
+
+def report(out=DEFAULT_OUT, stream=sys.stdout, check=True):
+    """Print the totals; True where every figure is within its share and the second method agrees."""
+    def say(text=""):
+        print(text, file=stream)
+
+    base = setting()
+    chosen = corners()
+    runs = run_otas(out, chosen)
+    names = list(base.network.integrators)
+    say(f"Noise of bitas_lowpass with the OTAs' own spectra (commit {noise_time.commit()}), "
+        f"input-referred uV rms, 0 to {ota_noise.EDGE_HZ / 1e3:g} kHz")
+    say("OTA cells: " + ", ".join(f"{k} {v}" for k, v in ota_folded.FILTER_OTAS.items()))
+    say()
+    say(f"  {'corner':22s} " + " ".join(f"{'gm ' + n:>9s}" for n in names) + "   (mS)")
+    for corner in chosen:
+        say(f"  {corner.name:22s} " + " ".join(f"{runs[corner.name][n].gm_eff * 1e3:9.4f}" for n in names))
+    say(f"  {'corner':22s} " + " ".join(f"{'roll ' + n:>9s}" for n in names)
+        + f"   (gm at {ROLL_HZ / 1e6:g} MHz over gm at {GM_HZ / 1e3:g} kHz)")
+    for corner in chosen:
+        say(f"  {corner.name:22s} " + " ".join(f"{runs[corner.name][n].gm_roll:9.3f}" for n in names))
+    say(f"  {'corner':22s} " + " ".join(f"{'Cin ' + n:>9s}" for n in names) + "   (pF)")
+    for corner in chosen:
+        say(f"  {corner.name:22s} " + " ".join(f"{runs[corner.name][n].cin * 1e12:9.3f}" for n in names))
+    say()
+
+    results = [total_at(base, corner, runs[corner.name]) for corner in chosen]
+    say(f"  {'corner':22s} {'kind':8s} " + " ".join(f"{n:>7s}" for n in names) + f" {'share':>8s}")
+    for r in results:
+        say(f"  {r.corner:22s} {'white':8s} " + " ".join(f"{ota_noise.uv(r.white[n]):7.2f}" for n in names)
+            + f" {r.white_uv:8.2f}")
+        say(f"  {'':22s} {'flicker':8s} " + " ".join(f"{ota_noise.uv(r.flicker[n]):7.2f}" for n in names)
+            + f" {r.flicker_uv:8.2f}")
+    say()
+    say(f"  {'corner':22s} {'kT/C':>7s} {'white':>7s} {'flicker':>7s} {'total':>7s}")
+    for r in results:
+        say(f"  {r.corner:22s} {ota_noise.uv(r.ktc):7.2f} {r.white_uv:7.2f} {r.flicker_uv:7.2f} {r.total_uv:7.2f}")
+    verdict = judge(results)
+    say(f"worst crossing: {verdict.worst_crossing.corner}, total {verdict.worst_crossing.total_uv:.2f} uV")
+    say(f"shares: kT/C {ota_noise.KTC_SHARE_UV:g}, OTA white {ota_noise.WHITE_SHARE_UV:g}, OTA flicker "
+        f"{ota_noise.FLICKER_SHARE_UV:g}, total {ota_noise.TOTAL_SHARE_UV:g} uV")
+    for corner, label, value, limit in verdict.misses:
+        say(f"MISS {corner}: {label} {value:.2f} uV above {limit:g} uV")
+    passed = not verdict.misses
+
+    if check:
+        corner = next(c for c in chosen if c.name == CHECK_CORNER)
+        pairs = second_method(base, corner, runs[corner.name], Path(out) / "second_method")
+        say()
+        say(f"Second method at {corner.name}: .noise of the {CHECK_PHASE} network built from the OTAs, "
+            f"power above {FS_HALF_HZ / 1e3:g} kHz at each settling virtual ground, against the model")
+        for name, spice, model in pairs:
+            say(f"  {name:4s} network {math.sqrt(spice) * 1e6:8.3f} uV, model {math.sqrt(model) * 1e6:8.3f} uV, "
+                f"ratio of powers {spice / model:.3f}")
+        worst, agreed = check_ratios(pairs)
+        say(f"worst ratio {worst:.3f}, limits {CHECK_RATIO[0]:.3f} to {CHECK_RATIO[1]:.3f}: "
+            + ("agreed" if agreed else "FAILED"))
+        passed = passed and agreed
+    return passed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="run folders")
+    parser.add_argument("--no-check", action="store_true", help="leave out the second method")
+    args = parser.parse_args(argv)
+    try:
+        passed = report(args.out, check=not args.no_check)
+    except (NoiseTotalError, ota_noise.OtaNoiseError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
