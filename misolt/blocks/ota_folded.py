@@ -1,8 +1,10 @@
 """The filter's two-stage OTA and its shared bias cell, written as SPICE subcircuits.
 
-Stage 1 is an NMOS-input folded cascode whose output drives only the gate of
-stage 2, a class-A PMOS common source with an NMOS sink. A cap_cmim from the
-output, in series with a PMOS in triode, is the Miller capacitance. Every
+Stage 1 is an NMOS pair with cascodes into PMOS loads: a diode on the inverting
+side, and on the output side a mirror of it in parallel with a diode, which
+sets stage 1's gain low and its output pole high. Stage 2 is a class-A PMOS
+common source with a cascoded NMOS sink. There is no Miller capacitance, so
+the integrator's own capacitors at the output make the dominant pole. Every
 device is sized from its current at a fixed current density per role, so the
 five OTAs and the bias cell take their gate voltages from one bias network.
 """
@@ -14,8 +16,8 @@ from misolt.circuit import Subcircuit, format_um
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 
-OTA_PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "VBN", "VBP", "VBPC", "VBNC")
-BIAS_PORTS = ("VDD", "VSS", "IBIAS", "VBP", "VBPC", "VBNC")
+OTA_PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "VBN", "VBP", "VBNC")
+BIAS_PORTS = ("VDD", "VSS", "IBIAS", "VBP", "VBNC")
 BIAS_CELL = "ota_bias"
 IBIAS_UA = 10.0
 
@@ -29,36 +31,21 @@ class Role:
 
 # Current densities in uA per square, chosen from a sweep of the kit's models at
 # ss and 85 C. Devices that share a bias line share their role's density, so
-# that the bias cell's diode sets their current.
+# that the bias cell's diode sets their current. The loads and the stage-2
+# PMOS share one density, so stage 2's current is a mirror ratio of stage 1's.
 ROLES = {
     "tail": Role(NMOS, 2.0, 2.0),
-    "fold": Role(PMOS, 4.0, 2.5),
-    "pcasc": Role(PMOS, 0.5, 0.2),
-    "ncasc": Role(NMOS, 1.0, 2.0),
-    "load": Role(NMOS, 4.0, 8.0),
-    "drive": Role(PMOS, 0.5, 0.3),
+    "pcasc": Role(NMOS, 1.0, 2.0),
+    "load": Role(PMOS, 1.0, 0.5),
+    "drive": Role(PMOS, 1.0, 0.5),
     "sink": Role(NMOS, 2.0, 2.0),
+    "scasc": Role(NMOS, 1.0, 1.0),
 }
 
 # the input pair, whose width is the table's
 PAIR = Role(NMOS, 1.0, 0.0)
 
-# The nulling resistor is a PMOS in triode with its gate at VSS, in squares per
-# uA of stage 2. It sits above 1/gm2 at ss, so its zero is in the left half-plane
-# there, and near 1/gm2 at ff, where the triode device is strongest.
-NULL_LENGTH_UM = 1.0
-NULL_SQUARES_PER_UA = 0.12
-
-# Miller capacitance in whole cap_cmim units. A MOS capacitor between OUT and
-# stage 1's output leaves inversion over VCM +- 0.9 V (an sg13_hv_pmos with its
-# well at 2.1 V falls from 0.43 to 0.17 pF per 100 um2 at ss), and the loop's
-# unity-gain frequency would follow it, so the MIM's linearity is taken.
-CC_UNIT_UM = 30.0
-# cap_cmim's CJ of 1.5 fF/um2 and CJSW of 40 aF/um
-CC_UNIT_PF = 1.5e-3 * CC_UNIT_UM ** 2 + 40e-6 * 4 * CC_UNIT_UM
-
 FINGER_UM = 10.0
-CASCODE_FRACTION = 0.5
 
 
 @dataclass(frozen=True)
@@ -66,42 +53,44 @@ class OtaSize:
     side_ua: float
     pair_width_um: float
     stage2_ua: float
-    cc_units: int
+    mirror_fraction: float
 
 
-# Sizes per OTA. side_ua is one input device's current, stage 1 draws three
-# times it, and the folded branches carry half of it through the cascodes.
-# The pair is L = 1 um at about 1.3 times the first proposal's gate area, for
-# flicker. stage2_ua sets gm2 for the heaviest load, and cc_units the Miller
-# capacitance at beta * gm1 * 34.9 ns of the lag model. ota_min and ota_large
-# bracket the range of the five filter OTAs.
+# Sizes per OTA. side_ua is one input device's current and stage 1 draws twice
+# it. mirror_fraction is the part of the load that mirrors the inverting side
+# into stage 1's output, the rest being a diode there, so stage 1's gain is
+# (1 + k) / (2 (1 - k)) times gm1 over the load's gm. stage2_ua and k are set
+# so that the OTA's transconductance A1 gm11 comes out near gm1, which keeps the
+# loop's noise bandwidth that of gm1. ota_min and ota_large bracket the range of
+# the five filter OTAs.
 OTAS = {
-    "ota_v1": OtaSize(side_ua=30.0, pair_width_um=1600.0, stage2_ua=112.0, cc_units=11),
-    "ota_i2": OtaSize(side_ua=11.0, pair_width_um=900.0, stage2_ua=61.0, cc_units=6),
-    "ota_v3": OtaSize(side_ua=61.0, pair_width_um=1300.0, stage2_ua=231.0, cc_units=23),
-    "ota_i4": OtaSize(side_ua=10.0, pair_width_um=720.0, stage2_ua=53.0, cc_units=5),
-    "ota_v5": OtaSize(side_ua=44.0, pair_width_um=900.0, stage2_ua=124.0, cc_units=12),
-    "ota_min": OtaSize(side_ua=5.0, pair_width_um=100.0, stage2_ua=20.0, cc_units=1),
-    "ota_large": OtaSize(side_ua=100.0, pair_width_um=2400.0, stage2_ua=400.0, cc_units=30),
+    "ota_v1": OtaSize(side_ua=27.0, pair_width_um=1600.0, stage2_ua=12.5, mirror_fraction=0.62),
+    "ota_i2": OtaSize(side_ua=10.5, pair_width_um=900.0, stage2_ua=4.3, mirror_fraction=0.66),
+    "ota_v3": OtaSize(side_ua=56.0, pair_width_um=1300.0, stage2_ua=23.0, mirror_fraction=0.66),
+    "ota_i4": OtaSize(side_ua=9.0, pair_width_um=720.0, stage2_ua=3.7, mirror_fraction=0.66),
+    "ota_v5": OtaSize(side_ua=40.0, pair_width_um=900.0, stage2_ua=16.4, mirror_fraction=0.66),
+    "ota_min": OtaSize(side_ua=5.0, pair_width_um=100.0, stage2_ua=2.0, mirror_fraction=0.66),
+    "ota_large": OtaSize(side_ua=100.0, pair_width_um=2400.0, stage2_ua=41.0, mirror_fraction=0.66),
 }
 
 # the integrators of the filter, in the order of the ladder
 FILTER_OTAS = {"V1'": "ota_v1", "I2": "ota_i2", "V3": "ota_v3", "I4": "ota_i4", "V5'": "ota_v5"}
 
 # Bias cell: IBIAS into an NMOS diode, whose gate line is every OTA's VBN, and
-# three 10 uA branches. The cascode diodes run at a higher density than their
-# cascodes, so that each gate stands one Vdsat and about 0.1 V beyond the
-# cascode's own Vgs with its body effect.
+# two 10 uA branches. VBP is a PMOS diode at a low density, about 0.75 V below
+# VDD, for the pair's cascodes. VBNC is an NMOS diode at a higher density than
+# the sink's cascode, so that the sink keeps about 0.1 V over its saturation
+# voltage.
 BIAS_DIODES = {
-    "pcasc": Role(PMOS, 2.0, 5.0),
-    "ncasc": Role(NMOS, 2.0, 36.0),
+    "vbp": Role(PMOS, 4.0, 0.2),
+    "vbnc": Role(NMOS, 2.0, 8.0),
 }
 
 LIMITS = {
     "side_ua": (1.0, 200.0),
     "pair_width_um": (1.0, 5000.0),
     "stage2_ua": (1.0, 1000.0),
-    "cc_units": (1, 60),
+    "mirror_fraction": (0.1, 0.9),
 }
 
 
@@ -123,8 +112,6 @@ def check_size(name, size):
         value = getattr(size, key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise OtaError(f"{name}: {key} = {value!r} is not a number")
-        if key == "cc_units" and value != int(value):
-            raise OtaError(f"{name}: cc_units = {value!r} is not a whole number")
         if not low <= value <= high:
             raise OtaError(f"{name}: {key} = {value!r} is outside {low} to {high}")
 
@@ -136,25 +123,39 @@ def _mos(circuit, name, role, width_um, d, g, s):
 
 
 def devices(size):
-    """{instance: (role, width um)} of one OTA, and the nulling device's width."""
-    side = size.side_ua
-    cascode = CASCODE_FRACTION * side
-    table = {
+    """{instance: (role, width um)} of one OTA."""
+    side, k = size.side_ua, size.mirror_fraction
+    load = width_for(ROLES["load"], side)
+    return {
         "M0": ("tail", width_for(ROLES["tail"], 2 * side)),
         "M1": ("pair", size.pair_width_um),
         "M2": ("pair", size.pair_width_um),
-        "M3": ("fold", width_for(ROLES["fold"], side + cascode)),
-        "M4": ("fold", width_for(ROLES["fold"], side + cascode)),
-        "M5": ("pcasc", width_for(ROLES["pcasc"], cascode)),
-        "M6": ("pcasc", width_for(ROLES["pcasc"], cascode)),
-        "M7": ("ncasc", width_for(ROLES["ncasc"], cascode)),
-        "M8": ("ncasc", width_for(ROLES["ncasc"], cascode)),
-        "M9": ("load", width_for(ROLES["load"], cascode)),
-        "M10": ("load", width_for(ROLES["load"], cascode)),
+        "M1C": ("pcasc", width_for(ROLES["pcasc"], side)),
+        "M2C": ("pcasc", width_for(ROLES["pcasc"], side)),
+        "M3": ("load", load),
+        "M4": ("load", k * load),
+        "M5": ("load", (1 - k) * load),
         "M11": ("drive", width_for(ROLES["drive"], size.stage2_ua)),
         "M12": ("sink", width_for(ROLES["sink"], size.stage2_ua)),
+        "M13": ("scasc", width_for(ROLES["scasc"], size.stage2_ua)),
     }
-    return table, NULL_LENGTH_UM * NULL_SQUARES_PER_UA * size.stage2_ua
+
+
+NETS = {
+    # stage 1, INN on the diode side
+    "M0": ("TAIL", "VBN", "VSS"),
+    "M1": ("D1", "INN", "TAIL"),
+    "M2": ("D2", "INP", "TAIL"),
+    "M1C": ("A", "VBP", "D1"),
+    "M2C": ("OUT1", "VBP", "D2"),
+    "M3": ("A", "A", "VDD"),
+    "M4": ("OUT1", "A", "VDD"),
+    "M5": ("OUT1", "OUT1", "VDD"),
+    # stage 2
+    "M11": ("OUT", "OUT1", "VDD"),
+    "M13": ("OUT", "VBNC", "S2"),
+    "M12": ("S2", "VBN", "VSS"),
+}
 
 
 def schematic(name, size=None):
@@ -164,32 +165,9 @@ def schematic(name, size=None):
             raise OtaError(f"{name} is not an OTA of the parameter table")
         size = OTAS[name]
     check_size(name, size)
-    table, null_width = devices(size)
     circuit = Subcircuit(name, list(OTA_PORTS), comment=f"{name}: written by misolt.blocks.ota_folded from its parameters")
-    nets = {
-        # stage 1, INN on the mirror's diode side
-        "M0": ("TAIL", "VBN", "VSS"),
-        "M1": ("X1", "INN", "TAIL"),
-        "M2": ("X2", "INP", "TAIL"),
-        "M3": ("X1", "VBP", "VDD"),
-        "M4": ("X2", "VBP", "VDD"),
-        "M5": ("Y1", "VBPC", "X1"),
-        "M6": ("OUT1", "VBPC", "X2"),
-        "M7": ("Y1", "VBNC", "Z1"),
-        "M8": ("OUT1", "VBNC", "Z2"),
-        "M9": ("Z1", "Y1", "VSS"),
-        "M10": ("Z2", "Y1", "VSS"),
-        # stage 2
-        "M11": ("OUT", "OUT1", "VDD"),
-        "M12": ("OUT", "VBN", "VSS"),
-    }
-    for instance, (role, width) in table.items():
-        _mos(circuit, instance, PAIR if role == "pair" else ROLES[role], width, *nets[instance])
-
-    # Miller capacitance behind the nulling PMOS
-    _mos(circuit, "MZ", Role(PMOS, NULL_LENGTH_UM, 0.0), null_width, "CCN", "VSS", "OUT1")
-    for k in range(int(size.cc_units)):
-        circuit.add_cmim(f"CC{k + 1}", "CCN", "OUT", CC_UNIT_UM, CC_UNIT_UM)
+    for instance, (role, width) in devices(size).items():
+        _mos(circuit, instance, PAIR if role == "pair" else ROLES[role], width, *NETS[instance])
     return circuit
 
 
@@ -198,27 +176,25 @@ def bias_devices():
     return {
         "MB0": (ROLES["sink"], width_for(ROLES["sink"], IBIAS_UA)),
         "MB1": (ROLES["sink"], width_for(ROLES["sink"], IBIAS_UA)),
-        "MB2": (ROLES["fold"], width_for(ROLES["fold"], IBIAS_UA)),
-        "MB3": (ROLES["sink"], width_for(ROLES["sink"], IBIAS_UA)),
-        "MB4": (BIAS_DIODES["pcasc"], width_for(BIAS_DIODES["pcasc"], IBIAS_UA)),
-        "MB5": (ROLES["fold"], width_for(ROLES["fold"], IBIAS_UA)),
-        "MB6": (BIAS_DIODES["ncasc"], width_for(BIAS_DIODES["ncasc"], IBIAS_UA)),
+        "MB2": (BIAS_DIODES["vbp"], width_for(BIAS_DIODES["vbp"], IBIAS_UA)),
+        "MB3": (BIAS_DIODES["vbp"], width_for(BIAS_DIODES["vbp"], IBIAS_UA)),
+        "MB4": (BIAS_DIODES["vbnc"], width_for(BIAS_DIODES["vbnc"], IBIAS_UA)),
     }
+
+
+BIAS_NETS = {
+    "MB0": ("IBIAS", "IBIAS", "VSS"),
+    "MB1": ("VBP", "IBIAS", "VSS"),
+    "MB2": ("VBP", "VBP", "VDD"),
+    "MB3": ("VBNC", "VBP", "VDD"),
+    "MB4": ("VBNC", "VBNC", "VSS"),
+}
 
 
 def bias_schematic(name=BIAS_CELL):
     circuit = Subcircuit(name, list(BIAS_PORTS), comment=f"{name}: written by misolt.blocks.ota_folded, fed by {IBIAS_UA:g} uA into IBIAS")
-    nets = {
-        "MB0": ("IBIAS", "IBIAS", "VSS"),
-        "MB1": ("VBP", "IBIAS", "VSS"),
-        "MB2": ("VBP", "VBP", "VDD"),
-        "MB3": ("VBPC", "IBIAS", "VSS"),
-        "MB4": ("VBPC", "VBPC", "VDD"),
-        "MB5": ("VBNC", "VBP", "VDD"),
-        "MB6": ("VBNC", "VBNC", "VSS"),
-    }
     for instance, (role, width) in bias_devices().items():
-        _mos(circuit, instance, role, width, *nets[instance])
+        _mos(circuit, instance, role, width, *BIAS_NETS[instance])
     return circuit
 
 

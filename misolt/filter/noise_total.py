@@ -23,6 +23,7 @@ from misolt.blocks import ota_folded
 from misolt.filter import noise, noise_time, ota, ota_noise
 from misolt.filter.extrema import greatest
 from misolt.measure import ngspice, read_figures
+from misolt.measure import ota as ota_bench
 
 DEFAULT_OUT = Path("build/study/noise_total")
 WORKERS = 3
@@ -86,25 +87,17 @@ class OtaRun:
 # decks
 
 def ota_ports(mapping):
-    """The OTA's port list as nets: the filter's own nets first, every other port shared by name
-    with the bias cell; a port that neither names fails."""
-    nets = []
-    for port in ota_folded.OTA_PORTS:
-        if port in mapping:
-            nets.append(mapping[port])
-        elif port in ota_folded.BIAS_PORTS:
-            nets.append(port)
-        else:
-            raise NoiseTotalError(f"the OTA's port {port} is neither a filter net nor a port of the bias cell")
-    return nets
+    try:
+        return ota_bench.ota_nets(mapping)
+    except ota_bench.MeasureError as error:
+        raise NoiseTotalError(str(error)) from None
 
 
 def bias_ports(vdd_net):
-    nets = {"VDD": vdd_net, "VSS": "0", "IBIAS": "IBIAS"}
-    return [nets.get(port, port) for port in ota_folded.BIAS_PORTS]
+    return ota_bench.bias_nets(vdd_net)
 
 
-OTA_NETS = {"VDD": "VDDA", "VSS": "0", "INP": "CM", "INN": "INN", "OUT": "OUT", "VBN": "IBIAS"}
+OTA_NETS = dict(ota_bench.BENCH_NETS)
 
 
 def _models(corner):

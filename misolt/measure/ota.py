@@ -40,8 +40,16 @@ SWING_DROP_DB = 6.0
 WHITE_LOW_HZ, WHITE_HIGH_HZ = 1e5, 4e5
 FLICKER_HZ = 1e3
 
-OP_FIGURES = ("gm1_s", "ids1_a", "gds1_s", "gm3_s", "gds3_s", "gm6_s", "gds6_s", "gm8_s", "gds8_s",
-              "gm10_s", "gds10_s", "gm11_s", "gds11_s", "gds12_s", "gdsz_s", "cin_f", "supply_a", "bias_a")
+# operating-point figures: (name, instance, model quantity)
+OP_READS = (
+    ("gm1_s", "M2", "gm"), ("ids1_a", "M2", "ids"), ("gds1_s", "M2", "gds"),
+    ("gm3_s", "M3", "gm"), ("gm4_s", "M4", "gm"), ("gds4_s", "M4", "gds"),
+    ("gm5_s", "M5", "gm"), ("gds5_s", "M5", "gds"),
+    ("gm11_s", "M11", "gm"), ("gds11_s", "M11", "gds"), ("cgg11_f", "M11", "cgg"), ("cgg5_f", "M5", "cgg"),
+    ("cjd4_f", "M4", "cjd"), ("cjd5_f", "M5", "cjd"), ("cjd2c_f", "M2C", "cjd"),
+    ("gm12_s", "M12", "gm"), ("gds12_s", "M12", "gds"), ("gm13_s", "M13", "gm"), ("gds13_s", "M13", "gds"),
+)
+OP_FIGURES = tuple(name for name, _, _ in OP_READS) + ("cin_f", "supply_a", "bias_a")
 LOOP_FIGURES = ("fu_light_hz", "ph_light_deg", "fu_heavy_hz", "ph_heavy_deg")
 LOAD_FIGURES = ("cf_light_f", "cvg_light_f", "cl_light_f", "cf_heavy_f", "cvg_heavy_f", "cl_heavy_f")
 # the channel noise factor that the hand figure of X takes for every device
@@ -103,8 +111,8 @@ def deck(cell, light, heavy):
         "",
         ".param vcm = {vdd/2}",
         "",
-        f"X1 VDDA 0 CM INN OUT IBIAS VBP VBPC VBNC {cell}",
-        f"XB VDDB 0 IBIAS VBP VBPC VBNC {ota_folded.BIAS_CELL}",
+        f"X1 {' '.join(ota_nets(BENCH_NETS))} {cell}",
+        f"XB {' '.join(bias_nets('VDDB'))} {ota_folded.BIAS_CELL}",
         "VDDA VDDA 0 {vdd}",
         "VDDB VDDB 0 {vdd}",
         f"IREF VDDB IBIAS {ota_folded.IBIAS_UA:g}u",
@@ -126,25 +134,10 @@ def deck(cell, light, heavy):
         ".control",
         "set num_threads=1",
         "op",
-        "let gm1_s = @n.x1.xm2.nsg13_hv_nmos[gm]",
-        "let ids1_a = @n.x1.xm2.nsg13_hv_nmos[ids]",
-        "let gds1_s = @n.x1.xm2.nsg13_hv_nmos[gds]",
-        "let gm3_s = @n.x1.xm4.nsg13_hv_pmos[gm]",
-        "let gds3_s = @n.x1.xm4.nsg13_hv_pmos[gds]",
-        "let gm6_s = @n.x1.xm6.nsg13_hv_pmos[gm]",
-        "let gds6_s = @n.x1.xm6.nsg13_hv_pmos[gds]",
-        "let gm8_s = @n.x1.xm8.nsg13_hv_nmos[gm]",
-        "let gds8_s = @n.x1.xm8.nsg13_hv_nmos[gds]",
-        "let gm10_s = @n.x1.xm10.nsg13_hv_nmos[gm]",
-        "let gds10_s = @n.x1.xm10.nsg13_hv_nmos[gds]",
-        "let gm11_s = @n.x1.xm11.nsg13_hv_pmos[gm]",
-        "let gds11_s = @n.x1.xm11.nsg13_hv_pmos[gds]",
-        "let gds12_s = @n.x1.xm12.nsg13_hv_nmos[gds]",
-        "let gdsz_s = @n.x1.xmz.nsg13_hv_pmos[gds]",
+        *op_lines(),
         "let supply_a = -i(vdda)",
         "let bias_a = -i(vddb)",
-        "print gm1_s ids1_a gds1_s gm3_s gds3_s gm6_s gds6_s gm8_s gds8_s",
-        "print gm10_s gds10_s gm11_s gds11_s gds12_s gdsz_s supply_a bias_a",
+        "print supply_a bias_a",
         *saturation_lines(),
         "",
         "* input capacitance at INN, added to the virtual ground's capacitor",
@@ -197,15 +190,56 @@ def deck(cell, light, heavy):
     return "\n".join(lines) + "\n"
 
 
-DEVICES = {f"M{k}": ota_folded.PMOS if k in (3, 4, 5, 6, 11) else ota_folded.NMOS for k in range(13)}
+# the filter's nets of the bench's OTA; every other port is shared by name with the bias cell
+BENCH_NETS = {"VDD": "VDDA", "VSS": "0", "INP": "CM", "INN": "INN", "OUT": "OUT", "VBN": "IBIAS"}
+
+
+def ota_nets(mapping):
+    """The OTA's port list as nets: the given nets first, every other port shared by name with the
+    bias cell; a port that neither names fails."""
+    nets = []
+    for port in ota_folded.OTA_PORTS:
+        if port in mapping:
+            nets.append(mapping[port])
+        elif port in ota_folded.BIAS_PORTS:
+            nets.append(port)
+        else:
+            raise MeasureError(f"the OTA's port {port} is neither a bench net nor a port of the bias cell")
+    return nets
+
+
+def bias_nets(vdd_net):
+    nets = {"VDD": vdd_net, "VSS": "0", "IBIAS": "IBIAS"}
+    return [nets.get(port, port) for port in ota_folded.BIAS_PORTS]
+
+
+def _model_of(instance):
+    role, _ = ota_folded.devices(ota_folded.OTAS["ota_min"])[instance]
+    return (ota_folded.PAIR if role == "pair" else ota_folded.ROLES[role]).model
+
+
+DEVICES = {name: _model_of(name) for name in ota_folded.NETS}
+
+
+def _device(name):
+    kind = "n" if DEVICES[name] == ota_folded.NMOS else "p"
+    return f"@n.x1.x{name.lower()}.nsg13_hv_{kind}mos"
+
+
+def op_lines():
+    """Control lines printing the operating-point figures of OP_READS."""
+    lines = [f"let {figure} = {_device(name)}[{quantity}]" for figure, name, quantity in OP_READS]
+    names = [figure for figure, _, _ in OP_READS]
+    for k in range(0, len(names), 8):
+        lines.append("print " + " ".join(names[k:k + 8]))
+    return lines
 
 
 def saturation_lines():
     """Control lines printing |Vds| - |Vdsat| of every device of stage 1 and 2 as satm_NAME_v."""
     lines = []
-    for name, model in DEVICES.items():
-        kind = "n" if model == ota_folded.NMOS else "p"
-        device = f"@n.x1.x{name.lower()}.nsg13_hv_{kind}mos"
+    for name in DEVICES:
+        device = _device(name)
         lines.append(f"let satm_{name.lower()}_v = abs({device}[vds]) - abs({device}[vdss])")
     lines.append("print " + " ".join(f"satm_{name.lower()}_v" for name in DEVICES))
     return lines
@@ -290,22 +324,25 @@ def white_and_flicker(table):
     return white, math.sqrt(power(FLICKER_HZ))
 
 
-def hand_figures(op, light, heavy, cc_f):
-    """Hand figures from the operating point: gain from gm*ro, PM from two poles, X from gm ratios."""
-    rout1 = 1 / (1 / (op["gm6_s"] / op["gds6_s"] / (op["gds3_s"] + op["gds1_s"]))
-                 + 1 / (op["gm8_s"] / op["gds8_s"] / op["gds10_s"]))
-    gain = op["gm1_s"] * rout1 * op["gm11_s"] / (op["gds11_s"] + op["gds12_s"])
-    figures = {"gain_hand_db": 20 * math.log10(gain)}
+def hand_figures(op, light, heavy):
+    """Hand figures from the operating point: gain from the two stages' gm over their output conductance,
+    PM from the output pole with stage 1's output pole, X from the gm ratios."""
+    out1 = op["gm5_s"] + op["gds4_s"] + op["gds5_s"]
+    stage1 = op["gm1_s"] * (1 + op["gm4_s"] / op["gm3_s"]) / (2 * out1)
+    stage2 = op["gm11_s"] / (op["gds11_s"] + op["gds13_s"] * op["gds12_s"] / op["gm13_s"])
+    gm_eff = stage1 * op["gm11_s"]
+    figures = {"gain_hand_db": 20 * math.log10(stage1 * stage2), "gm_eff_hand_ms": gm_eff * 1e3}
+    c_out1 = op["cgg11_f"] + op["cgg5_f"] + op["cjd4_f"] + op["cjd5_f"] + op["cjd2c_f"]
+    second = out1 / (2 * math.pi * c_out1)
     for label, (feedback, at_vg, at_out) in (("light", light), ("heavy", heavy)):
         beta = feedback / (feedback + at_vg)
         load = at_out + feedback * at_vg / (feedback + at_vg)
-        unity = beta * op["gm1_s"] / (2 * math.pi * cc_f)
-        second = op["gm11_s"] / (2 * math.pi * load)
-        # the nulling device's zero, in the left half-plane when its resistance exceeds 1/gm2
-        zero = (1 / op["gdsz_s"] - 1 / op["gm11_s"]) * 2 * math.pi * cc_f
-        figures[f"pm_{label}_hand_deg"] = (90 - math.degrees(math.atan(unity / second))
-                                           + math.degrees(math.atan(unity * zero)))
-    figures["x_hand"] = GAMMA * (1 + (op["gm3_s"] + op["gm10_s"]) / op["gm1_s"])
+        unity = beta * gm_eff / (2 * math.pi * load)
+        figures[f"pm_{label}_hand_deg"] = 90 - math.degrees(math.atan(unity / second))
+    k = op["gm4_s"] / op["gm3_s"]
+    stage1_noise = 2 * GAMMA * (1 + k * k) * (1 + op["gm3_s"] / op["gm1_s"]) / (1 + k) ** 2
+    stage2_noise = GAMMA * (op["gm11_s"] + op["gm12_s"]) * op["gm1_s"] / (2 * gm_eff ** 2)
+    figures["x_hand"] = stage1_noise + stage2_noise
     return figures
 
 
@@ -340,11 +377,10 @@ def figures(text, folder, vdd, temp_c, cell):
     result["sat_margin_v"] = min(margins.values())
 
     size = ota_folded.OTAS[cell]
-    cc_f = size.cc_units * ota_folded.CC_UNIT_PF * 1e-12
     light = (loads["cf_light_f"], loads["cvg_light_f"], loads["cl_light_f"])
     heavy = (loads["cf_heavy_f"], loads["cvg_heavy_f"], loads["cl_heavy_f"])
-    hand = hand_figures(op, light, heavy, cc_f)
-    hand["supply_hand_ua"] = (3 * size.side_ua + size.stage2_ua)
+    hand = hand_figures(op, light, heavy)
+    hand["supply_hand_ua"] = (2 * size.side_ua + size.stage2_ua)
     result.update(hand)
     result["gain_hand_dev_db"] = result["dc_gain_db"] - hand["gain_hand_db"]
     result["pm_hand_ratio"] = result["pm_heavy_deg"] / hand["pm_heavy_hand_deg"]
