@@ -17,9 +17,9 @@ def _spectrum(path, rows):
     return path
 
 
-def _full_rows(density=1e-12):
+def _full_rows(density=1e-12, current=1e-12):
     start, stop, _ = nt.NOISE_SWEEP
-    return [(f, density) for f in np.geomspace(start, stop, 11)]
+    return [(f, density, f, current) for f in np.geomspace(start, stop, 11)]
 
 
 # ports
@@ -39,18 +39,20 @@ def test_a_port_that_nothing_names_fails(monkeypatch):
 # spectra and figures
 
 def test_spectrum_is_read_as_power(tmp_path):
-    freqs, power = nt.read_spectrum(_spectrum(tmp_path / "s.txt", _full_rows(2e-12)))
-    assert power[0] == pytest.approx(4e-24)
+    freqs, referred, current = nt.read_spectrum(_spectrum(tmp_path / "s.txt", _full_rows(2e-9, 3e-12)))
+    assert referred[0] == pytest.approx(4e-18)
+    assert current[0] == pytest.approx(9e-24)
     assert freqs[0] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("rows, message", [
     (None, "missing"),
     ("0 1\nx y\n2 3\n", "not a table"),
-    ([(1, 1e-12, 3)] * 4, "rows of two"),
-    ([(10.0, 1e-12), (100.0, 1e-12), (1e10, 1e-12)], "covers"),
-    ([(1.0, 1e-12), (100.0, 1e-12), (1e10, 1e-12)][:2], "rows of two"),
-    ([(1.0, 1e-12), (100.0, 0.0), (1e10, 1e-12)], "positive"),
+    ([(1, 1e-12, 3)] * 4, "rows of four"),
+    ([(f, 1e-9, f, 1e-12) for f in (10.0, 100.0, 1e10)], "covers"),
+    ([(f, 1e-9, f, 1e-12) for f in (1.0, 1e10)], "rows of four"),
+    ([(1.0, 1e-9, 1.0, 1e-12), (100.0, 1e-9, 100.0, 0.0), (1e10, 1e-9, 1e10, 1e-12)], "positive"),
+    ([(1.0, 1e-9, 1.0, 1e-12), (100.0, 1e-9, 200.0, 1e-12), (1e10, 1e-9, 1e10, 1e-12)], "same frequencies"),
 ])
 def test_a_bad_spectrum_fails(tmp_path, rows, message):
     path = tmp_path / "s.txt"
@@ -62,12 +64,15 @@ def test_a_bad_spectrum_fails(tmp_path, rows, message):
         nt.read_spectrum(path)
 
 
-def test_the_input_density_is_the_output_current_over_gm_squared(tmp_path):
-    _spectrum(tmp_path / nt.SPECTRUM_FILE, _full_rows(3e-12))
+def test_the_density_is_referred_in_band_and_the_current_over_gm_above(tmp_path):
+    _spectrum(tmp_path / nt.SPECTRUM_FILE, _full_rows(5e-9, 3e-12))
     text = "gm_eff_s = 1e-3\ngm_roll_s = 9e-4\ncin_f = 2e-12\nsupply_a = 1e-4\n"
     run = nt.read_run("ota", text, tmp_path)
+    below = run.freqs < nt.ota_noise.FS_HZ / 2
+    assert below.any() and (~below).any()
+    assert np.sqrt(run.density[below]) == pytest.approx(5e-9)
     # 3 pA/rtHz out of 1 mS is 3 nV/rtHz at the input
-    assert math.sqrt(run.density[0]) == pytest.approx(3e-9)
+    assert np.sqrt(run.density[~below]) == pytest.approx(3e-9)
     assert run.gm_roll == pytest.approx(0.9)
 
 

@@ -73,7 +73,8 @@ def corners():
 @dataclass(frozen=True)
 class OtaRun:
     """One OTA at one corner as a transconductor gm_eff (S) with an input noise density (Hz, V^2/Hz): the
-    short-circuit output noise current over gm_eff squared. gm_roll is gm_eff at ROLL_HZ over gm_eff."""
+    input-referred density below fs/2 and the short-circuit output noise current over gm_eff squared
+    above. gm_roll is gm_eff at ROLL_HZ over gm_eff."""
     cell: str
     freqs: np.ndarray
     density: np.ndarray
@@ -156,7 +157,7 @@ def ota_deck(cell, corner):
         "print gm_roll_s",
         f"noise v(ns) vac dec {per_decade} {start:g} {stop:g}",
         "setplot previous",
-        f"wrdata {SPECTRUM_FILE} onoise_spectrum",
+        f"wrdata {SPECTRUM_FILE} inoise_spectrum onoise_spectrum",
         ".endc",
         ".end",
     ]
@@ -164,7 +165,7 @@ def ota_deck(cell, corner):
 
 
 def read_spectrum(path):
-    """(Hz, A^2/Hz) of a wrdata file of the short-circuit output current's spectrum (A/rtHz)."""
+    """(Hz, input-referred V^2/Hz, short-circuit output A^2/Hz) of a wrdata file of both spectra (V/rtHz, A/rtHz)."""
     path = Path(path)
     if not path.is_file():
         raise NoiseTotalError(f"{path} is missing")
@@ -172,15 +173,17 @@ def read_spectrum(path):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise NoiseTotalError(f"{path} is not a table of numbers ({error})") from None
-    if data.shape[1] != 2 or data.shape[0] < 3:
-        raise NoiseTotalError(f"{path} has {data.shape[0]} rows of {data.shape[1]} columns, not rows of two")
-    freqs, density = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data)) or np.any(density <= 0):
+    if data.shape[1] != 4 or data.shape[0] < 3:
+        raise NoiseTotalError(f"{path} has {data.shape[0]} rows of {data.shape[1]} columns, not rows of four")
+    freqs, inner, outer = data[:, 0], data[:, 1], data[:, 3]
+    if not np.all(np.isfinite(data)) or np.any(inner <= 0) or np.any(outer <= 0):
         raise NoiseTotalError(f"{path} holds a density that is not a positive number")
+    if np.any(data[:, 2] != freqs):
+        raise NoiseTotalError(f"{path}: the two spectra are not on the same frequencies")
     start, stop, _ = NOISE_SWEEP
     if freqs[0] > start * 1.001 or freqs[-1] < stop * 0.999:
         raise NoiseTotalError(f"{path} covers {freqs[0]:g} to {freqs[-1]:g} Hz, not {start:g} to {stop:g} Hz")
-    return freqs, density ** 2
+    return freqs, inner ** 2, outer ** 2
 
 
 def read_run(cell, text, folder):
@@ -188,9 +191,13 @@ def read_run(cell, text, folder):
     for name in FIGURES:
         if figures[name] <= 0:
             raise NoiseTotalError(f"{cell}: {name} = {figures[name]} is not positive")
-    freqs, current = read_spectrum(Path(folder) / SPECTRUM_FILE)
+    freqs, referred, current = read_spectrum(Path(folder) / SPECTRUM_FILE)
     gm = figures["gm_eff_s"]
-    return OtaRun(cell, freqs, current / gm ** 2, gm, figures["gm_roll_s"] / gm, figures["cin_f"], figures["supply_a"])
+    # In the band the loop holds each virtual ground at the input-referred noise, whatever the OTA's
+    # transconductance. Above fs/2 the network sees the output current, so there the density is that
+    # current over gm_eff, which the model's transconductor turns back into it.
+    density = np.where(freqs < ota_noise.FS_HZ / 2, referred, current / gm ** 2)
+    return OtaRun(cell, freqs, density, gm, figures["gm_roll_s"] / gm, figures["cin_f"], figures["supply_a"])
 
 
 def _folder(out, corner, cell):
