@@ -10,7 +10,7 @@ five OTAs and the bias cell take their gate voltages from one bias network.
 """
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from misolt.circuit import Subcircuit, format_um
 
@@ -34,11 +34,11 @@ class Role:
 # that the bias cell's diode sets their current. The loads and the stage-2
 # PMOS share one density, so stage 2's current is a mirror ratio of stage 1's.
 ROLES = {
-    "tail": Role(NMOS, 2.0, 2.0),
-    "pcasc": Role(NMOS, 1.0, 2.0),
-    "load": Role(PMOS, 1.0, 0.5),
-    "drive": Role(PMOS, 1.0, 0.5),
-    "sink": Role(NMOS, 2.0, 2.0),
+    "tail": Role(NMOS, 8.0, 2.0),
+    "pcasc": Role(NMOS, 0.5, 0.3),
+    "load": Role(PMOS, 1.0, 0.3),
+    "drive": Role(PMOS, 1.0, 0.3),
+    "sink": Role(NMOS, 8.0, 2.0),
     "scasc": Role(NMOS, 1.0, 1.0),
 }
 
@@ -54,6 +54,7 @@ class OtaSize:
     pair_width_um: float
     stage2_ua: float
     mirror_fraction: float
+    load_length_um: float = 1.0
 
 
 # Sizes per OTA. side_ua is one input device's current and stage 1 draws twice
@@ -64,11 +65,11 @@ class OtaSize:
 # loop's noise bandwidth that of gm1. ota_min and ota_large bracket the range of
 # the five filter OTAs.
 OTAS = {
-    "ota_v1": OtaSize(side_ua=27.0, pair_width_um=1600.0, stage2_ua=12.5, mirror_fraction=0.62),
-    "ota_i2": OtaSize(side_ua=10.5, pair_width_um=900.0, stage2_ua=4.3, mirror_fraction=0.66),
-    "ota_v3": OtaSize(side_ua=56.0, pair_width_um=1300.0, stage2_ua=23.0, mirror_fraction=0.66),
-    "ota_i4": OtaSize(side_ua=9.0, pair_width_um=720.0, stage2_ua=3.7, mirror_fraction=0.66),
-    "ota_v5": OtaSize(side_ua=40.0, pair_width_um=900.0, stage2_ua=16.4, mirror_fraction=0.66),
+    "ota_v1": OtaSize(side_ua=27.0, pair_width_um=1600.0, stage2_ua=12.5, mirror_fraction=0.62, load_length_um=1.0),
+    "ota_i2": OtaSize(side_ua=10.5, pair_width_um=900.0, stage2_ua=4.3, mirror_fraction=0.66, load_length_um=1.2),
+    "ota_v3": OtaSize(side_ua=56.0, pair_width_um=1300.0, stage2_ua=23.0, mirror_fraction=0.66, load_length_um=1.45),
+    "ota_i4": OtaSize(side_ua=9.0, pair_width_um=720.0, stage2_ua=3.7, mirror_fraction=0.66, load_length_um=1.25),
+    "ota_v5": OtaSize(side_ua=40.0, pair_width_um=900.0, stage2_ua=16.4, mirror_fraction=0.66, load_length_um=1.7),
     "ota_min": OtaSize(side_ua=5.0, pair_width_um=100.0, stage2_ua=2.0, mirror_fraction=0.66),
     "ota_large": OtaSize(side_ua=100.0, pair_width_um=2400.0, stage2_ua=41.0, mirror_fraction=0.66),
 }
@@ -83,7 +84,7 @@ FILTER_OTAS = {"V1'": "ota_v1", "I2": "ota_i2", "V3": "ota_v3", "I4": "ota_i4", 
 # voltage.
 BIAS_DIODES = {
     "vbp": Role(PMOS, 4.0, 0.2),
-    "vbnc": Role(NMOS, 2.0, 8.0),
+    "vbnc": Role(NMOS, 2.0, 10.0),
 }
 
 LIMITS = {
@@ -91,6 +92,7 @@ LIMITS = {
     "pair_width_um": (1.0, 5000.0),
     "stage2_ua": (1.0, 1000.0),
     "mirror_fraction": (0.1, 0.9),
+    "load_length_um": (0.45, 10.0),
 }
 
 
@@ -122,22 +124,31 @@ def _mos(circuit, name, role, width_um, d, g, s):
                 ng=str(fingers_for(width_um)))
 
 
+def roles_of(size):
+    """The roles of one OTA: stage 1's loads take the OTA's own length."""
+    roles = dict(ROLES)
+    roles["load"] = replace(ROLES["load"], length_um=size.load_length_um)
+    roles["pair"] = PAIR
+    return roles
+
+
 def devices(size):
     """{instance: (role, width um)} of one OTA."""
     side, k = size.side_ua, size.mirror_fraction
-    load = width_for(ROLES["load"], side)
+    roles = roles_of(size)
+    load = width_for(roles["load"], side)
     return {
-        "M0": ("tail", width_for(ROLES["tail"], 2 * side)),
+        "M0": ("tail", width_for(roles["tail"], 2 * side)),
         "M1": ("pair", size.pair_width_um),
         "M2": ("pair", size.pair_width_um),
-        "M1C": ("pcasc", width_for(ROLES["pcasc"], side)),
-        "M2C": ("pcasc", width_for(ROLES["pcasc"], side)),
+        "M1C": ("pcasc", width_for(roles["pcasc"], side)),
+        "M2C": ("pcasc", width_for(roles["pcasc"], side)),
         "M3": ("load", load),
         "M4": ("load", k * load),
         "M5": ("load", (1 - k) * load),
-        "M11": ("drive", width_for(ROLES["drive"], size.stage2_ua)),
-        "M12": ("sink", width_for(ROLES["sink"], size.stage2_ua)),
-        "M13": ("scasc", width_for(ROLES["scasc"], size.stage2_ua)),
+        "M11": ("drive", width_for(roles["drive"], size.stage2_ua)),
+        "M12": ("sink", width_for(roles["sink"], size.stage2_ua)),
+        "M13": ("scasc", width_for(roles["scasc"], size.stage2_ua)),
     }
 
 
@@ -167,7 +178,7 @@ def schematic(name, size=None):
     check_size(name, size)
     circuit = Subcircuit(name, list(OTA_PORTS), comment=f"{name}: written by misolt.blocks.ota_folded from its parameters")
     for instance, (role, width) in devices(size).items():
-        _mos(circuit, instance, PAIR if role == "pair" else ROLES[role], width, *NETS[instance])
+        _mos(circuit, instance, roles_of(size)[role], width, *NETS[instance])
     return circuit
 
 
