@@ -17,9 +17,9 @@ def circuit_of(name):
 
 
 def test_port_order():
-    assert ota_folded.schematic("ota_v1").ports == ["VDD", "VSS", "INP", "INN", "OUT", "VBN", "VBP", "VBPC", "VBNC"]
-    assert ota_folded.bias_schematic().ports == ["VDD", "VSS", "IBIAS", "VBP", "VBPC", "VBNC"]
-    assert ota_folded.schematic("ota_v3").spice().splitlines()[1] == ".subckt ota_v3 VDD VSS INP INN OUT VBN VBP VBPC VBNC"
+    assert ota_folded.schematic("ota_v1").ports == ["VDD", "VSS", "INP", "INN", "OUT", "VBN", "VBP", "VBNC"]
+    assert ota_folded.bias_schematic().ports == ["VDD", "VSS", "IBIAS", "VBP", "VBNC"]
+    assert ota_folded.schematic("ota_v3").spice().splitlines()[1] == ".subckt ota_v3 VDD VSS INP INN OUT VBN VBP VBNC"
 
 
 def test_filter_sizes_and_two_more():
@@ -60,26 +60,44 @@ def test_sizes_follow_the_table(name):
     assert width_of(circuit, "M0")[0] == pytest.approx(tail.length_um * 2 * size.side_ua / tail.density_ua_per_sq, abs=1e-4)
     drive = ota_folded.ROLES["drive"]
     assert width_of(circuit, "M11")[0] == pytest.approx(drive.length_um * size.stage2_ua / drive.density_ua_per_sq, abs=1e-4)
-    fold = ota_folded.ROLES["fold"]
-    assert width_of(circuit, "M4")[0] == pytest.approx(fold.length_um * 1.5 * size.side_ua / fold.density_ua_per_sq, abs=1e-4)
-    caps = [i for i in circuit.instances if i.model == "cap_cmim"]
-    assert len(caps) == size.cc_units
-    assert all(i.nets == ("CCN", "OUT") for i in caps)
+    sink = ota_folded.ROLES["sink"]
+    assert width_of(circuit, "M12")[0] == pytest.approx(sink.length_um * size.stage2_ua / sink.density_ua_per_sq, abs=1e-4)
+    # the loads at the OTA's own length, split k and 1 - k on the output side
+    load = ota_folded.ROLES["load"]
+    full = size.load_length_um * size.side_ua / load.density_ua_per_sq
+    assert width_of(circuit, "M3") == (pytest.approx(full, abs=1e-4), size.load_length_um)
+    assert width_of(circuit, "M4")[0] == pytest.approx(size.mirror_fraction * full, abs=1e-4)
+    assert width_of(circuit, "M5")[0] == pytest.approx((1 - size.mirror_fraction) * full, abs=1e-4)
+    assert not [i for i in circuit.instances if i.model == "cap_cmim"]
 
 
 def test_v1_by_hand():
-    # 30 uA a side: tail 60 uA at 2 uA/sq and L = 2 um is 60 um; 112 uA at 0.3 uA/sq and L = 0.5 um is 186.67 um
+    # 27 uA a side: tail 54 uA at 2 uA/sq and L = 8 um is 216 um in 22 fingers
+    # stage 2 12.5 uA at 0.3 uA/sq and L = 1 um is 41.6667 um
+    # loads 27 uA at 0.3 uA/sq and L = 1 um are 90 um, 55.8 um of it mirroring
     circuit = ota_folded.schematic("ota_v1")
-    assert width_of(circuit, "M0") == (60.0, 2.0)
-    assert width_of(circuit, "M11") == (186.6667, 0.5)
-    assert next(i for i in circuit.instances if i.name == "M0").params["ng"] == "6"
+    assert width_of(circuit, "M0") == (216.0, 8.0)
+    assert next(i for i in circuit.instances if i.name == "M0").params["ng"] == "22"
+    assert width_of(circuit, "M11") == (41.6667, 1.0)
+    assert width_of(circuit, "M3") == (90.0, 1.0)
+    assert width_of(circuit, "M4") == (55.8, 1.0)
+    assert width_of(circuit, "M5") == (34.2, 1.0)
+
+
+def test_the_loads_of_i2_take_its_own_length():
+    circuit = ota_folded.schematic("ota_i2")
+    assert width_of(circuit, "M3")[1] == ota_folded.OTAS["ota_i2"].load_length_um != ota_folded.ROLES["load"].length_um
+    assert width_of(circuit, "M11")[1] == ota_folded.ROLES["drive"].length_um
 
 
 def test_bias_cell_mirrors_ibias():
     circuit = ota_folded.bias_schematic()
-    assert width_of(circuit, "MB0") == width_of(circuit, "MB1") == width_of(circuit, "MB3")
+    assert width_of(circuit, "MB0") == width_of(circuit, "MB1")
+    assert width_of(circuit, "MB2") == width_of(circuit, "MB3")
     diode = next(i for i in circuit.instances if i.name == "MB0")
     assert diode.nets[:2] == ("IBIAS", "IBIAS")
+    # IBIAS into MB0 at the sink's density and length: 10 uA at 2 uA/sq and L = 8 um is 40 um
+    assert width_of(circuit, "MB0") == (40.0, 8.0)
 
 
 LIMITS = ota_folded.LIMITS
@@ -89,7 +107,7 @@ LIMITS = ota_folded.LIMITS
 @pytest.mark.parametrize("side", [0, 1])
 def test_just_past_each_limit_is_refused(key, side):
     low, high = LIMITS[key]
-    step = 1 if key == "cc_units" else 1e-6 * max(1.0, abs(high))
+    step = 1e-6 * max(1.0, abs(high))
     value = low - step if side == 0 else high + step
     size = dataclasses.replace(ota_folded.OTAS["ota_v1"], **{key: value})
     with pytest.raises(OtaError, match=key):
@@ -104,7 +122,8 @@ def test_each_limit_itself_is_taken(key):
 
 
 @pytest.mark.parametrize("key, value", [
-    ("side_ua", math.nan), ("pair_width_um", "wide"), ("stage2_ua", None), ("cc_units", 2.5), ("cc_units", True),
+    ("side_ua", math.nan), ("pair_width_um", "wide"), ("stage2_ua", None), ("mirror_fraction", True),
+    ("load_length_um", math.inf),
 ])
 def test_garbled_parameter_is_refused(key, value):
     size = dataclasses.replace(ota_folded.OTAS["ota_v1"], **{key: value})

@@ -37,10 +37,11 @@ def noise_rows(white, k, start=100.0, stop=1e7):
 
 
 def op_lines(**changes):
-    op = {"gm1_s": 7.4e-4, "ids1_a": 3e-5, "gds1_s": 5e-6, "gm3_s": 1.8e-4, "gds3_s": 2.5e-6, "gm6_s": 1.9e-4,
-          "gds6_s": 2.9e-6, "gm8_s": 1.3e-4, "gds8_s": 1.1e-6, "gm10_s": 6.6e-5, "gds10_s": 7.4e-7,
-          "gm11_s": 1.17e-3, "gds11_s": 4.6e-6, "gds12_s": 3.5e-6, "gdsz_s": 5e-4, "cin_f": 2.5e-12,
-          "supply_a": 2.07e-4, "bias_a": 4.1e-5, "fu_light_hz": 6.5e6, "ph_light_deg": -78.5,
+    op = {"gm1_s": 7.4e-4, "ids1_a": 3e-5, "gds1_s": 5e-6, "gm3_s": 2.6e-4, "gm4_s": 1.6e-4, "gds4_s": 1.5e-6,
+          "gm5_s": 1.0e-4, "gds5_s": 1.0e-6, "gm11_s": 1.2e-4, "gds11_s": 1.1e-6, "cgg11_f": 6e-14,
+          "cgg5_f": 5e-14, "cjd4_f": 3e-14, "cjd5_f": 2e-14, "cjd2c_f": 1e-14, "gm12_s": 6e-5, "gds12_s": 4e-7,
+          "gm13_s": 1.5e-4, "gds13_s": 1.2e-6, "cin_f": 2.5e-12,
+          "supply_a": 6.6e-5, "bias_a": 4.1e-5, "fu_light_hz": 6.5e6, "ph_light_deg": -78.5,
           "fu_heavy_hz": 5.2e6, "ph_heavy_deg": -89.2, "cf_light_f": 1.99e-11, "cvg_light_f": 5.8e-12,
           "cl_light_f": 2.25e-12, "cf_heavy_f": 2.64e-11, "cvg_heavy_f": 1.21e-11, "cl_heavy_f": 4.94e-12}
     op.update({f"satm_{name.lower()}_v": 0.5 for name in measure.DEVICES})
@@ -78,8 +79,8 @@ def test_decks_name_their_cell_and_loads(tmp_path):
     paths = measure.write_decks(tmp_path)
     assert [p.name for p in paths] == [f"{cell}.sp" for cell in ota_folded.FILTER_OTAS.values()]
     text = paths[0].read_text()
-    assert "X1 VDDA 0 CM INN OUT IBIAS VBP VBPC VBNC ota_v1" in text
-    assert "XB VDDB 0 IBIAS VBP VBPC VBNC ota_bias" in text
+    assert "X1 VDDA 0 CM INN OUT IBIAS VBP VBNC ota_v1" in text
+    assert "XB VDDB 0 IBIAS VBP VBNC ota_bias" in text
     assert "set num_threads=1" in text
 
 
@@ -146,29 +147,34 @@ def test_x_and_figures_by_hand(run_folder):
     kt = measure.KB * 358.15
     assert figures["x_white"] == pytest.approx(4e-17 * 7.4e-4 / (8 * kt), rel=1e-3)
     assert figures["pm_heavy_deg"] == pytest.approx(90.8)
-    assert figures["supply_ua"] == pytest.approx(207.0)
+    assert figures["supply_ua"] == pytest.approx(66.0)
     assert figures["sat_margin_v"] == 0.5
-    assert figures["supply_hand_ua"] == 3 * 30 + 112
+    # two sides of 27 uA and stage 2 at 12.5 uA
+    assert figures["supply_hand_ua"] == pytest.approx(2 * 27 + 12.5)
 
 
-@pytest.mark.parametrize("device", ["m3", "m9"])
+@pytest.mark.parametrize("device", ["m3", "m12"])
 def test_saturation_margin_is_the_least_in_both_orders(run_folder, device):
-    other = "m9" if device == "m3" else "m3"
+    other = "m12" if device == "m3" else "m3"
     text = op_lines(**{f"satm_{device}_v": -0.02, f"satm_{other}_v": 0.01})
     assert measure.figures(text, run_folder, VDD, 85.0, "ota_v1")["sat_margin_v"] == -0.02
 
 
 def test_hand_figures_by_hand():
-    op = {"gm1_s": 1e-3, "gds1_s": 0.0, "gm3_s": 2e-4, "gds3_s": 1e-6, "gm6_s": 1e-4, "gds6_s": 1e-6,
-          "gm8_s": 1e-4, "gds8_s": 1e-6, "gds10_s": 1e-6, "gm10_s": 1e-4, "gm11_s": 1e-3, "gds11_s": 5e-6,
-          "gds12_s": 5e-6, "gdsz_s": 1e-3}
-    # Rout1 = (100 * 1 M) || (100 * 1 M) = 50 M, gain = 1e-3 * 50e6 * 100
-    load = (10e-12, 10e-12, 5e-12)
-    hand = measure.hand_figures(op, load, load, 10e-12)
-    assert hand["gain_hand_db"] == pytest.approx(20 * math.log10(5e6))
-    # beta 0.5 gives 7.96 MHz, the second pole 1e-3 / (2 pi 10 pF) 15.9 MHz, no zero at Rz = 1/gm2
+    op = {"gm1_s": 1e-3, "gm3_s": 2e-4, "gm4_s": 1e-4, "gds4_s": 0.0, "gm5_s": 1e-4, "gds5_s": 0.0,
+          "gm11_s": 1e-3, "gds11_s": 5e-6, "gm12_s": 5e-4, "gds12_s": 1e-5, "gm13_s": 1e-4, "gds13_s": 1e-5,
+          "cgg11_f": 0.4e-12, "cgg5_f": 0.3e-12, "cjd4_f": 0.1e-12, "cjd5_f": 0.1e-12, "cjd2c_f": 0.1e-12}
+    # k = 0.5: stage 1 is 1e-3 (1 + 0.5) / (2 * 1e-4) = 7.5 and stage 2 is 1e-3 / (5e-6 + 1e-6) = 166.7
+    light = (10e-12, 10e-12, 20e-12)
+    heavy = (10e-12, 10e-12, 70e-12)
+    hand = measure.hand_figures(op, light, heavy)
+    assert hand["gain_hand_db"] == pytest.approx(20 * math.log10(1250.0))
+    assert hand["gm_eff_hand_ms"] == pytest.approx(7.5)
+    # beta 0.5 into 75 pF puts unity at half of 1e-4 / (2 pi 1 pF), 25 pF at 1.5 times it
     assert hand["pm_heavy_hand_deg"] == pytest.approx(90 - math.degrees(math.atan(0.5)))
-    assert hand["x_hand"] == pytest.approx(2 / 3 * 1.3)
+    assert hand["pm_light_hand_deg"] == pytest.approx(90 - math.degrees(math.atan(1.5)))
+    # stage 1 (4/3) 1.25 1.2 / 2.25 and stage 2 (2/3) 1.5e-3 1e-3 / (2 * 5.625e-5)
+    assert hand["x_hand"] == pytest.approx(8 / 9 + 0.008889, abs=1e-6)
 
 
 # missing or garbled output
@@ -185,7 +191,7 @@ def test_garbled_spectrum_fails(run_folder):
         measure.figures(op_lines(), run_folder, VDD, 85.0, "ota_v1")
 
 
-@pytest.mark.parametrize("name", ["gm1_s", "ph_heavy_deg", "satm_m10_v", "cvg_light_f"])
+@pytest.mark.parametrize("name", ["gm1_s", "cjd2c_f", "ph_heavy_deg", "satm_m13_v", "cvg_light_f"])
 def test_missing_line_fails(run_folder, name):
     with pytest.raises(MeasureError, match=name):
         measure.figures(op_lines(**{name: None}), run_folder, VDD, 85.0, "ota_v1")
