@@ -33,6 +33,10 @@ class Role:
 # ss and 85 C. Devices that share a bias line share their role's density, so
 # that the bias cell's diode sets their current. The loads and the stage-2
 # PMOS share one density, so stage 2's current is a mirror ratio of stage 1's.
+# The stage-2 PMOS stays at L = 1 um at a low density, because its output
+# resistance near Vsd = 0.6 V sets the top of the output range. The tail and
+# the sink are long for flicker, and the pair's cascodes short and weak for a
+# high pole at the pair's drains.
 ROLES = {
     "tail": Role(NMOS, 8.0, 2.0),
     "pcasc": Role(NMOS, 0.5, 0.3),
@@ -62,8 +66,10 @@ class OtaSize:
 # into stage 1's output, the rest being a diode there, so stage 1's gain is
 # (1 + k) / (2 (1 - k)) times gm1 over the load's gm. stage2_ua and k are set
 # so that the OTA's transconductance A1 gm11 comes out near gm1, which keeps the
-# loop's noise bandwidth that of gm1. ota_min and ota_large bracket the range of
-# the five filter OTAs.
+# loop's noise bandwidth that of gm1. load_length_um is the loads' length, the
+# longest that keeps 60 deg of phase margin at the lightest load at ff, because
+# the loads carry most of the flicker. ota_min and ota_large bracket the range
+# of the five filter OTAs.
 OTAS = {
     "ota_v1": OtaSize(side_ua=27.0, pair_width_um=1600.0, stage2_ua=12.5, mirror_fraction=0.62, load_length_um=1.0),
     "ota_i2": OtaSize(side_ua=10.5, pair_width_um=900.0, stage2_ua=4.3, mirror_fraction=0.66, load_length_um=1.2),
@@ -80,8 +86,9 @@ FILTER_OTAS = {"V1'": "ota_v1", "I2": "ota_i2", "V3": "ota_v3", "I4": "ota_i4", 
 # Bias cell: IBIAS into an NMOS diode, whose gate line is every OTA's VBN, and
 # two 10 uA branches. VBP is a PMOS diode at a low density, about 0.75 V below
 # VDD, for the pair's cascodes. VBNC is an NMOS diode at a higher density than
-# the sink's cascode, so that the sink keeps about 0.1 V over its saturation
-# voltage.
+# the sink's cascode, so that the sink keeps 0.04 to 0.06 V over its saturation
+# voltage. A higher VBNC raises the gain at VCM more than at the range's ends and
+# so fails the output range at ss.
 BIAS_DIODES = {
     "vbp": Role(PMOS, 4.0, 0.2),
     "vbnc": Role(NMOS, 2.0, 10.0),
