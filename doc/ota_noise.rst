@@ -373,3 +373,44 @@ capacitance is taken from the virtual ground to AC ground. The noise of the
 node OTAs in φ1 is not carried, because nothing samples their outputs at the
 end of φ1 and their charge is kept. VOUT is read at the end of φ2 as the
 benches read it, so its noise while it is held in φ1 is not counted.
+
+Total with the OTAs' own spectra
+--------------------------------
+
+``python -m misolt.filter.noise_total`` (``make noise-total``, outside CI)
+runs each filter OTA once per corner in a deck of its own, with its bias cell
+and its output shorted to AC ground through 1 F. .noise gives its
+input-referred spectrum and its short-circuit output current from 1 Hz to
+10 GHz, and AC runs give its transconductance gm_eff at 100 kHz and 10 MHz and
+its input capacitance. The OTA then enters the model above as gm_eff with an
+input noise density that is the input-referred one below fs/2 and the output
+current over gm_eff above it. In the band the loop holds each virtual ground
+at the input-referred noise whatever the OTA's transconductance, and above
+fs/2 the network sees the output current, which the model's transconductor
+turns back into exactly that current. The corners are tt, ss and ff, and the
+worst crossing at 85 °C, cap_bcs and 3.0 V with both mos_ss and mos_ff, the
+worse of which is judged. The report holds each corner's total against
+72 µV and each share against its own budget, and exits with status 1 on any
+miss.
+
+The second method builds the φ2 network of the worst crossing from the OTA
+subcircuits themselves (one shared bias cell, each virtual ground with a
+noiseless 1 GΩ leak to its own output for the DC point, the model's gate
+capacitance left to the transistors) and runs .noise at each settling virtual
+ground from fs/2 to 10 GHz. The model's power over the same band, each OTA's
+density through its response, must agree within a factor of 0.75 to 1/0.75 in
+power. ``tests/test_noise_total.py`` holds the readers, the verdict (the worse
+crossing in either order, a total or a share just past its budget, a missing
+crossing), the ratio limits and the model's band power by hand.
+
+The second method only holds where the OTA is one transconductor up to a few
+times the loop's crossover. On the two-stage OTA with its Miller capacitance
+(commit 6696c0a and the commit after it, ``make noise-total``) it does not.
+Its short-circuit transconductance at 100 kHz is about twice gm1 and falls to
+0.23 to 0.91 of that at 10 MHz, and the network reads 0.375, 0.514 and 0.624
+of the model's power above fs/2 at V1′, V3 and V5′, so the check fails and
+the white figures of the model (132 to 156 µV at the corners) say nothing
+about that OTA. Its flicker share, which comes from the input-referred
+spectrum in the band and so does not depend on that model, is 18.86, 23.34
+and 15.62 µV at tt, ss and ff and 23.66 µV at the worst crossing, against
+20 µV.
