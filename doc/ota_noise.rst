@@ -405,7 +405,7 @@ crossing), the ratio limits and the model's band power by hand.
 
 The second method only holds where the OTA is one transconductor up to a few
 times the loop's crossover. On the two-stage OTA with its Miller capacitance
-(commit 6696c0a and the commit after it, ``make noise-total``) it does not.
+(commit a706e47, ``make noise-total``) it does not.
 Its short-circuit transconductance at 100 kHz is about twice gm1 and falls to
 0.23 to 0.91 of that at 10 MHz, and the network reads 0.375, 0.514 and 0.624
 of the model's power above fs/2 at V1′, V3 and V5′, so the check fails and
