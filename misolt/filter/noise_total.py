@@ -306,16 +306,7 @@ def network_deck(lp, corner, runs):
         c[k, k] -= runs[name].cin
     lines = [f"* {CHECK_PHASE} network of bitas_lowpass with its OTAs", "* written by misolt.filter.noise_total",
              *_models(corner), ".param vcm = {vdd/2}", *_subcircuits(sorted(set(cells)))]
-    count = 0
-    for i in range(len(c)):
-        for j in range(i + 1, len(c)):
-            if c[i, j] != 0:
-                count += 1
-                lines.append(f"c{count} {labels[circuit.nodes[i]]} {labels[circuit.nodes[j]]} {-c[i, j]:.9e}")
-        to_ground = c[i].sum()
-        if abs(to_ground) > 1e-9 * abs(c[i, i]):
-            count += 1
-            lines.append(f"c{count} {labels[circuit.nodes[i]]} 0 {to_ground:.9e}")
+    lines += ota_noise.capacitor_lines(c, [labels[node] for node in circuit.nodes], ".9e")
     for k, name in enumerate(circuit.otas):
         vg, out = labels[ota._ground(name)], labels[ota._out(name)]
         nets = ota_ports({"VDD": "VDDA", "VSS": "0", "INP": "CM", "INN": vg, "OUT": out, "VBN": "IBIAS"})

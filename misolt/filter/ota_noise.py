@@ -602,6 +602,19 @@ SPICE_SOURCE_OHM = 1e3
 SPICE_OFF_OHM = 1e-9
 
 
+def capacitor_lines(c, names, form=".12e"):
+    """Capacitor elements of a nodal capacitance matrix c over the nodes names, each to ground included."""
+    lines = []
+    for i in range(len(c)):
+        for j in range(i + 1, len(c)):
+            if c[i, j] != 0:
+                lines.append(f"c{len(lines) + 1} {names[i]} {names[j]} {-c[i, j]:{form}}")
+        to_ground = c[i].sum()
+        if abs(to_ground) > 1e-9 * abs(c[i, i]):
+            lines.append(f"c{len(lines) + 1} {names[i]} 0 {to_ground:{form}}")
+    return lines
+
+
 def spice_deck(lp, title="ota_noise phase network"):
     """(deck text, [(tag, source, node, other node or None)]) of .noise runs over one phase's network.
 
@@ -612,19 +625,9 @@ def spice_deck(lp, title="ota_noise phase network"):
     1 MHz for the calibration. Leak resistors of 1e15 ohm without noise give every node a DC path.
     """
     circuit = lp.circuit
-    c = circuit.capacitance
     labels = {node: f"n{k}" for k, node in enumerate(circuit.nodes)}
     lines = [f"* {title}", "* written by misolt.filter.ota_noise.spice_deck", ""]
-    count = 0
-    for i in range(len(c)):
-        for j in range(i + 1, len(c)):
-            if c[i, j] != 0:
-                count += 1
-                lines.append(f"c{count} {labels[circuit.nodes[i]]} {labels[circuit.nodes[j]]} {-c[i, j]:.12e}")
-        to_ground = c[i].sum()
-        if abs(to_ground) > 1e-9 * abs(c[i, i]):
-            count += 1
-            lines.append(f"c{count} {labels[circuit.nodes[i]]} 0 {to_ground:.12e}")
+    lines += capacitor_lines(circuit.capacitance, [labels[node] for node in circuit.nodes])
     for k, name in enumerate(circuit.otas):
         vg, out = labels[ota._ground(name)], labels[ota._out(name)]
         lines.append(f"g{k} {out} 0 {vg} e{k} {lp.b[k, k]:.12e}")
