@@ -824,3 +824,162 @@ two-stage meets the swing but its output stage costs noise, current or area
 (O2.1 to O2.3). The next revision must weigh, with numbers, a quiet output
 stage with a biased or MIM Cc against a raised capacitor table, and it goes
 to a third review round before the OTA is sized.
+
+The third revision drops the Miller capacitance. A Miller OTA's sampled white
+noise is set by Cc, so Cc must be about the integrator's own effective load,
+51,300 to 77,000 µm² of MIM for the five OTAs, which MIM.gR cannot carry
+beside the arrays. The third revision makes the output node, loaded by the
+integrator's capacitors, the dominant pole. Stage 1 is an NMOS pair with NMOS
+cascodes (gate line VBNP) into PMOS loads: a diode on the inverting side, and
+on the output side a mirror of it (fraction k) in parallel with a diode
+(1 − k), which gives stage 1 a low gain A1 and a fast output pole. Stage 2 is
+a PMOS common source at the loads' density with a cascoded NMOS sink. The OTA
+then acts as one transconductor gm_eff = A1·gm11 set near gm1, and its noise
+comes from the arrays' own capacitors. The proposal estimated 0.41 mA for the
+five OTAs and gains of 77 to 80 dB.
+
+It went to a third reviewer with no part in it, with the requirements, the
+change and the designer's own risks (slewing, gain margin, gm_eff over
+corners, offset, the new VBNP line). The reviewer built all five sizes on the
+kit's models (sizes from the proposal's rules, VBNP referred to VCM through a
+replica follower, IBIAS and VCM ideal) and worked loop gain, the coupled phase
+networks in transients, .noise of the φ2 network against the project's
+single-pole model, start-up and headroom through them. Figures are from the
+reviewer's sketch unless marked as hand figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 33 24
+
+   * - \#
+     - Finding
+     - Severity
+     - Fix proposed
+     - Test or run, state
+   * - O3.1
+     - Phase margin fails at every corner, worst on V1′ in φ1 while it holds
+       (30.6° at ss, 24.2° at ff), 35.7° to 42.3° for I2 and I4 in φ1. With
+       M11 at the loads' length and density, stage 1's output pole lies at
+       about 0.41 of the loads' fT (27 to 34 MHz at L = 4 µm, hand), and the
+       loop's crossover reaches 13 MHz at ff
+     - serious
+     - Loads and M11 at L = 2 µm and the tail at 8 µm (every case at or above
+       61.2° except V1′ light, 52.7° to 57.5°), with V1′'s loads at 1.5 µm
+       (60.9° at ff), or also twice the side current (at least 65.8°)
+     - open, ``review_ota3:1_phase_margin``: the phase-margin rows of
+       ``signoff/ota.toml`` at both phases, and at ss −40 °C
+   * - O3.2
+     - The coupled φ2 network rings. 10 mV steps leave 5.6e-2 to 8.0e-2 at
+       407 ns at ss and up to 2.8e-1 at ff against 3.98e-3; the single-pole
+       targets cannot show it
+     - serious
+     - The fixes of O3.1 (at most 8.7e-4 at ss with 10 mV, 2.3e-3 with
+       0.15 V steps)
+     - open, ``unbuilt:review:8_coupled_settling``: the coupled-settling
+       study with the transistor-level OTAs at 45 % and 55 % duty
+   * - O3.3
+     - I2 and I4 slew in φ1. With no capacitance at OUT the output rides the
+       virtual ground's jump, and pull-down is only I_2/C_L,eff, about
+       2 V/µs. A 96 mV step settles in 359 to 391 ns of 407 ns with the fixes
+       of O3.1, and a 150 mV step takes 510 to 576 ns
+     - serious
+     - I_2 of I2 and I4 at about 13 µA or more without raising gm_eff (hand
+       figure, not run)
+     - open, ``review_ota3:3_slewing``: a φ1 transient at ss with 96 mV and
+       150 mV steps
+   * - O3.4
+     - The network carries more white noise than the single-pole model: 4.5
+       to 10.4 times the sampled variance with VBNP not decoupled, 2.1 to 3.5
+       with 20 pF on it, 1.46 to 1.7 with the fixes of O3.1. Most of it lies
+       between 10 and 100 MHz. With k below 1 stage 1 passes common-mode
+       signals, and VBNP's noise gave 65 % of the band from 10 to 50 MHz.
+       Scaled by the ratios, the white share is about 66 µV as proposed and
+       about 40 µV with the fixes (hand), against 45 µV
+     - serious
+     - Decouple VBNP (tens of pF, a MOS capacitor on a bias line), and carry
+       the transistor-level OTA through the network in the noise analysis
+     - The second method of ``misolt.filter.noise_total`` (doc/ota_noise.rst)
+       compares .noise of the φ2 network built from the OTA cells with the
+       model above fs/2, within 0.75 to 1.33 in power. It fails on the Miller
+       OTA on main (0.375 to 0.624) and, in the designer's own draft of this
+       revision, at 1.90 to 2.23 with its bias line not decoupled. Open,
+       ``review3:1_ota_white_noise``
+   * - O3.5
+     - At k ≈ 0.42 the white-noise factor 2(1 + k²)/(1 + k)² is 1.17, not
+       within 6 % of 1 as proposed, and the tail reaches the output through
+       stage 1's common-mode path (19 % of V3's and 32 % of I2's flicker at
+       1 kHz). X reads 1.07 to 1.38, V3 1.375 at ss, against the 0.9 estimated
+     - moderate
+     - The tail at L = 8 µm (its flicker share falls to 1 to 1.3 %)
+     - open, the X row of ``signoff/ota.toml`` and a .noise summary of each
+       device's share
+   * - O3.6
+     - The output range fails at the top at ss in every variant tried. The
+       gain stays within 6 dB of its peak only up to +0.57 to +0.60 V, because
+       gds of M11 rises 3.5 times at Vsd = 0.6 V while it keeps 0.29 V over
+       its saturation voltage, which the saturation row cannot catch
+     - serious
+     - None found in the review. M11 and the output-side diode at 0.7 µA/sq
+       reach +0.68 V with X at 1.87
+     - open, ``review_ota3:6_swing``: the swing row of ``signoff/ota.toml``
+   * - O3.7
+     - The flicker share exceeds 20 µV through the z-model with the sketch's
+       spectra (24.7 µV as proposed, 27.0 and 30.3 µV with the fixes). Load
+       area works against O3.1, because area times fT is fixed at a given
+       current
+     - serious
+     - Size the loads' area with the pair's, not with the side current, then
+       redo the pair allocation (not run to 20 µV)
+     - open, ``review_ota:4_flicker`` through ``make noise-total``
+   * - O3.8
+     - A VBNP of about 1.9 V leaves the pair 3 mV from saturation at ss, and a
+       line referred to ground that falls to 1.63 V at ff and 3.6 V puts the
+       pair into triode
+     - moderate
+     - VBNP at or above VCM + 0.8 V, referred to VCM (2.28 to 2.40 V in the
+       sketch, pair margin at least 0.32 V)
+     - open, the saturation row of ``signoff/ota.toml`` at every corner
+   * - O3.9
+     - Twice the side current makes gm_eff about half of gm1, so X by gm1
+       exceeds 1.4 on V3 and V5′ (1.72 and 1.68 at ss) although the white
+       share falls
+     - moderate
+     - Keep X ≤ 1.4 as written, with the L = 2 µm loads and V1′ at 1.5 µm,
+       or a smaller current factor
+     - open, the X row
+   * - O3.10
+     - With 20 pF on VBNP the line settles 7.8 to 9.5 µs after IBIAS, about
+       the length of the 8 reset periods
+     - minor
+     - A smaller capacitor or a start-up current on VBNP
+     - open, ``unbuilt:review:4_reset``: an IBIAS-late transient against the
+       reset length
+   * - O3.11
+     - gm_eff moves over corners (ff over ss 1.51 to 1.58, ss at −40 °C over
+       ss 1.41 to 1.49), and V3 and V5′ sit 2 to 5 % under their targets at
+       ss
+     - moderate
+     - Set k from the measured gm_eff at ss, not from the hand A1
+     - open, ``make noise-total`` prints gm_eff per corner; a gm_eff row per
+       OTA is to be added to ``signoff/ota.toml``
+
+What held in the third round: the DC gain at VCM was at least 78.5 dB at every
+corner as proposed (75.0 dB with twice the side current), every device stayed
+saturated at ss, ff and ff at 85 °C and 3.0 V at VCM and at VCM ± 0.9 V, the
+five OTAs took 0.40 mA (0.43 mA with the fixes of O3.1) and the bias cell
+51 µA, the systematic input offset was 2.6 mV on V3, the bias started with
+IBIAS 20 µs late, and IBIAS swept up and down gave the same bias within
+0.6 mV down to 0.1 µA. Not checked in this round: layout and extraction,
+mismatch, PSRR, the sf and fs corners and two capacitor crossings, THD, a
+transient of the whole filter, a real MOS capacitor on VBNP, the I_2 fix of
+O3.3, and the flicker allocation down to 20 µV.
+
+The designer's own draft of this revision, written during the review round
+and kept on the branch i16-rev3 rather than on main, has its loads and M11 at
+L = 1 µm and 0.5 µA/sq, k = 0.62 to 0.66 and half the stage-2 current of the
+proposal. It meets every row of ``signoff/ota.toml`` on the schematic at tt,
+ss and ff (gain 73.2 to 78.8 dB, gain drop at most 5.73 dB at ss, phase
+margin at least 60.9°, X at most 1.25, 0.34 mA for the five OTAs), which
+bears on O3.1 and O3.6. It still has the flicker of O3.7 (39.6 µV) and the
+undecoupled bias line of O3.4, and halving I_2 makes O3.3 worse, so it waits
+for the fixes above before it replaces the OTA on main.
