@@ -173,6 +173,6 @@ def test_the_network_log_is_read_strictly():
 
     good = "tag n0\nonoise_total = 2e-6\n"
     assert nt.spice_band_powers(good, labels, ("A",)) == {"n0": pytest.approx(4e-12)}
-    for bad in ("", "tag n0\nsomething else\n", "tag n0\nonoise_total = x\n", good + good):
+    for bad in ("", "tag n0\nsomething else\n", "tag n0\nonoise_total = x\n", "tag n0\nonoise_total = 0\n", good + good):
         with pytest.raises(nt.NoiseTotalError):
             nt.spice_band_powers(bad, labels, ("A",))

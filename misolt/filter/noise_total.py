@@ -341,26 +341,15 @@ def model_band_power(lp, node, runs, low=FS_HALF_HZ, high=CHECK_TOP_HZ):
 
 def spice_band_powers(text, labels, otas):
     """{node label: integrated power} of the network deck's log, every settling node's exactly once."""
-    found = {}
-    lines = text.splitlines()
-    for k, line in enumerate(lines):
-        if line.startswith("tag "):
-            tag = line[4:].strip()
-            following = lines[k + 1] if k + 1 < len(lines) else ""
-            if not following.startswith("onoise_total = "):
-                raise NoiseTotalError(f"no onoise_total after tag {tag} in the ngspice log")
-            try:
-                value = float(following.split("=", 1)[1])
-            except ValueError:
-                raise NoiseTotalError(f"onoise_total of {tag} is not a number") from None
-            if not math.isfinite(value) or value <= 0 or tag in found:
-                raise NoiseTotalError(f"onoise_total of {tag} is {value}, or printed twice")
-            found[tag] = value ** 2
     wanted = [labels[ota._ground(name)] for name in otas]
-    missing = [tag for tag in wanted if tag not in found]
-    if missing:
-        raise NoiseTotalError(f"the ngspice log has no figure for {missing[0]}")
-    return {tag: found[tag] for tag in wanted}
+    try:
+        found = ota_noise.parse_spice(text, [(tag,) for tag in wanted])
+    except ota_noise.OtaNoiseError as error:
+        raise NoiseTotalError(str(error)) from None
+    for tag in wanted:
+        if found[tag] <= 0:
+            raise NoiseTotalError(f"onoise_total of {tag} is {found[tag]}, not a positive number")
+    return {tag: found[tag] ** 2 for tag in wanted}
 
 
 def check_ratios(pairs, limits=CHECK_RATIO):
