@@ -299,16 +299,7 @@ def network_deck(lp, corner, runs):
         c[k, k] -= runs[name].cin
     lines = [f"* {CHECK_PHASE} network of bitas_lowpass with its OTAs", "* written by misolt.filter.noise_total",
              *_models(corner), ".param vcm = {vdd/2}", *_subcircuits(sorted(set(cells)))]
-    count = 0
-    for i in range(len(c)):
-        for j in range(i + 1, len(c)):
-            if c[i, j] != 0:
-                count += 1
-                lines.append(f"c{count} {labels[circuit.nodes[i]]} {labels[circuit.nodes[j]]} {-c[i, j]:.9e}")
-        to_ground = c[i].sum()
-        if abs(to_ground) > 1e-9 * abs(c[i, i]):
-            count += 1
-            lines.append(f"c{count} {labels[circuit.nodes[i]]} 0 {to_ground:.9e}")
+    lines += ota_noise.capacitor_lines(c, [labels[node] for node in circuit.nodes], ".9e")
     for k, name in enumerate(circuit.otas):
         vg, out = labels[ota._ground(name)], labels[ota._out(name)]
         nets = ota_ports({"VDD": "VDDA", "VSS": "0", "INP": "CM", "INN": vg, "OUT": out, "VBN": "IBIAS"})
@@ -343,26 +334,15 @@ def model_band_power(lp, node, runs, low=FS_HALF_HZ, high=CHECK_TOP_HZ):
 
 def spice_band_powers(text, labels, otas):
     """{node label: integrated power} of the network deck's log, every settling node's exactly once."""
-    found = {}
-    lines = text.splitlines()
-    for k, line in enumerate(lines):
-        if line.startswith("tag "):
-            tag = line[4:].strip()
-            following = lines[k + 1] if k + 1 < len(lines) else ""
-            if not following.startswith("onoise_total = "):
-                raise NoiseTotalError(f"no onoise_total after tag {tag} in the ngspice log")
-            try:
-                value = float(following.split("=", 1)[1])
-            except ValueError:
-                raise NoiseTotalError(f"onoise_total of {tag} is not a number") from None
-            if not math.isfinite(value) or value <= 0 or tag in found:
-                raise NoiseTotalError(f"onoise_total of {tag} is {value}, or printed twice")
-            found[tag] = value ** 2
     wanted = [labels[ota._ground(name)] for name in otas]
-    missing = [tag for tag in wanted if tag not in found]
-    if missing:
-        raise NoiseTotalError(f"the ngspice log has no figure for {missing[0]}")
-    return {tag: found[tag] for tag in wanted}
+    try:
+        found = ota_noise.parse_spice(text, [(tag,) for tag in wanted])
+    except ota_noise.OtaNoiseError as error:
+        raise NoiseTotalError(str(error)) from None
+    for tag in wanted:
+        if found[tag] <= 0:
+            raise NoiseTotalError(f"onoise_total of {tag} is {found[tag]}, not a positive number")
+    return {tag: found[tag] ** 2 for tag in wanted}
 
 
 def check_ratios(pairs, limits=CHECK_RATIO):
