@@ -757,7 +757,8 @@ times.
      - serious
      - The output stage's noise is modelled as a kT/C-like term of its own. A
        quiet sink (gm12 about 0.3 of gm11) gives 44.0 µV at Cc = 1.5·C_eff
-     - open, ``review_ota:2_stage_noise``
+     - Closed by the third revision, which has no Cc and no output stage
+       closed on itself (findings O3.1 to O3.11)
    * - O2.2
      - The Cc that meets 45 µV breaks the supply row. At Cc = C_eff the block
        takes 1.29 mA, 0.725 mA of it in the output stages. Meeting 45 µV needs
@@ -766,7 +767,8 @@ times.
      - serious
      - A quiet sink, larger input pairs and the table raised to 1.37 times,
        with the supply redone
-     - open, ``review_ota:2_stage_supply``
+     - Closed by the third revision, whose five OTAs draw 0.344 mA on the
+       supply rows of ``signoff/ota.toml`` at commit fb0f76f
    * - O2.3
      - A MOS capacitor for Cc loses 40 to 60 % of its capacitance over the
        swing. A PMOS accumulation capacitor at ss, 85 °C, 3.0 V reads 0.59 of
@@ -777,10 +779,9 @@ times.
      - A biased back-to-back MOS capacitor (about four times the area), or
        MIM (three times the area of the gate, and MIM.gR headroom), or a
        design for 0.4 times
-     - The OTA is built with a cap_cmim Miller capacitance, which keeps its
-       value over the swing, at 51,300 µm² of MIM for the five OTAs
-       (``ota_folded:miller_mim``, which the MIM.gR total cannot carry beside
-       a raised table)
+     - The second revision was built with a cap_cmim Miller capacitance,
+       51,300 µm² of MIM for the five OTAs, which the MIM.gR total could not
+       carry beside a raised table. The third revision has none
    * - O2.4
      - The phase-margin rule taken at the settling phase's load misses I2 and
        I4 while they hold in φ2: 34.6° and 32.6° without a nulling device,
@@ -798,13 +799,16 @@ times.
        wiring
      - moderate
      - Fixes O2.1 to O2.3, and Cc carried as a line of its own
-     - open, the OTA cells' area in the build report
+     - Closed by the third revision, which has no Cc. The OTA cells' area
+       waits for their layout
    * - O2.6
      - At ff and 85 °C the PMOS cascode M6 keeps only 0.04 to 0.06 V over its
        saturation voltage (0.761 V available against 0.806 V needed)
      - minor
      - The folding sources at Vgt 0.45 V, or M11 at a higher Vgt or longer L
-     - open, a DC bench printing Vds over Vdsat of every device at every corner
+     - The saturation rows of ``signoff/ota.toml`` print the least
+       Vds − Vdsat over every device at tt, ss and ff (at least 0.043 V on
+       the third revision at commit fb0f76f); ff at 85 °C was not run
 
 What held in the second round: the two-stage output swings within 6 dB of its
 peak over −0.98 to +1.05 V at ss, 85 °C, 3.0 V, and over ±1.05 V at ff, −40 °C,
@@ -866,8 +870,11 @@ reviewer's sketch unless marked as hand figures.
      - Loads and M11 at L = 2 µm and the tail at 8 µm (every case at or above
        61.2° except V1′ light, 52.7° to 57.5°), with V1′'s loads at 1.5 µm
        (60.9° at ff), or also twice the side current (at least 65.8°)
-     - open, ``review_ota3:1_phase_margin``: the phase-margin rows of
-       ``signoff/ota.toml`` at both phases, and at ss −40 °C
+     - Loads at 0.3 µA/sq with each OTA's own length (1.0 to 1.7 µm), M11 at
+       1 µm and the pair's cascodes at 0.5 µm and 0.3 µA/sq. The phase-margin
+       rows of ``signoff/ota.toml`` (both phases) read at least 61.5° at tt,
+       ss and ff at commit fb0f76f. Open at ss −40 °C, which was not run
+       (``review_ota3:1_phase_margin``)
    * - O3.2
      - The coupled φ2 network rings. 10 mV steps leave 5.6e-2 to 8.0e-2 at
        407 ns at ss and up to 2.8e-1 at ff against 3.98e-3; the single-pole
@@ -900,9 +907,12 @@ reviewer's sketch unless marked as hand figures.
        the transistor-level OTA through the network in the noise analysis
      - The second method of ``misolt.filter.noise_total`` (doc/ota_noise.rst)
        compares .noise of the φ2 network built from the OTA cells with the
-       model above fs/2, within 0.75 to 1.33 in power. It fails on the Miller
-       OTA on main (0.375 to 0.624) and, in the designer's own draft of this
-       revision, at 1.90 to 2.23 with its bias line not decoupled. Open,
+       model above fs/2, within 0.75 to 1.33 in power. It reads 2.04 to 2.91
+       on the revision at commit fb0f76f. The bias cell gives 1.3 % of V3's
+       power there, so VBP is not decoupled. Most of the excess lies from 10
+       to 50 MHz around the loop's second pole, and above 100 MHz the tail,
+       M11 and the cascode reach the virtual ground through the pair's
+       capacitance, which the one-transconductor model lacks. Open,
        ``review3:1_ota_white_noise``
    * - O3.5
      - At k ≈ 0.42 the white-noise factor 2(1 + k²)/(1 + k)² is 1.17, not
@@ -911,8 +921,10 @@ reviewer's sketch unless marked as hand figures.
        1 kHz). X reads 1.07 to 1.38, V3 1.375 at ss, against the 0.9 estimated
      - moderate
      - The tail at L = 8 µm (its flicker share falls to 1 to 1.3 %)
-     - open, the X row of ``signoff/ota.toml`` and a .noise summary of each
-       device's share
+     - Tail and sink at L = 8 µm. X reads 1.05 to 1.30 on the X rows at
+       commit fb0f76f, and the tail gives 0.3 % of ota_v1's and ota_i4's
+       output power at 1 kHz in .noise at ss (doc/ota_folded.rst, Input pair
+       kind)
    * - O3.6
      - The output range fails at the top at ss in every variant tried. The
        gain stays within 6 dB of its peak only up to +0.57 to +0.60 V, because
@@ -921,7 +933,9 @@ reviewer's sketch unless marked as hand figures.
      - serious
      - None found in the review. M11 and the output-side diode at 0.7 µA/sq
        reach +0.68 V with X at 1.87
-     - open, ``review_ota3:6_swing``: the swing row of ``signoff/ota.toml``
+     - M11 at L = 1 µm and 0.3 µA/sq, and VBNC only as high as the sink
+       needs. The swing rows read 5.86 to 5.95 dB at ss at commit fb0f76f,
+       met with a thin margin (doc/ota_folded.rst)
    * - O3.7
      - The flicker share exceeds 20 µV through the z-model with the sketch's
        spectra (24.7 µV as proposed, 27.0 and 30.3 µV with the fixes). Load
@@ -930,7 +944,10 @@ reviewer's sketch unless marked as hand figures.
      - serious
      - Size the loads' area with the pair's, not with the side current, then
        redo the pair allocation (not run to 20 µV)
-     - open, ``review_ota:4_flicker`` through ``make noise-total``
+     - Each OTA's loads at the longest length that keeps 60° (1.0 to
+       1.7 µm). ``make noise-total`` at commit fb0f76f gives 30.35 µV at the
+       worst crossing (39.58 µV in the draft). Open,
+       ``review_ota:4_flicker``
    * - O3.8
      - A VBNP of about 1.9 V leaves the pair 3 mV from saturation at ss, and a
        line referred to ground that falls to 1.63 V at ff and 3.6 V puts the
@@ -938,7 +955,9 @@ reviewer's sketch unless marked as hand figures.
      - moderate
      - VBNP at or above VCM + 0.8 V, referred to VCM (2.28 to 2.40 V in the
        sketch, pair margin at least 0.32 V)
-     - open, the saturation row of ``signoff/ota.toml`` at every corner
+     - VBP stays referred to VDD, which rises with the supply at ff and
+       3.6 V. The pair keeps 0.42 V at ss and 3.0 V, and the saturation rows
+       read at least 0.043 V (the sink) at tt, ss and ff at commit fb0f76f
    * - O3.9
      - Twice the side current makes gm_eff about half of gm1, so X by gm1
        exceeds 1.4 on V3 and V5′ (1.72 and 1.68 at ss) although the white
@@ -946,7 +965,8 @@ reviewer's sketch unless marked as hand figures.
      - moderate
      - Keep X ≤ 1.4 as written, with the L = 2 µm loads and V1′ at 1.5 µm,
        or a smaller current factor
-     - open, the X row
+     - X at most 1.30 on the X rows at commit fb0f76f, with the side current
+       of the sizing
    * - O3.10
      - With 20 pF on VBNP the line settles 7.8 to 9.5 µs after IBIAS, about
        the length of the 8 reset periods
@@ -974,12 +994,12 @@ mismatch, PSRR, the sf and fs corners and two capacitor crossings, THD, a
 transient of the whole filter, a real MOS capacitor on VBNP, the I_2 fix of
 O3.3, and the flicker allocation down to 20 µV.
 
-The designer's own draft of this revision, written during the review round
-and kept on the branch i16-rev3 rather than on main, has its loads and M11 at
-L = 1 µm and 0.5 µA/sq, k = 0.62 to 0.66 and half the stage-2 current of the
-proposal. It meets every row of ``signoff/ota.toml`` on the schematic at tt,
-ss and ff (gain 73.2 to 78.8 dB, gain drop at most 5.73 dB at ss, phase
-margin at least 60.9°, X at most 1.25, 0.34 mA for the five OTAs), which
-bears on O3.1 and O3.6. It still has the flicker of O3.7 (39.6 µV) and the
-undecoupled bias line of O3.4, and halving I_2 makes O3.3 worse, so it waits
-for the fixes above before it replaces the OTA on main.
+The designer's own draft of this revision, written during the review round,
+had its loads and M11 at L = 1 µm and 0.5 µA/sq and the tail and sink at
+2 µm. The revision now on main takes the fixes above: tail and sink at 8 µm
+(O3.5), loads at 0.3 µA/sq with each OTA's own length for flicker (O3.7),
+short weak cascodes for the pole at the pair's drains (O3.1) and VBNC set for
+the sink's margin. It meets every row of ``signoff/ota.toml`` on the schematic
+at tt, ss and ff (doc/ota_folded.rst). Its flicker share, the white share's
+second method and the slewing of I2 and I4 (O3.3, which the coupled-settling
+study runs) are still open.

@@ -1,19 +1,22 @@
 ota_folded: the filter's two-stage OTA
 =======================================
 
-The OTA of ``bitas_lowpass`` is a two-stage amplifier on sg13_hv devices. Stage 1
-is an NMOS-input folded cascode. It drives only the gate of stage 2, so its
-output moves by millivolts and its current sources can run at large Vdsat, which
-keeps their noise small. Stage 2 is a class-A PMOS common source with an NMOS
-sink, and it alone swings over VCM ± 0.9 V. A cap_cmim Miller capacitance,
-behind a PMOS in triode as the nulling resistor, sets the loop's unity-gain
-frequency at β·gm1/(2π·Cc). ``misolt.blocks.ota_folded`` writes the five sizes of
-the filter, two further sizes and the shared bias cell as SPICE subcircuits, and
-``misolt.build`` puts them into ``build/spice``. None of them has a layout yet.
+The OTA of ``bitas_lowpass`` is a two-stage amplifier on sg13_hv devices with
+no Miller capacitance. Stage 1 is an NMOS pair with NMOS cascodes into PMOS
+loads: a diode on the inverting side, and on the output side a mirror of it
+(fraction k) in parallel with a diode (1 − k). That gives stage 1 a low gain A1
+of about two and a fast output node OUT1. Stage 2 is a class-A PMOS common
+source with a cascoded NMOS sink. The integrator's own capacitors at OUT make
+the dominant pole, so the OTA acts as one transconductor gm_eff = A1·gm11, set
+near gm1 of the pair, and the loop's sampled noise is set by the integrator's
+capacitors rather than by a compensation capacitor.
 
-This page describes the design as it stands for the second review round of the
-proposal. Every size is in one table (``OTAS``) and every current density in
-another (``ROLES``), both at the top of the module.
+``misolt.blocks.ota_folded`` writes the five sizes of the filter, two further
+sizes and the shared bias cell as SPICE subcircuits, and ``misolt.build`` puts
+them into ``build/spice``. None of them has a layout yet. Every size is in one
+table (``OTAS``) and every current density in another (``ROLES``), both at the
+top of the module. This is the third revision of the design, after the third
+design review round (doc/design_review.rst, findings O3.1 to O3.11).
 
 Ports
 -----
@@ -42,29 +45,28 @@ Ports
      - stage 2's drain node, the integrator's output
    * - VBN
      - bias
-     - NMOS current-source gate line, which is ``ota_bias``'s IBIAS node
+     - gate line of the tail and the sink, which is ``ota_bias``'s IBIAS node
    * - VBP
      - bias
-     - gate line of the PMOS folding sources
-   * - VBPC
-     - bias
-     - gate line of the PMOS cascodes
+     - gate line of the pair's NMOS cascodes, about 0.75 V below VDD
    * - VBNC
      - bias
-     - gate line of the NMOS cascodes
+     - gate line of the sink's NMOS cascode
 
-``ota_bias`` has the ports VDD, VSS, IBIAS, VBP, VBPC and VBNC in that order.
-IBIAS takes the block's 10 µA reference into an NMOS diode, whose gate line is
-every OTA's VBN.
+``ota_bias`` has the ports VDD, VSS, IBIAS, VBP and VBNC in that order. IBIAS
+takes the block's 10 µA reference into an NMOS diode (MB0), whose gate line is
+every OTA's VBN. MB1 mirrors it into a PMOS diode (MB2, L = 4 µm at
+0.2 µA/sq), which gives VBP, and MB3 mirrors that into an NMOS diode (MB4,
+L = 2 µm at 10 µA/sq), which gives VBNC. The bias cell draws 30.3 µA at ss.
 
 Schematic
 ---------
 
 Every device is sized from its current at a fixed density per role, so the
 devices that share a bias line run at the bias diode's own density. The pair's
-width comes from the size table.
+width and the loads' length come from the size table.
 
-.. list-table:: Devices of one OTA (I_s is the side current, I_c = I_s/2, I_2 the stage-2 current)
+.. list-table:: Devices of one OTA (I_s is the side current, I_2 the stage-2 current, k the mirror fraction)
    :header-rows: 1
    :widths: 10 14 22 12 12 30
 
@@ -77,89 +79,76 @@ width comes from the size table.
    * - M0
      - sg13_hv_nmos
      - TAIL, VBN, VSS
-     - 2 µm
+     - 8 µm
      - 2 µA/sq
      - 2 I_s (tail)
    * - M1, M2
      - sg13_hv_nmos
-     - X1/X2, INN/INP, TAIL
+     - D1/D2, INN/INP, TAIL
      - 1 µm
      - table
      - I_s (input pair)
-   * - M3, M4
-     - sg13_hv_pmos
-     - X1/X2, VBP, VDD
-     - 4 µm
-     - 2.5 µA/sq
-     - I_s + I_c (folding sources)
-   * - M5, M6
-     - sg13_hv_pmos
-     - Y1/OUT1, VBPC, X1/X2
+   * - M1C, M2C
+     - sg13_hv_nmos
+     - A/OUT1, VBP, D1/D2
      - 0.5 µm
-     - 0.2 µA/sq
-     - I_c (PMOS cascodes)
-   * - M7, M8
-     - sg13_hv_nmos
-     - Y1/OUT1, VBNC, Z1/Z2
-     - 1 µm
-     - 2 µA/sq
-     - I_c (NMOS cascodes)
-   * - M9, M10
-     - sg13_hv_nmos
-     - Z1/Z2, Y1, VSS
-     - 4 µm
-     - 8 µA/sq
-     - I_c (mirror load)
+     - 0.3 µA/sq
+     - I_s (pair cascodes)
+   * - M3
+     - sg13_hv_pmos
+     - A, A, VDD
+     - table
+     - 0.3 µA/sq
+     - I_s (diode load)
+   * - M4
+     - sg13_hv_pmos
+     - OUT1, A, VDD
+     - table
+     - 0.3 µA/sq
+     - k I_s (mirror into OUT1)
+   * - M5
+     - sg13_hv_pmos
+     - OUT1, OUT1, VDD
+     - table
+     - 0.3 µA/sq
+     - (1 − k) I_s (diode at OUT1)
    * - M11
      - sg13_hv_pmos
      - OUT, OUT1, VDD
-     - 0.5 µm
+     - 1 µm
      - 0.3 µA/sq
      - I_2 (stage 2)
+   * - M13
+     - sg13_hv_nmos
+     - OUT, VBNC, S2
+     - 1 µm
+     - 1 µA/sq
+     - I_2 (sink cascode)
    * - M12
      - sg13_hv_nmos
-     - OUT, VBN, VSS
-     - 2 µm
+     - S2, VBN, VSS
+     - 8 µm
      - 2 µA/sq
      - I_2 (sink)
-   * - MZ
-     - sg13_hv_pmos
-     - CCN, VSS, OUT1
-     - 1 µm
-     - 0.12 sq per µA of I_2
-     - none (nulling resistor in triode)
-   * - CC1 ...
-     - cap_cmim
-     - CCN (top plate), OUT
-     - 30 µm × 30 µm
-     - 1.355 pF each
-     - Miller capacitance
 
-The load of stage 1 is a self-biased cascode mirror (M9 and M10 take their gates
-from Y1). INN sits on the mirror's diode side, so that INN rising lowers OUT.
-The PMOS folding sources and the NMOS mirror run at Vgt of about 0.45 V, so their
-gm is small against the pair's and X stays near 1. The cascodes run at half the
-side current.
+Stage 1's gain is A1 = gm1·(1 + k)/(2·gm5) with gm5 the diode's part of the
+load at OUT1, and gm11 mirrors the load's density, so gm_eff = A1·gm11 follows
+gm1 over corners. The loads carry most of the OTA's flicker, which falls as
+the square of their length, while the pole at OUT1 falls with it. Each OTA
+therefore has its own load length, the longest that keeps 60° of phase margin
+at its lightest load at ff. M11 stays at 1 µm and 0.3 µA/sq, because its output
+resistance near Vsd = 0.6 V sets the top of the output range. The tail and the
+sink are 8 µm long, which takes the tail's flicker, that reaches the output
+through stage 1's common-mode path when k is below 1, down to a few percent.
+The pair's cascodes are short and weak (0.5 µm at 0.3 µA/sq), which puts the
+pole at the large pair's drains well above the loop's unity-gain frequency.
 
-The bias cell mirrors IBIAS into three 10 µA branches. VBP is a PMOS diode at
-the folding sources' density. VBPC and VBNC are single diodes at a higher
-density than their cascodes (PMOS, L = 2 µm, 5 µA/sq, and NMOS, L = 2 µm,
-36 µA/sq), so that each cascode gate stands one Vdsat and about 0.1 V beyond
-the cascode's own Vgs with its body effect. The densities were set by
-simulation of the least \|Vds\| − \|Vdsat\| over the devices, which the benches
-print at every corner. The cell draws 41.1 µA at ss with IBIAS.
-
-The Miller capacitance is cap_cmim, not a MOS capacitor as the proposal
-preferred. Its plates sit between OUT and a node at stage 1's output level
-(about VDD − 0.9 V), and over VCM ± 0.9 V a MOS capacitor there leaves
-inversion. An sg13_hv_pmos of 100 µm² with its well at 2.1 V reads 0.43 pF with
-its gate below 1.2 V and 0.17 pF at 1.8 V (ss, 85 °C), and the loop's unity-gain
-frequency would follow it by a factor of 2.5 over the output range. The cost is
-MIM area, given below.
-
-The nulling PMOS sits above 1/gm2 at ss, so there its zero is in the left
-half-plane and lifts the phase margin and the unity-gain frequency a little. At
-ff, where the triode device is strongest, it comes close to 1/gm2.
+VBP is referred to VDD. At ss and 3.0 V it leaves the pair 0.42 V over its
+saturation voltage with the input at VCM, and at 3.6 V it rises with VDD. VBNC
+is set so that the sink keeps 0.04 to 0.06 V over its saturation voltage. A
+higher VBNC raises the gain at VCM more than at the range's ends and fails the
+output range at ss, so the sink's margin is the least of every device and is
+thin (below).
 
 Input pair kind
 ---------------
@@ -190,25 +179,25 @@ Input pair kind
      - 167.3 nV/√Hz
      - 1.427 µV rms
 
-We keep the NMOS pair of the proposal. At the same current it has 22 % more gm,
-so the OTAs need less side current for their gm targets, and it folds into PMOS
-sources at the top, which leaves stage 1's output at VDD − \|Vgs\| of the PMOS
-second stage. Note that the PMOS device gives 22 % less flicker over
-1 Hz to 20 kHz at equal area, so a PMOS pair would need only about 0.6 times
-the area for the same flicker share. That trade is open for the second review
-round.
+We keep the NMOS pair. At the same current it has 22 % more gm, so the OTAs
+need less side current for their gm targets, and its PMOS loads sit at the top,
+which sets OUT1 at VDD − \|Vgs\| of the PMOS second stage. The PMOS device
+gives 22 % less flicker over 1 Hz to 20 kHz at equal area, but in this
+revision the pair is not the main flicker source. ``.noise`` of ota_v1 and
+ota_i4 at ss and 85 °C, integrated over 900 Hz to 1.1 kHz and split by device,
+gives the loads 57 % and 50 % of the output power, the pair 29 % and 33 %, M11
+13 % and 14 %, and the tail, the cascodes and the sink 2 % together. A PMOS
+pair would need NMOS loads, which at equal area are no quieter.
 
 Sizes
 -----
 
-The gm targets are the proposal's, at ss and 85 °C with cap_wcs loads and the
-input pair's gate capacitance: 0.62, 0.24, 1.29, 0.21 and 0.93 mS for V1′, I2,
-V3, I4 and V5′. They lie above the figures of ``python -m misolt.filter.ota``
-(0.419, 0.149, 0.927, 0.133 and 0.693 mS with I2 and I4 holding), which take
-typical capacitance and no gate capacitance. The pair areas are about 1.3 times
-the first proposal's, as a first step towards the flicker allocation. Cc is
-β·gm1·34.9 ns in whole units, with the heaviest phase's β, and stage 2's current
-gives gm2 a phase margin of at least 60° at the heaviest load at ff.
+The gm targets are those of the second revision, at ss and 85 °C with cap_wcs
+loads and the input pair's gate capacitance: 0.62, 0.24, 1.29, 0.21 and
+0.93 mS for V1′, I2, V3, I4 and V5′. The side currents and the stage-2 currents
+are set so that gm_eff, measured by ``make noise-total`` with OUT shorted at
+100 kHz, comes out at or above them at ss (0.651, 0.269, 1.359, 0.233 and
+0.988 mS). The pair widths are the second revision's.
 
 .. list-table::
    :header-rows: 1
@@ -218,69 +207,77 @@ gives gm2 a phase margin of at least 60° at the heaviest load at ff.
      - I_s
      - Pair W (L = 1 µm)
      - I_2
-     - Cc
-     - gm1 at ss
+     - k
+     - Load L
+     - gm_eff at ss
      - Target
    * - ota_v1
      - V1′
-     - 30 µA
+     - 27 µA
      - 1600 µm
-     - 112 µA
-     - 11 units, 14.90 pF
-     - 0.7393 mS
+     - 12.5 µA
+     - 0.62
+     - 1.0 µm
+     - 0.651 mS
      - 0.62 mS
    * - ota_i2
      - I2
-     - 11 µA
+     - 10.5 µA
      - 900 µm
-     - 61 µA
-     - 6 units, 8.13 pF
-     - 0.2755 mS
+     - 4.3 µA
+     - 0.66
+     - 1.2 µm
+     - 0.269 mS
      - 0.24 mS
    * - ota_v3
      - V3
-     - 61 µA
+     - 56 µA
      - 1300 µm
-     - 231 µA
-     - 23 units, 31.16 pF
-     - 1.3956 mS
+     - 23 µA
+     - 0.66
+     - 1.45 µm
+     - 1.359 mS
      - 1.29 mS
    * - ota_i4
      - I4
-     - 10 µA
+     - 9 µA
      - 720 µm
-     - 53 µA
-     - 5 units, 6.77 pF
-     - 0.2499 mS
+     - 3.7 µA
+     - 0.66
+     - 1.25 µm
+     - 0.233 mS
      - 0.21 mS
    * - ota_v5
      - V5′
-     - 44 µA
+     - 40 µA
      - 900 µm
-     - 124 µA
-     - 12 units, 16.26 pF
-     - 1.0022 mS
+     - 16.4 µA
+     - 0.66
+     - 1.7 µm
+     - 0.988 mS
      - 0.93 mS
    * - ota_min
      - none
      - 5 µA
      - 100 µm
-     - 20 µA
-     - 1 unit, 1.35 pF
+     - 2 µA
+     - 0.66
+     - 1.0 µm
      - not run
      -
    * - ota_large
      - none
      - 100 µA
      - 2400 µm
-     - 400 µA
-     - 30 units, 40.64 pF
+     - 41 µA
+     - 0.66
+     - 1.0 µm
      - not run
      -
 
-The five filter OTAs hold 57 Cc units, 77.2 pF and 51,300 µm² of MIM plate.
-That is MIM which the raised capacitor table can no longer use under MIM.gR,
-and it must be counted against the total before the table is raised.
+The capacitor table is still the first one. When its levels are raised for
+the kT/C share, the gm targets rise with it and the currents and pair widths
+are to be scaled to them.
 
 Benches
 -------
@@ -322,28 +319,22 @@ The post script ``misolt.measure.ota`` takes the gain as dOUT/d(INP − INN) alo
 the DC sweep, the phase margin as 180° plus the loop's phase where its gain
 crosses 0 dB, and the white density from the input-referred spectrum at 100 and
 400 kHz, with the flicker part taken as K/f through both points. X is that
-density times gm1 of M2 at the operating point over 8kT. The gain along the
-sweep reads the same to 0.1 dB with reltol = 1e-6 and vntol = 1e-12.
-
-Note that the input-referred density rises again above about 1 MHz, where
-stage 2's noise is divided by a falling stage-1 gain (7.5 nV/√Hz on the plateau
-and 13 nV/√Hz at 10 MHz for ota_v1 at ss, in the figure below). X is read on the
-plateau, so the noise that the loop samples up to its unity-gain frequency is
-somewhat above X·kT·β/Cc. The operating-point figures are read from the
-devices by name (``@n.x1.xm2...``), which holds on the schematic only, so the
-benches must read them another way once the rows are held on extracted
-netlists.
+density times gm1 of M2 at the operating point over 8kT. The operating-point
+figures are read from the devices by name (``@n.x1.xm2...``), which holds on the
+schematic only, so the benches must read them another way once the rows are
+held on extracted netlists.
 
 Results on the schematic
 ------------------------
 
-All figures are from ``signoff run signoff/ota.toml`` at commit 613b34d of this
-branch (``build/signoff/ota/spec``), and every row is held on the schematic
+All figures are from ``signoff run signoff/ota.toml -j 4`` at commit fb0f76f
+(``build/signoff/ota/spec``), and every row is held on the schematic
 (signoff/pending, ``ota:spec:*``). The output range is judged at ss only,
-because it is specified at 3.0 V. The sweep ends at ±1.0 V, and every OTA stays
-within 6 dB of its peak gain to the sweep's ends at every corner.
+because it is specified at 3.0 V, so the tt and ff figures of that row are in
+parentheses. The limits are DC gain ≥ 71 dB, gain drop ≤ 6 dB, phase margin
+≥ 60°, X ≤ 1.4 and every device saturated.
 
-.. list-table:: Schematic figures (tt 3.3 V 27 °C / ss 3.0 V 85 °C / ff 3.6 V −40 °C)
+.. list-table:: Schematic figures per OTA (tt / ss / ff)
    :header-rows: 1
 
    * - Figure
@@ -352,83 +343,158 @@ within 6 dB of its peak gain to the sweep's ends at every corner.
      - ota_v3
      - ota_i4
      - ota_v5
-   * - DC gain (dB), ≥ 71
-     - 124.0 / 121.5 / 121.3
-     - 124.0 / 121.5 / 121.4
-     - 123.5 / 121.1 / 120.6
-     - 124.0 / 121.5 / 121.4
-     - 123.5 / 121.1 / 120.5
-   * - Gain drop over ±0.9 V (dB), ≤ 6 at ss
-     - 2.14 / 3.07 / 1.67
-     - 2.22 / 3.06 / 1.70
-     - 2.17 / 3.06 / 1.67
-     - 2.16 / 3.06 / 1.70
-     - 2.15 / 3.01 / 1.67
-   * - PM, lightest load (°), ≥ 60
-     - 86.6 / 101.5 / 72.7
-     - 84.1 / 96.1 / 72.6
-     - 88.7 / 102.5 / 76.6
-     - 83.8 / 96.2 / 72.1
-     - 86.3 / 99.4 / 74.7
-   * - PM, heaviest load (°), ≥ 60
-     - 77.2 / 90.8 / 64.0
-     - 75.4 / 88.8 / 62.2
-     - 81.6 / 94.4 / 70.0
-     - 74.2 / 87.8 / 60.7
-     - 80.9 / 93.5 / 69.6
-   * - Unity-gain frequency, heaviest load (MHz)
-     - 6.22 / 5.18 / 8.40
-     - 5.95 / 4.89 / 8.12
-     - 5.65 / 4.69 / 7.55
-     - 6.42 / 5.32 / 8.70
-     - 5.62 / 4.64 / 7.51
-   * - X, ≤ 1.4
-     - 1.003 / 1.044 / 0.959
-     - 0.961 / 1.005 / 0.910
-     - 1.098 / 1.142 / 1.064
-     - 0.959 / 1.001 / 0.909
-     - 1.059 / 1.096 / 1.026
-   * - Flicker at 1 kHz (nV/√Hz)
-     - 31.3 / 37.3 / 24.3
-     - 46.6 / 55.9 / 35.7
-     - 29.3 / 34.6 / 23.2
-     - 50.2 / 60.1 / 38.7
-     - 35.0 / 41.4 / 27.8
+   * - DC gain (dB)
+     - 74.8 / 73.6 / 76.3
+     - 76.5 / 75.2 / 78.1
+     - 76.0 / 74.7 / 77.5
+     - 76.5 / 75.2 / 78.2
+     - 76.2 / 74.8 / 77.7
+   * - gain drop over VCM ± 0.9 V (dB)
+     - (4.90) / 5.92 / (4.91)
+     - (4.88) / 5.89 / (4.90)
+     - (4.92) / 5.95 / (4.93)
+     - (4.85) / 5.86 / (4.87)
+     - (4.91) / 5.94 / (4.93)
+   * - PM, lightest load (°)
+     - 64.3 / 65.9 / 61.5
+     - 65.8 / 67.5 / 62.8
+     - 65.9 / 67.8 / 62.9
+     - 65.5 / 67.3 / 62.4
+     - 66.3 / 68.3 / 63.3
+   * - PM, heaviest load (°)
+     - 78.3 / 79.1 / 76.8
+     - 73.4 / 74.6 / 71.2
+     - 76.1 / 77.3 / 74.3
+     - 73.4 / 74.7 / 71.2
+     - 73.9 / 75.4 / 71.7
+   * - unity gain, lightest load (MHz)
+     - 14.52 / 12.09 / 18.37
+     - 10.36 / 8.52 / 13.35
+     - 11.80 / 9.76 / 14.94
+     - 10.41 / 8.55 / 13.45
+     - 9.69 / 7.98 / 12.35
+   * - X
+     - 1.21 / 1.26 / 1.15
+     - 1.12 / 1.17 / 1.05
+     - 1.25 / 1.30 / 1.20
+     - 1.11 / 1.17 / 1.05
+     - 1.21 / 1.26 / 1.15
+   * - white density (nV/√Hz)
+     - 7.09 / 8.69 / 5.37
+     - 10.89 / 13.39 / 8.20
+     - 5.25 / 6.38 / 4.06
+     - 11.76 / 14.46 / 8.86
+     - 6.14 / 7.47 / 4.74
+   * - density at 1 kHz (nV/√Hz)
+     - 41.4 / 49.3 / 32.6
+     - 54.7 / 65.2 / 43.0
+     - 30.9 / 36.3 / 25.0
+     - 58.4 / 69.5 / 45.9
+     - 35.6 / 41.7 / 28.8
+   * - gm1 (mS)
+     - 0.800 / 0.661 / 1.031
+     - 0.313 / 0.259 / 0.404
+     - 1.500 / 1.257 / 1.878
+     - 0.267 / 0.221 / 0.343
+     - 1.061 / 0.891 / 1.325
    * - gm/Id of the pair (/V)
-     - 29.9 / 24.7 / 38.6
-     - 30.5 / 25.1 / 39.6
-     - 27.5 / 23.0 / 34.7
-     - 30.3 / 25.0 / 39.4
-     - 27.4 / 22.9 / 34.5
-   * - Input capacitance at INN (pF)
-     - 2.59 / 2.54 / 2.71
-     - 1.43 / 1.41 / 1.49
-     - 2.22 / 2.17 / 2.34
-     - 1.15 / 1.14 / 1.20
-     - 1.55 / 1.51 / 1.63
-   * - Least \|Vds\| − \|Vdsat\| (V), ≥ 0
-     - 0.088 / 0.086 / 0.031
-     - 0.088 / 0.086 / 0.038
-     - 0.088 / 0.085 / 0.031
-     - 0.088 / 0.086 / 0.039
-     - 0.088 / 0.085 / 0.032
-   * - Supply current of the OTA (µA)
-     - 210.0 / 207.4 / 213.4
-     - 97.6 / 96.4 / 99.2
-     - 430.3 / 425.0 / 437.2
-     - 86.2 / 85.2 / 87.6
-     - 266.3 / 262.9 / 270.7
+     - 29.8 / 24.6 / 38.4
+     - 30.4 / 25.0 / 39.3
+     - 27.5 / 22.9 / 34.7
+     - 30.3 / 25.0 / 39.2
+     - 27.4 / 22.9 / 34.6
+   * - input capacitance (pF)
+     - 2.40 / 2.36 / 2.51
+     - 1.32 / 1.30 / 1.37
+     - 2.09 / 2.04 / 2.21
+     - 1.06 / 1.05 / 1.10
+     - 1.45 / 1.41 / 1.53
+   * - least Vds − Vdsat (V)
+     - 0.047 / 0.052 / 0.044
+     - 0.049 / 0.054 / 0.046
+     - 0.047 / 0.052 / 0.043
+     - 0.051 / 0.055 / 0.048
+     - 0.046 / 0.052 / 0.043
+   * - supply (µA)
+     - 66.4 / 66.3 / 66.5
+     - 25.2 / 25.2 / 25.2
+     - 134.7 / 134.6 / 134.9
+     - 21.6 / 21.6 / 21.6
+     - 96.2 / 96.1 / 96.4
 
-The five OTAs draw 1.077 mA at ss and the bias cell 41.1 µA with IBIAS, so
-1.118 mA in all, or about 1.17 mA with 50 µA of clock drivers, against the
-1.5 mA row. That is above the proposal's estimate of 0.9 to 1.0 mA, because
-stage 2 carries 581 µA for the phase margin at ff.
+The five OTAs draw 0.344 mA at every corner and the bias cell 30.3 µA at ss, so
+0.374 mA in all, far below the 1.5 mA row. Every row of ``signoff/ota.toml``
+is met at tt, ss and ff. Three margins are thin. The gain drop at ss is 5.86 to
+5.95 dB against 6 dB, and it is set by M11's output resistance at the top of
+the range (OUT = 2.4 V). The lightest-load phase margin at ff is 61.5° on V1′.
+The sink M12 keeps only 0.043 to 0.055 V over its saturation voltage, and it is
+the least device in every OTA at every corner. Extraction will take some of
+each, and the layout issue must look at them first.
 
 The flicker and supply rows are stretch rows against the equal split of
-``python -m misolt.filter.ota`` (23.4, 39.4, 26.6, 48.6 and 40.4 nV/√Hz at 1 kHz)
-and the architecture's per-OTA estimate (170 and 90 µA), until the noise
-allocation is done. At ss every OTA is above its flicker figure (V5′ only by
-2 %), and V1′, I2, V3 and V5′ are above their supply estimate.
+``python -m misolt.filter.ota`` (23.4, 39.4, 26.6, 48.6 and 40.4 nV/√Hz at
+1 kHz) and the architecture's per-OTA estimate (170 and 90 µA). Every OTA is
+above its flicker figure at ss. The flicker share that matters is the one
+through the z-model below.
+
+Noise through the filter
+------------------------
+
+``make noise-total`` at commit fb0f76f carries each OTA's own spectrum through
+the phase networks and the z-model (doc/ota_noise.rst) with the first
+capacitor table.
+
+.. list-table:: Input-referred noise, µV rms over 0 to 20 kHz
+   :header-rows: 1
+
+   * - Corner
+     - kT/C
+     - OTA white
+     - OTA flicker
+     - Total
+   * - tt
+     - 47.68
+     - 34.65
+     - 25.48
+     - 64.21
+   * - ss
+     - 49.66
+     - 37.27
+     - 30.33
+     - 69.10
+   * - ff
+     - 44.30
+     - 30.72
+     - 20.08
+     - 57.52
+   * - 85 °C, cap_bcs, mos_ss
+     - 54.90
+     - 40.09
+     - 30.35
+     - 74.45
+   * - 85 °C, cap_bcs, mos_ff
+     - 54.90
+     - 39.84
+     - 28.47
+     - 73.56
+   * - share
+     - 50
+     - 45
+     - 20
+     - 72
+
+The flicker share misses at every corner, by about 1.5 times at ss, and the
+kT/C share and the total miss at the worst crossing until the table is raised.
+The white figure is the one-transconductor model's, and the second method does
+not confirm it. ``.noise`` of the φ2 network built from these OTAs reads 2.04,
+2.91 and 2.76 times the model's power above fs/2 at V1′, V3 and V5′ (limits
+0.75 to 1.33). At V3, 57 % of the network's power lies between 10 and 50 MHz,
+around a peak at 25 MHz, and 15 % above 100 MHz, where the tail, M11 and the
+inverting-side cascode reach the virtual ground through the pair's own
+capacitance. The bias cell gives 1.3 % of it. The model takes each OTA as a
+flat gm_eff with an input noise, so it misses both the loop's second pole and
+that feedthrough, and the white share stays open (signoff/pending,
+``review3:1_ota_white_noise``).
 
 Hand checks
 -----------
@@ -444,39 +510,42 @@ every corner, from the bench's own operating point.
      - tt / ss / ff
      - Row
    * - DC gain
-     - gm1·Rout1·gm11/(gds11 + gds12), Rout1 the two cascoded branches in parallel
-     - 122.3 / 118.5 / 124.9 dB, bench less hand +1.6 / +3.0 / −3.6 dB
+     - A1·gm11/(gds11 + gds13·gds12/gm13), A1 = gm1·(1 + gm4/gm3)/(2·(gm5 + gds4 + gds5))
+     - 74.68 / 73.44 / 76.19 dB, bench less hand +0.12 / +0.12 / +0.08 dB
      - ±5 dB
    * - Phase margin, heaviest load
-     - 90° − atan(f_u/f_p2) + atan(f_u/f_z), f_u = β·gm1/(2π·Cc), f_p2 = gm11/(2π·C_L), the zero from 1/gds of MZ
-     - 87.8 / 99.0 / 77.6°, bench over hand 0.88 / 0.92 / 0.82
+     - 90° − atan(f_u/f_out1), f_u = β·A1·gm11/(2π·C_L,eff), f_out1 = (gm5 + gds4 + gds5)/(2π·C_OUT1)
+     - 85.3 / 85.6 / 84.7°, bench over hand 0.92 / 0.92 / 0.91
      - 0.7 to 1.4
    * - X
-     - 2/3·(1 + (gm3 + gm10)/gm1)
-     - 0.877 / 0.887 / 0.860, bench over hand 1.14 / 1.18 / 1.12
+     - 4/3·(1 + k²)(1 + gm3/gm1)/(1 + k)² + 2/3·(gm11 + gm12)·gm1/(2·gm_eff²), k = gm4/gm3
+     - 1.081 / 1.099 / 1.051, bench over hand 1.12 / 1.15 / 1.10
      - 0.7 to 1.4
    * - Supply current
-     - 3·I_s + I_2 = 202 µA
-     - bench over hand 1.040 / 1.027 / 1.057
+     - 2·I_s + I_2 = 66.5 µA
+     - bench over hand 0.998 / 0.997 / 0.999
      - 0.8 to 1.25
+
+The phase-margin hand figure leaves out the mirror pole at A and the pole at
+the pair's drains, which is why the bench reads 8 % below it.
 
 What was not run
 ----------------
 
 - layout, extraction and the wiring capacitance at the virtual grounds
-- the coupled settling and the coupled OTA noise of the five integrators with
-  these OTAs, their measured input capacitance (8 to 12 % above the review's)
-  and their unity-gain frequencies, which the nulling zero lifts above
-  β·gm1/(2π·Cc) at ss
-- slewing, start-up, PSRR, bias-line noise, offset and mismatch
-- the crossings (ss at −40 °C, ff at 85 °C and 3.0 V, sf and fs)
+- phase margin at ss and −40 °C, and the sf and fs corners
+- slewing of I2 and I4 in φ1 (finding O3.3) and the coupled settling with these
+  OTAs, which the coupled-settling study runs
+- start-up with IBIAS late, PSRR, offset and mismatch
+- a decoupling capacitor on VBP (finding O3.4), left out because the bias cell
+  gives 1.3 % of the network's noise above fs/2
 - ota_min and ota_large, which are cells of the generator without a bench
 
 Figures
 -------
 
 ``python scripts/plot_ota.py`` draws both figures from the run folder of
-ota_v1 at ss.
+ota_v1 at ss, from the same run as the table above.
 
 .. image:: ota_bode.png
 

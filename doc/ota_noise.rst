@@ -404,13 +404,58 @@ crossing in either order, a total or a share just past its budget, a missing
 crossing), the ratio limits and the model's band power by hand.
 
 The second method only holds where the OTA is one transconductor up to a few
-times the loop's crossover. On the two-stage OTA with its Miller capacitance
-(commit a706e47, ``make noise-total``) it does not.
-Its short-circuit transconductance at 100 kHz is about twice gm1 and falls to
-0.23 to 0.91 of that at 10 MHz, and the network reads 0.375, 0.514 and 0.624
-of the model's power above fs/2 at V1′, V3 and V5′, so the check fails and
-the white figures of the model (132 to 156 µV at the corners) say nothing
-about that OTA. Its flicker share, which comes from the input-referred
-spectrum in the band and so does not depend on that model, is 18.86, 23.34
-and 15.62 µV at tt, ss and ff and 23.66 µV at the worst crossing, against
-20 µV.
+times the loop's crossover. On the second revision, the two-stage OTA with its
+Miller capacitance (commit a706e47, ``make noise-total``), it did not: its
+short-circuit transconductance fell to 0.23 to 0.91 of its 100 kHz value at
+10 MHz, and the network read 0.375 to 0.624 of the model's power above fs/2.
+
+On the third revision, with no Miller capacitance (commit fb0f76f,
+``make noise-total``), gm_eff holds within 0.93 to 0.99 of its 100 kHz value
+at 10 MHz. The figures below are from that run with the first capacitor
+table.
+
+.. list-table:: Input-referred noise, µV rms over 0 to 20 kHz, and the shares
+   :header-rows: 1
+
+   * - Corner
+     - kT/C (≤ 50)
+     - OTA white (≤ 45)
+     - OTA flicker (≤ 20)
+     - Total (≤ 72)
+   * - tt
+     - 47.68
+     - 34.65
+     - 25.48
+     - 64.21
+   * - ss
+     - 49.66
+     - 37.27
+     - 30.33
+     - 69.10
+   * - ff
+     - 44.30
+     - 30.72
+     - 20.08
+     - 57.52
+   * - 85 °C, cap_bcs, mos_ss
+     - 54.90
+     - 40.09
+     - 30.35
+     - 74.45
+   * - 85 °C, cap_bcs, mos_ff
+     - 54.90
+     - 39.84
+     - 28.47
+     - 73.56
+
+The second method still fails. The network reads 2.04, 2.91 and 2.76 times
+the model's power above fs/2 at V1′, V3 and V5′. A .noise of the same network
+split by device and by band (at V3) puts 57 % of its power between 10 and
+50 MHz, around a peak near 25 MHz where the loop's second pole at stage 1's
+output lifts the closed-loop response, and 15 % above 100 MHz, where the tail,
+M11 and the inverting-side cascode reach the virtual ground through the pair's
+own capacitance. The shared bias cell gives 1.3 %. The model has neither the
+second pole nor that feedthrough, so its white share is no figure for this OTA
+either. The flicker share comes from the input-referred spectrum in the band
+and does not depend on that model. The model is to carry each OTA's measured
+transconductance over frequency before the white share can be judged.
