@@ -22,6 +22,17 @@ def _full_rows(density=1e-12, current=1e-12):
     return [(f, density, f, current) for f in np.geomspace(start, stop, 11)]
 
 
+def _gm_rows(gm=1e-3 + 0j, start=nt.FS_HALF_HZ):
+    _, stop, _ = nt.NOISE_SWEEP
+    return [(f, complex(gm).real, f, complex(gm).imag) for f in np.geomspace(start, stop, 9)]
+
+
+def _run_folder(path, density=1e-12, current=1e-12, gm=1e-3 + 0j):
+    _spectrum(path / nt.SPECTRUM_FILE, _full_rows(density, current))
+    _spectrum(path / nt.TRANSCONDUCTANCE_FILE, _gm_rows(gm))
+    return path
+
+
 # ports
 
 def test_ports_follow_the_generator_by_name():
@@ -65,15 +76,37 @@ def test_a_bad_spectrum_fails(tmp_path, rows, message):
 
 
 def test_the_density_is_referred_in_band_and_the_current_over_gm_above(tmp_path):
-    _spectrum(tmp_path / nt.SPECTRUM_FILE, _full_rows(5e-9, 3e-12))
+    # the sweep's transconductance, 1.2 - 1.6j mS, has a magnitude of 2 mS
+    _run_folder(tmp_path, 5e-9, 3e-12, 1.2e-3 - 1.6e-3j)
     text = "gm_eff_s = 1e-3\ngm_roll_s = 9e-4\ncin_f = 2e-12\nsupply_a = 1e-4\n"
     run = nt.read_run("ota", text, tmp_path)
     below = run.freqs < nt.ota_noise.FS_HZ / 2
     assert below.any() and (~below).any()
     assert np.sqrt(run.density[below]) == pytest.approx(5e-9)
-    # 3 pA/rtHz out of 1 mS is 3 nV/rtHz at the input
-    assert np.sqrt(run.density[~below]) == pytest.approx(3e-9)
+    # 3 pA/rtHz out of 2 mS is 1.5 nV/rtHz at the input
+    assert np.sqrt(run.density[~below]) == pytest.approx(1.5e-9)
     assert run.gm_roll == pytest.approx(0.9)
+    assert run.transconductance[1] == pytest.approx(np.full(9, 1.2e-3 - 1.6e-3j))
+
+
+@pytest.mark.parametrize("rows, message", [
+    (None, "missing"),
+    ("1 2 3\n4 5 6\n", "not rows of four"),
+    ("x y z w\n", "not a table"),
+    (_gm_rows(start=1e6), "covers"),
+    ([(f, 1e-3, f, float("nan")) for f in np.geomspace(nt.FS_HALF_HZ, nt.NOISE_SWEEP[1], 5)], "not a number"),
+    ([(f, 0.0, f, 0.0) for f in np.geomspace(nt.FS_HALF_HZ, nt.NOISE_SWEEP[1], 5)], "zero"),
+])
+def test_a_bad_transconductance_fails(tmp_path, rows, message):
+    _spectrum(tmp_path / nt.SPECTRUM_FILE, _full_rows())
+    path = tmp_path / nt.TRANSCONDUCTANCE_FILE
+    if isinstance(rows, str):
+        path.write_text(rows)
+    elif rows is not None:
+        _spectrum(path, rows)
+    text = "gm_eff_s = 1e-3\ngm_roll_s = 9e-4\ncin_f = 2e-12\nsupply_a = 1e-4\n"
+    with pytest.raises(nt.NoiseTotalError, match=message):
+        nt.read_run("ota", text, tmp_path)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -82,7 +115,7 @@ def test_the_density_is_referred_in_band_and_the_current_over_gm_above(tmp_path)
     ("gm_eff_s = 1e-3\ngm_roll_s = 1e-3\ncin_f = nan\nsupply_a = 1e-4\n", "cin_f"),
 ])
 def test_a_bad_figure_fails(tmp_path, text, message):
-    _spectrum(tmp_path / nt.SPECTRUM_FILE, _full_rows())
+    _run_folder(tmp_path)
     with pytest.raises(nt.NoiseTotalError, match=message):
         nt.read_run("ota", text, tmp_path)
 
@@ -155,14 +188,17 @@ class _FlatLoop:
             return 0
 
     @staticmethod
-    def responses(grid):
-        return np.tile(np.array([[[2.0, 0.5j]]]), (len(grid), 1, 1))
+    def responses(grid, transconductances):
+        # each OTA's response follows its own transconductance, 1 mS giving 2 and 0.5j
+        assert transconductances.shape == (len(grid), 2)
+        return np.array([[[2.0 * g[0] / 1e-3, 0.5j * g[1] / 1e-3]] for g in transconductances])
 
 
 def test_the_model_band_power_by_hand():
     freqs = np.array([1.0, 1e6, 1e10])
-    runs = {"A": nt.OtaRun("a", freqs, np.full(3, 1e-16), 1e-3, 1.0, 1e-12, 1e-4),
-            "B": nt.OtaRun("b", freqs, np.full(3, 4e-16), 1e-3, 1.0, 1e-12, 1e-4)}
+    sweep = (np.array([1e5, 1e10]), np.full(2, 1e-3 + 0j))
+    runs = {"A": nt.OtaRun("a", freqs, np.full(3, 1e-16), 1e-3, 1.0, 1e-12, 1e-4, sweep),
+            "B": nt.OtaRun("b", freqs, np.full(3, 4e-16), 1e-3, 1.0, 1e-12, 1e-4, sweep)}
     # flat: (4 x 1e-16 + 0.25 x 4e-16) over 1 MHz to 2 MHz
     assert nt.model_band_power(_FlatLoop, "vg A", runs, 1e6, 2e6) == pytest.approx(5e-16 * 1e6, rel=1e-9)
 
@@ -176,3 +212,13 @@ def test_the_network_log_is_read_strictly():
     for bad in ("", "tag n0\nsomething else\n", "tag n0\nonoise_total = x\n", "tag n0\nonoise_total = 0\n", good + good):
         with pytest.raises(nt.NoiseTotalError):
             nt.spice_band_powers(bad, labels, ("A",))
+
+
+def test_the_model_band_power_follows_each_transconductance():
+    freqs = np.array([1.0, 1e6, 1e10])
+    runs = {"A": nt.OtaRun("a", freqs, np.full(3, 1e-16), 1e-3, 1.0, 1e-12, 1e-4,
+                           (np.array([1e5, 1e10]), np.full(2, 2e-3 + 0j))),
+            "B": nt.OtaRun("b", freqs, np.full(3, 4e-16), 1e-3, 1.0, 1e-12, 1e-4,
+                           (np.array([1e5, 1e10]), np.full(2, 1e-3 + 0j)))}
+    # A at 2 mS doubles its response: (16 x 1e-16 + 0.25 x 4e-16) over 1 MHz to 2 MHz
+    assert nt.model_band_power(_FlatLoop, "vg A", runs, 1e6, 2e6) == pytest.approx(17e-16 * 1e6, rel=1e-9)

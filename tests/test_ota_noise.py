@@ -472,3 +472,100 @@ def test_retargeted_gm(table):
     assert slowest[1] < tau
     for name in GMS:
         assert gated[name] > present[name]
+
+
+# the OTAs' own transconductance over frequency
+
+def flat_transconductances(analysis, factor=None, start=FS / 2, stop=1e9):
+    freqs = np.geomspace(start, stop, 200)
+    result = {}
+    for name, gm in analysis.gms.items():
+        values = np.full(len(freqs), gm, dtype=complex)
+        if factor is not None:
+            values = values * factor(freqs)
+        result[name] = (freqs, values)
+    return result
+
+
+def test_a_transconductance_equal_to_gm_changes_nothing(worst):
+    spectra = spectra_of(1e-16, 1e-12)
+    plain = on.spectrum_powers(worst, spectra)
+    same = on.spectrum_powers(worst, spectra, flat_transconductances(worst))
+    for part in (0, 1):
+        for name in GMS:
+            assert same[part][name] == pytest.approx(plain[part][name], rel=1e-9)
+
+
+def test_a_second_pole_keeps_one_loop_s_white_input_power():
+    # A loop gain w_u / (s (1 + s / w_p)) closes into 1 / (1 + s / w_u + s^2 / (w_u w_p)), whose noise
+    # bandwidth is w_u / 4 for any w_p, as for the single pole.
+    analysis = one_integrator(1e-12)
+    tau = analysis.loops["phase 2"].taus[0]
+    corner = 2 / (2 * math.pi * tau)
+    # Above the arrays' last frequency both keep the flat response, which would hold 1 % at 1 GHz.
+    spectra = {"A": spectrum(1e-16, stop=1e11)}
+    plain = on.spectrum_powers(analysis, spectra)[0]["A"]
+    pole = flat_transconductances(analysis, lambda f: 1 / (1 + 1j * f / corner), stop=1e11)
+    lagging = on.spectrum_powers(analysis, spectra, pole)[0]["A"]
+    assert lagging == pytest.approx(plain, rel=1e-3)
+
+
+def test_an_output_current_behind_a_second_pole_raises_the_power():
+    # The same loop with its noise a white current at the output: referred through the falling
+    # transconductance the density rises above the pole, and the loop no longer holds it back.
+    analysis = one_integrator(1e-12)
+    tau = analysis.loops["phase 2"].taus[0]
+    corner = 2 / (2 * math.pi * tau)
+    freqs, density = spectrum(1e-16)
+    rising = density * np.abs(1 + 1j * freqs / corner) ** 2
+    plain = on.spectrum_powers(analysis, {"A": (freqs, density)})[0]["A"]
+    lagging = on.spectrum_powers(analysis, {"A": (freqs, rising)},
+                                 flat_transconductances(analysis, lambda f: 1 / (1 + 1j * f / corner)))[0]["A"]
+    assert lagging > 1.3 * plain
+
+
+def test_responses_with_a_complex_gm_against_a_nodal_solve():
+    analysis = one_integrator(1e-12)
+    lp = analysis.loops["phase 2"]
+    circuit = lp.circuit
+    f, g = 2e6, 1e-3 * np.exp(-1j * math.radians(30))
+    h = lp.responses([f], [[g]])[0, :, 0]
+    # j w C v = i, the OTA driving -g (v_vg - e) into its output, e = 1
+    vg, out = circuit.index(ota._ground("A")), circuit.index(ota._out("A"))
+    y = 2j * math.pi * f * circuit.capacitance.astype(complex)
+    y[out, vg] += g
+    drive = np.zeros(len(circuit.nodes), dtype=complex)
+    drive[out] = g
+    assert h == pytest.approx(np.linalg.solve(y, drive), rel=1e-9)
+
+
+def test_responses_refuse_a_wrong_shape(gated):
+    lp = gated.loops["phase 2"]
+    with pytest.raises(OtaNoiseError, match="shape"):
+        lp.responses([1e6, 2e6], np.ones((2, len(lp.circuit.otas) + 1)))
+
+
+def test_transconductance_interpolates_in_log_frequency():
+    grid = np.array([1e6, 1e7])
+    value = (np.array([1e5, 1e9]), np.array([1e-3 + 0j, 1e-3 - 4e-3j]))
+    # 1e6 lies a quarter of the way in log frequency, 1e7 half way
+    assert on.transconductance_at("A", value, grid) == pytest.approx([1e-3 - 1e-3j, 1e-3 - 2e-3j])
+
+
+@pytest.mark.parametrize("value, says", [
+    ((np.array([1e6, 1e8]), np.array([1e-3, 1e-3])), "covers"),
+    ((np.array([1e5, 1e9]), np.array([1e-3, np.nan])), "not finite"),
+    ((np.array([1e9, 1e5]), np.array([1e-3, 1e-3])), "not finite"),
+    ((np.array([1e5, 1e9]), np.array([1e-3])), "same length"),
+    ("none", "not two arrays"),
+])
+def test_bad_transconductance_fails(value, says):
+    with pytest.raises(OtaNoiseError, match=says):
+        on.transconductance_at("A", value, np.array([1e6, 1e7, 1e9]))
+
+
+def test_a_missing_transconductance_fails(worst):
+    partial = flat_transconductances(worst)
+    del partial["I2"]
+    with pytest.raises(OtaNoiseError, match="I2"):
+        on.spectrum_powers(worst, spectra_of(1e-16), partial)

@@ -1,11 +1,11 @@
 """Noise total of bitas_lowpass with the OTAs' own spectra, at every corner and at the worst crossing.
 
 Each filter OTA runs once per corner in a small ngspice deck with its bias
-cell: .noise gives its input-referred spectrum from 1 Hz to 10 GHz, an AC run
-with the output shorted gives its transconductance gm_eff at 100 kHz, and a
-second AC run its input capacitance. misolt.filter.ota_noise then carries each
-spectrum through the phase networks (OTA as gm_eff with that input noise) and
-the z-model, and adds the drawn table's kT/C. The second method runs .noise on
+cell: .noise gives its input-referred spectrum from 1 Hz to 10 GHz, and AC runs
+with the output shorted give its transconductance, at 100 kHz and as a complex
+sweep from fs/2 to 10 GHz, and its input capacitance. misolt.filter.ota_noise
+then carries each spectrum through the phase networks (each OTA driving them
+with its own transconductance) and the z-model, and adds the drawn table's kT/C. The second method runs .noise on
 one phase network built from the OTAs themselves and compares each settling
 node's noise above fs/2 with the model's.
 """
@@ -41,6 +41,7 @@ CROSSINGS = ("85 C, cap_bcs, mos_ss", "85 C, cap_bcs, mos_ff")
 NOISE_SWEEP = (1.0, 1e10, 20)
 GM_HZ = 100e3
 SPECTRUM_FILE = "spectrum.txt"
+TRANSCONDUCTANCE_FILE = "transconductance.txt"
 FIGURES = ("gm_eff_s", "gm_roll_s", "cin_f", "supply_a")
 # gm_eff at this frequency over its value at GM_HZ shows how far the OTA is one transconductor
 ROLL_HZ = 10e6
@@ -52,6 +53,7 @@ CHECK_TOP_HZ = 1e10
 CHECK_POINTS_PER_DECADE = 40
 CHECK_RATIO = (0.75, 1.0 / 0.75)
 LEAK_OHM = 1e9
+FS_HALF_HZ = ota_noise.FS_HZ / 2
 
 
 class NoiseTotalError(ValueError):
@@ -73,9 +75,10 @@ def corners():
 
 @dataclass(frozen=True)
 class OtaRun:
-    """One OTA at one corner as a transconductor gm_eff (S) with an input noise density (Hz, V^2/Hz): the
-    input-referred density below fs/2 and the short-circuit output noise current over gm_eff squared
-    above. gm_roll is gm_eff at ROLL_HZ over gm_eff."""
+    """One OTA at one corner as a transconductor with an input noise density (Hz, V^2/Hz): the
+    input-referred density below fs/2 and the short-circuit output noise current over the squared
+    magnitude of its transconductance above. gm_eff (S) is the transconductance at GM_HZ, gm_roll its
+    magnitude at ROLL_HZ over gm_eff, and transconductance (Hz, complex S) the whole sweep above fs/2."""
     cell: str
     freqs: np.ndarray
     density: np.ndarray
@@ -83,6 +86,7 @@ class OtaRun:
     gm_roll: float
     cin: float
     supply: float
+    transconductance: tuple = None
 
 
 # decks
@@ -148,6 +152,9 @@ def ota_deck(cell, corner):
         f"ac lin 1 {ROLL_HZ:g} {ROLL_HZ:g}",
         "let gm_roll_s = abs(i(vsh) / v(inn))",
         "print gm_roll_s",
+        f"ac dec {per_decade} {FS_HALF_HZ:g} {stop:g}",
+        "let y21 = -i(vsh) / v(inn)",
+        f"wrdata {TRANSCONDUCTANCE_FILE} real(y21) imag(y21)",
         f"noise v(ns) vac dec {per_decade} {start:g} {stop:g}",
         "setplot previous",
         f"wrdata {SPECTRUM_FILE} inoise_spectrum onoise_spectrum",
@@ -179,6 +186,29 @@ def read_spectrum(path):
     return freqs, inner ** 2, outer ** 2
 
 
+def read_transconductance(path):
+    """(Hz, complex S) of a wrdata file of the transconductance's real and imaginary parts, fs/2 to the sweep's top."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseTotalError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise NoiseTotalError(f"{path} is not a table of numbers ({error})") from None
+    if data.shape[1] != 4 or data.shape[0] < 3:
+        raise NoiseTotalError(f"{path} has {data.shape[0]} rows of {data.shape[1]} columns, not rows of four")
+    freqs = data[:, 0]
+    if not np.all(np.isfinite(data)) or np.any(np.diff(freqs) <= 0) or np.any(data[:, 2] != freqs):
+        raise NoiseTotalError(f"{path} holds a value that is not a number, or frequencies that do not rise")
+    _, stop, _ = NOISE_SWEEP
+    if freqs[0] > FS_HALF_HZ * 1.001 or freqs[-1] < stop * 0.999:
+        raise NoiseTotalError(f"{path} covers {freqs[0]:g} to {freqs[-1]:g} Hz, not {FS_HALF_HZ:g} to {stop:g} Hz")
+    gm = data[:, 1] + 1j * data[:, 3]
+    if np.any(np.abs(gm) <= 0):
+        raise NoiseTotalError(f"{path} holds a transconductance of zero")
+    return freqs, gm
+
+
 def read_run(cell, text, folder):
     figures = read_figures(text, FIGURES, NoiseTotalError)
     for name in FIGURES:
@@ -186,11 +216,17 @@ def read_run(cell, text, folder):
             raise NoiseTotalError(f"{cell}: {name} = {figures[name]} is not positive")
     freqs, referred, current = read_spectrum(Path(folder) / SPECTRUM_FILE)
     gm = figures["gm_eff_s"]
+    transconductance = read_transconductance(Path(folder) / TRANSCONDUCTANCE_FILE)
     # In the band the loop holds each virtual ground at the input-referred noise, whatever the OTA's
     # transconductance. Above fs/2 the network sees the output current, so there the density is that
-    # current over gm_eff, which the model's transconductor turns back into it.
-    density = np.where(freqs < ota_noise.FS_HZ / 2, referred, current / gm ** 2)
-    return OtaRun(cell, freqs, density, gm, figures["gm_roll_s"] / gm, figures["cin_f"], figures["supply_a"])
+    # current over the transconductance's magnitude, which the model's transconductor turns back into it.
+    above = freqs >= FS_HALF_HZ
+    magnitude = np.ones(len(freqs))
+    magnitude[above] = np.exp(np.interp(np.log(freqs[above]), np.log(transconductance[0]),
+                                        np.log(np.abs(transconductance[1]))))
+    density = np.where(above, current / magnitude ** 2, referred)
+    return OtaRun(cell, freqs, density, gm, figures["gm_roll_s"] / gm, figures["cin_f"], figures["supply_a"],
+                  transconductance)
 
 
 def _folder(out, corner, cell):
@@ -248,8 +284,9 @@ def total_at(base, corner, runs):
     spectra = {name: (run.freqs, run.density) for name, run in runs.items()}
     gms = {name: run.gm_eff for name, run in runs.items()}
     gates = {name: run.cin for name, run in runs.items()}
+    transconductances = {name: run.transconductance for name, run in runs.items()}
     triple = (corner.name, corner.temp_c, base.cap_factors[corner.cap])
-    return ota_noise.input_noise(base.network, base.unit_farad, triple, spectra, gms, gates)
+    return ota_noise.input_noise(base.network, base.unit_farad, triple, spectra, gms, gates, transconductances)
 
 
 @dataclass(frozen=True)
@@ -316,14 +353,14 @@ def network_deck(lp, corner, runs):
     return "\n".join(lines), labels
 
 
-FS_HALF_HZ = ota_noise.FS_HZ / 2
-
 
 def model_band_power(lp, node, runs, low=FS_HALF_HZ, high=CHECK_TOP_HZ):
     """The model's noise power at node between low and high: each OTA's spectrum through its response."""
     decades = math.log10(high / low)
     grid = np.geomspace(low, high, max(3, math.ceil(decades * CHECK_POINTS_PER_DECADE)))
-    h = lp.responses(grid)[:, lp.circuit.index(node), :]
+    values = np.column_stack([ota_noise.transconductance_at(name, runs[name].transconductance, grid)
+                              for name in lp.circuit.otas])
+    h = lp.responses(grid, values)[:, lp.circuit.index(node), :]
     power = np.zeros(len(grid))
     for k, name in enumerate(lp.circuit.otas):
         run = runs[name]

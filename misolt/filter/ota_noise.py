@@ -154,10 +154,25 @@ class Loop:
         """Node voltages per volt of each OTA's input noise at frequencies far below the modes."""
         return -self.w @ np.linalg.solve(self.a, self.b)
 
-    def responses(self, freqs):
-        """Node voltages per volt of each OTA's input noise, shape (frequencies, nodes, OTAs)."""
+    def responses(self, freqs, transconductances=None):
+        """Node voltages per volt of each OTA's input noise, shape (frequencies, nodes, OTAs).
+
+        transconductances, shape (frequencies, OTAs), replaces each OTA's gm by its complex value at
+        each frequency; without it every OTA keeps its gm.
+        """
         eye = np.eye(len(self.a))
-        return np.array([self.w @ np.linalg.solve(2j * np.pi * f * eye - self.a, self.b) for f in freqs])
+        if transconductances is None:
+            return np.array([self.w @ np.linalg.solve(2j * np.pi * f * eye - self.a, self.b) for f in freqs])
+        values = np.asarray(transconductances, dtype=complex)
+        if values.shape != (len(freqs), len(self.circuit.otas)):
+            raise OtaNoiseError(f"transconductances of shape {values.shape} for {len(freqs)} frequencies and "
+                                f"{len(self.circuit.otas)} OTAs")
+        grounds = -np.linalg.solve(self.b, self.a)
+        result = []
+        for f, g in zip(freqs, values):
+            drive = np.diag(g)
+            result.append(self.w @ np.linalg.solve(2j * np.pi * f * eye + drive @ grounds, drive))
+        return np.array(result)
 
 
 def loop(circuit, gms):
@@ -531,15 +546,41 @@ class Result:
         return total_uv(self.ktc, *self.white.values(), *self.flicker.values())
 
 
-def spectrum_powers(analysis, spectra):
+def transconductance_at(name, value, grid):
+    """One OTA's complex transconductance (Hz, S) on grid, interpolated in log frequency."""
+    try:
+        freqs, gm = value
+        freqs = np.asarray(freqs, dtype=float)
+        gm = np.asarray(gm, dtype=complex)
+    except (TypeError, ValueError):
+        raise OtaNoiseError(f"the transconductance of {name} is not two arrays of numbers") from None
+    if freqs.ndim != 1 or gm.shape != freqs.shape or len(freqs) < 2:
+        raise OtaNoiseError(f"the transconductance of {name} is not two arrays of the same length, at least 2")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0) \
+            or not np.all(np.isfinite(gm)):
+        raise OtaNoiseError(f"the transconductance of {name} is not finite on positive, rising frequencies")
+    if freqs[0] > grid[0] * (1 + 1e-9) or freqs[-1] < grid[-1] * (1 - 1e-9):
+        raise OtaNoiseError(f"the transconductance of {name} covers {freqs[0]:g} to {freqs[-1]:g} Hz, not "
+                            f"{grid[0]:g} to {grid[-1]:g} Hz")
+    at = np.log(np.clip(grid, freqs[0], freqs[-1]))
+    return np.interp(at, np.log(freqs), gm.real) + 1j * np.interp(at, np.log(freqs), gm.imag)
+
+
+def spectrum_powers(analysis, spectra, transconductances=None):
     """({OTA: white power}, {OTA: flicker power}) of input-referred density arrays {OTA: (Hz, V^2/Hz)}.
 
     The least density at or above fs/2 is the white floor, folded through the phase's modes. The
     excess above fs/2 is integrated through the same modes and taken as white from period to period
     too, and the excess below fs/2 is sampled unchanged and carried as flicker from the band's low
     edge. Above the array's last frequency the density is taken at the floor.
+
+    With transconductances {OTA: (Hz, complex S)}, every OTA of a phase, holding ones too, drives
+    the network with its own transconductance from fs/2 to the array's last frequency, and there the
+    whole density goes through those responses in place of the floor's share of the modes.
     """
     spectra = _per_ota("noise spectrum", spectra, analysis.names)
+    if transconductances is not None:
+        transconductances = _per_ota("transconductance", transconductances, analysis.names)
     fastest = min(min(lp.taus) for lp in analysis.loops.values())
     top = TOP_FACTOR / (2 * math.pi * fastest)
     white, flicker = {}, {}
@@ -556,14 +597,20 @@ def spectrum_powers(analysis, spectra):
         # excess above fs/2, through the modes
         decades = math.log10(freqs[-1] / (analysis.fs / 2))
         grid = np.geomspace(analysis.fs / 2, freqs[-1], max(3, math.ceil(decades * EXCESS_POINTS_PER_DECADE)))
-        excess = _log_interpolate(freqs, density, grid) - base
+        whole = _log_interpolate(freqs, density, grid)
         covariances = {}
         for phase, lp in analysis.loops.items():
             if name not in lp.circuit.otas:
                 continue
             index = [lp.circuit.index(analysis.samples[k].node) for k in analysis._rows(phase)]
-            h = lp.responses(grid)[:, index, lp.ota_index(name)]
-            cross = np.einsum("fm,fn->fmn", h, h.conj()).real * excess[:, None, None]
+            flat = lp.responses(grid)[:, index, lp.ota_index(name)]
+            cross = np.einsum("fm,fn->fmn", flat, flat.conj()).real * (whole - base)[:, None, None]
+            if transconductances is not None:
+                values = np.column_stack([transconductance_at(other, transconductances[other], grid)
+                                          for other in lp.circuit.otas])
+                h = lp.responses(grid, values)[:, index, lp.ota_index(name)]
+                cross = np.einsum("fm,fn->fmn", h, h.conj()).real * whole[:, None, None] \
+                    - np.einsum("fm,fn->fmn", flat, flat.conj()).real * base
             covariances[phase] = base * analysis.sample_covariance(name, phase) + np.trapezoid(cross, grid, axis=0)
         white[name] = analysis.power_of_covariances(covariances)
 
@@ -574,14 +621,14 @@ def spectrum_powers(analysis, spectra):
     return white, flicker
 
 
-def input_noise(network, unit_farad, corner, spectra, gms, gate_caps, **options):
+def input_noise(network, unit_farad, corner, spectra, gms, gate_caps, transconductances=None, **options):
     """Result of the drawn network at a corner (name, temperature C, capacitor factor) from each OTA's
-    density arrays {OTA: (Hz, V^2/Hz)}, with its kT/C share."""
+    density arrays {OTA: (Hz, V^2/Hz)}, with its kT/C share; transconductances as in spectrum_powers."""
     name, temp_c, cap_factor = corner
     conditions = noise.Conditions(unit_farad, temp_c, cap_factor)
     analysis = Analysis(network, conditions, gms, gate_caps, **options)
     analysis.check_whiteness()
-    white, flicker = spectrum_powers(analysis, spectra)
+    white, flicker = spectrum_powers(analysis, spectra, transconductances)
     ktc = sum(s.power for s in noise.kt_c_sources(network, analysis.fs, conditions, analysis.edge))
     return Result(name, ktc, white, flicker)
 
