@@ -72,16 +72,16 @@ def test_sizes_follow_the_table(name):
 
 
 def test_v1_by_hand():
-    # 27 uA a side: tail 54 uA at 2 uA/sq and L = 8 um is 216 um in 22 fingers
+    # 41.9 uA a side: tail 83.8 uA at 2 uA/sq and L = 8 um is 335.2 um in 34 fingers
     # stage 2 12.5 uA at 0.3 uA/sq and L = 1 um is 41.6667 um
-    # loads 27 uA at 0.3 uA/sq and L = 1 um are 90 um, 55.8 um of it mirroring
+    # loads 41.9 uA at 0.3 uA/sq and L = 1.25 um are 174.5833 um, 0.62 of it mirroring
     circuit = ota_folded.schematic("ota_v1")
-    assert width_of(circuit, "M0") == (216.0, 8.0)
-    assert next(i for i in circuit.instances if i.name == "M0").params["ng"] == "22"
+    assert width_of(circuit, "M0") == (335.2, 8.0)
+    assert next(i for i in circuit.instances if i.name == "M0").params["ng"] == "34"
     assert width_of(circuit, "M11") == (41.6667, 1.0)
-    assert width_of(circuit, "M3") == (90.0, 1.0)
-    assert width_of(circuit, "M4") == (55.8, 1.0)
-    assert width_of(circuit, "M5") == (34.2, 1.0)
+    assert width_of(circuit, "M3") == (174.5833, 1.25)
+    assert width_of(circuit, "M4") == (108.2417, 1.25)
+    assert width_of(circuit, "M5") == (66.3417, 1.25)
 
 
 def test_the_loads_of_i2_take_its_own_length():

@@ -149,8 +149,8 @@ def test_x_and_figures_by_hand(run_folder):
     assert figures["pm_heavy_deg"] == pytest.approx(90.8)
     assert figures["supply_ua"] == pytest.approx(66.0)
     assert figures["sat_margin_v"] == 0.5
-    # two sides of 27 uA and stage 2 at 12.5 uA
-    assert figures["supply_hand_ua"] == pytest.approx(2 * 27 + 12.5)
+    # two sides of 41.9 uA and stage 2 at 12.5 uA
+    assert figures["supply_hand_ua"] == pytest.approx(2 * 41.9 + 12.5)
 
 
 @pytest.mark.parametrize("device", ["m3", "m12"])

@@ -64,18 +64,21 @@ class OtaSize:
 # Sizes per OTA. side_ua is one input device's current and stage 1 draws twice
 # it. mirror_fraction is the part of the load that mirrors the inverting side
 # into stage 1's output, the rest being a diode there, so stage 1's gain is
-# (1 + k) / (2 (1 - k)) times gm1 over the load's gm. stage2_ua and k are set
-# so that the OTA's transconductance A1 gm11 comes out near gm1, which keeps the
-# loop's noise bandwidth that of gm1. load_length_um is the loads' length, the
-# longest that keeps 60 deg of phase margin at the lightest load at ff, because
-# the loads carry most of the flicker. ota_min and ota_large bracket the range
-# of the five filter OTAs.
+# (1 + k) / (2 (1 - k)) times gm1 over the load's gm, whatever the side current.
+# stage2_ua and k set the OTA's transconductance A1 gm11 and so the loop's
+# bandwidth. The side current is set above what gm_eff needs, 1.35 to 2.2 times
+# the current at which A1 gm11 equals gm1: stage 1's white noise then reaches
+# the sampled charge through a loop slower than gm1, and the wider loads are
+# quieter in flicker, until X (taken against gm1) nears 1.4. load_length_um is
+# the loads' length, the longest that keeps 60 deg of phase margin at the
+# lightest load at ff. ota_min and ota_large bracket the range of the five
+# filter OTAs.
 OTAS = {
-    "ota_v1": OtaSize(side_ua=27.0, pair_width_um=1600.0, stage2_ua=12.5, mirror_fraction=0.62, load_length_um=1.0),
-    "ota_i2": OtaSize(side_ua=10.5, pair_width_um=900.0, stage2_ua=4.3, mirror_fraction=0.66, load_length_um=1.2),
-    "ota_v3": OtaSize(side_ua=56.0, pair_width_um=1300.0, stage2_ua=23.0, mirror_fraction=0.66, load_length_um=1.45),
-    "ota_i4": OtaSize(side_ua=9.0, pair_width_um=720.0, stage2_ua=3.7, mirror_fraction=0.66, load_length_um=1.25),
-    "ota_v5": OtaSize(side_ua=40.0, pair_width_um=900.0, stage2_ua=16.4, mirror_fraction=0.66, load_length_um=1.7),
+    "ota_v1": OtaSize(side_ua=41.9, pair_width_um=1600.0, stage2_ua=12.5, mirror_fraction=0.62, load_length_um=1.25),
+    "ota_i2": OtaSize(side_ua=23.1, pair_width_um=900.0, stage2_ua=4.3, mirror_fraction=0.66, load_length_um=1.75),
+    "ota_v3": OtaSize(side_ua=75.6, pair_width_um=1300.0, stage2_ua=23.0, mirror_fraction=0.66, load_length_um=1.65),
+    "ota_i4": OtaSize(side_ua=19.8, pair_width_um=720.0, stage2_ua=3.7, mirror_fraction=0.66, load_length_um=1.7),
+    "ota_v5": OtaSize(side_ua=60.0, pair_width_um=900.0, stage2_ua=16.4, mirror_fraction=0.66, load_length_um=2.0),
     "ota_min": OtaSize(side_ua=5.0, pair_width_um=100.0, stage2_ua=2.0, mirror_fraction=0.66),
     "ota_large": OtaSize(side_ua=100.0, pair_width_um=2400.0, stage2_ua=41.0, mirror_fraction=0.66),
 }
