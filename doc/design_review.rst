@@ -480,9 +480,9 @@ and what covers it:
      - The OTA noise through the coupled network, with ngspice ``.noise`` of
        the phase networks as its second method, is built
        (``misolt.filter.ota_noise``, ``doc/ota_noise.rst``). It reads a fold
-       of 16.5 to 18.6 rather than 14. The total at every corner and the
-       worst crossing against 72 µV waits for the OTA's own spectra,
-       ``unbuilt:review3:1_ota_white_noise``
+       of 16.5 to 18.6 rather than 14. ``make noise-total`` carries the OTAs'
+       own spectra and transconductances to the total, 71.15 µV at the worst
+       crossing with the first table at commit 8be088e (doc/ota_noise.rst)
    * - R3.2
      - X ≤ 1.4 does not fit VCM ± 0.9 V at the first operating point. At
        3.0 V the output spans 0.6 to 2.4 V, which leaves each current source
@@ -687,7 +687,10 @@ showed. Each finding, the fix adopted and what covers it:
      - X at or below about 1.25 with the quiet loads, and the capacitor table
        raised as far as the total needs (up to 1.37 times, the MIM ceiling of
        R3.7)
-     - not built yet, ``unbuilt:review3:1_ota_white_noise``
+     - X is 1.16 to 1.38 on the third revision (signoff/ota.toml at commit
+       8be088e), and the OTA white share 38.66 µV at the worst crossing with
+       the first table (``make noise-total``); the table's raise is
+       ``unbuilt:review:2_scaling`` until it lands
    * - O1.8
      - Chopping the input pair at fs/2 adds the input switches' R_on·gm to X:
        two switches of the reference transmission gate's size add 0.63, 1.39
@@ -767,8 +770,8 @@ times.
      - serious
      - A quiet sink, larger input pairs and the table raised to 1.37 times,
        with the supply redone
-     - Closed by the third revision, whose five OTAs draw 0.344 mA on the
-       supply rows of ``signoff/ota.toml`` at commit fb0f76f
+     - Closed by the third revision, whose five OTAs draw 0.500 mA on the
+       supply rows of ``signoff/ota.toml`` at commit 8be088e
    * - O2.3
      - A MOS capacitor for Cc loses 40 to 60 % of its capacitance over the
        swing. A PMOS accumulation capacitor at ss, 85 °C, 3.0 V reads 0.59 of
@@ -808,7 +811,7 @@ times.
      - The folding sources at Vgt 0.45 V, or M11 at a higher Vgt or longer L
      - The saturation rows of ``signoff/ota.toml`` print the least
        Vds − Vdsat over every device at tt, ss and ff (at least 0.043 V on
-       the third revision at commit fb0f76f); ff at 85 °C was not run
+       the third revision at commit 8be088e); ff at 85 °C was not run
 
 What held in the second round: the two-stage output swings within 6 dB of its
 peak over −0.98 to +1.05 V at ss, 85 °C, 3.0 V, and over ±1.05 V at ff, −40 °C,
@@ -872,8 +875,8 @@ reviewer's sketch unless marked as hand figures.
        (60.9° at ff), or also twice the side current (at least 65.8°)
      - Loads at 0.3 µA/sq with each OTA's own length (1.0 to 1.7 µm), M11 at
        1 µm and the pair's cascodes at 0.5 µm and 0.3 µA/sq. The phase-margin
-       rows of ``signoff/ota.toml`` (both phases) read at least 61.5° at tt,
-       ss and ff at commit fb0f76f. Open at ss −40 °C, which was not run
+       rows of ``signoff/ota.toml`` (both phases) read at least 61.2° at tt,
+       ss and ff at commit 8be088e. Open at ss −40 °C, which was not run
        (``review_ota3:1_phase_margin``)
    * - O3.2
      - The coupled φ2 network rings. 10 mV steps leave 5.6e-2 to 8.0e-2 at
@@ -907,13 +910,13 @@ reviewer's sketch unless marked as hand figures.
        the transistor-level OTA through the network in the noise analysis
      - The second method of ``misolt.filter.noise_total`` (doc/ota_noise.rst)
        compares .noise of the φ2 network built from the OTA cells with the
-       model above fs/2, within 0.75 to 1.33 in power. It reads 2.04 to 2.91
-       on the revision at commit fb0f76f. The bias cell gives 1.3 % of V3's
-       power there, so VBP is not decoupled. Most of the excess lies from 10
-       to 50 MHz around the loop's second pole, and above 100 MHz the tail,
-       M11 and the cascode reach the virtual ground through the pair's
-       capacitance, which the one-transconductor model lacks. Open,
-       ``review3:1_ota_white_noise``
+       model above fs/2, within 0.75 to 1.33 in power. It read 2.04 to 2.91
+       with each OTA as a constant gm_eff, most of it from 10 to 50 MHz
+       around the loop's second pole. The bias cell gives 1.3 % of V3's
+       power there, so VBP is not decoupled. With each OTA's measured complex
+       transconductance in the model it reads 1.20 to 1.25 at commit 8be088e,
+       and the white share is 38.66 µV at the worst crossing
+       (doc/ota_noise.rst)
    * - O3.5
      - At k ≈ 0.42 the white-noise factor 2(1 + k²)/(1 + k)² is 1.17, not
        within 6 % of 1 as proposed, and the tail reaches the output through
@@ -921,10 +924,9 @@ reviewer's sketch unless marked as hand figures.
        1 kHz). X reads 1.07 to 1.38, V3 1.375 at ss, against the 0.9 estimated
      - moderate
      - The tail at L = 8 µm (its flicker share falls to 1 to 1.3 %)
-     - Tail and sink at L = 8 µm. X reads 1.05 to 1.30 on the X rows at
-       commit fb0f76f, and the tail gives 0.3 % of ota_v1's and ota_i4's
-       output power at 1 kHz in .noise at ss (doc/ota_folded.rst, Input pair
-       kind)
+     - Tail and sink at L = 8 µm. X reads 1.16 to 1.38 on the X rows at
+       commit 8be088e, and the tail gives well under 1 % of the output
+       power at 1 kHz in .noise at ss (doc/ota_folded.rst, Input pair kind)
    * - O3.6
      - The output range fails at the top at ss in every variant tried. The
        gain stays within 6 dB of its peak only up to +0.57 to +0.60 V, because
@@ -934,7 +936,7 @@ reviewer's sketch unless marked as hand figures.
      - None found in the review. M11 and the output-side diode at 0.7 µA/sq
        reach +0.68 V with X at 1.87
      - M11 at L = 1 µm and 0.3 µA/sq, and VBNC only as high as the sink
-       needs. The swing rows read 5.86 to 5.95 dB at ss at commit fb0f76f,
+       needs. The swing rows read 5.86 to 5.95 dB at ss at commit 8be088e,
        met with a thin margin (doc/ota_folded.rst)
    * - O3.7
      - The flicker share exceeds 20 µV through the z-model with the sketch's
@@ -944,9 +946,10 @@ reviewer's sketch unless marked as hand figures.
      - serious
      - Size the loads' area with the pair's, not with the side current, then
        redo the pair allocation (not run to 20 µV)
-     - Each OTA's loads at the longest length that keeps 60° (1.0 to
-       1.7 µm). ``make noise-total`` at commit fb0f76f gives 30.35 µV at the
-       worst crossing (39.58 µV in the draft). Open,
+     - Each OTA's side current 1.35 to 2.2 times what gm_eff needs, which
+       widens the loads, and the loads at the longest length that keeps 60°
+       (1.25 to 2.0 µm). ``make noise-total`` at commit 8be088e gives
+       23.53 µV at the worst crossing (39.58 µV in the draft). Open,
        ``review_ota:4_flicker``
    * - O3.8
      - A VBNP of about 1.9 V leaves the pair 3 mV from saturation at ss, and a
@@ -956,8 +959,8 @@ reviewer's sketch unless marked as hand figures.
      - VBNP at or above VCM + 0.8 V, referred to VCM (2.28 to 2.40 V in the
        sketch, pair margin at least 0.32 V)
      - VBP stays referred to VDD, which rises with the supply at ff and
-       3.6 V. The pair keeps 0.42 V at ss and 3.0 V, and the saturation rows
-       read at least 0.043 V (the sink) at tt, ss and ff at commit fb0f76f
+       3.6 V. The saturation rows read at least 0.043 V (the sink) at tt, ss
+       and ff at commit 8be088e
    * - O3.9
      - Twice the side current makes gm_eff about half of gm1, so X by gm1
        exceeds 1.4 on V3 and V5′ (1.72 and 1.68 at ss) although the white
@@ -965,8 +968,8 @@ reviewer's sketch unless marked as hand figures.
      - moderate
      - Keep X ≤ 1.4 as written, with the L = 2 µm loads and V1′ at 1.5 µm,
        or a smaller current factor
-     - X at most 1.30 on the X rows at commit fb0f76f, with the side current
-       of the sizing
+     - The side current is raised only until X nears 1.4: X at most 1.38
+       on the X rows at commit 8be088e
    * - O3.10
      - With 20 pF on VBNP the line settles 7.8 to 9.5 µs after IBIAS, about
        the length of the 8 reset periods
@@ -998,8 +1001,9 @@ The designer's own draft of this revision, written during the review round,
 had its loads and M11 at L = 1 µm and 0.5 µA/sq and the tail and sink at
 2 µm. The revision now on main takes the fixes above: tail and sink at 8 µm
 (O3.5), loads at 0.3 µA/sq with each OTA's own length for flicker (O3.7),
-short weak cascodes for the pole at the pair's drains (O3.1) and VBNC set for
-the sink's margin. It meets every row of ``signoff/ota.toml`` on the schematic
-at tt, ss and ff (doc/ota_folded.rst). Its flicker share, the white share's
-second method and the slewing of I2 and I4 (O3.3, which the coupled-settling
-study runs) are still open.
+short weak cascodes for the pole at the pair's drains (O3.1), VBNC set for
+the sink's margin, and side currents above what gm_eff needs for the white
+and flicker shares. It meets every row of ``signoff/ota.toml`` on the schematic
+at tt, ss and ff (doc/ota_folded.rst), and its noise total is within 72 µV
+at every corner with the first table. Its flicker share and the slewing of
+I2 and I4 (O3.3, which the coupled-settling study runs) are still open.

@@ -8,8 +8,11 @@ loads: a diode on the inverting side, and on the output side a mirror of it
 of about two and a fast output node OUT1. Stage 2 is a class-A PMOS common
 source with a cascoded NMOS sink. The integrator's own capacitors at OUT make
 the dominant pole, so the OTA acts as one transconductor gm_eff = A1·gm11, set
-near gm1 of the pair, and the loop's sampled noise is set by the integrator's
-capacitors rather than by a compensation capacitor.
+by stage 2's current, and the loop's sampled noise is set by the integrator's
+capacitors rather than by a compensation capacitor. A1 does not depend on the
+side current, so each OTA runs its pair at more current than gm_eff needs,
+which lowers stage 1's share of the sampled white noise and the loads'
+flicker.
 
 ``misolt.blocks.ota_folded`` writes the five sizes of the filter, two further
 sizes and the shared bias cell as SPICE subcircuits, and ``misolt.build`` puts
@@ -183,10 +186,11 @@ We keep the NMOS pair. At the same current it has 22 % more gm, so the OTAs
 need less side current for their gm targets, and its PMOS loads sit at the top,
 which sets OUT1 at VDD − \|Vgs\| of the PMOS second stage. The PMOS device
 gives 22 % less flicker over 1 Hz to 20 kHz at equal area, but in this
-revision the pair is not the main flicker source. ``.noise`` of ota_v1 and
-ota_i4 at ss and 85 °C, integrated over 900 Hz to 1.1 kHz and split by device,
-gives the loads 57 % and 50 % of the output power, the pair 29 % and 33 %, M11
-13 % and 14 %, and the tail, the cascodes and the sink 2 % together. A PMOS
+revision the pair is only part of the flicker. ``.noise`` of ota_v1, ota_i2
+and ota_i4 at ss and 85 °C at commit 8be088e, integrated over 900 Hz to
+1.1 kHz and split by device, gives the pair 43 %, 51 % and 52 % of the output
+power, the loads 36 %, 21 % and 22 %, M11 18 %, 25 % and 23 %, and the tail,
+the cascodes and the sink 2 to 3 % together. A PMOS
 pair would need NMOS loads, which at equal area are no quieter.
 
 Sizes
@@ -196,8 +200,12 @@ The gm targets are those of the second revision, at ss and 85 °C with cap_wcs
 loads and the input pair's gate capacitance: 0.62, 0.24, 1.29, 0.21 and
 0.93 mS for V1′, I2, V3, I4 and V5′. The side currents and the stage-2 currents
 are set so that gm_eff, measured by ``make noise-total`` with OUT shorted at
-100 kHz, comes out at or above them at ss (0.651, 0.269, 1.359, 0.233 and
-0.988 mS). The pair widths are the second revision's.
+100 kHz, comes out at or above them at ss (0.661, 0.274, 1.334, 0.234 and
+0.955 mS at commit 8be088e). The side current is then raised above the
+current at which A1·gm11 equals gm1, by 1.55, 2.2, 1.35, 2.2 and 1.5 times,
+until X nears 1.4 (it is taken against gm1, which grows with the side current
+while stage 2's noise does not fall). The pair widths are the second
+revision's.
 
 .. list-table::
    :header-rows: 1
@@ -213,48 +221,48 @@ are set so that gm_eff, measured by ``make noise-total`` with OUT shorted at
      - Target
    * - ota_v1
      - V1′
-     - 27 µA
+     - 41.9 µA
      - 1600 µm
      - 12.5 µA
      - 0.62
-     - 1.0 µm
-     - 0.651 mS
+     - 1.25 µm
+     - 0.661 mS
      - 0.62 mS
    * - ota_i2
      - I2
-     - 10.5 µA
+     - 23.1 µA
      - 900 µm
      - 4.3 µA
      - 0.66
-     - 1.2 µm
-     - 0.269 mS
+     - 1.75 µm
+     - 0.274 mS
      - 0.24 mS
    * - ota_v3
      - V3
-     - 56 µA
+     - 75.6 µA
      - 1300 µm
      - 23 µA
      - 0.66
-     - 1.45 µm
-     - 1.359 mS
+     - 1.65 µm
+     - 1.334 mS
      - 1.29 mS
    * - ota_i4
      - I4
-     - 9 µA
+     - 19.8 µA
      - 720 µm
      - 3.7 µA
      - 0.66
-     - 1.25 µm
-     - 0.233 mS
+     - 1.7 µm
+     - 0.234 mS
      - 0.21 mS
    * - ota_v5
      - V5′
-     - 40 µA
+     - 60 µA
      - 900 µm
      - 16.4 µA
      - 0.66
-     - 1.7 µm
-     - 0.988 mS
+     - 2.0 µm
+     - 0.955 mS
      - 0.93 mS
    * - ota_min
      - none
@@ -327,7 +335,7 @@ held on extracted netlists.
 Results on the schematic
 ------------------------
 
-All figures are from ``signoff run signoff/ota.toml -j 4`` at commit fb0f76f
+All figures are from ``signoff run signoff/ota.toml -j 4`` at commit 8be088e
 (``build/signoff/ota/spec``), and every row is held on the schematic
 (signoff/pending, ``ota:spec:*``). The output range is judged at ss only,
 because it is specified at 3.0 V, so the tt and ff figures of that row are in
@@ -344,71 +352,71 @@ parentheses. The limits are DC gain ≥ 71 dB, gain drop ≤ 6 dB, phase margin
      - ota_i4
      - ota_v5
    * - DC gain (dB)
-     - 74.8 / 73.6 / 76.3
-     - 76.5 / 75.2 / 78.1
-     - 76.0 / 74.7 / 77.5
-     - 76.5 / 75.2 / 78.2
-     - 76.2 / 74.8 / 77.7
+     - 75.0 / 73.7 / 76.5
+     - 76.7 / 75.3 / 78.4
+     - 75.8 / 74.5 / 77.3
+     - 76.6 / 75.2 / 78.3
+     - 75.9 / 74.6 / 77.4
    * - gain drop over VCM ± 0.9 V (dB)
-     - (4.90) / 5.92 / (4.91)
-     - (4.88) / 5.89 / (4.90)
+     - (4.90) / 5.92 / (4.92)
+     - (4.88) / 5.89 / (4.91)
      - (4.92) / 5.95 / (4.93)
-     - (4.85) / 5.86 / (4.87)
-     - (4.91) / 5.94 / (4.93)
+     - (4.86) / 5.86 / (4.88)
+     - (4.92) / 5.94 / (4.93)
    * - PM, lightest load (°)
-     - 64.3 / 65.9 / 61.5
-     - 65.8 / 67.5 / 62.8
-     - 65.9 / 67.8 / 62.9
-     - 65.5 / 67.3 / 62.4
-     - 66.3 / 68.3 / 63.3
+     - 64.8 / 66.6 / 61.8
+     - 64.5 / 66.7 / 61.2
+     - 64.9 / 66.9 / 62.0
+     - 65.8 / 67.8 / 62.5
+     - 64.6 / 66.7 / 61.7
    * - PM, heaviest load (°)
-     - 78.3 / 79.1 / 76.8
-     - 73.4 / 74.6 / 71.2
-     - 76.1 / 77.3 / 74.3
-     - 73.4 / 74.7 / 71.2
-     - 73.9 / 75.4 / 71.7
+     - 78.4 / 79.3 / 76.8
+     - 72.2 / 73.8 / 69.6
+     - 75.4 / 76.7 / 73.5
+     - 73.4 / 74.9 / 70.9
+     - 72.6 / 74.1 / 70.3
    * - unity gain, lightest load (MHz)
-     - 14.52 / 12.09 / 18.37
-     - 10.36 / 8.52 / 13.35
-     - 11.80 / 9.76 / 14.94
-     - 10.41 / 8.55 / 13.45
-     - 9.69 / 7.98 / 12.35
+     - 14.61 / 12.11 / 18.50
+     - 10.28 / 8.42 / 13.22
+     - 11.43 / 9.47 / 14.39
+     - 10.27 / 8.41 / 13.22
+     - 9.17 / 7.58 / 11.57
    * - X
-     - 1.21 / 1.26 / 1.15
-     - 1.12 / 1.17 / 1.05
-     - 1.25 / 1.30 / 1.20
-     - 1.11 / 1.17 / 1.05
-     - 1.21 / 1.26 / 1.15
+     - 1.29 / 1.35 / 1.23
+     - 1.25 / 1.32 / 1.17
+     - 1.33 / 1.38 / 1.29
+     - 1.24 / 1.32 / 1.16
+     - 1.32 / 1.37 / 1.27
    * - white density (nV/√Hz)
-     - 7.09 / 8.69 / 5.37
-     - 10.89 / 13.39 / 8.20
-     - 5.25 / 6.38 / 4.06
-     - 11.76 / 14.46 / 8.86
-     - 6.14 / 7.47 / 4.74
+     - 6.02 / 7.37 / 4.58
+     - 8.00 / 9.83 / 6.06
+     - 4.78 / 5.79 / 3.72
+     - 8.65 / 10.63 / 6.56
+     - 5.40 / 6.56 / 4.21
    * - density at 1 kHz (nV/√Hz)
-     - 41.4 / 49.3 / 32.6
-     - 54.7 / 65.2 / 43.0
-     - 30.9 / 36.3 / 25.0
-     - 58.4 / 69.5 / 45.9
-     - 35.6 / 41.7 / 28.8
+     - 33.7 / 40.0 / 26.8
+     - 41.3 / 48.9 / 32.8
+     - 29.3 / 34.4 / 23.8
+     - 45.7 / 54.1 / 36.4
+     - 33.9 / 39.7 / 27.6
    * - gm1 (mS)
-     - 0.800 / 0.661 / 1.031
-     - 0.313 / 0.259 / 0.404
-     - 1.500 / 1.257 / 1.878
-     - 0.267 / 0.221 / 0.343
-     - 1.061 / 0.891 / 1.325
+     - 1.185 / 0.987 / 1.506
+     - 0.647 / 0.540 / 0.819
+     - 1.935 / 1.631 / 2.396
+     - 0.551 / 0.461 / 0.697
+     - 1.495 / 1.264 / 1.840
    * - gm/Id of the pair (/V)
-     - 29.8 / 24.6 / 38.4
-     - 30.4 / 25.0 / 39.3
-     - 27.5 / 22.9 / 34.7
-     - 30.3 / 25.0 / 39.2
-     - 27.4 / 22.9 / 34.6
+     - 28.9 / 24.0 / 37.0
+     - 29.0 / 24.0 / 37.1
+     - 26.4 / 22.1 / 33.0
+     - 28.8 / 23.9 / 36.8
+     - 25.9 / 21.7 / 32.2
    * - input capacitance (pF)
-     - 2.40 / 2.36 / 2.51
-     - 1.32 / 1.30 / 1.37
-     - 2.09 / 2.04 / 2.21
-     - 1.06 / 1.05 / 1.10
-     - 1.45 / 1.41 / 1.53
+     - 2.47 / 2.42 / 2.60
+     - 1.39 / 1.36 / 1.46
+     - 2.15 / 2.09 / 2.28
+     - 1.11 / 1.09 / 1.17
+     - 1.51 / 1.47 / 1.60
    * - least Vds − Vdsat (V)
      - 0.047 / 0.052 / 0.044
      - 0.049 / 0.054 / 0.046
@@ -416,17 +424,17 @@ parentheses. The limits are DC gain ≥ 71 dB, gain drop ≤ 6 dB, phase margin
      - 0.051 / 0.055 / 0.048
      - 0.046 / 0.052 / 0.043
    * - supply (µA)
-     - 66.4 / 66.3 / 66.5
-     - 25.2 / 25.2 / 25.2
-     - 134.7 / 134.6 / 134.9
-     - 21.6 / 21.6 / 21.6
-     - 96.2 / 96.1 / 96.4
+     - 96.2 / 96.1 / 96.3
+     - 50.4 / 50.4 / 50.5
+     - 173.9 / 173.7 / 174.2
+     - 43.3 / 43.2 / 43.3
+     - 136.2 / 136.1 / 136.5
 
-The five OTAs draw 0.344 mA at every corner and the bias cell 30.3 µA at ss, so
-0.374 mA in all, far below the 1.5 mA row. Every row of ``signoff/ota.toml``
+The five OTAs draw 0.500 mA at every corner and the bias cell 30.3 µA at ss, so
+0.530 mA in all, against the 1.5 mA row of the block. Every row of ``signoff/ota.toml``
 is met at tt, ss and ff. Three margins are thin. The gain drop at ss is 5.86 to
 5.95 dB against 6 dB, and it is set by M11's output resistance at the top of
-the range (OUT = 2.4 V). The lightest-load phase margin at ff is 61.5° on V1′.
+the range (OUT = 2.4 V). The lightest-load phase margin at ff is 61.2 to 62.0°.
 The sink M12 keeps only 0.043 to 0.055 V over its saturation voltage, and it is
 the least device in every OTA at every corner. Extraction will take some of
 each, and the layout issue must look at them first.
@@ -440,8 +448,9 @@ through the z-model below.
 Noise through the filter
 ------------------------
 
-``make noise-total`` at commit fb0f76f carries each OTA's own spectrum through
-the phase networks and the z-model (doc/ota_noise.rst) with the first
+``make noise-total`` at commit 8be088e carries each OTA's own spectrum through
+the phase networks, each OTA driving them with its own measured
+transconductance, and the z-model (doc/ota_noise.rst), with the first
 capacitor table.
 
 .. list-table:: Input-referred noise, µV rms over 0 to 20 kHz
@@ -454,47 +463,44 @@ capacitor table.
      - Total
    * - tt
      - 47.68
-     - 34.65
-     - 25.48
-     - 64.21
+     - 33.62
+     - 19.89
+     - 61.64
    * - ss
      - 49.66
-     - 37.27
-     - 30.33
-     - 69.10
+     - 35.31
+     - 23.52
+     - 65.31
    * - ff
      - 44.30
-     - 30.72
-     - 20.08
-     - 57.52
+     - 31.08
+     - 15.89
+     - 56.40
    * - 85 °C, cap_bcs, mos_ss
      - 54.90
-     - 40.09
-     - 30.35
-     - 74.45
+     - 38.66
+     - 23.53
+     - 71.15
    * - 85 °C, cap_bcs, mos_ff
      - 54.90
-     - 39.84
-     - 28.47
-     - 73.56
+     - 38.73
+     - 21.78
+     - 70.63
    * - share
      - 50
      - 45
      - 20
      - 72
 
-The flicker share misses at every corner, by about 1.5 times at ss, and the
-kT/C share and the total miss at the worst crossing until the table is raised.
-The white figure is the one-transconductor model's, and the second method does
-not confirm it. ``.noise`` of the φ2 network built from these OTAs reads 2.04,
-2.91 and 2.76 times the model's power above fs/2 at V1′, V3 and V5′ (limits
-0.75 to 1.33). At V3, 57 % of the network's power lies between 10 and 50 MHz,
-around a peak at 25 MHz, and 15 % above 100 MHz, where the tail, M11 and the
-inverting-side cascode reach the virtual ground through the pair's own
-capacitance. The bias cell gives 1.3 % of it. The model takes each OTA as a
-flat gm_eff with an input noise, so it misses both the loop's second pole and
-that feedthrough, and the white share stays open (signoff/pending,
-``review3:1_ota_white_noise``).
+The total meets 72 µV at every corner, and the white share meets 45 µV. The
+flicker share misses at ss and at the worst crossing (23.5 µV against 20 µV),
+and the kT/C share misses at the worst crossing until the capacitor table is
+raised. The second method, ``.noise`` of the φ2 network built from these OTAs,
+reads 1.25, 1.21 and 1.20 times the model's power above fs/2 at V1′, V3 and
+V5′ (limits 0.75 to 1.33). The rest lies mostly above 100 MHz, where the tail,
+M11 and the inverting-side cascode reach the virtual ground through the pair's
+own capacitance, which the model does not carry. The white figure may
+therefore be up to about 10 % low in amplitude.
 
 Hand checks
 -----------
@@ -511,23 +517,23 @@ every corner, from the bench's own operating point.
      - Row
    * - DC gain
      - A1·gm11/(gds11 + gds13·gds12/gm13), A1 = gm1·(1 + gm4/gm3)/(2·(gm5 + gds4 + gds5))
-     - 74.68 / 73.44 / 76.19 dB, bench less hand +0.12 / +0.12 / +0.08 dB
+     - 74.74 / 73.47 / 76.25 dB, bench less hand +0.24 / +0.21 / +0.25 dB
      - ±5 dB
    * - Phase margin, heaviest load
      - 90° − atan(f_u/f_out1), f_u = β·A1·gm11/(2π·C_L,eff), f_out1 = (gm5 + gds4 + gds5)/(2π·C_OUT1)
-     - 85.3 / 85.6 / 84.7°, bench over hand 0.92 / 0.92 / 0.91
+     - 84.7 / 85.1 / 84.0°, bench over hand 0.93 / 0.93 / 0.91
      - 0.7 to 1.4
    * - X
      - 4/3·(1 + k²)(1 + gm3/gm1)/(1 + k)² + 2/3·(gm11 + gm12)·gm1/(2·gm_eff²), k = gm4/gm3
-     - 1.081 / 1.099 / 1.051, bench over hand 1.12 / 1.15 / 1.10
+     - 1.143 / 1.163 / 1.112, bench over hand 1.13 / 1.16 / 1.10
      - 0.7 to 1.4
    * - Supply current
-     - 2·I_s + I_2 = 66.5 µA
-     - bench over hand 0.998 / 0.997 / 0.999
+     - 2·I_s + I_2 = 96.3 µA
+     - bench over hand 0.999 / 0.998 / 1.001
      - 0.8 to 1.25
 
 The phase-margin hand figure leaves out the mirror pole at A and the pole at
-the pair's drains, which is why the bench reads 8 % below it.
+the pair's drains, which is why the bench reads 7 to 9 % below it.
 
 What was not run
 ----------------
@@ -538,7 +544,7 @@ What was not run
   OTAs, which the coupled-settling study runs
 - start-up with IBIAS late, PSRR, offset and mismatch
 - a decoupling capacitor on VBP (finding O3.4), left out because the bias cell
-  gives 1.3 % of the network's noise above fs/2
+  gave 1.3 % of the network's noise above fs/2 (at commit fb0f76f)
 - ota_min and ota_large, which are cells of the generator without a bench
 
 Figures

@@ -409,9 +409,22 @@ Miller capacitance (commit a706e47, ``make noise-total``), it did not: its
 short-circuit transconductance fell to 0.23 to 0.91 of its 100 kHz value at
 10 MHz, and the network read 0.375 to 0.624 of the model's power above fs/2.
 
-On the third revision, with no Miller capacitance (commit fb0f76f,
-``make noise-total``), gm_eff holds within 0.93 to 0.99 of its 100 kHz value
-at 10 MHz. The figures below are from that run with the first capacitor
+On the third revision, with no Miller capacitance, gm_eff holds within 0.91 to
+0.99 of its 100 kHz value at 10 MHz, but it lags by about 20° there, and the
+network first read 2.04 to 2.91 times the model's power with each OTA taken
+as its real gm_eff (commit fb0f76f). Most of the excess lay between 10 and
+50 MHz, where the loop's second pole at stage 1's output lifts the closed loop,
+and where the output noise current referred through a constant gm_eff was
+too small. Each OTA's deck therefore also sweeps its complex transconductance
+from fs/2 to 10 GHz (the output shorted, as for gm_eff), the model drives the
+phase networks with it above fs/2, and the output current above fs/2 is
+referred through its magnitude. For white noise at the input of a single loop
+with one more pole this changes nothing, as it should, since the noise
+bandwidth of ω_u/(s(1 + s/ω_p)) closed is ω_u/4 for any ω_p
+(``tests/test_ota_noise.py`` holds that within 0.1 %).
+
+The figures below are from ``make noise-total`` at commit 8be088e, the
+revision on its datasheet (doc/ota_folded.rst), with the first capacitor
 table.
 
 .. list-table:: Input-referred noise, µV rms over 0 to 20 kHz, and the shares
@@ -424,38 +437,35 @@ table.
      - Total (≤ 72)
    * - tt
      - 47.68
-     - 34.65
-     - 25.48
-     - 64.21
+     - 33.62
+     - 19.89
+     - 61.64
    * - ss
      - 49.66
-     - 37.27
-     - 30.33
-     - 69.10
+     - 35.31
+     - 23.52
+     - 65.31
    * - ff
      - 44.30
-     - 30.72
-     - 20.08
-     - 57.52
+     - 31.08
+     - 15.89
+     - 56.40
    * - 85 °C, cap_bcs, mos_ss
      - 54.90
-     - 40.09
-     - 30.35
-     - 74.45
+     - 38.66
+     - 23.53
+     - 71.15
    * - 85 °C, cap_bcs, mos_ff
      - 54.90
-     - 39.84
-     - 28.47
-     - 73.56
+     - 38.73
+     - 21.78
+     - 70.63
 
-The second method still fails. The network reads 2.04, 2.91 and 2.76 times
-the model's power above fs/2 at V1′, V3 and V5′. A .noise of the same network
-split by device and by band (at V3) puts 57 % of its power between 10 and
-50 MHz, around a peak near 25 MHz where the loop's second pole at stage 1's
-output lifts the closed-loop response, and 15 % above 100 MHz, where the tail,
-M11 and the inverting-side cascode reach the virtual ground through the pair's
-own capacitance. The shared bias cell gives 1.3 %. The model has neither the
-second pole nor that feedthrough, so its white share is no figure for this OTA
-either. The flicker share comes from the input-referred spectrum in the band
-and does not depend on that model. The model is to carry each OTA's measured
-transconductance over frequency before the white share can be judged.
+The second method now agrees: the network reads 1.25, 1.21 and 1.20 times the
+model's power above fs/2 at V1′, V3 and V5′, within 0.75 to 1.33. What is left
+lies mostly above 100 MHz, where the tail, M11 and the inverting-side cascode
+reach the virtual ground through the pair's own capacitance, which the model
+does not carry, so the model's white share may be up to about 10 % low in
+amplitude. The shared bias cell gave 1.3 % of V3's power above fs/2 in the
+same split at commit fb0f76f. The flicker share comes from the input-referred
+spectrum in the band and does not depend on the transconductance.
