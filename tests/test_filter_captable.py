@@ -48,8 +48,12 @@ def test_budgets_hold(table):
     kit = kitmod.load()
     report = captable.noise_report(table, kit)
     assert captable.within(report[captable.WORST[0]][0], captable.KTC_BUDGET_UV)
-    mim = sum(captable.array_estimate(caps, table.unit_um, kit)[2] for caps in captable.arrays(table).values())
+    estimates = [captable.array_estimate(caps, table.unit_um, kit) for caps in captable.arrays(table).values()]
+    mim = sum(estimate[2] for estimate in estimates)
+    area = sum(estimate[3] for estimate in estimates)
     assert captable.within(mim, captable.MIM_LIMIT_UM2)
+    assert captable.within(area, captable.ARRAY_BUDGET_UM2)
+    assert captable.within(area + captable.OTHER_BUDGET_UM2, captable.BLOCK_LIMIT_UM2)
     assert captable.within(captable.passband_deviation_db(table.network, captable.drawn_network(table)),
                            captable.QUANTISATION_DB)
     # the worst crossing is the worst of the corners
@@ -57,7 +61,7 @@ def test_budgets_hold(table):
 
 
 @pytest.mark.parametrize("value, limit, holds", [
-    (55.01, 55.0, False), (54.99, 55.0, True), (174800.5, 174800.0, False), (174799.5, 174800.0, True),
+    (50.01, 50.0, False), (49.99, 50.0, True), (174800.5, 174800.0, False), (174799.5, 174800.0, True),
     (0.0301, 0.03, False), (0.0299, 0.03, True), (float("nan"), 55.0, False),
 ])
 def test_limits_either_side(value, limit, holds):
@@ -118,3 +122,85 @@ def test_ratios_carry_their_digits_from_the_source(table):
         assert float(figures.significant(row.ratio, figures.RATIO_DIGITS)) == row.ratio
     for capacitors, _, _ in sweeps.filter_arrays().values():
         assert all(c.ratio == figures.rounded(c.ratio) for c in capacitors)
+
+
+# levels with the OTAs' white noise
+
+def test_budgets_are_the_architectures():
+    # Noise budget and Area budget of the architecture; the targets stay below the limits
+    assert captable.KTC_BUDGET_UV == 50.0
+    assert (captable.OTA_WHITE_BUDGET_UV, captable.FLICKER_BUDGET_UV, captable.TOTAL_BUDGET_UV) == (45.0, 20.0, 72.0)
+    assert (captable.MIM_LIMIT_UM2, captable.ARRAY_BUDGET_UM2) == (174800.0, 360000.0)
+    assert (captable.OTHER_BUDGET_UM2, captable.BLOCK_LIMIT_UM2) == (100000.0, 500000.0)
+    assert captable.ARRAY_TARGET_UM2 < captable.ARRAY_BUDGET_UM2
+    assert captable.MIM_TARGET_UM2 < captable.MIM_LIMIT_UM2
+
+
+def test_ota_white_levels_are_the_first_tables():
+    # the OTA figures were taken on the table levelled for 55 uV of kT/C alone, which a zero OTA noise gives back
+    zero = {name: 0.0 for name in captable.OTA_WHITE_UV}
+    first = captable.design(target_uv=55.0, ota_white_uv=zero)
+    for name, level in captable.OTA_WHITE_LEVELS.items():
+        assert first.levels[name] == pytest.approx(level, rel=5e-5), name
+
+
+def test_levels_follow_the_rule_with_the_ota_white(table):
+    from misolt.filter import noise
+    kit = kitmod.load()
+    network, _ = captable.block_network()
+    worst = noise.Conditions(table.unit_farad, captable.WORST[1], kitmod.cap_corner_factor(captable.WORST[2], kit))
+    figures = noise.unit_level_noise(network, FS, worst)
+    # w_k is the run's figure squared times the level that it was taken at
+    for name, power in table.ota_white.items():
+        assert power == pytest.approx((captable.OTA_WHITE_UV[name] * 1e-6) ** 2 * captable.OTA_WHITE_LEVELS[name],
+                                      rel=1e-12)
+    ratios = [table.free_levels[k] / np.sqrt((n + table.ota_white[k]) / a) for k, (n, a) in figures.items()]
+    assert max(ratios) == pytest.approx(min(ratios), rel=1e-9)
+    free = scaling.scale_levels(network, table.free_levels)
+    assert noise.total_uv(noise.kt_c_sources(free, FS, worst)) == pytest.approx(captable.KTC_BUDGET_UV, rel=1e-6)
+    # the OTA with more white noise at unit level per kT/C gets the larger raise over the first table
+    raise_ = {k: table.free_levels[k] / captable.OTA_WHITE_LEVELS[k] for k in figures}
+    assert raise_["I2"] > raise_["V1'"] > raise_["V3"]
+
+
+def test_ota_white_scales_with_the_level(table):
+    for name, white in captable.ota_white_uv(table).items():
+        hand = captable.OTA_WHITE_UV[name] * np.sqrt(captable.OTA_WHITE_LEVELS[name] / table.levels[name])
+        assert white == pytest.approx(hand, rel=1e-12)
+        assert white < captable.OTA_WHITE_UV[name]
+
+
+def test_report_prints_the_shares_within_their_budgets():
+    import io
+    import re
+    out = io.StringIO()
+    captable.report(out=out)
+    text = out.getvalue()
+    worst = re.search(r"^kT/C at 85 C, cap_bcs: ([0-9.]+) uV rms", text, re.M)
+    assert worst and float(worst.group(1)) <= 50.0
+    shares = re.search(r"^noise at 85 C, cap_bcs: kT/C ([0-9.]+) uV .*OTA white ([0-9.]+) uV .*OTA flicker "
+                       r"([0-9.]+) uV .*total ([0-9.]+) uV", text, re.M)
+    ktc, white, flicker, total = map(float, shares.groups())
+    assert ktc == float(worst.group(1)) and white <= 45.0 and total <= 72.0
+    assert flicker == captable.OTA_FLICKER_UV
+    assert total == pytest.approx(np.sqrt(ktc ** 2 + white ** 2 + flicker ** 2), abs=0.01)
+    for corner in ("tt", "ss", "ff"):
+        assert re.search(rf"^kT/C at {corner}: ([0-9.]+) uV rms", text, re.M)
+    assert "kT/C only, because the OTA figures" in text
+
+
+@pytest.mark.parametrize("white, levels, says", [
+    ({k: v for k, v in captable.OTA_WHITE_UV.items() if k != "I4"}, captable.OTA_WHITE_LEVELS,
+     "no OTA white figure for I4"),
+    (dict(captable.OTA_WHITE_UV, V3="11.83"), captable.OTA_WHITE_LEVELS, "OTA white figure of V3"),
+    (dict(captable.OTA_WHITE_UV, V3=float("nan")), captable.OTA_WHITE_LEVELS, "OTA white figure of V3"),
+    (dict(captable.OTA_WHITE_UV, V3=-11.83), captable.OTA_WHITE_LEVELS, "OTA white figure of V3"),
+    (dict(captable.OTA_WHITE_UV, V9=1.0), captable.OTA_WHITE_LEVELS, "which is no integrator"),
+    (captable.OTA_WHITE_UV, dict(captable.OTA_WHITE_LEVELS, I2=0.0), "level of the OTA white figure of I2"),
+    (captable.OTA_WHITE_UV, {k: v for k, v in captable.OTA_WHITE_LEVELS.items() if k != "V1'"},
+     "no level of the OTA white figure for V1'"),
+    ([17.19, 24.61, 11.83, 22.56, 7.56], captable.OTA_WHITE_LEVELS, "not a table"),
+])
+def test_a_missing_or_garbled_ota_figure_fails(white, levels, says):
+    with pytest.raises(TableError, match=says):
+        captable.design(ota_white_uv=white, ota_levels=levels)

@@ -162,3 +162,64 @@ def test_two_branches_of_one_name():
                   output="A")
     with pytest.raises(NoiseError, match=r"named 'A from A \(direct\)'"):
         noise.branch_names(net)
+
+
+# levels with the OTAs' white noise
+
+def test_level_rule_by_hand_on_two_integrators():
+    # n = (1, 4), a = (1, 1), w = (0, 5): g is proportional to sqrt(1) and sqrt(9), so g = (c, 3c), and the
+    # kT/C power 1/c + 4/(3c) = 1 gives c = 7/3, g = (7/3, 7); the OTA white power is 5/7
+    figures = {"A": (1.0, 1.0), "B": (4.0, 1.0)}
+    levels = noise.level_rule(figures, 1.0, {"A": 0.0, "B": 5.0})
+    assert levels["A"] == pytest.approx(7 / 3, rel=1e-12)
+    assert levels["B"] == pytest.approx(7.0, rel=1e-12)
+    assert sum(n / levels[k] for k, (n, _) in figures.items()) == pytest.approx(1.0, rel=1e-12)
+    # Their power (n + w)/g is 3/7 + 9/7 = 12/7, and the least capacitance for it is
+    # (sqrt(1) + sqrt(9))^2 / (12/7) = 28/3, which they reach. The kT/C rule alone gives g = (3, 6), and
+    # scaled to the same power, (1/1 + 9/2)/s = 12/7, it takes s (1 + 2) = 77/8 of capacitance.
+    assert levels["A"] + levels["B"] == pytest.approx(28 / 3, rel=1e-12)
+    alone = noise.level_rule(figures, 1.0)
+    assert alone["A"] == pytest.approx(3.0, rel=1e-12) and alone["B"] == pytest.approx(6.0, rel=1e-12)
+    s = (1 / alone["A"] + 9 / alone["B"]) / (12 / 7)
+    assert s * (alone["A"] + alone["B"]) == pytest.approx(77 / 8, rel=1e-12)
+
+
+def test_levels_with_ota_noise_on_a_two_integrator_network():
+    # a lossy integrator A that feeds a second lossy integrator B through a delayed branch
+    net = Network({"A": 20.0, "B": 30.0}, (Branch("A", "A", 2.0, "direct", -1, "damping"),
+                                            Branch("A", "VIN", 3.0, "direct", +1, "input"),
+                                            Branch("B", "A", 4.0, "delayed", +1, "coupling"),
+                                            Branch("B", "B", 4.0, "direct", -1, "damping B")), output="B")
+    conditions = Conditions(UNIT, 85.0, 0.9)
+    figures = noise.unit_level_noise(net, FS, conditions)
+    white = {"A": 2 * figures["A"][0], "B": 0.5 * figures["B"][0]}
+    levels = noise.optimal_levels(net, FS, conditions, 30.0, white=white)
+    budget = (30e-6) ** 2
+    factor = sum(n * math.sqrt(a / (n + white[k])) for k, (n, a) in figures.items()) / budget
+    for k, (n, a) in figures.items():
+        assert levels[k] == pytest.approx(factor * math.sqrt((n + white[k]) / a), rel=1e-12)
+    sized = scaling.scale_levels(net, levels)
+    assert noise.total_uv(noise.kt_c_sources(sized, FS, conditions)) == pytest.approx(30.0, rel=1e-6)
+    # with no OTA noise the rule is the kT/C-only one
+    assert noise.optimal_levels(net, FS, conditions, 30.0, white={"A": 0.0, "B": 0.0}) == pytest.approx(
+        noise.optimal_levels(net, FS, conditions, 30.0))
+
+
+@pytest.mark.parametrize("white, larger", [({"A": 0.0, "B": 3.0}, "B"), ({"A": 3.0, "B": 0.0}, "A")])
+def test_the_larger_ota_noise_gets_the_larger_level(white, larger):
+    levels = noise.level_rule({"A": (1.0, 1.0), "B": (1.0, 1.0)}, 1.0, white)
+    smaller = "A" if larger == "B" else "B"
+    assert levels[larger] == pytest.approx(2 * levels[smaller], rel=1e-12)
+    # kT/C 1/g + 1/(2g) = 1
+    assert levels[smaller] == pytest.approx(1.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("white, says", [
+    ({"A": 1.0}, "no OTA white power for B"), ({"A": 1.0, "B": "1.0"}, "of B is not a number"),
+    ({"A": float("nan"), "B": 1.0}, "of A is not a number"), ({"A": -1.0, "B": 1.0}, "at least zero"),
+    ({"A": True, "B": 1.0}, "of A is not a number"), ({"A": 1.0, "B": 1.0, "C": 1.0}, "which is no integrator"),
+    ([1.0, 1.0], "not a table"),
+])
+def test_a_missing_or_garbled_ota_figure_fails(white, says):
+    with pytest.raises(NoiseError, match=says):
+        noise.level_rule({"A": (1.0, 1.0), "B": (1.0, 1.0)}, 1.0, white)

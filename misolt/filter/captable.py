@@ -1,9 +1,10 @@
 """The capacitor table of bitas_lowpass: scaled, noise-levelled and drawn in units.
 
 The network of eqs. 8 to 10 at the block's design point is scaled so that
-every integrator output peaks at 1.0 V/V, and each integrator is then set to
-the impedance level that the kT/C budget asks at the worst crossing (85 C,
-cap_bcs). A level is raised by up to LEVEL_SLACK where that leaves every
+every integrator output peaks at 1.0 V/V. Each integrator is then set to the
+impedance level that spends the least capacitance on its kT/C and its OTA's
+white noise together, scaled so that the kT/C share meets its budget at the
+worst crossing (85 C, cap_bcs). A level is raised by up to LEVEL_SLACK where that leaves every
 capacitor of its integrator a remainder of zero or of at least 0.1 unit, and
 each capacitor is planned in whole and trimmed units as the capacitor array
 generator draws it. `python -m misolt.filter.captable` prints the table and the
@@ -26,18 +27,35 @@ from misolt.layout import caparray
 FS_HZ = study.FS_HZ
 FC_HZ = study.FC_HZ
 UNIT_UM = (24.0, 12.0)
-KTC_BUDGET_UV = 55.0
+KTC_BUDGET_UV = 50.0
 MIN_REMAINDER = 0.1
 LEVEL_SLACK = 0.05
 LEVEL_STEPS = 2000
 MIM_LIMIT_UM2 = 174800.0
-ARRAY_BUDGET_UM2 = 320000.0
+ARRAY_BUDGET_UM2 = 360000.0
 # the denser generator's own targets: arrays with room under the budget, MIM 80 % of MIM.gR
-ARRAY_TARGET_UM2 = 300000.0
+ARRAY_TARGET_UM2 = 350000.0
 MIM_TARGET_UM2 = 140000.0
 BLOCK_LIMIT_UM2 = 500000.0
 OTHER_BUDGET_UM2 = 100000.0
 QUANTISATION_DB = 0.03
+
+# the other shares of the noise budget at every corner and the worst crossing
+OTA_WHITE_BUDGET_UV = 45.0
+FLICKER_BUDGET_UV = 20.0
+TOTAL_BUDGET_UV = 72.0
+
+# Each OTA's folded white noise at the worst crossing (85 C, cap_bcs, mos_ss),
+# uV rms input-referred, and the levels of the table that it was computed on:
+# make noise-total on branch i16-rev3 at commit 3e93f7f, the OTA's third
+# revision, on the first table (levelled for 55 uV of kT/C). An OTA's white
+# power goes as 1/g_k with its integrator's level, as kT/C does, so its power
+# at unit level is the square of the figure times that level. The flicker share
+# does not scale with the capacitance.
+OTA_WHITE_UV = {"V1'": 17.19, "I2": 24.61, "V3": 11.83, "I4": 22.56, "V5'": 7.56}
+OTA_WHITE_LEVELS = {"V1'": 2.1647, "I2": 66.1015, "V3": 1.6051, "I4": 54.4080, "V5'": 0.9790}
+OTA_FLICKER_UV = 30.35
+OTA_SOURCE = "make noise-total, branch i16-rev3, commit 3e93f7f"
 
 # the worst crossing of the kT/C budget, and the signed-off corners
 WORST = ("85 C, cap_bcs", 85.0, "bcs")
@@ -122,6 +140,28 @@ def labels_by_branch():
     return {name: "/".join(sorted(labels, key=lambda label: int(label[1:]))) for name, labels in found.items()}
 
 
+def _figure(what, value, least=0.0, strict=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value < least or (strict and value == least):
+        raise TableError(f"{what} = {value!r} is not a number {'above' if strict else 'of at least'} {least:g}")
+    return float(value)
+
+
+def ota_white_powers(names, white_uv=OTA_WHITE_UV, levels=OTA_WHITE_LEVELS):
+    """{integrator: its OTA's white power at unit level, V^2}: the figure squared times the level it was taken at."""
+    for table, what in ((white_uv, "OTA white figure"), (levels, "level of the OTA white figure")):
+        if not isinstance(table, dict):
+            raise TableError(f"{what}s {table!r} are not a table by integrator")
+        for name in table:
+            if name not in names:
+                raise TableError(f"{what} for {name!r}, which is no integrator")
+        for name in names:
+            if name not in table:
+                raise TableError(f"no {what} for {name}")
+    return {name: (_figure(f"OTA white figure of {name} (uV)", white_uv[name], strict=False) * 1e-6) ** 2
+            * _figure(f"level of the OTA white figure of {name}", levels[name]) for name in names}
+
+
 @dataclass
 class Design:
     network: zmodel.Network        # scaled and levelled, coefficients in units
@@ -132,20 +172,24 @@ class Design:
     rows: list
     unit_um: tuple
     unit_farad: float
+    ota_white: dict                # each OTA's white power at unit level at the worst crossing, V^2
 
 
-def design(target_uv=KTC_BUDGET_UV, unit_um=UNIT_UM, fs=FS_HZ, fc=FC_HZ, kit=None):
-    """The table: levels from the kT/C budget at the worst crossing, remainders settled, units planned."""
+def design(target_uv=KTC_BUDGET_UV, unit_um=UNIT_UM, fs=FS_HZ, fc=FC_HZ, kit=None, ota_white_uv=OTA_WHITE_UV,
+           ota_levels=OTA_WHITE_LEVELS):
+    """The table: levels from the kT/C budget and the OTAs' white noise at the worst crossing, remainders
+    settled, units planned."""
     kit = kit or kitmod.load()
     for side in unit_um:
         if isinstance(side, bool) or not isinstance(side, (int, float)) or not math.isfinite(side) \
                 or side < kit.rule("Mim_a"):
             raise TableError(f"unit {unit_um!r} um: each side must be at least MIM.a ({kit.rule('Mim_a')} um)")
     network, factors = block_network(fs, fc)
+    white = ota_white_powers(tuple(network.integrators), ota_white_uv, ota_levels)
     peaks = scaling.node_peaks(network, fs)
     unit_farad = caparray.unit_capacitance_ff(*unit_um) * 1e-15
     worst = noise.Conditions(unit_farad, WORST[1], kitmod.cap_corner_factor(WORST[2], kit))
-    free = noise.optimal_levels(network, fs, worst, target_uv)
+    free = noise.optimal_levels(network, fs, worst, target_uv, white=white)
     levels = {}
     for name, level in free.items():
         settled = settle_level(scaling.capacitors_of(network, name), level)
@@ -164,7 +208,7 @@ def design(target_uv=KTC_BUDGET_UV, unit_um=UNIT_UM, fs=FS_HZ, fc=FC_HZ, kit=Non
         rows.append(_row(integrator, None, integrating[integrator], value, labels, peaks, unit_um, kit))
     for branch, original in zip(sized.branches, network.branches):
         rows.append(_row(branch.into, branch, names[original], branch.coefficient, labels, peaks, unit_um, kit))
-    return Design(sized, factors, levels, free, peaks, rows, unit_um, unit_farad)
+    return Design(sized, factors, levels, free, peaks, rows, unit_um, unit_farad, white)
 
 
 def _row(integrator, branch, name, value, labels, peaks, unit_um, kit):
@@ -243,6 +287,16 @@ def noise_report(table, kit=None):
     return result
 
 
+def ota_white_uv(table):
+    """{integrator: its OTA's white noise at the worst crossing, uV rms, scaled to the table's level}."""
+    return {name: math.sqrt(power / table.levels[name]) * 1e6 for name, power in table.ota_white.items()}
+
+
+def quadrature(*shares_uv):
+    """Root sum of squares of noise shares in uV rms."""
+    return math.sqrt(sum(share ** 2 for share in shares_uv))
+
+
 # view and report
 
 HEADER = "# generated by `python -m misolt.views` from misolt.filter.captable; do not edit\n"
@@ -300,8 +354,19 @@ def report(out=sys.stdout, kit=None):
         f"block about {(area_total + OTHER_BUDGET_UM2) / 1e6:.3f} mm2 with {OTHER_BUDGET_UM2 / 1e6:.2f} mm2 for the rest "
         f"(limit {BLOCK_LIMIT_UM2 / 1e6:.2f})")
     say()
-    for name, (total, shares) in noise_report(table, kit).items():
+    ktc = noise_report(table, kit)
+    white = ota_white_uv(table)
+    ktc_worst = ktc[WORST[0]][0]
+    white_worst = quadrature(*white.values())
+    say(f"OTA white at {WORST[0]}, the figures of {OTA_SOURCE} scaled to the levels: " +
+        ", ".join(f"{k} {v:.2f}" for k, v in white.items()))
+    for name, (total, shares) in ktc.items():
         say(f"kT/C at {name}: {total:.2f} uV rms; " + ", ".join(f"{k} {v:.2f}" for k, v in shares.items()))
+    say(f"noise at {WORST[0]}: kT/C {ktc_worst:.2f} uV (share {KTC_BUDGET_UV:g}), OTA white {white_worst:.2f} uV "
+        f"(share {OTA_WHITE_BUDGET_UV:g}), OTA flicker {OTA_FLICKER_UV:.2f} uV (share {FLICKER_BUDGET_UV:g}), total "
+        f"{quadrature(ktc_worst, white_worst, OTA_FLICKER_UV):.2f} uV (budget {TOTAL_BUDGET_UV:g})")
+    say(f"noise at {', '.join(name for name, _, _ in CORNERS)}: kT/C only, because the OTA figures of {OTA_SOURCE} "
+        f"are given at {WORST[0]} alone")
     deviation = passband_deviation_db(table.network, drawn_network(table))
     say(f"capacitor quantisation: drawn against exact ratios, {deviation:.5f} dB in the passband "
         f"(share {QUANTISATION_DB} dB)")

@@ -156,18 +156,60 @@ def unit_level_noise(network, fs, conditions, edge=20e3):
     return result
 
 
-def optimal_levels(network, fs, conditions, target_uv, edge=20e3):
-    """Levels g_k proportional to sqrt(n_k/a_k) that meet target_uv with the least total capacitance.
+def white_powers(names, white):
+    """{integrator: w_k} of an OTA white table that gives every integrator of names a power of at least zero."""
+    if white is None:
+        return {name: 0.0 for name in names}
+    if not isinstance(white, dict):
+        raise NoiseError(f"OTA white powers {white!r} are not a table by integrator")
+    for name in white:
+        if name not in names:
+            raise NoiseError(f"OTA white power for {name!r}, which is no integrator")
+    result = {}
+    for name in names:
+        if name not in white:
+            raise NoiseError(f"no OTA white power for {name}")
+        value = white[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value < 0:
+            raise NoiseError(f"OTA white power {value!r} of {name} is not a number of at least zero")
+        result[name] = float(value)
+    return result
 
-    Scaling integrator k's capacitors by g_k scales its kT/C power by 1/g_k, so
-    the least sum of g_k a_k under sum of n_k/g_k = N is at g_k = sqrt(n_k/a_k) *
-    sum_j sqrt(n_j a_j) / N.
+
+def level_rule(figures, target_power, white=None):
+    """Levels g_k = c sqrt((n_k + w_k) / a_k), with c such that the kT/C power sum n_k / g_k is target_power.
+
+    figures: {integrator: (n_k, a_k)}, the kT/C power and capacitance at unit
+    level; white: {integrator: w_k}, its OTA's white power at unit level, or
+    None for none. Scaling integrator k's capacitors by g_k scales both n_k and
+    w_k by 1/g_k, so the least sum of g_k a_k for a given sum of
+    (n_k + w_k) / g_k is at g_k proportional to sqrt((n_k + w_k) / a_k). The
+    common factor is then c = sum_k n_k sqrt(a_k / (n_k + w_k)) / target_power,
+    and without OTA noise g_k = sqrt(n_k / a_k) sum_j sqrt(n_j a_j) / target_power.
+    """
+    _positive("target power", target_power)
+    white = white_powers(tuple(figures), white)
+    for name, (n, a) in figures.items():
+        _positive(f"capacitance of {name}", a)
+        if isinstance(n, bool) or not isinstance(n, (int, float)) or not math.isfinite(n) or n < 0:
+            raise NoiseError(f"kT/C power {n!r} of {name} is not a number of at least zero")
+        if n + white[name] <= 0:
+            raise NoiseError(f"{name} has neither kT/C nor OTA white noise to set its level by")
+    factor = sum(n * math.sqrt(a / (n + white[name])) for name, (n, a) in figures.items()) / target_power
+    if factor <= 0:
+        raise NoiseError("no integrator carries kT/C noise to meet the target with")
+    return {name: factor * math.sqrt((n + white[name]) / a) for name, (n, a) in figures.items()}
+
+
+def optimal_levels(network, fs, conditions, target_uv, edge=20e3, white=None):
+    """Levels that meet target_uv of kT/C with the least total capacitance, the OTAs' white noise counted.
+
+    white: {integrator: its OTA's white power at unit level, V^2} at the
+    conditions' corner, or None to level on kT/C alone (level_rule).
     """
     _positive("target", target_uv)
-    figures = unit_level_noise(network, fs, conditions, edge)
-    budget = (target_uv * 1e-6) ** 2
-    total = sum(math.sqrt(n * a) for n, a in figures.values())
-    return {name: math.sqrt(n / a) * total / budget for name, (n, a) in figures.items()}
+    return level_rule(unit_level_noise(network, fs, conditions, edge), (target_uv * 1e-6) ** 2, white)
 
 
 # OTA noise
