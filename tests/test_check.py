@@ -687,25 +687,25 @@ def test_filter_array_passes_against_the_committed_tables(filter_array):
 def test_c9_short_fails_on_its_count(c9_short):
     failed, lines = run_filter(c9_short)
     assert failed == 1
-    assert "C2 has 67 whole units, the filter's capacitor table says 68" in lines[0]
+    assert "C2 has 72 whole units, the filter's capacitor table says 73" in lines[0]
 
 
-@pytest.mark.parametrize("whole_units", [69, 67], ids=["one_short", "one_over"])
+@pytest.mark.parametrize("whole_units", [74, 72], ids=["one_short", "one_over"])
 def test_count_off_the_filter_table_fails(filter_array, tmp_path, whole_units):
     bad = tmp_path / "bitas_lowpass_caps.csv"
     bad.write_text(filter_edited("C2", whole_units=str(whole_units)))
     failed, lines = run_filter(filter_array, bad)
     assert failed == 1
-    assert f"C2 has 68 whole units, the filter's capacitor table says {whole_units}" in lines[0]
+    assert f"C2 has 73 whole units, the filter's capacitor table says {whole_units}" in lines[0]
 
 
-@pytest.mark.parametrize("width", ["22.725", "22.745"])
+@pytest.mark.parametrize("width", ["18.835", "18.855"])
 def test_trimmed_unit_off_the_filter_table_fails(filter_array, tmp_path, width):
     bad = tmp_path / "bitas_lowpass_caps.csv"
     bad.write_text(filter_edited("C2", fraction_width_um=width))
     failed, lines = run_filter(filter_array, bad)
     assert failed == 1
-    assert f"C2 has trimmed units [(22.735, 12.0)], the filter's capacitor table says [({float(width)}, 12.0)]" \
+    assert f"C2 has trimmed units [(18.845, 12.0)], the filter's capacitor table says [({float(width)}, 12.0)]" \
         in lines[0]
 
 
@@ -738,9 +738,9 @@ def garbled_filter(case):
     if case == "missing_column":
         return filter_edited("C2", columns=[c for c in captable.COLUMNS if c != "whole_units"])
     if case == "whole_units_not_a_number":
-        return filter_edited("C2", whole_units="sixty-eight")
+        return filter_edited("C2", whole_units="seventy-three")
     if case == "negative_fraction":
-        return filter_edited("C2", fraction_width_um="-22.735")
+        return filter_edited("C2", fraction_width_um="-18.845")
     if case == "unknown_integrator":
         return text.replace("\nV3,C2,", "\nV9,C2,")
     if case == "too_few_fields":
@@ -756,7 +756,7 @@ GARBLED_FILTER = {
     "missing_file": "is missing",
     "empty": "is empty",
     "missing_column": "lacks the columns whole_units",
-    "whole_units_not_a_number": "'sixty-eight'",
+    "whole_units_not_a_number": "'seventy-three'",
     "negative_fraction": "a value out of range",
     "unknown_integrator": "integrator 'V9' has no array",
     "too_few_fields": "wrong number of fields",
@@ -782,4 +782,4 @@ def test_c9_short_fails_on_the_command_line(c9_short):
     done = subprocess.run([sys.executable, "-m", "misolt.check", "--table", str(ARRAY_TABLE), "--gds", str(c9_short),
                            FILTER_ARRAY], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1, done.stdout + done.stderr
-    assert "FAIL caps_v3: C2 has 67 whole units, the filter's capacitor table says 68" in done.stdout
+    assert "FAIL caps_v3: C2 has 72 whole units, the filter's capacitor table says 73" in done.stdout

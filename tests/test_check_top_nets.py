@@ -16,7 +16,7 @@ from misolt.layout import caparray
 ROOT = Path(__file__).resolve().parent.parent
 ARRAY_TABLE = ROOT / "views" / "caparray_table.csv"
 FILTER_TABLE = ROOT / "views" / "bitas_lowpass_caps.csv"
-STRAP = "shield: TQ on TopMetal2 runs beyond its own TopMetal1, over units of C0, C8, C9 and over routes of TD, "
+STRAP = "shield: TQ on TopMetal2 runs beyond its own TopMetal1, over units of C0, C5, C8 and over routes of TD, "
 SPACE, LINE = 1.64, 1.64
 
 
@@ -107,7 +107,7 @@ def test_floating_strap_fails(built, tmp_path):
     gds, units, width = v1(built)
     failed, line = run(cases.strap(gds, planted(tmp_path, "caps_v1.gds"), units, width, vias=False))
     assert failed == 1
-    assert line.startswith("FAIL caps_v1: shield: TopMetal2 on no labelled net runs over units of C0, C7, C8, C9 "
+    assert line.startswith("FAIL caps_v1: shield: TopMetal2 on no labelled net runs over units of C0, C5, C7, C8 "
                            "and over routes of TD, TQ, "), line
 
 

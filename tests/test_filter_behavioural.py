@@ -139,8 +139,21 @@ def test_study_frequencies_cover_the_edge_the_minimum_and_the_peaks():
     assert len(freqs) >= 8 and min(freqs) >= 1e3 and max(freqs) <= 40e3
     assert behavioural.FC_HZ in freqs
     assert stop_pair in pairs
-    for f, _ in model().peaks().values():
-        assert min(abs(x - f) for x in freqs) < 1.0
+    m = model()
+    peaks = behavioural.peak_frequencies(m, 1e3)
+    for name, (f, value) in m.peaks().items():
+        if f >= 1e3:
+            assert peaks[name] == f
+        else:
+            # VOUT peaks at DC in the drawn table, and its passband maximum near 13.3 kHz stands within 1e-5 of it
+            k = m.nodes.index(name)
+            assert abs(m.response([peaks[name]])[k, 0]) == pytest.approx(value, abs=1e-5)
+            assert 1e3 < peaks[name] < behavioural.FC_HZ
+    # each peak is studied at its nearest coherent frequency, whose grid of records up to 2048 periods leaves
+    # 1.1 Hz at I2's peak of the drawn table
+    for f in peaks.values():
+        assert behavioural.coherent(f) in pairs
+        assert min(abs(x - f) for x in freqs) < 1e-4 * f
 
 
 # the fit, on the z-model's own samples

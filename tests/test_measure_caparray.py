@@ -130,9 +130,9 @@ def test_main_fails_on_garbled_log(tmp_path):
 
 # the filter's array of the largest spread
 
-# C0 of caps_v1 at 24 x 12 um: 50 whole units and a trimmed unit of 20.2 x 12 um, so
-# 50 * (1.5 * 288 + 0.04 * 72) + 1.5 * 20.2 * 12 + 0.04 * 2 * 32.2 = 21744 + 363.6 + 2.576 fF
-V1_C0_HAND_FF = 22110.176
+# C0 of caps_v1 at 24 x 12 um: 61 whole units and a trimmed unit of 9.24 x 12 um, so
+# 61 * (1.5 * 288 + 0.04 * 72) + 1.5 * 9.24 * 12 + 0.04 * 2 * 21.24 = 26527.68 + 166.32 + 1.6992 fF
+V1_C0_HAND_FF = 26695.6992
 V1_UNIT_FF = 434.88
 
 

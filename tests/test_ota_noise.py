@@ -14,8 +14,9 @@ from misolt.filter.zmodel import Branch, Network
 from misolt.measure import ngspice
 
 FS = on.FS_HZ
-# the OTA targets' gm (I2 and I4 holding in phase 2) to three digits
-GMS = {"V1'": 0.419e-3, "I2": 0.149e-3, "V3": 0.927e-3, "I4": 0.133e-3, "V5'": 0.693e-3}
+# the OTA targets' gm (I2 and I4 holding in phase 2) of the table at the typical corner, to three digits
+# (ota_noise.present_gms, as python -m misolt.filter.ota_noise prints them)
+GMS = {"V1'": 0.500e-3, "I2": 0.169e-3, "V3": 1.052e-3, "I4": 0.141e-3, "V5'": 0.747e-3}
 ONE_PHASE = {"phases": {"phase 2": ("A",)}, "holding": {}}
 
 
@@ -130,10 +131,12 @@ def test_x_scales_the_power(worst):
 
 
 def test_the_worst_crossing_figures(worst, gated):
-    # the figures of doc/ota_noise.rst, with these gm to three digits
-    assert on.uv(sum(worst.white_powers_for_x(1.0).values())) == pytest.approx(45.59, abs=0.02)
-    assert on.uv(sum(gated.white_powers_for_x(1.0).values())) == pytest.approx(37.79, abs=0.02)
-    assert on.uv(sum(worst.white_powers_for_x(1.4).values())) == pytest.approx(53.94, abs=0.02)
+    # X = 1 at the worst crossing without gate capacitance and with 2 pF, as python -m misolt.filter.ota_noise
+    # prints them for the table levelled with the OTAs' white noise, with these gm to three digits
+    assert on.uv(sum(worst.white_powers_for_x(1.0).values())) == pytest.approx(39.97, abs=0.02)
+    assert on.uv(sum(gated.white_powers_for_x(1.0).values())) == pytest.approx(34.49, abs=0.02)
+    # X = 1.4 scales the power by 1.4: 39.97 sqrt(1.4) = 47.29
+    assert on.uv(sum(worst.white_powers_for_x(1.4).values())) == pytest.approx(47.29, abs=0.02)
 
 
 # what the phases leave sampled

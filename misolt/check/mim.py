@@ -20,9 +20,8 @@ from misolt import sweeps
 from misolt.check import read_layout
 from misolt.filter.captable import MIM_LIMIT_UM2
 
-# The sweep's own arrays stay below this, so that the filter's first table
-# (115,800 um2 with dummies) can be raised about 1.2 times for noise, to about
-# 139,000 um2, with room left under MIM.gR.
+# The sweep's own arrays stay below this, so that the filter's table, raised
+# for noise to 141,500 um2 with dummies, leaves room under MIM.gR.
 SWEEP_BUDGET_UM2 = 20000.0
 
 

@@ -22,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from misolt.filter import captable, network, zmodel
+from misolt.filter.extrema import greatest_on
 from misolt.measure import ngspice, read_figures
 
 FS_HZ = captable.FS_HZ
@@ -438,11 +439,28 @@ def judge(points, model, stopband_freq, magnitude_limit=MAGNITUDE_LIMIT_DB, stop
 
 # the study
 
+def peak_frequencies(model, lowest, points=8193):
+    """{node: frequency of its peak}, each at or above lowest.
+
+    VOUT's passband maxima equal its DC gain but for the drawn ratios' grid,
+    so its peak can fall at DC, where no coherent record holds a tone. A peak
+    below lowest is replaced by the node's greatest maximum from lowest to fs/2.
+    """
+    result = {}
+    for name, (freq, _) in model.peaks().items():
+        if freq < lowest:
+            k = model.nodes.index(name)
+            grid = np.linspace(lowest, model.fs / 2, points)
+            freq, _ = greatest_on(lambda f, k=k: float(np.abs(model.response([f])[k, 0])), grid)
+        result[name] = freq
+    return result
+
+
 def study_frequencies(model):
     """Frequencies of the comparison: a passband and stopband spread, the edge, each node's peak, the stopband minimum."""
     stop_freq, _ = model.stopband_loss_db(STOPBAND_EDGE_HZ)
-    peaks = [freq for freq, _ in model.peaks().values()]
-    wanted = [1e3, 5e3, 10e3, 15e3, FC_HZ, 25e3, 30e3, 35e3, 40e3] + peaks + [stop_freq]
+    spread = [1e3, 5e3, 10e3, 15e3, FC_HZ, 25e3, 30e3, 35e3, 40e3]
+    wanted = spread + list(peak_frequencies(model, spread[0]).values()) + [stop_freq]
     stimuli = []
     for freq in sorted(wanted):
         cycles, record = coherent(freq)
