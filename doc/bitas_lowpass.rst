@@ -179,16 +179,65 @@ power from 0 to 20 kHz and refers it to the input through the passband gain of
 1. Unswitched and integrating capacitors carry no kT/C.
 
 Scaling all capacitors of integrator k by a level g_k scales its own kT/C power
-by 1/g_k, so the least total capacitance for a given noise is reached at
-g_k ∝ √(n_k/a_k), with n_k the integrator's power and a_k its capacitance at
-unit level. We set the levels so that the kT/C share is 55 µV at the worst
-crossing (85 °C, cap_bcs, where every capacitor is 10 % low), and then raise a
-level by the least amount, at most 5 %, that leaves every capacitor of its
-integrator a remainder of zero or of at least 0.1 unit. With the unit of
-24 µm × 12 µm, V3 rose by 1.18 %, V5′ by 0.37 % and I2 by 0.06 %, and the
-others needed no raise.
+by 1/g_k, and the white noise of its OTA by as much, because the OTA's sampled
+white power goes as kT·β/C_eff (the architecture, section Noise budget). With
+n_k the integrator's kT/C power, w_k its OTA's white power and a_k its
+capacitance, all at unit level, the least total capacitance for a given sum of
+both is reached at g_k ∝ √((n_k + w_k)/a_k) (``noise.level_rule``). We scale
+these levels so that the kT/C share is the architecture's 50 µV at the worst
+crossing (85 °C, cap_bcs, where every capacitor is 10 % low), which is the
+share that binds, and then raise a level by the least amount, at most 5 %, that
+leaves every capacitor of its integrator a remainder of zero or of at least
+0.1 unit. With the unit of 24 µm × 12 µm, V5′ rose by 1.59 %, I4 by 0.36 % and
+I2 by 0.10 %, and the others needed no raise.
 
-.. list-table:: kT/C share of the drawn table (µV rms, input-referred, 0 to 20 kHz)
+The OTA white figures are those of the OTA's third revision (``make
+noise-total`` on branch i16-rev3 at commit 3e93f7f, not on main), at the worst
+crossing with mos_ss. That run took its loads from the first table, which was
+levelled for 55 µV of kT/C alone, so w_k is each figure squared times the
+first table's level (``captable.OTA_WHITE_UV`` and ``OTA_WHITE_LEVELS``).
+The levels move with these figures, so they are to be set again from the
+OTA's own run once the OTA lands on main.
+
+.. list-table:: Levels (units per scaled coefficient), first table and raised table
+   :header-rows: 1
+
+   * - Integrator
+     - OTA white, first table (µV)
+     - First table
+     - Raised table, settled
+     - Raise
+   * - V1′
+     - 17.19
+     - 2.1647
+     - 2.6136
+     - 1.207
+   * - I2
+     - 24.61
+     - 66.1015
+     - 92.1012
+     - 1.393
+   * - V3
+     - 11.83
+     - 1.6051
+     - 1.7177
+     - 1.070
+   * - I4
+     - 22.56
+     - 54.4080
+     - 76.2490
+     - 1.401
+   * - V5′
+     - 7.56
+     - 0.9790
+     - 1.0523
+     - 1.075
+
+The inductor integrators, whose OTAs carry the most white noise against their
+kT/C, get the largest raise. The total capacitance grows 1.225 times, from
+155.66 pF to 190.73 pF.
+
+.. list-table:: Noise shares of the drawn table (µV rms, input-referred, 0 to 20 kHz)
    :header-rows: 1
 
    * - Corner
@@ -197,39 +246,51 @@ others needed no raise.
      - V3
      - I4
      - V5′
-     - Total (budget)
-   * - 85 °C, cap_bcs
-     - 25.19
-     - 25.25
-     - 27.99
-     - 23.02
-     - 20.69
-     - 54.90 (55)
-   * - tt, 27 °C
-     - 21.88
-     - 21.93
-     - 24.31
-     - 19.99
-     - 17.97
-     - 47.68
-   * - ss, 85 °C, cap_wcs
-     - 22.79
-     - 22.84
-     - 25.32
-     - 20.82
-     - 18.71
-     - 49.66
-   * - ff, −40 °C, cap_bcs
-     - 20.33
-     - 20.37
-     - 22.58
+     - Total (share)
+   * - kT/C, 85 °C, cap_bcs
+     - 22.93
+     - 21.39
+     - 27.06
+     - 19.45
+     - 19.95
+     - 49.92 (50)
+   * - OTA white, 85 °C, cap_bcs, mos_ss
+     - 15.64
+     - 20.85
+     - 11.44
+     - 19.06
+     - 7.29
+     - 35.02 (45)
+   * - kT/C, tt, 27 °C
+     - 19.91
      - 18.58
-     - 16.69
-     - 44.30
+     - 23.50
+     - 16.89
+     - 17.33
+     - 43.35
+   * - kT/C, ss, 85 °C, cap_wcs
+     - 20.74
+     - 19.35
+     - 24.47
+     - 17.59
+     - 18.05
+     - 45.15
+   * - kT/C, ff, −40 °C, cap_bcs
+     - 18.50
+     - 17.26
+     - 21.83
+     - 15.69
+     - 16.10
+     - 40.28
 
-The figures are from ``python -m misolt.filter.captable`` at commit 6a2bf6d.
-Each integrator carries a similar share, as the noise-optimal levels make
-them, so no integrator can be left out of the budget.
+The figures are from ``python -m misolt.filter.captable`` at commit 8277b1f.
+The OTA white row is the i16-rev3 run's figures scaled to the new levels by
+√(g_first/g_k). With that run's flicker share of 30.35 µV, which does not scale
+with the capacitance and is over its 20 µV share, the total at the worst
+crossing comes to 68.11 µV against 72 µV. The OTA figures are given at the
+worst crossing only, so at tt, ss and ff the report prints kT/C alone, and
+the OTA shares there wait for the OTA's landing. Each integrator carries a
+similar kT/C share, so no integrator can be left out of the budget.
 
 A hand check in ``tests/test_filter_noise.py`` holds the analysis to a
 single lossy integrator, C (1 − q) y = −c y + b u with C = 20 and c = 2 units.
@@ -243,11 +304,8 @@ OTA targets
 
 The OTAs are specified from the same z-model with the table's loads
 (``doc/ota_targets.rst``, ``python -m misolt.filter.ota``). The figures that
-the OTA design takes over are these. They were taken with the table at a
-12 µm unit (commit c7b989b). The table at 24 µm × 12 µm differs by at most
-0.8 % in any integrator's capacitance (V3, 40.81 to 41.12 pF), and its kT/C
-share at the worst crossing is 54.90 µV instead of 54.95 µV, so the gm and
-noise targets move by about as much; they have not been printed again.
+the OTA design takes over are these, printed at commit 8277b1f with the
+raised table at cap_wcs, the capacitance at ss.
 
 .. list-table::
    :header-rows: 1
@@ -260,22 +318,19 @@ noise targets move by about as much; they have not been printed again.
    * - Settling residual at the end of the 407 ns window, every integrator,
        for the 0.08 dB settling share
      - at most 3.98e-3, a slowest coupled mode of at most 73.6 ns
-   * - gm at ss (V1′, I2, V3, I4, V5′)
-     - 0.42, 0.15, 0.92, 0.13 and 0.69 mS
+   * - gm at ss, I2 and I4 holding in φ2 (V1′, I2, V3, I4, V5′)
+     - 0.551, 0.187, 1.159, 0.156 and 0.813 mS
    * - Supply of the OTAs at gm/Id = 14.4 /V and 4 Id each
-     - 0.644 mA, 0.744 mA with bias, clock drivers and reference
-   * - OTA noise share at the worst crossing
-     - 24.10 µV, 10.78 µV for each OTA
-   * - White input noise density (V1′, I2, V3, I4, V5′), half of each OTA's
-       power
-     - 4.29, 4.95, 4.14, 5.87 and 7.24 nV/√Hz
-   * - Flicker density at 1 kHz, the other half
-     - 23.3, 39.2, 26.5, 48.4 and 40.2 nV/√Hz
+     - 0.796 mA, 0.896 mA with bias, clock drivers and reference
 
-The architecture's OTA table asks at least 70 dB, which the model shows
-0.004 dB short of its share, so the OTA is designed to 70.7 dB. V3's OTA
-needs 257 µA and V5′'s 192 µA against 170 µA each in the architecture's
-supply estimate, while the total stays inside the estimate of 0.8 mA.
+The gain and residual depend on capacitor ratios only, so the raised table
+leaves them as they were. Each gm grows with the capacitance that its OTA
+drives in φ2, by 1.20 (V1′), 1.13 (I2), 1.14 (V3), 1.06 (I4) and 1.08 (V5′)
+over the first table. V3's OTA needs 322 µA and V5′'s 226 µA against 170 µA each in the
+architecture's supply estimate, and the total of 0.896 mA is over the
+estimate of 0.8 mA and inside the 1.5 mA row. These currents take the design
+review's gm/Id of 14.4 /V, which the OTA's own pairs replace (pending row
+``ota_targets:gm_per_id``).
 
 Capacitor table
 ---------------
@@ -294,9 +349,7 @@ We take a unit of 24 µm × 12 µm (434.88 fF by the cap_cmim formula), chosen
 with the denser array generator by the area of the five arrays
 (``doc/caparray.rst``, section Denser arrays). Its mismatch is about 0.06 %
 per unit (1 %/√288), and every capacitor keeps at least one whole unit (the
-smallest, V5′'s damping branch, holds 1.96 units). The first table, at a 12 µm
-unit and with the generator of commit c67cc91, came to about 0.483 mm² of
-arrays.
+smallest, V5′'s damping branch, holds 2.10 units).
 
 Top plates are on the integrator's virtual ground (VG) for the integrating
 capacitor and the unswitched couplings, and on one of two switched top nets
@@ -304,7 +357,7 @@ for the switched branches, TD for the non-delayed and TQ for the delayed
 ones, each the node of one shared switch pair on the virtual-ground side. Only
 V1′ needs all three, because of its delayed input branch.
 
-.. list-table:: Totals of the table and the arrays as built (``python -m misolt.filter.captable`` and ``signoff run signoff/primitives.toml``, commit 6a2bf6d)
+.. list-table:: Totals of the table and the arrays as built (``python -m misolt.filter.captable`` and ``signoff run signoff/primitives.toml -j 3``, commit 8277b1f)
    :header-rows: 1
 
    * - Integrator
@@ -314,34 +367,34 @@ V1′ needs all three, because of its delayed input branch.
      - Area, MIM with dummies
    * - V1′
      - 6
-     - 32.54
-     - caps_v1, 7 × 11
-     - 60,733 µm², 24,014 µm²
+     - 39.29
+     - caps_v1, 5 × 19
+     - 72,167 µm², 29,444 µm²
    * - I2
      - 3
-     - 32.73
-     - caps_i2, 7 × 11
-     - 59,672 µm², 24,137 µm²
+     - 45.60
+     - caps_i2, 9 × 12
+     - 80,932 µm², 33,430 µm²
    * - V3
      - 5
-     - 41.12
-     - caps_v3, 7 × 14
-     - 73,851 µm², 30,270 µm²
+     - 44.01
+     - caps_v3, 8 × 13
+     - 78,346 µm², 31,989 µm²
    * - I4
      - 3
-     - 27.17
-     - caps_i4, 8 × 8
-     - 52,213 µm², 20,362 µm²
+     - 38.08
+     - caps_i4, 6 × 15
+     - 67,540 µm², 27,873 µm²
    * - V5′
      - 4
-     - 22.10
-     - caps_v5, 6 × 9
-     - 44,370 µm², 17,003 µm²
+     - 23.76
+     - caps_v5, 6 × 10
+     - 48,367 µm², 18,771 µm²
    * - All
      - 21
-     - 155.66
+     - 190.73
      -
-     - 0.291 mm² (budget 0.32 mm²), 115,786 µm² (MIM.gR 174,800 µm²)
+     - 0.347 mm² (budget 0.36 mm², target 0.35 mm²), 141,506 µm² (MIM.gR 174,800 µm², target 140,000 µm²)
 
 The five arrays are cells of the primitive sweep, each DRC and LVS clean. The
 layout check holds the units that it counts in each built array against
@@ -351,33 +404,38 @@ default), so that a generator that drops a unit cannot pass by rewriting its
 own view. The capacitor array generator's footprint, which
 the tests hold to the built arrays, gives the same areas. With the 0.10 mm²
 for OTAs, switches, clock generator and wiring, the block comes to about
-0.39 mm² against its limit of 0.5 mm², before the join of caps_v1's split net
-and the wiring between the arrays.
+0.447 mm² against its limit of 0.5 mm² and the architecture's design target
+of 0.46 mm², before the join of caps_v1's split net and the wiring between
+the arrays. The generator now draws caps_v1 and caps_i4 tall and narrow (19
+and 15 rows), and the arrays' aspect ratio is still to be made a parameter
+for the floorplan (pending row ``unbuilt:review3:9_array_aspect``).
 
 Sign-off's DRC judges rule MIM.gR on everything that one configuration lists,
 so the five arrays share the kit's 174,800 µm² with the primitive sweep's own
 arrays. ``make check`` measures the MIM of every cell of
 ``signoff/primitives.toml`` on the built GDS (``python -m misolt.check.mim``).
-On the GDS built from commit 5f8d72a the sweep's own arrays hold 15,828 µm²
-and the filter's 115,786 µm², 131,615 µm² in all, so the filter's arrays can
-grow 1.373 times before the configuration reaches MIM.gR. The report fails
-when the sweep's own arrays take more than 20,000 µm², which keeps room for
-the table's expected raise of about 1.2 times for noise (about 139,000 µm²).
-MIM.gR is a per-chip figure, and the filter alone takes 66 % of it, which the
-chip's floorplan must allow for.
+On the GDS built from commit 8277b1f the sweep's own arrays hold 15,828 µm²
+and the filter's 141,506 µm², 157,334 µm² in all, so the filter's arrays can
+grow 1.123 times before the configuration reaches MIM.gR, and that run's
+MIM.gR passes. The report fails when the sweep's own arrays take more than
+20,000 µm². The filter's MIM is 1,506 µm² (1.1 %) over the design target of
+140,000 µm², which is 80 % of MIM.gR, and takes 81 % of MIM.gR by itself. MIM.gR
+is a per-chip figure, which the chip's floorplan must allow for.
 
 The drawn ratios differ from the exact ones by the grid of the trimmed units.
 The z-model with the drawn ratios deviates from the exact one by 0.0003 dB in
 the passband, against the 0.03 dB share of the passband budget.
 
 The array with the largest spread of its integrating capacitor over its
-smallest branch is V1′'s (C0 over C6, 20.59 units over 2.47, against 18.60
-for I4, 14.47 for I2, 13.52 for V3 and 12.88 for V5′). Its ratio bench
-(``benches/caps_v1.sp``) holds every ratio of the extracted array within
-0.5 % of the drawn one (row cap_ratio_error_v1), and its largest capacitor
-is held against the cap_cmim formula within ±2 % (row cap_hand_check_v1).
+smallest branch is V1′'s (C0 over C6, 61.39 units over 2.98, a ratio of
+20.59, against 18.60 for I4, 14.47 for I2, 13.52 for V3 and 12.88 for V5′).
+A level scales every capacitor of its integrator alike, so these spreads are
+those of the first table. Its ratio bench (``benches/caps_v1.sp``) holds every
+ratio of the extracted array within 0.5 % of the drawn one (row
+cap_ratio_error_v1), and its largest capacitor is held against the cap_cmim
+formula within ±2 % (row cap_hand_check_v1).
 
-.. list-table:: caps_v1 on the extracted netlist (``signoff run signoff/primitives.toml``, commit 551ef11)
+.. list-table:: caps_v1 on the extracted netlist (``signoff run signoff/primitives.toml -j 3``, commit 8277b1f)
    :header-rows: 1
 
    * - Figure
@@ -385,28 +443,28 @@ is held against the cap_cmim formula within ±2 % (row cap_hand_check_v1).
      - ss
      - ff
    * - Largest ratio error (row cap_ratio_error_v1, at most 0.5 %)
-     - 0.0408 %
-     - 0.0410 %
-     - 0.0401 %
+     - 0.0492 %
+     - 0.0448 %
+     - 0.0546 %
    * - C0 extracted
-     - 22,192.8 fF
-     - 24,394.3 fF
-     - 19,991.8 fF
+     - 26,796.4 fF
+     - 29,454.6 fF
+     - 24,139.0 fF
    * - C0 by the cap_cmim formula
-     - 22,110.2 fF
-     - 24,311.8 fF
-     - 19,909.2 fF
+     - 26,695.7 fF
+     - 29,353.9 fF
+     - 24,038.3 fF
    * - Deviation (row cap_hand_check_v1, within ±2 %)
-     - +0.37 %
+     - +0.38 %
      - +0.34 %
-     - +0.41 %
+     - +0.42 %
 
-SBLP1's C9 is V3's integrating capacitor (C2 of caps_v3, 68 whole units and
+SBLP1's C9 is V3's integrating capacitor (C2 of caps_v3, 73 whole units and
 a trimmed unit). The planted fault c9_short drops one whole unit of it from
-the layout (1.45 % of C2), and LVS catches it on caps_v3 (the layout's
-cap_cmim area falls from 19,857 to 19,569 against the schematic's). The
-layout check catches it as well (67 whole units against the table's 68).
-The fault's entry in ``signoff/primitives.toml`` checks LVS.
+the layout (1.36 % of C2), and LVS catches it on caps_v3 (the layout's
+cap_cmim area falls from 21,250 to 20,962 against the schematic's). The
+layout check catches it as well (72 whole units against the table's 73). The
+fault's entry in ``signoff/primitives.toml`` checks LVS.
 
 Switched network
 ----------------
@@ -432,7 +490,7 @@ plate on the source in the phase in which its charge moves, and a
 non-inverting branch (sign +1) in the other phase. The tests read each
 branch's op and sign back from these phases and hold them to the z-model.
 
-.. list-table:: Branches of the switched network (misolt.filter.network.describe on the capacitor table)
+.. list-table:: Branches of the switched network (misolt.filter.network.describe on the capacitor table of commit 8277b1f)
    :header-rows: 1
    :widths: 10 10 14 8 16 10 16 16
 
@@ -447,7 +505,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V1′
      - V1′
      - integrating
-     - C0 (50.842)
+     - C0 (61.386)
      - across the OTA
      - —
      - VG to VCM on RST
@@ -455,7 +513,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V1′
      - V1′
      - 2α1
-     - C5 (4.329)
+     - C5 (5.227)
      - inverting
      - φ2
      - φ2e, φ1e
@@ -463,7 +521,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V1′
      - VIN
      - α1
-     - C6 (2.469)
+     - C6 (2.981)
      - non-inverting
      - φ2
      - φ2e, φ1e
@@ -471,7 +529,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V1′
      - VIN
      - α1 z⁻²
-     - C7 (2.469)
+     - C7 (2.981)
      - non-inverting
      - φ1
      - φ1e, φ2e
@@ -479,7 +537,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V1′
      - V3
      - α2
-     - C8 (7.819)
+     - C8 (9.441)
      - unswitched
      - both
      - unswitched
@@ -487,7 +545,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V1′
      - I2
      - unit
-     - C9 (6.904)
+     - C9 (8.335)
      - inverting
      - φ2
      - φ2e, φ1e
@@ -495,7 +553,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - I2
      - I2
      - integrating
-     - C1 (66.101)
+     - C1 (92.101)
      - across the OTA
      - —
      - VG to VCM on RST
@@ -503,7 +561,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - I2
      - V1′
      - α5
-     - C10 (4.569)
+     - C10 (6.366)
      - non-inverting
      - φ1
      - φ1e, φ2e
@@ -511,7 +569,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - I2
      - V3
      - α5
-     - C11 (4.586)
+     - C11 (6.390)
      - non-inverting
      - φ1
      - φ1e, φ2e
@@ -519,7 +577,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V3
      - V3
      - integrating
-     - C2 (68.947)
+     - C2 (73.786)
      - across the OTA
      - —
      - VG to VCM on RST
@@ -527,7 +585,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V3
      - V1′
      - α2
-     - C12 (5.755)
+     - C12 (6.159)
      - unswitched
      - both
      - unswitched
@@ -535,7 +593,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V3
      - I2
      - unit
-     - C13 (5.100)
+     - C13 (5.458)
      - inverting
      - φ2
      - φ2e, φ1e
@@ -543,7 +601,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V3
      - V5′
      - α4
-     - C14 (9.580)
+     - C14 (10.252)
      - unswitched
      - both
      - unswitched
@@ -551,7 +609,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V3
      - I4
      - unit
-     - C15 (5.171)
+     - C15 (5.534)
      - inverting
      - φ2
      - φ2e, φ1e
@@ -559,7 +617,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - I4
      - I4
      - integrating
-     - C3 (54.408)
+     - C3 (76.249)
      - across the OTA
      - —
      - VG to VCM on RST
@@ -567,7 +625,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - I4
      - V3
      - α7
-     - C16 (5.149)
+     - C16 (7.216)
      - non-inverting
      - φ1
      - φ1e, φ2e
@@ -575,7 +633,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - I4
      - V5′
      - α7
-     - C17 (2.926)
+     - C17 (4.100)
      - non-inverting
      - φ1
      - φ1e, φ2e
@@ -583,7 +641,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V5′
      - V5′
      - integrating
-     - C4 (25.213)
+     - C4 (27.100)
      - across the OTA
      - —
      - VG to VCM on RST
@@ -591,7 +649,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V5′
      - V5′
      - 2α9
-     - C18 (1.958)
+     - C18 (2.105)
      - inverting
      - φ2
      - φ2e, φ1e
@@ -599,7 +657,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V5′
      - V3
      - α4
-     - C19 (18.100)
+     - C19 (19.455)
      - unswitched
      - both
      - unswitched
@@ -607,7 +665,7 @@ branch's op and sign back from these phases and hold them to the z-model.
    * - V5′
      - I4
      - unit
-     - C20 (5.551)
+     - C20 (5.967)
      - inverting
      - φ2
      - φ2e, φ1e
@@ -636,7 +694,10 @@ read once a period at the falling CLK edge. After the reset and 64 periods of
 settling, a fit over a whole number of signal periods (757 to 1797 clock
 periods) gives the amplitude and phase, with a DC term and the model's five
 decaying modes in the fit. The z-model is that of the same drawn table. The
-figures below are from ``make behavioural`` at commit 405d950.
+figures below are from the four runs of ``make behavioural`` (the held and
+plain-sine studies and the two deviation runs) at commit 346db0c, each run
+through ``misolt.filter.behavioural.study`` with at most three ngspice runs at
+a time.
 
 .. list-table:: Behavioural deck against the z-model, held VIN
    :header-rows: 1
@@ -646,71 +707,74 @@ figures below are from ``make behavioural`` at commit 405d950.
      - Deck (dB)
      - Difference (dB)
    * - 1000
-     - −0.01245
-     - −0.01252
+     - −0.01235
+     - −0.01242
      - −0.00007
    * - 5000
-     - −0.21254
-     - −0.21261
+     - −0.21249
+     - −0.21256
      - −0.00006
    * - 10000
      - −0.18126
      - −0.18132
-     - −0.00007
-   * - 13267.373 (V5′ peak)
-     - −0.00028
-     - −0.00036
+     - −0.00006
+   * - 13268.293 (V5′'s passband maximum)
+     - −0.00021
+     - −0.00029
      - −0.00008
    * - 15000
-     - −0.09066
-     - −0.09075
+     - −0.09053
+     - −0.09061
      - −0.00009
    * - 20000 (passband edge)
-     - −0.28051
-     - −0.28072
+     - −0.28027
+     - −0.28046
      - −0.00020
    * - 20046.985
-     - −0.33202
-     - −0.33223
-     - −0.00021
+     - −0.33174
+     - −0.33194
+     - −0.00020
    * - 20290.621
-     - −0.69664
-     - −0.69687
-     - −0.00023
+     - −0.69618
+     - −0.69640
+     - −0.00022
    * - 20791.878
-     - −2.04517
-     - −2.04544
-     - −0.00027
+     - −2.04424
+     - −2.04450
+     - −0.00026
    * - 21653.868
-     - −6.03843
-     - −6.03870
+     - −6.03692
+     - −6.03719
      - −0.00027
    * - 25000
-     - −25.73187
-     - −25.73205
-     - −0.00018
+     - −25.72998
+     - −25.73017
+     - −0.00019
    * - 30000
-     - −41.95401
-     - −41.95406
-     - −0.00004
+     - −41.95399
+     - −41.95404
+     - −0.00005
    * - 31225.112 (stopband minimum)
-     - −41.22604
-     - −41.22610
+     - −41.22560
+     - −41.22566
      - −0.00006
    * - 35000
-     - −44.75111
-     - −44.75119
+     - −44.74984
+     - −44.74993
      - −0.00008
    * - 40000
-     - −67.79487
-     - −67.79541
-     - −0.00055
+     - −67.77771
+     - −67.77820
+     - −0.00049
 
-The worst difference is −0.00055 dB against the 0.01 dB limit, and the phase
-agrees within 0.002°. The stopband minimum is 35.2054 dB in the model and
-35.2055 dB in the deck (limit ±0.1 dB), read at 31225.11 Hz, the coherent
-frequency nearest the model's 31224.92 Hz. Each frequency takes 2 to 5.6 s
-of ngspice, and the whole ``make behavioural`` took 2 min 16 s.
+The worst difference is −0.00049 dB against the 0.01 dB limit, and the phase
+agrees within 0.002°. The stopband minimum is 35.2050 dB in the model and
+35.2051 dB in the deck (limit ±0.1 dB), read at 31225.11 Hz, the coherent
+frequency nearest the model's 31225.26 Hz. VOUT's passband maxima equal its
+DC gain but for the drawn ratios' grid, and in this table its greatest
+response falls at DC by 7e-7, so the study takes its greatest maximum above
+1 kHz (13268.07 Hz, read at the coherent 13268.29 Hz) for its peak. Each
+frequency takes 2.7 to 6.4 s of ngspice, and the four runs took about 3 min.
 
 Three results do not meet what the plan asks, and each stays open in the
 pending list.
@@ -728,9 +792,9 @@ pending list.
   at 32 kHz in the short pytest run), as it must. The rule and the VIN
   timing rows are to be redone, with a design review, before the response
   bench is written.
-- The sampled node peaks at full scale are within 1.0 V/V (V1′ 0.99998,
-  I2 0.99999, V3 0.99999, I4 0.99996 and V5′ 0.99996), but between the
-  samples V1′ swings to 1.050 V/V and VOUT to 1.056 V/V (about 0.79 V at
+- The sampled node peaks at full scale are within 1.0 V/V (V1′ 0.99995,
+  I2 0.99995, V3 0.99995, I4 0.99994 and V5′ 0.99997), but between the
+  samples V1′ swings to 1.050 V/V and VOUT to 1.055 V/V (about 0.79 V at
   full scale), because C7 charges V1′ in φ1 and the unswitched capacitors
   carry that on to VOUT. This is inside the OTA's ±0.9 V swing but above
   the scaled peak, and it is kept as a strict xfail as well.

@@ -372,7 +372,8 @@ What is not done here
 ---------------------
 
 The dynamic-range scaling of our own table, the impedance levels from the
-noise analysis and the capacitor table are the next step of the sizing flow
-and are listed in ``signoff/pending``. The reading of finding 1 rests on the
+noise analysis and the capacitor table are the next step of the sizing flow,
+in ``doc/bitas_lowpass.rst`` (sections Scaling, Noise analysis and Capacitor
+table). The reading of finding 1 rests on the
 numbers alone, because the text copy of the paper has no figures, so Fig. 3(d)
 and Fig. 4 could not be compared branch by branch.

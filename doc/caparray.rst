@@ -207,7 +207,7 @@ missing. Three planted patches are [[fault]] entries of
 channel of caparray_ref, ``shield_lines_removed`` draws no TopMetal1 VSS
 line in caparray_ref, and ``tq_strap`` ties caps_v1's two whole units of C7
 (top net TQ) through TopVia2 to a TopMetal2 strap that runs down the middle
-of the next column's units (C0, C8 and C9), with TQ's TopMetal1 route kept.
+of the next column's units (C0, C5 and C8), with TQ's TopMetal1 route kept.
 The check must fail on each. ``tests/test_check.py`` also holds the rule on a
 drawn route with its lines at 1.64 µm and at 1.65 µm, with one line missing,
 and with the strip 1.25 µm and 1.27 µm from the plate.
@@ -896,9 +896,10 @@ in one piece inside the array.
 
 The unit. With reduced dummies the MIM of a larger unit no longer grows with
 its dummies, and an oblong unit, wider along the rows, needs fewer columns and
-so fewer channels. The footprint of the five arrays (``caparray.footprint``,
+so fewer channels. The footprint of the five arrays of the first table, which
+was levelled for 55 µV of kT/C (``caparray.footprint``,
 ``python -m misolt.filter.captable`` with each unit at commit 5d8598a plus the
-three-net grid) gave these figures.
+three-net grid), gave these figures.
 
 .. list-table:: The filter's five arrays by unit, with 4 µm ring dummies
    :header-rows: 1
@@ -928,9 +929,11 @@ three-net grid) gave these figures.
      - 122,231 µm²
      - 1.3 units
 
-We take 24 µm × 12 µm (434.88 fF). It meets 0.30 mm² with about 3 % to spare,
-and every capacitor keeps a whole unit at least (the smallest, V5′'s damping
-branch, is one whole and one trimmed unit). A larger unit saves 2 to 8 % more
+We take 24 µm × 12 µm (434.88 fF). With the first table it met the then
+target of 0.30 mm² with about 3 % to spare, and every capacitor keeps a whole
+unit at least (the smallest, V5′'s damping branch, was one whole and one
+trimmed unit, and is two whole units and a trimmed one in the raised table).
+A larger unit saves 2 to 8 % more
 area but leaves the smallest capacitors a single trimmed unit or a whole and a
 sliver. The mismatch of the unit is about 0.06 % (1 %/√288).
 
@@ -941,7 +944,11 @@ partly empty columns. The second puts TopMetal2 over the arrays, which the
 layer plan of the architecture keeps for supply straps away from them. The
 chosen levers met the targets without them.
 
-.. list-table:: The filter's five arrays as built (cells of ``signoff/primitives.toml``, commit 6a2bf6d)
+The table was then raised for noise, with the OTAs' white noise in its levels
+(``doc/bitas_lowpass.rst``, section Noise analysis), to 1.225 times its
+capacitance. The same generator and unit build it as follows.
+
+.. list-table:: The filter's five arrays as built (cells of ``signoff/primitives.toml``, ``signoff run signoff/primitives.toml -j 3`` at commit 8277b1f)
    :header-rows: 1
 
    * - Array
@@ -953,57 +960,60 @@ chosen levers met the targets without them.
      - Plate efficiency
    * - caps_v1
      - 3
-     - 7 × 11
-     - 329.64 × 184.24
-     - 60,733
-     - 24,014
-     - 35.5 %
+     - 5 × 19
+     - 244.60 × 295.04
+     - 72,167
+     - 29,444
+     - 36.1 %
    * - caps_i2
      - 2
-     - 7 × 11
-     - 323.88 × 184.24
-     - 59,672
-     - 24,137
-     - 36.3 %
+     - 9 × 12
+     - 408.56 × 198.09
+     - 80,932
+     - 33,430
+     - 37.3 %
    * - caps_v3
      - 2
-     - 7 × 14
-     - 327.08 × 225.79
-     - 73,851
-     - 30,270
-     - 36.9 %
+     - 8 × 13
+     - 369.66 × 211.94
+     - 78,346
+     - 31,989
+     - 37.2 %
    * - caps_i4
      - 2
-     - 8 × 8
-     - 365.92 × 142.69
-     - 52,213
-     - 20,362
-     - 34.5 %
+     - 6 × 15
+     - 281.84 × 239.64
+     - 67,540
+     - 27,873
+     - 37.3 %
    * - caps_v5
      - 2
-     - 6 × 9
-     - 283.44 × 156.54
-     - 44,370
-     - 17,003
-     - 33.0 %
+     - 6 × 10
+     - 283.86 × 170.39
+     - 48,367
+     - 18,771
+     - 32.5 %
    * - All five
      -
      -
      -
-     - 290,839 (target 300,000)
-     - 115,786 (target 140,000)
-     - 35.5 %
+     - 347,351 (budget 360,000, target 350,000)
+     - 141,506 (target 140,000)
+     - 36.4 %
 
 Plate efficiency is the MIM of the capacitors' own units over the array's
-area. With the generator of commit c67cc91 the same table at 12 µm units came
-to about 0.483 mm² (estimate), 141,978 µm² of MIM and about 21 %. All five
-arrays pass DRC, LVS and the layout check (``signoff run
-signoff/primitives.toml`` at commit 6a2bf6d, SIGNOFF PASS). caps_v1, the array
-of the largest ratio spread (its integrating capacitor against a branch of
-2.47 units, about 20.6 : 1), has a ratio bench of its own (row
-``cap_ratio_error_v1``), which read 0.041 % at tt, 0.041 % at ss and 0.040 %
-at ff in that run. Its integrating capacitor C0 read 22,192.8 fF at tt against
-22,110.2 fF by the cap_cmim formula, 0.37 % above it.
+area. The first table came to 290,839 µm² and 115,786 µm² of MIM with this
+generator, and with the generator of commit c67cc91 at 12 µm units to about
+0.483 mm² (estimate), 141,978 µm² of MIM and about 21 %. The raised table's
+MIM is 1.1 % over its design target of 140,000 µm², with the sweep's own
+arrays 157,334 µm² against MIM.gR's 174,800 µm². All five arrays pass DRC
+with MIM.gR, LVS and the layout check (``signoff run signoff/primitives.toml
+-j 3`` at commit 8277b1f, SIGNOFF PASS). caps_v1, the array of the largest
+ratio spread (its integrating capacitor against a branch of 2.98 units, about
+20.6 : 1), has a ratio bench of its own (row ``cap_ratio_error_v1``), which
+read 0.049 % at tt, 0.045 % at ss and 0.055 % at ff in that run. Its
+integrating capacitor C0 read 26,796.4 fF at tt against 26,695.7 fF by the
+cap_cmim formula, 0.38 % above it.
 
 In the primitive sweep the reduced dummies shrank every array of a unit above
 4 µm (caparray_ref from 13,971 to 10,190 µm², caparray_pair from 4,785 to
@@ -1032,39 +1042,40 @@ kept its polygons, labels and netlist. These figures are from ``make`` at
 commit 0146a10, whose ``signoff run signoff/primitives.toml`` ended SIGNOFF
 PASS with 12 of 12 faults caught.
 
-.. list-table:: Wiring of caps_v1 between its top nets and its bottom nets (extracted, commit 6a2bf6d)
+.. list-table:: Wiring of caps_v1 between its top nets and its bottom nets (extracted by ``signoff run signoff/primitives.toml -j 3``, commit 8277b1f)
    :header-rows: 1
 
    * - Nets
      - Capacitance
      - Against
    * - OUT to VG (C0's own)
-     - 82.6 fF
-     - 0.37 % of C0
+     - 100.7 fF
+     - 0.38 % of C0
    * - X_V3 to VG (C8's own)
-     - 13.4 fF
-     - 0.39 % of C8
+     - 16.3 fF
+     - 0.40 % of C8
    * - S_I2_D to TD (C9's own)
-     - 10.2 fF
-     - 0.34 % of C9
+     - 13.6 fF
+     - 0.37 % of C9
    * - S_V1_D to TD (C5's own)
-     - 7.0 fF
-     - 0.37 % of C5
+     - 8.8 fF
+     - 0.39 % of C5
    * - S_VIN_D to TD, S_VIN_Q to TQ (C6's, C7's own)
-     - 3.8 and 3.7 fF
-     - 0.36 % and 0.34 %
+     - 4.6 and 3.9 fF
+     - 0.35 % and 0.30 %
    * - a bottom net to another capacitor's top net
-     - 0.13 to 1.55 fF (largest OUT to TD, S_I2_D to VG 1.23 fF)
-     - at most 0.04 % of the smaller capacitor
+     - 0.05 to 0.94 fF (largest S_I2_D to VG, S_V1_D to VG 0.88 fF)
+     - at most 0.06 % of the capacitor on that bottom net (S_VIN_Q to TD, 0.74 fF against C7)
    * - TD to VG, TD to TQ (top to top)
-     - 10.7 and 5.3 fF
+     - 4.1 and 6.4 fF
      - switched top nets that sit at ground or at the virtual ground
 
-Each capacitor's own wiring is between 0.34 % and 0.39 % of it, so the ratios
-hold to 0.05 %. The old generator could not build this array (three top nets),
-so there is no old figure for it. For the ring dummies the study of the
-section Dummy depth found no difference at all between the full and the
-reduced dummies in any top-to-bottom coupling.
+Each capacitor's own wiring is between 0.30 % and 0.40 % of it, so the ratios
+hold to 0.1 %, and the ratio bench reads at most 0.055 %. The old generator
+could not build this array (three top nets), so there is no old figure for
+it. For the ring dummies the study of the section Dummy depth found no
+difference at all between the full and the reduced dummies in any
+top-to-bottom coupling.
 
 Limits of this version
 ----------------------
@@ -1079,9 +1090,9 @@ Limits of this version
   arrays, finding 1).
 * Channels take a whole lane set for every column. At a 12 µm unit, one top
   net and the 1.85 µm row gap, a unit costs about 23.5 µm × 13.85 µm
-  (325 µm²) before the rings. The filter's area budget estimates about
-  0.30 mm² for about 950 units with dummies, rings and channels, about
-  316 µm² a unit.
+  (325 µm²) before the rings. The raised table's five arrays hold 683 units
+  with dummies at 24 µm × 12 µm in 0.347 mm² with rings and channels, about
+  509 µm² a unit, against the architecture's 0.36 mm² for the arrays.
 * The shield lines and the bus shields add about 3.8 µm of height for each
   bus and 3.3 µm of width for the ports. The speed and CI tables above were
   measured before the shields were drawn.

@@ -10,10 +10,11 @@ second way in ``misolt.filter.noise_time``, by running the z-model recursion
 itself with random charges and measuring the in-band power of VOUT.
 
 Every figure below was printed by ``python -m misolt.filter.noise_time`` on
-commit 8421fc2, except the test-count column, which was printed by
+commit 8277b1f, except the test-count column, which was printed by
 ``python -m misolt.filter.noise_time --runs 32 --periods 8192 --segment 4096``
 on the same commit. Both runs use the drawn capacitor table of
-``captable.design()`` at the worst crossing of the budget (85 °C, cap_bcs).
+``captable.design()``, levelled with the OTAs' white noise for 50 µV of kT/C,
+at the worst crossing of the budget (85 °C, cap_bcs).
 
 Method
 ------
@@ -78,10 +79,9 @@ Counts and spread
      - 32
      - 8192
      - 4096
-     - 1.76 %
+     - 1.77 %
 
-The report takes about 15 s and the tests about 7 s, most of it in
-``captable.design()``.
+The report takes about 14 s and the tests' count about 5 s.
 
 Comparison at the worst crossing
 --------------------------------
@@ -101,50 +101,56 @@ switched branches of that integrator.
      - Result
      - Tests' count
    * - all
-     - 3019.39
-     - 3019.69
-     - 3034.21 ± 12.43
-     - +1.19 σ
+     - 2491.93
+     - 2492.17
+     - 2504.68 ± 10.17
+     - +1.25 σ
      - pass
-     - +1.25 σ, pass
+     - +1.31 σ, pass
    * - V1′
-     - 634.76
-     - 634.73
-     - 635.54 ± 1.83
+     - 525.75
+     - 525.72
+     - 526.40 ± 1.52
      - +0.43 σ
      - pass
      - +1.05 σ, pass
    * - I2
-     - 638.02
-     - 637.98
-     - 642.31 ± 2.73
+     - 457.66
+     - 457.64
+     - 460.74 ± 1.96
      - +1.57 σ
      - pass
      - −1.55 σ, pass
    * - V3
-     - 789.50
-     - 789.52
-     - 790.82 ± 3.64
+     - 732.13
+     - 732.14
+     - 733.35 ± 3.37
      - +0.36 σ
      - pass
      - −0.50 σ, pass
    * - I4
-     - 530.00
-     - 530.24
-     - 524.07 ± 2.32
+     - 378.20
+     - 378.37
+     - 373.96 ± 1.65
      - −2.56 σ
      - miss
      - +0.32 σ, pass
    * - V5′
-     - 427.12
-     - 427.23
-     - 429.00 ± 1.90
+     - 398.20
+     - 398.30
+     - 399.95 ± 1.77
      - +0.99 σ
      - pass
      - +0.44 σ, pass
 
-The total is 54.949 µV rms by the analysis and 55.084 µV rms in the time
+The total is 49.919 µV rms by the analysis and 50.047 µV rms in the time
 domain (0.20 % at one sigma on the rms).
+
+A level scales every capacitor of its integrator alike, and so scales both
+that integrator's charges and their transfer to VOUT, so with the same seeds
+each integrator's own line reads the same offset in sigma, to the digits
+printed, as on the first table (levelled for 55 µV of kT/C alone). Only the
+total and the doubled source move.
 
 The I4 line misses the 2 sigma bound at the report's count. Its expectation
 is 0.05 % from the analysis, while the figure is 1.1 % below it, so the miss
@@ -157,7 +163,7 @@ A doubled source
 ----------------
 
 The greatest single share of the analysis is the switched branch that
-carries I4 into V3 (10.24 units), with 13.16 % of the total power. The
+carries I4 into V3 (5.534 units), with 14.79 % of the total power. The
 command prints every branch's share before the comparison. We double its charge variance for noise only, so the transfer keeps
 the drawn capacitor (``factors`` of ``noise.kt_c_sources``). In the time
 domain the same seeds are run with that branch's sequence scaled by √2, so
@@ -173,18 +179,18 @@ differences.
      - Time domain (report)
      - Off
    * - Total with the branch doubled
-     - 3416.87
-     - 3435.38 ± 14.00
-     - +1.32 σ, pass
+     - 2860.53
+     - 2876.57 ± 11.65
+     - +1.38 σ, pass
    * - Move
-     - 397.48
-     - 401.17 ± 2.90
-     - +1.27 σ, pass
+     - 368.60
+     - 371.89 ± 2.60
+     - +1.26 σ, pass
 
-The analysis grows by 397.4808 µV², exactly the branch's own power. The time
-domain moves by 32.3 sigma of its total's spread, so the test is far from
+The analysis grows by 368.5968 µV², exactly the branch's own power. The time
+domain moves by 36.6 sigma of its total's spread, so the test is far from
 the noise floor of the method. At the tests' count the move reads
-413.72 ± 9.49 µV² (+1.71 σ, pass), 7.6 sigma of that total's spread.
+383.32 ± 8.42 µV² (+1.75 σ, pass), 8.5 sigma of that total's spread.
 
 Tests
 -----

@@ -14,6 +14,17 @@ code, and every figure below was printed on commit df44031 by
 report) and ``python -m misolt.filter.ota_noise --flicker-time`` (the flicker
 study).
 
+Note that those runs took the first capacitor table, levelled for 55 µV of
+kT/C alone. The table is now levelled with the OTAs' white noise for 50 µV of
+kT/C (``doc/bitas_lowpass.rst``, section Noise analysis), and this page's
+white and total figures are to be printed again from it. At commit 8277b1f
+the report gives the OTA targets' gm as 0.500, 0.169, 1.052, 0.141 and
+0.747 mS, and at the worst crossing at X = 1 a white share of 39.97 µV
+without gate capacitance and 34.49 µV with 2 pF, with 49.92 µV of kT/C
+(``python -m misolt.filter.ota_noise``, without the ngspice comparison). The
+flicker gains without gate capacitance depend on capacitor ratios only and
+stay as they are, and with gate capacitance they move in their last digit.
+
 Model
 -----
 
