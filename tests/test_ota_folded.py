@@ -72,16 +72,16 @@ def test_sizes_follow_the_table(name):
 
 
 def test_v1_by_hand():
-    # 41.9 uA a side: tail 83.8 uA at 2 uA/sq and L = 8 um is 335.2 um in 34 fingers
-    # stage 2 12.5 uA at 0.3 uA/sq and L = 1 um is 41.6667 um
-    # loads 41.9 uA at 0.3 uA/sq and L = 1.25 um are 174.5833 um, 0.62 of it mirroring
+    # 50.6 uA a side: tail 101.2 uA at 2 uA/sq and L = 8 um is 404.8 um in 41 fingers
+    # stage 2 15.09 uA at 0.3 uA/sq and L = 1 um is 50.3 um
+    # loads 50.6 uA at 0.3 uA/sq and L = 1.2 um are 202.4 um, 0.62 of it mirroring
     circuit = ota_folded.schematic("ota_v1")
-    assert width_of(circuit, "M0") == (335.2, 8.0)
-    assert next(i for i in circuit.instances if i.name == "M0").params["ng"] == "34"
-    assert width_of(circuit, "M11") == (41.6667, 1.0)
-    assert width_of(circuit, "M3") == (174.5833, 1.25)
-    assert width_of(circuit, "M4") == (108.2417, 1.25)
-    assert width_of(circuit, "M5") == (66.3417, 1.25)
+    assert width_of(circuit, "M0") == (404.8, 8.0)
+    assert next(i for i in circuit.instances if i.name == "M0").params["ng"] == "41"
+    assert width_of(circuit, "M11") == (50.3, 1.0)
+    assert width_of(circuit, "M3") == (202.4, 1.2)
+    assert width_of(circuit, "M4") == (125.488, 1.2)
+    assert width_of(circuit, "M5") == (76.912, 1.2)
 
 
 def test_the_loads_of_i2_take_its_own_length():

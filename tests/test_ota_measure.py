@@ -62,9 +62,11 @@ def test_loads_come_from_the_phase_circuits():
     loads = measure.phase_loads()
     assert set(loads) == {"V1'", "I2", "V3", "I4", "V5'"}
     feedback, at_vg, at_out = max(loads["V3"], key=measure.effective_load)
-    assert feedback == pytest.approx(29.98e-12, rel=1e-3)
-    assert at_vg == pytest.approx(11.14e-12, rel=1e-3)
-    assert at_out == pytest.approx(15.51e-12, rel=1e-3)
+    # the raised table's V3 in phase 2: its own level went up 1.070 times (29.98 pF to 32.09 pF of
+    # integrating capacitance), the capacitors at OUT by other integrators' levels too
+    assert feedback == pytest.approx(32.09e-12, rel=1e-3)
+    assert at_vg == pytest.approx(11.92e-12, rel=1e-3)
+    assert at_out == pytest.approx(18.48e-12, rel=1e-3)
 
 
 @pytest.mark.parametrize("cases", [[(20e-12, 3e-12, 2e-12), (24e-12, 8e-12, 4e-12)],
@@ -149,8 +151,8 @@ def test_x_and_figures_by_hand(run_folder):
     assert figures["pm_heavy_deg"] == pytest.approx(90.8)
     assert figures["supply_ua"] == pytest.approx(66.0)
     assert figures["sat_margin_v"] == 0.5
-    # two sides of 41.9 uA and stage 2 at 12.5 uA
-    assert figures["supply_hand_ua"] == pytest.approx(2 * 41.9 + 12.5)
+    # two sides of 50.6 uA and stage 2 at 15.09 uA
+    assert figures["supply_hand_ua"] == pytest.approx(2 * 50.6 + 15.09)
 
 
 @pytest.mark.parametrize("device", ["m3", "m12"])

@@ -74,11 +74,11 @@ class OtaSize:
 # lightest load at ff. ota_min and ota_large bracket the range of the five
 # filter OTAs.
 OTAS = {
-    "ota_v1": OtaSize(side_ua=41.9, pair_width_um=1600.0, stage2_ua=12.5, mirror_fraction=0.62, load_length_um=1.25),
-    "ota_i2": OtaSize(side_ua=23.1, pair_width_um=900.0, stage2_ua=4.3, mirror_fraction=0.66, load_length_um=1.75),
-    "ota_v3": OtaSize(side_ua=75.6, pair_width_um=1300.0, stage2_ua=23.0, mirror_fraction=0.66, load_length_um=1.65),
-    "ota_i4": OtaSize(side_ua=19.8, pair_width_um=720.0, stage2_ua=3.7, mirror_fraction=0.66, load_length_um=1.7),
-    "ota_v5": OtaSize(side_ua=60.0, pair_width_um=900.0, stage2_ua=16.4, mirror_fraction=0.66, load_length_um=2.0),
+    "ota_v1": OtaSize(side_ua=50.6, pair_width_um=1930.0, stage2_ua=15.09, mirror_fraction=0.62, load_length_um=1.2),
+    "ota_i2": OtaSize(side_ua=32.2, pair_width_um=1250.0, stage2_ua=5.99, mirror_fraction=0.66, load_length_um=1.75),
+    "ota_v3": OtaSize(side_ua=78.0, pair_width_um=1390.0, stage2_ua=24.62, mirror_fraction=0.66, load_length_um=1.65),
+    "ota_i4": OtaSize(side_ua=27.8, pair_width_um=1010.0, stage2_ua=5.19, mirror_fraction=0.66, load_length_um=1.7),
+    "ota_v5": OtaSize(side_ua=64.5, pair_width_um=970.0, stage2_ua=17.63, mirror_fraction=0.66, load_length_um=2.0),
     "ota_min": OtaSize(side_ua=5.0, pair_width_um=100.0, stage2_ua=2.0, mirror_fraction=0.66),
     "ota_large": OtaSize(side_ua=100.0, pair_width_um=2400.0, stage2_ua=41.0, mirror_fraction=0.66),
 }
