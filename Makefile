@@ -15,7 +15,7 @@ PYTHON := python3
 CONFIGS := signoff/primitives.toml signoff/ota.toml
 BUILD := build
 
-.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png study-prototype captable behavioural shield-study dummy-study device-data clean
+.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png study-prototype captable behavioural coupled-settling shield-study dummy-study device-data clean
 
 all: venv signoff
 
@@ -92,6 +92,12 @@ behavioural: venv
 	patch -s $(BUILD)/study/behavioural/swap/bitas_behavioural.sp benches/study/bitas_behavioural_phase_swap.patch
 	$(PYTHON) -m misolt.filter.behavioural --deviation --deck $(BUILD)/study/behavioural/swap/bitas_behavioural.sp \
 		--out $(BUILD)/study/behavioural/swap
+
+# every integrator's settling residual with the transistor-level OTAs, ideal switches and the table's
+# capacitors, at tt, ss and ff and at 45 % and 55 % duty; outside CI
+coupled-settling: spice
+	$(PYTHON) -m misolt.filter.coupled_settling --second-method --out $(BUILD)/study/coupled_settling
+	$(PYTHON) -m misolt.filter.coupled_settling --out $(BUILD)/study/coupled_settling
 
 clean:
 	rm -rf $(BUILD)
