@@ -72,10 +72,12 @@ DRIFT_LIMIT = 1e-4
 # transient controls of the study runs
 TMAX_S = 5e-9
 RELTOL = 1e-4
-# Without a shunt capacitance ngspice stops with a time step too small on the
-# bias cell's IBIAS line when phase 2 kicks the holding OTAs of I2 and I4 by
-# half a volt. 1 fF from every node to ground, far below any capacitor of the
-# network, lets the runs pass.
+# Phase 2 kicks the holding OTAs of I2 and I4 by about half a volt, and while
+# they slew back ngspice stopped with a time step too small (reported on the
+# bias cell's IBIAS line) at the default truncation tolerance. A tighter one,
+# and 1 fF from every node to ground, far below any capacitor of the network,
+# let the in-band runs pass.
+TRTOL = 1
 CSHUNT_F = 1e-15
 WORKERS = 3
 
@@ -506,7 +508,7 @@ def deck(description, clock, stimulus, corner, amplifier, factor=None, grounds=F
     options = [k for k, line in enumerate(lines) if line.startswith(".options")]
     if len(options) != 1:
         raise SettlingError("the behavioural deck has no single .options line")
-    lines[options[0]] += f" reltol={_number(RELTOL)} cshunt={_number(CSHUNT_F)}"
+    lines[options[0]] += f" reltol={_number(RELTOL)} trtol={_number(TRTOL)} cshunt={_number(CSHUNT_F)}"
 
     # stimulus and record
     start = lines.index(behavioural.BLOCK_START)
