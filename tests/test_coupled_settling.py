@@ -374,3 +374,20 @@ def test_vccs_decks_match_the_hand_figure_and_the_phase_circuit(tmp_path):
         assert abs(row.step) > 4e-3
         assert row.residual == pytest.approx(model, rel=0.02), row.case
     assert result.modes[0] == pytest.approx(104.7e-9, rel=0.01)
+
+
+def test_steps_equal_to_their_resolution_keep_the_earlier_choice():
+    case = cs.Case("V1'", "PHI1")
+    a, b = cs.STIMULI[0], cs.STIMULI[1]
+    steps = {a: {case: {9: 0.036947001, 40: -0.036947004}}, b: {case: {12: 0.036947003}}}
+    choice = cs.choose(steps, [case])[case]
+    assert (choice.stimulus, choice.period) == (a, 9)
+    steps[b][case][12] = 0.0369473
+    assert cs.choose(steps, [case])[case].stimulus == b
+
+
+def test_the_crash_guard_is_raised_for_the_runs_only():
+    kept = cs.ngspice.CRASH_GUARD_S
+    with cs.longer_guard():
+        assert cs.ngspice.CRASH_GUARD_S == max(kept, cs.CRASH_GUARD_S)
+    assert cs.ngspice.CRASH_GUARD_S == kept

@@ -24,6 +24,7 @@ is held against 3.98e-3 (architecture, section OTA).
 """
 
 import argparse
+import contextlib
 import math
 import sys
 import time
@@ -61,6 +62,7 @@ RAMP_S = behavioural.EDGE_S
 RESET_PERIODS = 2
 # periods after reset in which the ideal run looks for the largest steps
 SCOUT_PERIODS = 320
+STEP_RESOLUTION_V = 1e-7
 STRETCH_S = 10e-6
 # a stretched run keeps its waveforms from this long before t0
 RECORD_BEFORE_S = 50e-9
@@ -79,6 +81,10 @@ RELTOL = 1e-4
 # let the in-band runs pass.
 TRTOL = 1
 CSHUNT_F = 1e-15
+# The in-band runs take five to six minutes of one core, longer than the crash
+# guard of misolt.measure.ngspice, which its finish reads at each call. The
+# study raises it for its own runs and sets it back afterwards.
+CRASH_GUARD_S = 1800
 WORKERS = 3
 
 VCCS_GAIN = 1e6
@@ -688,6 +694,10 @@ class Choice:
     step: float
 
 
+def _resolved(step):
+    return round(abs(step) / STEP_RESOLUTION_V)
+
+
 def phase_steps(waves, clock, net, phase):
     """{period: output step from before the phase's closing to before its early opening} of every period after reset."""
     steps = {}
@@ -700,8 +710,10 @@ def phase_steps(waves, clock, net, phase):
 def choose(steps_by_stimulus, chosen_cases):
     """For each case the Choice of its largest step.
 
-    steps_by_stimulus: {stimulus: {case: {period: step}}}. Of equal steps the
-    earlier stimulus, then the earlier period, is taken.
+    steps_by_stimulus: {stimulus: {case: {period: step}}}. Steps are compared
+    at STEP_RESOLUTION_V, and of equal ones the earlier stimulus, then the
+    earlier period, is taken, so that the last bits of the ideal runs do not
+    decide between tones that repeat a value exactly.
     """
     choices = {}
     for case in chosen_cases:
@@ -712,7 +724,7 @@ def choose(steps_by_stimulus, chosen_cases):
             for period, step in sorted(steps[case].items()):
                 if not math.isfinite(step):
                     raise SettlingError(f"step {step!r} of {case.integrator} in period {period} is not finite")
-                if best is None or abs(step) > abs(best.step):
+                if best is None or _resolved(step) > _resolved(best.step):
                     best = Choice(case, stimulus, period, step)
         if best is None:
             raise SettlingError(f"no step of {case.integrator} was found")
@@ -755,8 +767,18 @@ def run_all(jobs, workers=WORKERS):
             error = str(failure)
         return folder, time.monotonic() - began, error
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with longer_guard(), ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, jobs))
+
+
+@contextlib.contextmanager
+def longer_guard(seconds=CRASH_GUARD_S):
+    kept = ngspice.CRASH_GUARD_S
+    ngspice.CRASH_GUARD_S = max(kept, seconds)
+    try:
+        yield
+    finally:
+        ngspice.CRASH_GUARD_S = kept
 
 
 @dataclass(frozen=True)
