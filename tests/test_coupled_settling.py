@@ -225,8 +225,13 @@ def test_ota_ports_are_connected_by_name():
     assert nets["INP"] == "VCM" and nets["INN"] == "V3_VG" and nets["OUT"] == "V3"
     assert nets["VDD"] == "VDD" and nets["VSS"] == "0"
     assert nets["VBN"] == "BIAS_IBIAS"
-    for port in ("VBP", "VBPC", "VBNC"):
+    shared = [p for p in ota_folded.OTA_PORTS if p in ota_folded.BIAS_PORTS and p not in cs.SUPPLY_NETS]
+    assert shared
+    for port in shared:
         assert nets[port] == f"BIAS_{port}"
+    # every bias net of the OTA is driven by a port of the bias cell
+    bias_nets = {cs.bias_net(p) for p in ota_folded.BIAS_PORTS}
+    assert {n for n in nets.values() if n.startswith("BIAS_")} <= bias_nets
 
 
 def test_a_revised_bias_line_is_taken_by_name():
@@ -242,7 +247,7 @@ def test_a_port_that_cannot_be_connected_fails():
     with pytest.raises(cs.SettlingError, match="VBNP"):
         cs.ota_nets(integrator(), ota_ports, ota_folded.BIAS_PORTS)
     with pytest.raises(cs.SettlingError, match="IBIAS"):
-        cs.bias_lines(("VDD", "VSS", "VBP", "VBPC", "VBNC"))
+        cs.bias_lines(tuple(p for p in ota_folded.BIAS_PORTS if p != "IBIAS"))
 
 
 def write_netlists(folder, ota_ports=ota_folded.OTA_PORTS):
