@@ -200,6 +200,76 @@ def test_a_failed_or_missing_run_fails_its_rows(tmp_path):
         assert all(math.isnan(r.residual) for r in rows)
 
 
+def test_every_run_reads_the_other_cases_of_its_phase():
+    choice = functools.partial(cs.Choice, stimulus=cs.STIMULI[2], step=0.08)
+    chosen = {cs.Case("V1'", "PHI2"): choice(cs.Case("V1'", "PHI2"), period=267),
+              cs.Case("V3", "PHI2"): choice(cs.Case("V3", "PHI2"), period=317),
+              cs.Case("V5'", "PHI2"): choice(cs.Case("V5'", "PHI2"), period=317),
+              cs.Case("I2", "PHI1"): choice(cs.Case("I2", "PHI1"), period=307)}
+    jobs = cs.plan(chosen, [0.45, 0.55], [cs.CORNERS["ss"]])
+    assert len(jobs) == 6
+    found = {(j.phase, j.period, j.duty): ([c.integrator for c in j.cases], [c.integrator for c in j.others])
+             for j in jobs}
+    assert found[("PHI2", 267, 0.45)] == (["V1'"], ["V3", "V5'"])
+    assert found[("PHI2", 317, 0.55)] == (["V3", "V5'"], ["V1'"])
+    assert found[("PHI1", 307, 0.45)] == (["I2"], [])
+
+
+def other(residual, step=0.1, chosen=False, period=7):
+    return cs.replace(row(residual, step=step), chosen=chosen, period=period)
+
+
+@pytest.mark.parametrize("step, judged", [(0.0099, False), (-0.0099, False), (0.0101, True), (-0.0101, True)])
+def test_a_row_read_in_another_run_is_judged_from_10_mv(step, judged):
+    found = other(2 * cs.RESIDUAL_LIMIT, step=step)
+    assert found.judged() is judged
+    assert (found.failures() != []) is judged
+    # the run's own case is judged at any step, and fails under 10 mV
+    assert (other(1e-5, step=step, chosen=True).failures() == []) is judged
+
+
+def test_a_row_read_in_another_run_fails_past_the_limit():
+    assert other(cs.RESIDUAL_LIMIT * 0.999).failures() == []
+    assert other(cs.RESIDUAL_LIMIT * 1.001).failures()
+    failed = cs.replace(other(1e-5, step=0.001), error="run failed: ngspice exited with 1")
+    assert failed.judged() and failed.failures()
+
+
+def test_each_case_reports_its_worst_row_in_both_orders(tmp_path):
+    low, high = other(1e-4, chosen=True, period=5), other(2e-2, period=9)
+    small = other(0.5, step=0.005, period=11)
+    for rows in ([low, high, small], [small, high, low]):
+        path = tmp_path / "report.txt"
+        with open(path, "w") as out:
+            failures = cs.report(rows, [], out=out)
+        text = path.read_text()
+        assert "residual_V3_45_tt = 2.0000e-02 (period 9)" in text
+        assert "worst residual 2.0000e-02 (residual_V3_45_tt, period 9)" in text
+        assert failures == ["residual_V3_45_tt in period 9: residual 2.0000e-02 is above 0.00398"]
+        assert "not judged, step under 10 mV, read in another case's run" in text
+
+
+def test_a_run_judges_the_other_cases_of_its_phase(tmp_path):
+    d = description()
+    found = cs.replace(job([cs.Case("V1'", "PHI2")]), others=(cs.Case("V3", "PHI2"),))
+    clock = found.clock()
+    times = np.unique(np.concatenate([np.linspace(cs.record_start(clock), clock.t0(), 20),
+                                      np.arange(clock.t0(), clock.t0() + 1e-6, 0.1e-9),
+                                      np.linspace(clock.t0() + 1e-6, clock.stop(), 1000)]))
+    nets = cs.saved_nets(d)
+    columns = [np.full_like(times, 1.65) for _ in nets]
+    tau = WINDOW / math.log(1 / (2 * cs.RESIDUAL_LIMIT))
+    columns[nets.index("V1")] = exponential(times, clock.t0(), 1.65, 1.70, 40e-9)
+    columns[nets.index("V3")] = exponential(times, clock.t0(), 1.65, 1.62, tau)
+    write_waves(tmp_path / cs.WAVES_FILE, times, columns, nets)
+    steps = {cs.Case("V1'", "PHI2"): 0.06, cs.Case("V3", "PHI2"): -0.02}
+    rows = cs.evaluate(found, d, tmp_path, 1.0, "", steps)
+    assert [(r.case.integrator, r.chosen, r.period, r.ideal_step) for r in rows] == \
+        [("V1'", True, 5, 0.06), ("V3", False, 5, -0.02)]
+    assert rows[0].failures() == []
+    assert rows[1].residual == pytest.approx(2 * cs.RESIDUAL_LIMIT, rel=1e-3) and rows[1].failures()
+
+
 def test_main_exits_non_zero_on_a_miss(monkeypatch, capsys):
     outcomes = {"pass": [row(1e-3)], "miss": [row(1e-3), row(4e-3)], "small": [row(1e-5, step=0.005)]}
     for name, rows in outcomes.items():

@@ -20,7 +20,10 @@ phase, where the output has settled, the residual is |v(t0 + window) - v(t_end)|
 / |v(t_end) - v(t0)|, with v(t0) read just before the switches close. The
 window is the time that the clock leaves the phase at the run's duty (about
 407 ns for the shorter phase), and every residual on a step of at least 10 mV
-is held against 3.98e-3 (architecture, section OTA).
+is held against 3.98e-3 (architecture, section OTA). Each stretched run judges
+every integrator that settles in its phase, not only the ones whose largest
+ideal step it was chosen for, because the transistor-level OTAs' errors need
+not be largest where the ideal steps are.
 """
 
 import argparse
@@ -646,6 +649,9 @@ class Row:
     run: str = ""
     seconds: float = math.nan
     ideal_step: float = math.nan
+    period: int = 0
+    stimulus: str = ""
+    chosen: bool = True
 
     @property
     def residual(self):
@@ -658,11 +664,17 @@ class Row:
     def small(self, least_step=LEAST_STEP_V):
         return not abs(self.step) >= least_step
 
+    def judged(self, least_step=LEAST_STEP_V):
+        """A chosen row always is; a row read in another case's run is unless its step is under least_step."""
+        return self.chosen or bool(self.error) or self.settling is None or not self.small(least_step)
+
     def failures(self, limit=RESIDUAL_LIMIT, least_step=LEAST_STEP_V, drift_limit=DRIFT_LIMIT):
         if self.error:
             return [self.error]
         if self.settling is None:
             return ["no waveform was read"]
+        if not self.judged(least_step):
+            return []
         found = []
         if self.small(least_step):
             found.append(f"step {self.step * 1e3:.3f} mV is under {least_step * 1e3:g} mV, too small to judge")
@@ -789,6 +801,8 @@ class Job:
     duty: float
     corner: Corner
     cases: tuple
+    # integrators that settle in the same phase but were chosen for another run
+    others: tuple = ()
 
     def folder(self, out):
         return Path(out) / self.corner.name / f"duty{duty_label(self.duty)}" / \
@@ -803,12 +817,20 @@ def plan(choices, duties, corners):
     groups = {}
     for case, choice in choices.items():
         groups.setdefault((case.phase, choice.stimulus, choice.period), []).append(case)
-    return [Job(phase, stimulus, period, duty, corner, tuple(found))
-            for corner in corners for duty in duties for (phase, stimulus, period), found in groups.items()]
+    jobs = []
+    for corner in corners:
+        for duty in duties:
+            for (phase, stimulus, period), found in groups.items():
+                others = tuple(c for c in choices if c.phase == phase and c not in found)
+                jobs.append(Job(phase, stimulus, period, duty, corner, tuple(found), others))
+    return jobs
 
 
 def evaluate(job, description, folder, seconds, error, ideal_steps=None, grounds=False):
-    """The Rows of a finished run, one per case that it was chosen for."""
+    """The Rows of a finished run, one per case that it was chosen for and one per other case of its phase.
+
+    ideal_steps: {case: step} of the ideal run in the job's stimulus and period.
+    """
     clock = job.clock()
     window_s = window(job.duty, job.phase)
     waves = None
@@ -819,9 +841,10 @@ def evaluate(job, description, folder, seconds, error, ideal_steps=None, grounds
         except SettlingError as failure:
             error = str(failure)
     rows = []
-    for case in job.cases:
+    for case in job.cases + job.others:
         row = Row(case, job.duty, job.corner.name, window_s, run=str(folder), seconds=seconds,
-                  ideal_step=(ideal_steps or {}).get(case, math.nan))
+                  ideal_step=(ideal_steps or {}).get(case, math.nan), period=job.period,
+                  stimulus=job.stimulus.name, chosen=case in job.cases)
         if error:
             rows.append(replace(row, error=f"run failed: {error}"))
             continue
@@ -854,7 +877,7 @@ def study(out=DEFAULT_OUT, corners=tuple(CORNERS), duties=DUTIES, spice_dir=DEFA
     out = Path(out)
 
     began = time.monotonic()
-    _, choices = scout(description, out, workers=workers)
+    steps, choices = scout(description, out, workers=workers)
     print(f"ideal runs of {len(STIMULI)} stimuli over {SCOUT_PERIODS} periods after reset: "
           f"{time.monotonic() - began:.1f} s", file=log)
     for case, choice in choices.items():
@@ -866,41 +889,52 @@ def study(out=DEFAULT_OUT, corners=tuple(CORNERS), duties=DUTIES, spice_dir=DEFA
     decks = [(deck(description, job.clock(), job.stimulus, job.corner, amplifier), job.folder(out)) for job in jobs]
     results = run_all(decks, workers)
     rows, runs = [], []
-    ideal_steps = {case: c.step for case, c in choices.items()}
     for job, (folder, seconds, error) in zip(jobs, results):
         runs.append((job, folder, seconds, error))
+        ideal_steps = {case: steps[job.stimulus][case][job.period] for case in job.cases + job.others}
         rows += evaluate(job, description, folder, seconds, error, ideal_steps)
     return choices, rows, runs
 
 
 def report(rows, runs, limit=RESIDUAL_LIMIT, out=sys.stdout):
-    """Prints the run times, the figures, the table and the verdict; returns the list of failures."""
+    """Prints the run times, each case's worst figure, the table and the verdict; returns the list of failures."""
     for job, folder, seconds, error in runs:
         state = f"failed: {error}" if error else "done"
         print(f"run {folder}: {seconds:.1f} s, {state}", file=out)
     print(file=out)
     order = {name: k for k, name in enumerate(zmodel.NODES)}
     rows = sorted(rows, key=lambda r: (list(CORNERS).index(r.corner), r.duty, not r.case.own(),
-                                       order[r.case.integrator]))
+                                       order[r.case.integrator], not r.chosen, r.period))
+
+    # each case's figure is its worst judged row over the runs of its phase
+    names = {}
     for row in rows:
-        print(f"{row.name()} = {row.residual:.4e}", file=out)
+        if row.judged():
+            names.setdefault(row.name(), []).append(row)
+    for name, found in names.items():
+        w = worst(found)
+        print(f"{name} = {w.residual:.4e} (period {w.period})", file=out)
     print(file=out)
-    print(f"{'integrator':<10} {'phase':<8} {'duty':>4} {'corner':<6} {'window ns':>9} {'step mV':>9} "
-          f"{'ideal mV':>9} {'residual':>11} {'drift':>9}  verdict", file=out)
+
+    print(f"{'integrator':<10} {'phase':<8} {'duty':>4} {'corner':<6} {'stimulus':<8} {'period':>6} "
+          f"{'window ns':>9} {'step mV':>9} {'ideal mV':>9} {'residual':>11} {'drift':>9}  verdict", file=out)
     failures = []
     for row in rows:
         problems = row.failures(limit)
         drift = f"{row.settling.drift:9.1e}" if row.settling else f"{'-':>9}"
         verdict = "pass" if not problems else "fail"
+        if not row.judged():
+            verdict = "not judged"
         if row.settling and row.small():
             verdict += ", step under 10 mV"
+        verdict += "" if row.chosen else ", read in another case's run"
         print(f"{row.case.integrator:<10} {PHASE_LABELS[row.case.phase]:<8} {duty_label(row.duty):>4} "
-              f"{row.corner:<6} {row.window * 1e9:9.2f} {row.step * 1e3:+9.3f} {row.ideal_step * 1e3:+9.3f} "
-              f"{row.residual:11.4e} {drift}  {verdict}", file=out)
-        failures += [f"{row.name()}: {p}" for p in problems]
-    if rows:
-        w = worst(rows)
-        print(f"\nworst residual {w.residual:.4e} ({w.name()}), limit {limit:g}", file=out)
+              f"{row.corner:<6} {row.stimulus:<8} {row.period:>6} {row.window * 1e9:9.2f} {row.step * 1e3:+9.3f} "
+              f"{row.ideal_step * 1e3:+9.3f} {row.residual:11.4e} {drift}  {verdict}", file=out)
+        failures += [f"{row.name()} in period {row.period}: {p}" for p in problems]
+    if names:
+        w = worst([r for found in names.values() for r in found])
+        print(f"\nworst residual {w.residual:.4e} ({w.name()}, period {w.period}), limit {limit:g}", file=out)
     print("pass" if not failures else "fail:\n  " + "\n  ".join(failures), file=out)
     return failures
 
