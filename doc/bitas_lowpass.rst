@@ -191,13 +191,15 @@ leaves every capacitor of its integrator a remainder of zero or of at least
 0.1 unit. With the unit of 24 µm × 12 µm, V5′ rose by 1.59 %, I4 by 0.36 % and
 I2 by 0.10 %, and the others needed no raise.
 
-The OTA white figures are those of the OTA's third revision (``make
-noise-total`` on branch i16-rev3 at commit 3e93f7f, not on main), at the worst
-crossing with mos_ss. That run took its loads from the first table, which was
-levelled for 55 µV of kT/C alone, so w_k is each figure squared times the
-first table's level (``captable.OTA_WHITE_UV`` and ``OTA_WHITE_LEVELS``).
-The levels move with these figures, so they are to be set again from the
-OTA's own run once the OTA lands on main.
+The OTA white figures are those of an earlier state of the OTA's third
+revision (``make noise-total`` at commit 3e93f7f), at the worst crossing with
+mos_ss. That run took its loads from the first table, which was levelled for
+55 µV of kT/C alone, so w_k is each figure squared times the first table's
+level (``captable.OTA_WHITE_UV`` and ``OTA_WHITE_LEVELS``). The revision as
+drawn reads 17.13, 22.29, 14.28, 20.27 and 9.45 µV on the first table
+(commit 8be088e), with which the same rule would give 189.05 pF, 0.9 % less
+than the drawn table. The table is to be set again from those figures
+(signoff/pending, ``captable:ota_white``).
 
 .. list-table:: Levels (units per scaled coefficient), first table and raised table
    :header-rows: 1
@@ -284,12 +286,13 @@ kT/C, get the largest raise. The total capacitance grows 1.225 times, from
      - 40.28
 
 The figures are from ``python -m misolt.filter.captable`` at commit 8277b1f.
-The OTA white row is the i16-rev3 run's figures scaled to the new levels by
-√(g_first/g_k). With that run's flicker share of 30.35 µV, which does not scale
-with the capacitance and is over its 20 µV share, the total at the worst
-crossing comes to 68.11 µV against 72 µV. The OTA figures are given at the
-worst crossing only, so at tt, ss and ff the report prints kT/C alone, and
-the OTA shares there wait for the OTA's landing. Each integrator carries a
+The OTA white row is the commit 3e93f7f run's figures scaled to the new levels
+by √(g_first/g_k), the report's own estimate. The OTA's own spectra on the
+raised table, with the OTA sized for it, give the figures that count
+(``make noise-total`` at commit 0d4f105, doc/ota_noise.rst): OTA white 34.16 µV,
+flicker 21.54 µV and 64.21 µV in all at the worst crossing, and totals of 55.61,
+58.95 and 50.87 µV at tt, ss and ff, against 72 µV. The flicker share misses
+its 20 µV at ss and at the worst crossing. Each integrator carries a
 similar kT/C share, so no integrator can be left out of the budget.
 
 A hand check in ``tests/test_filter_noise.py`` holds the analysis to a

@@ -542,3 +542,46 @@ no mismatch and no supply noise. The stimuli are the three above at full
 scale, and the periods are those of the ideal deck's largest steps. Other
 periods, where I2 or I4 might jump further up, were not searched. No φ1 run
 exercised the recovery of I2 or I4 through the sink.
+
+With the OTA sized for the raised table
+---------------------------------------
+
+The OTA sizes were later scaled to the raised capacitor table (doc/ota_folded.rst).
+``python -m misolt.filter.coupled_settling --out build/study/coupled_settling_final
+--corners ss --duties 0.45 --workers 3`` at commit d1c8f0d ran ss at 45 % duty
+only, in 483 s. It still fails in φ2, in the same period and for the same
+reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator
+     - Phase
+     - Period
+     - Residual
+   * - V1′
+     - φ2
+     - 307
+     - 3.394e-01
+   * - I2
+     - φ1
+     - 307
+     - 2.549e-05
+   * - V3
+     - φ2
+     - 307
+     - 2.048e-01
+   * - I4
+     - φ1
+     - 301
+     - 2.903e-05
+   * - V5′
+     - φ2
+     - 307
+     - 2.507e-01
+   * - V1′
+     - φ1
+     - 301
+     - 2.501e-04
+
+tt and ff and 55 % duty were not run with these sizes.

@@ -481,8 +481,8 @@ and what covers it:
        the phase networks as its second method, is built
        (``misolt.filter.ota_noise``, ``doc/ota_noise.rst``). It reads a fold
        of 16.5 to 18.6 rather than 14. ``make noise-total`` carries the OTAs'
-       own spectra and transconductances to the total, 71.15 µV at the worst
-       crossing with the first table at commit 8be088e (doc/ota_noise.rst)
+       own spectra and transconductances to the total, 64.21 µV at the worst
+       crossing with the raised table at commit 0d4f105 (doc/ota_noise.rst)
    * - R3.2
      - X ≤ 1.4 does not fit VCM ± 0.9 V at the first operating point. At
        3.0 V the output spans 0.6 to 2.4 V, which leaves each current source
@@ -688,9 +688,8 @@ showed. Each finding, the fix adopted and what covers it:
        raised as far as the total needs (up to 1.37 times, the MIM ceiling of
        R3.7)
      - X is 1.16 to 1.38 on the third revision (signoff/ota.toml at commit
-       8be088e), and the OTA white share 38.66 µV at the worst crossing with
-       the first table (``make noise-total``); the table's raise is
-       ``unbuilt:review:2_scaling`` until it lands
+       0d4f105), and the OTA white share 34.16 µV at the worst crossing with
+       the raised table (``make noise-total``)
    * - O1.8
      - Chopping the input pair at fs/2 adds the input switches' R_on·gm to X:
        two switches of the reference transmission gate's size add 0.63, 1.39
@@ -770,8 +769,8 @@ times.
      - serious
      - A quiet sink, larger input pairs and the table raised to 1.37 times,
        with the supply redone
-     - Closed by the third revision, whose five OTAs draw 0.500 mA on the
-       supply rows of ``signoff/ota.toml`` at commit 8be088e
+     - Closed by the third revision, whose five OTAs draw less than 0.6 mA on the
+       supply rows of ``signoff/ota.toml`` at commit 0d4f105 (0.573 mA)
    * - O2.3
      - A MOS capacitor for Cc loses 40 to 60 % of its capacitance over the
        swing. A PMOS accumulation capacitor at ss, 85 °C, 3.0 V reads 0.59 of
@@ -811,7 +810,7 @@ times.
      - The folding sources at Vgt 0.45 V, or M11 at a higher Vgt or longer L
      - The saturation rows of ``signoff/ota.toml`` print the least
        Vds − Vdsat over every device at tt, ss and ff (at least 0.043 V on
-       the third revision at commit 8be088e); ff at 85 °C was not run
+       the third revision at commit 0d4f105); ff at 85 °C was not run
 
 What held in the second round: the two-stage output swings within 6 dB of its
 peak over −0.98 to +1.05 V at ss, 85 °C, 3.0 V, and over ±1.05 V at ff, −40 °C,
@@ -875,8 +874,8 @@ reviewer's sketch unless marked as hand figures.
        (60.9° at ff), or also twice the side current (at least 65.8°)
      - Loads at 0.3 µA/sq with each OTA's own length (1.0 to 1.7 µm), M11 at
        1 µm and the pair's cascodes at 0.5 µm and 0.3 µA/sq. The phase-margin
-       rows of ``signoff/ota.toml`` (both phases) read at least 61.2° at tt,
-       ss and ff at commit 8be088e. Open at ss −40 °C, which was not run
+       rows of ``signoff/ota.toml`` (both phases) read at least 61.3° at tt,
+       ss and ff at commit 0d4f105. Open at ss −40 °C, which was not run
        (``review_ota3:1_phase_margin``)
    * - O3.2
      - The coupled φ2 network rings. 10 mV steps leave 5.6e-2 to 8.0e-2 at
@@ -885,8 +884,11 @@ reviewer's sketch unless marked as hand figures.
      - serious
      - The fixes of O3.1 (at most 8.7e-4 at ss with 10 mV, 2.3e-3 with
        0.15 V steps)
-     - open, ``unbuilt:review:8_coupled_settling``: the coupled-settling
-       study with the transistor-level OTAs at 45 % and 55 % duty
+     - ``make coupled-settling`` at commit 426770b (doc/coupled_settling.rst)
+       fails in φ2: worst V5′ 0.666 at ss and 45 % duty, and every φ2 case at
+       45 % duty misses, because φ2's switches kick the holding I2 up by
+       about 420 mV and it recovers only through its sink (O3.3). Open,
+       ``review:8_coupled_settling``
    * - O3.3
      - I2 and I4 slew in φ1. With no capacitance at OUT the output rides the
        virtual ground's jump, and pull-down is only I_2/C_L,eff, about
@@ -895,8 +897,14 @@ reviewer's sketch unless marked as hand figures.
      - serious
      - I_2 of I2 and I4 at about 13 µA or more without raising gm_eff (hand
        figure, not run)
-     - open, ``review_ota3:3_slewing``: a φ1 transient at ss with 96 mV and
-       150 mV steps
+     - The study finds I2 and I4 settled within 2.4e-5 in φ1 on every step
+       (their φ1 steps pull them down, where the PMOS recovers), but the
+       sink-limited recovery appears in φ2 while they hold. Three times the
+       sink current with k = 0.25 gives X = 1.87 and 66 dB on the benches,
+       and three times the sink and side currents gives 41 to 48° of phase
+       margin, so the fix is an output stage that can sink the branch charge
+       (for example class AB), which goes to a design review. Open,
+       ``review_ota3:3_slewing`` and ``review:8_coupled_settling``
    * - O3.4
      - The network carries more white noise than the single-pole model: 4.5
        to 10.4 times the sampled variance with VBNP not decoupled, 2.1 to 3.5
@@ -914,8 +922,9 @@ reviewer's sketch unless marked as hand figures.
        with each OTA as a constant gm_eff, most of it from 10 to 50 MHz
        around the loop's second pole. The bias cell gives 1.3 % of V3's
        power there, so VBP is not decoupled. With each OTA's measured complex
-       transconductance in the model it reads 1.20 to 1.25 at commit 8be088e,
-       and the white share is 38.66 µV at the worst crossing
+       transconductance in the model it reads 1.20 to 1.25 at commit 0d4f105,
+       and the white share is 34.16 µV at the worst crossing with the raised
+       table
        (doc/ota_noise.rst)
    * - O3.5
      - At k ≈ 0.42 the white-noise factor 2(1 + k²)/(1 + k)² is 1.17, not
@@ -925,7 +934,7 @@ reviewer's sketch unless marked as hand figures.
      - moderate
      - The tail at L = 8 µm (its flicker share falls to 1 to 1.3 %)
      - Tail and sink at L = 8 µm. X reads 1.16 to 1.38 on the X rows at
-       commit 8be088e, and the tail gives well under 1 % of the output
+       commit 0d4f105, and the tail gives well under 1 % of the output
        power at 1 kHz in .noise at ss (doc/ota_folded.rst, Input pair kind)
    * - O3.6
      - The output range fails at the top at ss in every variant tried. The
@@ -936,7 +945,7 @@ reviewer's sketch unless marked as hand figures.
      - None found in the review. M11 and the output-side diode at 0.7 µA/sq
        reach +0.68 V with X at 1.87
      - M11 at L = 1 µm and 0.3 µA/sq, and VBNC only as high as the sink
-       needs. The swing rows read 5.86 to 5.95 dB at ss at commit 8be088e,
+       needs. The swing rows read 5.92 to 5.95 dB at ss at commit 0d4f105,
        met with a thin margin (doc/ota_folded.rst)
    * - O3.7
      - The flicker share exceeds 20 µV through the z-model with the sketch's
@@ -948,8 +957,9 @@ reviewer's sketch unless marked as hand figures.
        redo the pair allocation (not run to 20 µV)
      - Each OTA's side current 1.35 to 2.2 times what gm_eff needs, which
        widens the loads, and the loads at the longest length that keeps 60°
-       (1.25 to 2.0 µm). ``make noise-total`` at commit 8be088e gives
-       23.53 µV at the worst crossing (39.58 µV in the draft). Open,
+       (1.2 to 2.0 µm). ``make noise-total`` at commit 0d4f105 gives
+       21.54 µV at the worst crossing with the raised table (39.58 µV in the
+       draft). Open,
        ``review_ota:4_flicker``
    * - O3.8
      - A VBNP of about 1.9 V leaves the pair 3 mV from saturation at ss, and a
@@ -960,7 +970,7 @@ reviewer's sketch unless marked as hand figures.
        sketch, pair margin at least 0.32 V)
      - VBP stays referred to VDD, which rises with the supply at ff and
        3.6 V. The saturation rows read at least 0.043 V (the sink) at tt, ss
-       and ff at commit 8be088e
+       and ff at commit 0d4f105
    * - O3.9
      - Twice the side current makes gm_eff about half of gm1, so X by gm1
        exceeds 1.4 on V3 and V5′ (1.72 and 1.68 at ss) although the white
@@ -969,7 +979,7 @@ reviewer's sketch unless marked as hand figures.
      - Keep X ≤ 1.4 as written, with the L = 2 µm loads and V1′ at 1.5 µm,
        or a smaller current factor
      - The side current is raised only until X nears 1.4: X at most 1.38
-       on the X rows at commit 8be088e
+       on the X rows at commit 0d4f105
    * - O3.10
      - With 20 pF on VBNP the line settles 7.8 to 9.5 µs after IBIAS, about
        the length of the 8 reset periods
@@ -1005,5 +1015,5 @@ short weak cascodes for the pole at the pair's drains (O3.1), VBNC set for
 the sink's margin, and side currents above what gm_eff needs for the white
 and flicker shares. It meets every row of ``signoff/ota.toml`` on the schematic
 at tt, ss and ff (doc/ota_folded.rst), and its noise total is within 72 µV
-at every corner with the first table. Its flicker share and the slewing of
+at every corner with the raised table (64.21 µV at the worst crossing). Its flicker share and the slewing of
 I2 and I4 (O3.3, which the coupled-settling study runs) are still open.

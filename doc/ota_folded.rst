@@ -190,22 +190,26 @@ revision the pair is only part of the flicker. ``.noise`` of ota_v1, ota_i2
 and ota_i4 at ss and 85 °C at commit 8be088e, integrated over 900 Hz to
 1.1 kHz and split by device, gives the pair 43 %, 51 % and 52 % of the output
 power, the loads 36 %, 21 % and 22 %, M11 18 %, 25 % and 23 %, and the tail,
-the cascodes and the sink 2 to 3 % together. A PMOS
+the cascodes and the sink 2 to 3 % together. These shares are of the sizes at
+that commit, before they were scaled to the raised capacitor table. A PMOS
 pair would need NMOS loads, which at equal area are no quieter.
 
 Sizes
 -----
 
-The gm targets are those of the second revision, at ss and 85 °C with cap_wcs
-loads and the input pair's gate capacitance: 0.62, 0.24, 1.29, 0.21 and
-0.93 mS for V1′, I2, V3, I4 and V5′. The side currents and the stage-2 currents
-are set so that gm_eff, measured by ``make noise-total`` with OUT shorted at
-100 kHz, comes out at or above them at ss (0.661, 0.274, 1.334, 0.234 and
-0.955 mS at commit 8be088e). The side current is then raised above the
-current at which A1·gm11 equals gm1, by 1.55, 2.2, 1.35, 2.2 and 1.5 times,
-until X nears 1.4 (it is taken against gm1, which grows with the side current
-while stage 2's noise does not fall). The pair widths are the second
-revision's.
+The sizes follow the raised capacitor table. Each OTA's currents and pair width
+were scaled by its integrator's capacitance from the first table to the raised
+one (1.21, 1.39, 1.07, 1.40 and 1.08 times for V1′, I2, V3, I4 and V5′), so
+that gm_eff keeps its ratio to the load and the internal poles stay where they
+were. The gm targets are the second revision's (0.62, 0.24, 1.29, 0.21 and
+0.93 mS at ss and 85 °C with cap_wcs loads and the pair's gate capacitance)
+scaled the same way: 0.75, 0.33, 1.38, 0.29 and 1.00 mS. gm_eff, measured by
+``make noise-total`` with OUT shorted at 100 kHz, comes out above them at ss
+(0.792, 0.381, 1.435, 0.327 and 1.027 mS at commit 0d4f105). The side current
+is set above the current at which A1·gm11 equals gm1, by about 1.5, 2.2, 1.35,
+2.2 and 1.5 times, until X nears 1.4 (it is taken against gm1, which grows
+with the side current while stage 2's noise does not fall). The coupled
+settling study, not these targets, is the real test of the loop's speed.
 
 .. list-table::
    :header-rows: 1
@@ -221,49 +225,49 @@ revision's.
      - Target
    * - ota_v1
      - V1′
-     - 41.9 µA
-     - 1600 µm
-     - 12.5 µA
+     - 50.6 µA
+     - 1930 µm
+     - 15.09 µA
      - 0.62
-     - 1.25 µm
-     - 0.661 mS
-     - 0.62 mS
+     - 1.2 µm
+     - 0.792 mS
+     - 0.75 mS
    * - ota_i2
      - I2
-     - 23.1 µA
-     - 900 µm
-     - 4.3 µA
+     - 32.2 µA
+     - 1250 µm
+     - 5.99 µA
      - 0.66
      - 1.75 µm
-     - 0.274 mS
-     - 0.24 mS
+     - 0.381 mS
+     - 0.33 mS
    * - ota_v3
      - V3
-     - 75.6 µA
-     - 1300 µm
-     - 23 µA
+     - 78.0 µA
+     - 1390 µm
+     - 24.62 µA
      - 0.66
      - 1.65 µm
-     - 1.334 mS
-     - 1.29 mS
+     - 1.435 mS
+     - 1.38 mS
    * - ota_i4
      - I4
-     - 19.8 µA
-     - 720 µm
-     - 3.7 µA
+     - 27.8 µA
+     - 1010 µm
+     - 5.19 µA
      - 0.66
      - 1.7 µm
-     - 0.234 mS
-     - 0.21 mS
+     - 0.327 mS
+     - 0.29 mS
    * - ota_v5
      - V5′
-     - 60 µA
-     - 900 µm
-     - 16.4 µA
+     - 64.5 µA
+     - 970 µm
+     - 17.63 µA
      - 0.66
      - 2.0 µm
-     - 0.955 mS
-     - 0.93 mS
+     - 1.027 mS
+     - 1.00 mS
    * - ota_min
      - none
      - 5 µA
@@ -282,10 +286,6 @@ revision's.
      - 1.0 µm
      - not run
      -
-
-The capacitor table is still the first one. When its levels are raised for
-the kT/C share, the gm targets rise with it and the currents and pair widths
-are to be scaled to them.
 
 Benches
 -------
@@ -308,20 +308,20 @@ added to the virtual ground's capacitor.
      - Lightest, × 0.9
      - Heaviest, × 1.1
    * - V1′
-     - 22.11, 3.40, 2.50 pF (φ1, holding)
-     - 23.99, 8.55, 4.49 pF (φ2)
+     - 24.03, 3.70, 2.41 pF (φ1, holding)
+     - 31.87, 11.36, 5.99 pF (φ2)
    * - I2
-     - 28.75, 3.98, 0 pF (φ1)
-     - 28.75, 0, 5.22 pF (φ2, holding)
+     - 36.05, 4.99, 0 pF (φ1)
+     - 44.06, 0, 6.60 pF (φ2, holding)
    * - V3
-     - 29.98, 6.67, 11.27 pF (φ1, holding)
-     - 29.98, 11.14, 15.51 pF (φ2)
+     - 28.88, 6.42, 11.31 pF (φ1, holding)
+     - 35.30, 13.11, 20.33 pF (φ2)
    * - I4
-     - 23.66, 3.51, 0 pF (φ1)
-     - 23.66, 0, 4.66 pF (φ2, holding)
+     - 29.84, 4.43, 0 pF (φ1)
+     - 36.48, 0, 5.50 pF (φ2, holding)
    * - V5′
-     - 10.96, 7.87, 6.17 pF (φ1, holding)
-     - 11.82, 10.29, 7.44 pF (φ2)
+     - 10.61, 7.61, 5.81 pF (φ1, holding)
+     - 13.97, 12.16, 9.07 pF (φ2)
 
 The post script ``misolt.measure.ota`` takes the gain as dOUT/d(INP − INN) along
 the DC sweep, the phase margin as 180° plus the loop's phase where its gain
@@ -335,7 +335,7 @@ held on extracted netlists.
 Results on the schematic
 ------------------------
 
-All figures are from ``signoff run signoff/ota.toml -j 4`` at commit 8be088e
+All figures are from ``signoff run signoff/ota.toml -j 4`` at commit 0d4f105
 (``build/signoff/ota/spec``), and every row is held on the schematic
 (signoff/pending, ``ota:spec:*``). The output range is judged at ss only,
 because it is specified at 3.0 V, so the tt and ff figures of that row are in
@@ -352,89 +352,89 @@ parentheses. The limits are DC gain ≥ 71 dB, gain drop ≤ 6 dB, phase margin
      - ota_i4
      - ota_v5
    * - DC gain (dB)
-     - 75.0 / 73.7 / 76.5
+     - 74.9 / 73.7 / 76.4
+     - 76.8 / 75.4 / 78.4
+     - 75.9 / 74.6 / 77.3
      - 76.7 / 75.3 / 78.4
-     - 75.8 / 74.5 / 77.3
-     - 76.6 / 75.2 / 78.3
      - 75.9 / 74.6 / 77.4
    * - gain drop over VCM ± 0.9 V (dB)
-     - (4.90) / 5.92 / (4.92)
-     - (4.88) / 5.89 / (4.91)
-     - (4.92) / 5.95 / (4.93)
-     - (4.86) / 5.86 / (4.88)
-     - (4.92) / 5.94 / (4.93)
+     - (4.90) / 5.92 / (4.91)
+     - (4.93) / 5.95 / (4.94)
+     - (4.91) / 5.94 / (4.93)
+     - (4.91) / 5.92 / (4.92)
+     - (4.92) / 5.95 / (4.94)
    * - PM, lightest load (°)
-     - 64.8 / 66.6 / 61.8
-     - 64.5 / 66.7 / 61.2
-     - 64.9 / 66.9 / 62.0
-     - 65.8 / 67.8 / 62.5
-     - 64.6 / 66.7 / 61.7
+     - 64.9 / 66.7 / 61.9
+     - 64.7 / 66.8 / 61.3
+     - 65.1 / 67.1 / 62.2
+     - 65.8 / 67.8 / 62.6
+     - 64.3 / 66.4 / 61.3
    * - PM, heaviest load (°)
-     - 78.4 / 79.3 / 76.8
-     - 72.2 / 73.8 / 69.6
-     - 75.4 / 76.7 / 73.5
-     - 73.4 / 74.9 / 70.9
-     - 72.6 / 74.1 / 70.3
+     - 78.9 / 79.8 / 77.4
+     - 69.6 / 71.3 / 66.7
+     - 76.2 / 77.4 / 74.3
+     - 69.7 / 71.5 / 67.0
+     - 72.8 / 74.3 / 70.5
    * - unity gain, lightest load (MHz)
-     - 14.61 / 12.11 / 18.50
-     - 10.28 / 8.42 / 13.22
-     - 11.43 / 9.47 / 14.39
-     - 10.27 / 8.41 / 13.22
-     - 9.17 / 7.58 / 11.57
+     - 15.10 / 12.53 / 19.07
+     - 10.25 / 8.41 / 13.16
+     - 11.23 / 9.30 / 14.17
+     - 10.21 / 8.37 / 13.11
+     - 9.28 / 7.67 / 11.70
    * - X
-     - 1.29 / 1.35 / 1.23
-     - 1.25 / 1.32 / 1.17
-     - 1.33 / 1.38 / 1.29
-     - 1.24 / 1.32 / 1.16
-     - 1.32 / 1.37 / 1.27
+     - 1.32 / 1.37 / 1.25
+     - 1.27 / 1.34 / 1.19
+     - 1.33 / 1.38 / 1.28
+     - 1.26 / 1.33 / 1.18
+     - 1.32 / 1.38 / 1.27
    * - white density (nV/√Hz)
-     - 6.02 / 7.37 / 4.58
-     - 8.00 / 9.83 / 6.06
-     - 4.78 / 5.79 / 3.72
-     - 8.65 / 10.63 / 6.56
-     - 5.40 / 6.56 / 4.21
+     - 5.52 / 6.75 / 4.21
+     - 6.82 / 8.38 / 5.17
+     - 4.68 / 5.68 / 3.64
+     - 7.35 / 9.03 / 5.58
+     - 5.22 / 6.34 / 4.07
    * - density at 1 kHz (nV/√Hz)
-     - 33.7 / 40.0 / 26.8
-     - 41.3 / 48.9 / 32.8
-     - 29.3 / 34.4 / 23.8
-     - 45.7 / 54.1 / 36.4
-     - 33.9 / 39.7 / 27.6
+     - 31.2 / 37.0 / 24.8
+     - 35.0 / 41.5 / 27.8
+     - 28.4 / 33.3 / 23.0
+     - 38.6 / 45.8 / 30.7
+     - 32.7 / 38.2 / 26.6
    * - gm1 (mS)
-     - 1.185 / 0.987 / 1.506
-     - 0.647 / 0.540 / 0.819
-     - 1.935 / 1.631 / 2.396
-     - 0.551 / 0.461 / 0.697
-     - 1.495 / 1.264 / 1.840
+     - 1.433 / 1.193 / 1.823
+     - 0.902 / 0.753 / 1.142
+     - 2.007 / 1.691 / 2.488
+     - 0.774 / 0.646 / 0.979
+     - 1.608 / 1.359 / 1.978
    * - gm/Id of the pair (/V)
-     - 28.9 / 24.0 / 37.0
+     - 28.9 / 24.0 / 36.9
      - 29.0 / 24.0 / 37.1
-     - 26.4 / 22.1 / 33.0
+     - 26.6 / 22.2 / 33.2
      - 28.8 / 23.9 / 36.8
      - 25.9 / 21.7 / 32.2
    * - input capacitance (pF)
-     - 2.47 / 2.42 / 2.60
-     - 1.39 / 1.36 / 1.46
-     - 2.15 / 2.09 / 2.28
-     - 1.11 / 1.09 / 1.17
-     - 1.51 / 1.47 / 1.60
+     - 2.98 / 2.91 / 3.14
+     - 1.92 / 1.88 / 2.02
+     - 2.29 / 2.23 / 2.43
+     - 1.56 / 1.53 / 1.64
+     - 1.63 / 1.58 / 1.72
    * - least Vds − Vdsat (V)
-     - 0.047 / 0.052 / 0.044
-     - 0.049 / 0.054 / 0.046
      - 0.047 / 0.052 / 0.043
-     - 0.051 / 0.055 / 0.048
+     - 0.048 / 0.053 / 0.044
+     - 0.046 / 0.052 / 0.043
+     - 0.049 / 0.054 / 0.046
      - 0.046 / 0.052 / 0.043
    * - supply (µA)
-     - 96.2 / 96.1 / 96.3
-     - 50.4 / 50.4 / 50.5
-     - 173.9 / 173.7 / 174.2
-     - 43.3 / 43.2 / 43.3
-     - 136.2 / 136.1 / 136.5
+     - 116.1 / 116.0 / 116.3
+     - 70.3 / 70.2 / 70.5
+     - 180.4 / 180.1 / 180.7
+     - 60.7 / 60.6 / 60.8
+     - 146.4 / 146.2 / 146.6
 
-The five OTAs draw 0.500 mA at every corner and the bias cell 30.3 µA at ss, so
-0.530 mA in all, against the 1.5 mA row of the block. Every row of ``signoff/ota.toml``
-is met at tt, ss and ff. Three margins are thin. The gain drop at ss is 5.86 to
+The five OTAs draw 0.573 mA at every corner and the bias cell 30.3 µA at ss, so
+0.603 mA in all, against the 1.5 mA row of the block. Every row of ``signoff/ota.toml``
+is met at tt, ss and ff. Three margins are thin. The gain drop at ss is 5.92 to
 5.95 dB against 6 dB, and it is set by M11's output resistance at the top of
-the range (OUT = 2.4 V). The lightest-load phase margin at ff is 61.2 to 62.0°.
+the range (OUT = 2.4 V). The lightest-load phase margin at ff is 61.3 to 62.6°, and X on V3 and V5′ is 1.38.
 The sink M12 keeps only 0.043 to 0.055 V over its saturation voltage, and it is
 the least device in every OTA at every corner. Extraction will take some of
 each, and the layout issue must look at them first.
@@ -448,9 +448,9 @@ through the z-model below.
 Noise through the filter
 ------------------------
 
-``make noise-total`` at commit 8be088e carries each OTA's own spectrum through
+``make noise-total`` at commit 0d4f105 carries each OTA's own spectrum through
 the phase networks, each OTA driving them with its own measured
-transconductance, and the z-model (doc/ota_noise.rst), with the first
+transconductance, and the z-model (doc/ota_noise.rst), with the raised
 capacitor table.
 
 .. list-table:: Input-referred noise, µV rms over 0 to 20 kHz
@@ -462,45 +462,61 @@ capacitor table.
      - OTA flicker
      - Total
    * - tt
-     - 47.68
-     - 33.62
-     - 19.89
-     - 61.64
+     - 43.35
+     - 29.69
+     - 18.22
+     - 55.61
    * - ss
-     - 49.66
-     - 35.31
-     - 23.52
-     - 65.31
+     - 45.15
+     - 31.18
+     - 21.53
+     - 58.95
    * - ff
-     - 44.30
-     - 31.08
-     - 15.89
-     - 56.40
+     - 40.28
+     - 27.46
+     - 14.56
+     - 50.87
    * - 85 °C, cap_bcs, mos_ss
-     - 54.90
-     - 38.66
-     - 23.53
-     - 71.15
+     - 49.92
+     - 34.16
+     - 21.54
+     - 64.21
    * - 85 °C, cap_bcs, mos_ff
-     - 54.90
-     - 38.73
-     - 21.78
-     - 70.63
+     - 49.92
+     - 34.19
+     - 19.95
+     - 63.71
    * - share
      - 50
      - 45
      - 20
      - 72
 
-The total meets 72 µV at every corner, and the white share meets 45 µV. The
-flicker share misses at ss and at the worst crossing (23.5 µV against 20 µV),
-and the kT/C share misses at the worst crossing until the capacitor table is
-raised. The second method, ``.noise`` of the φ2 network built from these OTAs,
-reads 1.25, 1.21 and 1.20 times the model's power above fs/2 at V1′, V3 and
-V5′ (limits 0.75 to 1.33). The rest lies mostly above 100 MHz, where the tail,
-M11 and the inverting-side cascode reach the virtual ground through the pair's
-own capacitance, which the model does not carry. The white figure may
-therefore be up to about 10 % low in amplitude.
+The total, the kT/C share and the white share are met at every corner. The
+flicker share misses at ss and at the worst crossing (21.5 µV against 20 µV).
+The second method, ``.noise`` of the φ2 network built from these OTAs, reads
+1.25, 1.21 and 1.20 times the model's power above fs/2 at V1′, V3 and V5′
+(limits 0.75 to 1.33). The rest lies mostly above 100 MHz, where the tail, M11
+and the inverting-side cascode reach the virtual ground through the pair's own
+capacitance, which the model does not carry, so the white figure may be up to
+about 10 % low in amplitude. Wider pairs lower the flicker further (19.92 µV
+with pairs 1.35 to 1.5 times wider), but they lift that feedthrough until the
+second method fails (1.355), so they were not kept.
+
+Coupled settling
+----------------
+
+The coupled-settling study (doc/coupled_settling.rst) fails in φ2 at 45 %
+duty. When φ2's switches connect the direct branches to the outputs of I2 and
+I4, which hold in φ2, the charge that the branches take kicks those outputs by
+up to about 420 mV, and stage 2 can pull them back down only with its sink's
+class-A current, so V1′, V3 and V5′ read a ramp through their branches. Two
+changes within this topology were tried on the benches and failed other rows.
+Three times the sink current with k = 0.25, to keep gm_eff, gives X = 1.87 and
+66 dB of gain on I2 and I4. Three times the sink and side currents with
+k = 0.66 gives 41 to 48° of phase margin. The holding OTAs need an output stage
+that can sink the branch charge in a fraction of the window, for example a
+class-AB output, and that change goes to a design review before it is drawn.
 
 Hand checks
 -----------
@@ -517,19 +533,19 @@ every corner, from the bench's own operating point.
      - Row
    * - DC gain
      - A1·gm11/(gds11 + gds13·gds12/gm13), A1 = gm1·(1 + gm4/gm3)/(2·(gm5 + gds4 + gds5))
-     - 74.74 / 73.47 / 76.25 dB, bench less hand +0.24 / +0.21 / +0.25 dB
+     - 74.70 / 73.44 / 76.20 dB, bench less hand +0.23 / +0.21 / +0.24 dB
      - ±5 dB
    * - Phase margin, heaviest load
      - 90° − atan(f_u/f_out1), f_u = β·A1·gm11/(2π·C_L,eff), f_out1 = (gm5 + gds4 + gds5)/(2π·C_OUT1)
-     - 84.7 / 85.1 / 84.0°, bench over hand 0.93 / 0.93 / 0.91
+     - 85.0 / 85.4 / 84.4°, bench over hand 0.93 / 0.93 / 0.92
      - 0.7 to 1.4
    * - X
      - 4/3·(1 + k²)(1 + gm3/gm1)/(1 + k)² + 2/3·(gm11 + gm12)·gm1/(2·gm_eff²), k = gm4/gm3
-     - 1.143 / 1.163 / 1.112, bench over hand 1.13 / 1.16 / 1.10
+     - 1.145 / 1.164 / 1.113, bench over hand 1.15 / 1.18 / 1.13
      - 0.7 to 1.4
    * - Supply current
-     - 2·I_s + I_2 = 96.3 µA
-     - bench over hand 0.999 / 0.998 / 1.001
+     - 2·I_s + I_2 = 116.3 µA
+     - bench over hand 0.998 / 0.997 / 1.000
      - 0.8 to 1.25
 
 The phase-margin hand figure leaves out the mirror pole at A and the pole at
@@ -540,8 +556,8 @@ What was not run
 
 - layout, extraction and the wiring capacitance at the virtual grounds
 - phase margin at ss and −40 °C, and the sf and fs corners
-- slewing of I2 and I4 in φ1 (finding O3.3) and the coupled settling with these
-  OTAs, which the coupled-settling study runs
+- the coupled-settling study with these sizes at tt and ff and at 55 % duty
+  (doc/coupled_settling.rst ran the sizes before the table's raise)
 - start-up with IBIAS late, PSRR, offset and mismatch
 - a decoupling capacitor on VBP (finding O3.4), left out because the bias cell
   gave 1.3 % of the network's noise above fs/2 (at commit fb0f76f)

@@ -434,9 +434,9 @@ with one more pole this changes nothing, as it should, since the noise
 bandwidth of ω_u/(s(1 + s/ω_p)) closed is ω_u/4 for any ω_p
 (``tests/test_ota_noise.py`` holds that within 0.1 %).
 
-The figures below are from ``make noise-total`` at commit 8be088e, the
-revision on its datasheet (doc/ota_folded.rst), with the first capacitor
-table.
+The figures below are from ``make noise-total`` at commit 0d4f105, the
+revision on its datasheet (doc/ota_folded.rst) sized for the raised capacitor
+table, with that table.
 
 .. list-table:: Input-referred noise, µV rms over 0 to 20 kHz, and the shares
    :header-rows: 1
@@ -447,33 +447,34 @@ table.
      - OTA flicker (≤ 20)
      - Total (≤ 72)
    * - tt
-     - 47.68
-     - 33.62
-     - 19.89
-     - 61.64
+     - 43.35
+     - 29.69
+     - 18.22
+     - 55.61
    * - ss
-     - 49.66
-     - 35.31
-     - 23.52
-     - 65.31
+     - 45.15
+     - 31.18
+     - 21.53
+     - 58.95
    * - ff
-     - 44.30
-     - 31.08
-     - 15.89
-     - 56.40
+     - 40.28
+     - 27.46
+     - 14.56
+     - 50.87
    * - 85 °C, cap_bcs, mos_ss
-     - 54.90
-     - 38.66
-     - 23.53
-     - 71.15
+     - 49.92
+     - 34.16
+     - 21.54
+     - 64.21
    * - 85 °C, cap_bcs, mos_ff
-     - 54.90
-     - 38.73
-     - 21.78
-     - 70.63
+     - 49.92
+     - 34.19
+     - 19.95
+     - 63.71
 
+Only the flicker share misses, at ss and at the worst crossing.
 The second method now agrees: the network reads 1.25, 1.21 and 1.20 times the
-model's power above fs/2 at V1′, V3 and V5′, within 0.75 to 1.33. What is left
+model's power above fs/2 at V1′, V3 and V5′, within 0.75 to 1.33, as they did at commit 8be088e with the first table. What is left
 lies mostly above 100 MHz, where the tail, M11 and the inverting-side cascode
 reach the virtual ground through the pair's own capacitance, which the model
 does not carry, so the model's white share may be up to about 10 % low in

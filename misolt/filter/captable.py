@@ -47,7 +47,7 @@ TOTAL_BUDGET_UV = 72.0
 
 # Each OTA's folded white noise at the worst crossing (85 C, cap_bcs, mos_ss),
 # uV rms input-referred, and the levels of the table that it was computed on:
-# make noise-total on branch i16-rev3 at commit 3e93f7f, the OTA's third
+# make noise-total at commit 3e93f7f, an earlier state of the OTA's third
 # revision, on the first table (levelled for 55 uV of kT/C). An OTA's white
 # power goes as 1/g_k with its integrator's level, as kT/C does, so its power
 # at unit level is the square of the figure times that level. The flicker share
@@ -55,7 +55,7 @@ TOTAL_BUDGET_UV = 72.0
 OTA_WHITE_UV = {"V1'": 17.19, "I2": 24.61, "V3": 11.83, "I4": 22.56, "V5'": 7.56}
 OTA_WHITE_LEVELS = {"V1'": 2.1647, "I2": 66.1015, "V3": 1.6051, "I4": 54.4080, "V5'": 0.9790}
 OTA_FLICKER_UV = 30.35
-OTA_SOURCE = "make noise-total, branch i16-rev3, commit 3e93f7f"
+OTA_SOURCE = "make noise-total at commit 3e93f7f"
 
 # the worst crossing of the kT/C budget, and the signed-off corners
 WORST = ("85 C, cap_bcs", 85.0, "bcs")
