@@ -526,11 +526,66 @@ runs together took 0.1 s.
      - 9.42055e-02 (phase circuit)
      - 0.99837
 
-The phase circuit's φ2 modes are 104.68, 102.00, 73.51, 28.24 and 4.95 ns.
+On the first table the phase circuit's φ2 modes are 104.68, 102.00, 73.51,
+28.24 and 4.95 ns.
 These residuals check how the study reads a deck, and they are no figure of
 the filter. ``tests/test_coupled_settling.py`` runs the same comparison
 within 2 %, where a factor of 2 in the time constant would move a residual
 by a factor of more than 900.
+
+On the raised capacitor table, ``python -m misolt.filter.coupled_settling
+--second-method`` at commit 635b48e (both runs 0.4 s) gives VCCS gms of
+0.4580 mS (V1′), 1.0555 mS (V3), 0.7497 mS (V5′), 0.0753 mS (I2) and
+0.0668 mS (I4), and the figures below. The phase circuit's φ2 modes are
+88.41, 79.55, 73.42, 27.74 and 5.64 ns, and the test pins the slowest at
+88.4 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 12 12 16 18 12
+
+   * - Integrator
+     - Phase
+     - Window (ns)
+     - Step (mV)
+     - Deck residual
+     - Second figure
+     - Ratio
+   * - I2
+     - φ1
+     - 505.11
+     - +23.990
+     - 8.63960e-03
+     - 8.63372e-03 (hand, τ 73.646 ns)
+     - 1.00068
+   * - I4
+     - φ1
+     - 505.11
+     - −5.095
+     - 8.13320e-03
+     - 8.12729e-03 (hand, τ 73.646 ns)
+     - 1.00073
+   * - V1′
+     - φ2
+     - 407.45
+     - −24.187
+     - 1.06199e-02
+     - 1.05569e-02 (phase circuit)
+     - 1.00597
+   * - V3
+     - φ2
+     - 407.45
+     - −10.316
+     - 3.06554e-02
+     - 3.07476e-02 (phase circuit)
+     - 0.99700
+   * - V5′
+     - φ2
+     - 407.45
+     - +7.867
+     - 6.40975e-02
+     - 6.43197e-02 (phase circuit)
+     - 0.99655
 
 What was not run
 ----------------

@@ -448,7 +448,8 @@ def test_vccs_decks_match_the_hand_figure_and_the_phase_circuit(tmp_path):
     for row, model in result.coupled:
         assert abs(row.step) > 4e-3
         assert row.residual == pytest.approx(model, rel=0.02), row.case
-    assert result.modes[0] == pytest.approx(104.7e-9, rel=0.01)
+    # the raised table's phase-2 circuit with I2 and I4 holding (104.7 ns on the first table)
+    assert result.modes[0] == pytest.approx(88.4e-9, rel=0.01)
 
 
 def test_steps_equal_to_their_resolution_keep_the_earlier_choice():
