@@ -875,8 +875,9 @@ reviewer's sketch unless marked as hand figures.
      - Loads at 0.3 µA/sq with each OTA's own length (1.0 to 1.7 µm), M11 at
        1 µm and the pair's cascodes at 0.5 µm and 0.3 µA/sq. The phase-margin
        rows of ``signoff/ota.toml`` (both phases) read at least 61.3° at tt,
-       ss and ff at commit 0d4f105. Open at ss −40 °C, which was not run
-       (``review_ota3:1_phase_margin``)
+       ss and ff at commit 0d4f105. ``scripts/ota_cold_ss.sh`` at commit
+       14ec4fe (the same decks at ss and −40 °C) reads at least 62.9° at
+       3.0 V and 3.6 V
    * - O3.2
      - The coupled φ2 network rings. 10 mV steps leave 5.6e-2 to 8.0e-2 at
        407 ns at ss and up to 2.8e-1 at ff against 3.98e-3; the single-pole

@@ -551,11 +551,112 @@ every corner, from the bench's own operating point.
 The phase-margin hand figure leaves out the mirror pole at A and the pole at
 the pair's drains, which is why the bench reads 7 to 9 % below it.
 
+At ss and −40 °C
+----------------
+
+The ss models at −40 °C are not a signoff corner, and the third review's
+sketch had its phase margin worst there after ff. ``scripts/ota_cold_ss.sh``
+at commit 14ec4fe reruns signoff's ss decks with only the temperature and the
+supply changed. Every figure stays inside its row, and the swing drop is
+judged only at 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA
+     - VDD (V)
+     - DC gain (dB)
+     - Swing drop (dB)
+     - PM light (°)
+     - PM heavy (°)
+     - X
+     - Saturation margin (V)
+   * - V1′
+     - 3.0
+     - 75.54
+     - 4.99
+     - 63.5
+     - 78.2
+     - 1.312
+     - 0.042
+   * - I2
+     - 3.0
+     - 77.40
+     - 5.02
+     - 63.5
+     - 68.6
+     - 1.254
+     - 0.043
+   * - V3
+     - 3.0
+     - 76.20
+     - 5.01
+     - 64.6
+     - 75.8
+     - 1.354
+     - 0.041
+   * - I4
+     - 3.0
+     - 77.30
+     - 5.00
+     - 64.8
+     - 68.8
+     - 1.250
+     - 0.044
+   * - V5′
+     - 3.0
+     - 76.21
+     - 5.01
+     - 64.0
+     - 72.6
+     - 1.348
+     - 0.041
+   * - V1′
+     - 3.6
+     - 76.30
+     - 4.95
+     - 62.9
+     - 77.9
+     - 1.283
+     - 0.045
+   * - I2
+     - 3.6
+     - 78.16
+     - 4.99
+     - 62.9
+     - 68.1
+     - 1.227
+     - 0.046
+   * - V3
+     - 3.6
+     - 76.97
+     - 4.97
+     - 64.0
+     - 75.5
+     - 1.324
+     - 0.045
+   * - I4
+     - 3.6
+     - 78.06
+     - 4.97
+     - 64.2
+     - 68.3
+     - 1.223
+     - 0.048
+   * - V5′
+     - 3.6
+     - 76.98
+     - 4.98
+     - 63.4
+     - 72.1
+     - 1.319
+     - 0.045
+
 What was not run
 ----------------
 
 - layout, extraction and the wiring capacitance at the virtual grounds
-- phase margin at ss and −40 °C, and the sf and fs corners
+- the sf and fs corners
 - the coupled-settling study with these sizes at tt and ff and at 55 % duty
   (doc/coupled_settling.rst ran the sizes before the table's raise)
 - start-up with IBIAS late, PSRR, offset and mismatch
