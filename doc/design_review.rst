@@ -876,7 +876,7 @@ reviewer's sketch unless marked as hand figures.
        1 µm and the pair's cascodes at 0.5 µm and 0.3 µA/sq. The phase-margin
        rows of ``signoff/ota.toml`` (both phases) read at least 61.3° at tt,
        ss and ff at commit 0d4f105. ``scripts/ota_cold_ss.sh`` at commit
-       14ec4fe (the same decks at ss and −40 °C) reads at least 62.9° at
+       8b12da4 (the same decks at ss and −40 °C) reads at least 62.9° at
        3.0 V and 3.6 V
    * - O3.2
      - The coupled φ2 network rings. 10 mV steps leave 5.6e-2 to 8.0e-2 at

@@ -556,7 +556,7 @@ At ss and −40 °C
 
 The ss models at −40 °C are not a signoff corner, and the third review's
 sketch had its phase margin worst there after ff. ``scripts/ota_cold_ss.sh``
-at commit 14ec4fe reruns signoff's ss decks with only the temperature and the
+at commit 8b12da4 reruns signoff's ss decks with only the temperature and the
 supply changed. Every figure stays inside its row, and the swing drop is
 judged only at 3.0 V.
 
