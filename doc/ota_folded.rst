@@ -327,10 +327,16 @@ The post script ``misolt.measure.ota`` takes the gain as dOUT/d(INP − INN) alo
 the DC sweep, the phase margin as 180° plus the loop's phase where its gain
 crosses 0 dB, and the white density from the input-referred spectrum at 100 and
 400 kHz, with the flicker part taken as K/f through both points. X is that
-density times gm1 of M2 at the operating point over 8kT. The operating-point
-figures are read from the devices by name (``@n.x1.xm2...``), which holds on the
-schematic only, so the benches must read them another way once the rows are
-held on extracted netlists.
+density times gm1 of M2 at the operating point over 8kT. The deck prints
+ngspice's ``show`` of every device after the operating point, and
+``misolt.measure.operating`` gives each device of the simulated netlist to the
+schematic device with the same model, gate and drain and source nets, so that
+an extracted netlist's fingers are summed (gm, gds, Ids, capacitances) or
+taken at their worst (the saturation margin). Every device must find its
+schematic device and every schematic device's fingers must add up to its width
+within 1 %. ``show`` prints six digits, so the figures moved in the sixth digit
+against the earlier probes by name (signoff run signoff/ota.toml at commit
+8b12da4 with and without the change).
 
 Results on the schematic
 ------------------------

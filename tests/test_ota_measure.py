@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from misolt.blocks import ota_folded
+from misolt.measure import operating
 from misolt.measure import ota as measure
 from misolt.measure.ota import MeasureError
 
@@ -36,7 +37,11 @@ def noise_rows(white, k, start=100.0, stop=1e7):
     return np.column_stack([frequency, np.sqrt(white + k / frequency)])
 
 
+DEVICE_FIGURES = {figure: (name, quantity) for figure, name, quantity in measure.OP_READS}
+
+
 def op_lines(**changes):
+    """A run log: show blocks of ota_v1's devices and the printed figures; a value of None leaves it out."""
     op = {"gm1_s": 7.4e-4, "ids1_a": 3e-5, "gds1_s": 5e-6, "gm3_s": 2.6e-4, "gm4_s": 1.6e-4, "gds4_s": 1.5e-6,
           "gm5_s": 1.0e-4, "gds5_s": 1.0e-6, "gm11_s": 1.2e-4, "gds11_s": 1.1e-6, "cgg11_f": 6e-14,
           "cgg5_f": 5e-14, "cjd4_f": 3e-14, "cjd5_f": 2e-14, "cjd2c_f": 1e-14, "gm12_s": 6e-5, "gds12_s": 4e-7,
@@ -46,11 +51,27 @@ def op_lines(**changes):
           "cl_light_f": 2.25e-12, "cf_heavy_f": 2.64e-11, "cvg_heavy_f": 1.21e-11, "cl_heavy_f": 4.94e-12}
     op.update({f"satm_{name.lower()}_v": 0.5 for name in measure.DEVICES})
     op.update(changes)
-    return "\n".join(f"{name} = {value}" for name, value in op.items() if value is not None) + "\n"
+    points = {name: {"gm": 1e-4, "gds": 1e-6, "ids": 1e-5, "vds": 0.6, "vdss": 0.1, "cgg": 1e-14, "cjd": 1e-15,
+                     "cjs": 1e-15} for name in measure.DEVICES}
+    printed = []
+    for figure, value in op.items():
+        if figure in DEVICE_FIGURES:
+            name, quantity = DEVICE_FIGURES[figure]
+            points[name][quantity] = value
+        elif figure.startswith("satm_"):
+            points[figure[5:-2].upper()]["vds"] = value + 0.1
+        elif value is not None:
+            printed.append(f"{figure} = {value}")
+    names = list(points)
+    lines = ["     device " + " ".join(f"n.x1.x{name.lower()}.nsg13_hv_nm" for name in names)]
+    for quantity in operating.QUANTITIES:
+        lines.append(f"{quantity:>11} " + " ".join(str(points[name][quantity]) for name in names))
+    return "\n".join(lines + [""] + printed) + "\n"
 
 
 @pytest.fixture
 def run_folder(tmp_path):
+    (tmp_path / operating.NETLIST).write_text(ota_folded.schematic("ota_v1").spice())
     write_sweep(tmp_path, sweep_rows(lambda x: 120 - 3 * x * x))
     np.savetxt(tmp_path / measure.NOISE_FILE, noise_rows(4e-17, 1e-12))
     return tmp_path
@@ -150,7 +171,7 @@ def test_x_and_figures_by_hand(run_folder):
     assert figures["x_white"] == pytest.approx(4e-17 * 7.4e-4 / (8 * kt), rel=1e-3)
     assert figures["pm_heavy_deg"] == pytest.approx(90.8)
     assert figures["supply_ua"] == pytest.approx(66.0)
-    assert figures["sat_margin_v"] == 0.5
+    assert figures["sat_margin_v"] == pytest.approx(0.5)
     # two sides of 50.6 uA and stage 2 at 15.09 uA
     assert figures["supply_hand_ua"] == pytest.approx(2 * 50.6 + 15.09)
 
@@ -159,7 +180,7 @@ def test_x_and_figures_by_hand(run_folder):
 def test_saturation_margin_is_the_least_in_both_orders(run_folder, device):
     other = "m12" if device == "m3" else "m3"
     text = op_lines(**{f"satm_{device}_v": -0.02, f"satm_{other}_v": 0.01})
-    assert measure.figures(text, run_folder, VDD, 85.0, "ota_v1")["sat_margin_v"] == -0.02
+    assert measure.figures(text, run_folder, VDD, 85.0, "ota_v1")["sat_margin_v"] == pytest.approx(-0.02)
 
 
 def test_hand_figures_by_hand():
@@ -193,15 +214,29 @@ def test_garbled_spectrum_fails(run_folder):
         measure.figures(op_lines(), run_folder, VDD, 85.0, "ota_v1")
 
 
-@pytest.mark.parametrize("name", ["gm1_s", "cjd2c_f", "ph_heavy_deg", "satm_m13_v", "cvg_light_f"])
+@pytest.mark.parametrize("name", ["supply_a", "ph_heavy_deg", "cvg_light_f"])
 def test_missing_line_fails(run_folder, name):
     with pytest.raises(MeasureError, match=name):
         measure.figures(op_lines(**{name: None}), run_folder, VDD, 85.0, "ota_v1")
 
 
+def test_device_missing_from_the_show_output_fails(run_folder):
+    text = op_lines().replace(" n.x1.xm13.nsg13_hv_nm", "")
+    with pytest.raises(MeasureError, match="13"):
+        measure.figures(text, run_folder, VDD, 85.0, "ota_v1")
+
+
+def test_missing_netlist_fails(run_folder):
+    (run_folder / operating.NETLIST).unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        measure.figures(op_lines(), run_folder, VDD, 85.0, "ota_v1")
+
+
 def test_garbled_line_fails(run_folder):
     with pytest.raises(MeasureError, match="not a number"):
         measure.figures(op_lines(gm1_s="7.4e-4x"), run_folder, VDD, 85.0, "ota_v1")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.figures(op_lines(cin_f="2.5e-12x"), run_folder, VDD, 85.0, "ota_v1")
 
 
 def test_phase_lead_fails(run_folder):
@@ -223,3 +258,26 @@ def test_main_without_environment_fails(monkeypatch):
 def test_main_refuses_an_unknown_cell():
     with pytest.raises(MeasureError, match="ota_none"):
         measure.main(["ota_none"])
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.2), (0.2, 0.03)])
+def test_saturation_margin_is_the_least_finger_in_both_orders(run_folder, first, second):
+    netlist = run_folder / operating.NETLIST
+    text = netlist.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("XM12 "))
+    width = float(line.split("w=")[1].split("u")[0])
+    halves = [line.replace("XM12 ", f"XM12{part} ").replace(f"w={line.split('w=')[1].split()[0]}", f"w={width / 2:g}u")
+              for part in ("A", "B")]
+    netlist.write_text(text.replace(line, "\n".join(halves)))
+    log = op_lines().replace(" n.x1.xm12.nsg13_hv_nm", " n.x1.xm12a.nsg13_hv_nm n.x1.xm12b.nsg13_hv_nm")
+    rows = []
+    for row in log.splitlines():
+        words = row.split()
+        if words and words[0] in operating.QUANTITIES:
+            index = 1 + list(measure.DEVICES).index("M12")
+            extra = {"vds": [first + 0.1, second + 0.1]}.get(words[0], [words[index], words[index]])
+            words[index:index + 1] = [str(value) for value in extra]
+            row = " ".join(words)
+        rows.append(row)
+    figures = measure.figures("\n".join(rows) + "\n", run_folder, VDD, 85.0, "ota_v1")
+    assert figures["sat_margin_v"] == pytest.approx(0.03)

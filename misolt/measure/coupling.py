@@ -26,8 +26,9 @@ def spice_value(text):
     return float(match.group(1)) * _SCALE[suffix]
 
 
-def _lines(text):
-    """Logical lines with their first line number, continuations joined."""
+def logical_lines(text, error=None):
+    """Logical lines with their first line number, continuations joined; error is the exception class."""
+    error = error or CouplingError
     joined = []
     for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
@@ -35,7 +36,7 @@ def _lines(text):
             continue
         if line.startswith("+"):
             if not joined:
-                raise CouplingError(f"line {number}: continuation with no line before it")
+                raise error(f"line {number}: continuation with no line before it")
             joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
             continue
         joined.append((number, line))
@@ -45,7 +46,7 @@ def _lines(text):
 def read_subcircuit(text, cell):
     """Ports and capacitors (name, node, node, farads) of one subcircuit."""
     ports, capacitors, inside, found = None, [], False, False
-    for number, line in _lines(text):
+    for number, line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":

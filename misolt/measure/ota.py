@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from misolt.blocks import ota_folded
-from misolt.measure import print_figures, read_figures, run_log, run_main
+from misolt.measure import operating, print_figures, read_figures, run_log, run_main
 
 KB = 1.380649e-23
 
@@ -49,7 +49,9 @@ OP_READS = (
     ("cjd4_f", "M4", "cjd"), ("cjd5_f", "M5", "cjd"), ("cjd2c_f", "M2C", "cjd"),
     ("gm12_s", "M12", "gm"), ("gds12_s", "M12", "gds"), ("gm13_s", "M13", "gm"), ("gds13_s", "M13", "gds"),
 )
-OP_FIGURES = tuple(name for name, _, _ in OP_READS) + ("cin_f", "supply_a", "bias_a")
+OP_FIGURES = tuple(name for name, _, _ in OP_READS)
+PRINTED_OP_FIGURES = ("cin_f", "supply_a", "bias_a")
+RAILS = ("VDD", "VSS")
 LOOP_FIGURES = ("fu_light_hz", "ph_light_deg", "fu_heavy_hz", "ph_heavy_deg")
 LOAD_FIGURES = ("cf_light_f", "cvg_light_f", "cl_light_f", "cf_heavy_f", "cvg_heavy_f", "cl_heavy_f")
 # the channel noise factor that the hand figure of X takes for every device
@@ -134,11 +136,11 @@ def deck(cell, light, heavy):
         ".control",
         "set num_threads=1",
         "op",
-        *op_lines(),
+        "* every device's operating point, which the post script maps to the schematic's devices",
+        *operating.show_lines(),
         "let supply_a = -i(vdda)",
         "let bias_a = -i(vddb)",
         "print supply_a bias_a",
-        *saturation_lines(),
         "",
         "* input capacitance at INN, added to the virtual ground's capacitor",
         "ac lin 1 100k 100k",
@@ -221,28 +223,20 @@ def _model_of(instance):
 DEVICES = {name: _model_of(name) for name in ota_folded.NETS}
 
 
-def _device(name):
-    kind = "n" if DEVICES[name] == ota_folded.NMOS else "p"
-    return f"@n.x1.x{name.lower()}.nsg13_hv_{kind}mos"
+def expected_devices(cell):
+    """{instance: (model, drain, gate, source, width um)} of the OTA cell's schematic."""
+    size = ota_folded.OTAS[cell]
+    roles = ota_folded.roles_of(size)
+    return {name: (roles[role].model, *ota_folded.NETS[name], width)
+            for name, (role, width) in ota_folded.devices(size).items()}
 
 
-def op_lines():
-    """Control lines printing the operating-point figures of OP_READS."""
-    lines = [f"let {figure} = {_device(name)}[{quantity}]" for figure, name, quantity in OP_READS]
-    names = [figure for figure, _, _ in OP_READS]
-    for k in range(0, len(names), 8):
-        lines.append("print " + " ".join(names[k:k + 8]))
-    return lines
-
-
-def saturation_lines():
-    """Control lines printing |Vds| - |Vdsat| of every device of stage 1 and 2 as satm_NAME_v."""
-    lines = []
-    for name in DEVICES:
-        device = _device(name)
-        lines.append(f"let satm_{name.lower()}_v = abs({device}[vds]) - abs({device}[vdss])")
-    lines.append("print " + " ".join(f"satm_{name.lower()}_v" for name in DEVICES))
-    return lines
+def device_figures(text, folder, cell):
+    """(op figures of OP_READS, {device: least |Vds| - |Vdsat| of its fingers}) from the show output."""
+    points = operating.operating_points(text, folder, cell, "X1", expected_devices(cell), RAILS)
+    op = {figure: sum(abs(point[quantity]) for point in points[name]) for figure, name, quantity in OP_READS}
+    margins = {name: min(abs(point["vds"]) - abs(point["vdss"]) for point in points[name]) for name in DEVICES}
+    return op, margins
 
 
 def write_decks(folder):
@@ -348,11 +342,13 @@ def hand_figures(op, light, heavy):
 
 def figures(text, folder, vdd, temp_c, cell):
     """Every figure of one run, from its log and the files it wrote into folder."""
-    op = read_figures(text, OP_FIGURES, MeasureError)
+    try:
+        op, margins = device_figures(text, folder, cell)
+    except operating.OperatingError as error:
+        raise MeasureError(str(error)) from None
+    op.update(read_figures(text, PRINTED_OP_FIGURES, MeasureError))
     loop = read_figures(text, LOOP_FIGURES, MeasureError)
     loads = read_figures(text, LOAD_FIGURES, MeasureError)
-    names = [f"satm_{name.lower()}_v" for name in DEVICES]
-    margins = read_figures(text, names, MeasureError)
     for name in ("gm1_s", "ids1_a", "gm11_s", "supply_a", "bias_a", "cin_f"):
         if op[name] <= 0:
             raise MeasureError(f"{name} = {op[name]} is not positive")
