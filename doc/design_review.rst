@@ -1018,3 +1018,125 @@ and flicker shares. It meets every row of ``signoff/ota.toml`` on the schematic
 at tt, ss and ff (doc/ota_folded.rst), and its noise total is within 72 µV
 at every corner with the raised table (64.21 µV at the worst crossing). Its flicker share and the slewing of
 I2 and I4 (O3.3, which the coupled-settling study runs) are still open.
+
+Review of a boost sink for I2 and I4
+------------------------------------
+
+The coupled-settling study fails in φ2 because the holding I2 and I4 are
+kicked up by about 420 mV and recover only through the class-A sink. The
+proposal added, on ota_i2 and ota_i4 only, a short NMOS boost device MB from
+the output to VSS, a cap_cmim CB from stage 1's output OUT1 to MB's gate GB,
+and an NMOS switch that refreshes GB to a bias line VBAB in φ1. VBAB would
+hold MB just off at rest, so that the class-A figures stand, and in φ2 an
+upward kick would drive OUT1 up and carry MB on through CB. A fourth
+reviewer with no part in it got the requirements and the change, built the
+change on the kit's models in a copy of the study (MB 4 µm / 0.5 µm, CB about
+46 fF, a 1 µm / 0.45 µm refresh switch, VBAB from a 66 µm / 0.5 µm NMOS
+diode at 1 µA, ideal in each cell) and ran the study at ss and 45 % duty,
+stretched and normal in-band runs, and the OTA benches. Figures are from the
+reviewer's runs unless marked as hand figures.
+
+At ss and 45 % duty the boost took the study's φ2 residuals from 0.339,
+0.205 and 0.251 (V1′, V3, V5′ in period 307) to 4.44e-3, 4.63e-3 and
+1.88e-3 with MB's drain at OUT, and 4.55e-3, 4.77e-3 and 1.84e-3 with it at
+the sink's cascode node S2, against 3.98e-3. V5′ in period 267 then failed at
+1.66e-2 (1.56e-2 at S2). The change was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 33 24
+
+   * - \#
+     - Finding
+     - Severity
+     - Fix proposed
+     - Test or run, state
+   * - O4.1
+     - I2 and I4 take φ1 steps of both signs at almost the same size
+       (I2 −82.07 mV in period 281 against +82.36 mV in period 307, I4
+       −87.00 mV in period 275 against +88.48 mV in period 301), and the
+       study ran only the larger, which its PMOS recovers. A falling step
+       kicks the unloaded output up by about six times the step, and with
+       the boost held off in φ1 the output slews at the sink's 0.93 V/µs.
+       Period 281 stretched: I2 −85.2 mV step, +496 mV kick, residual 1.35;
+       I4 −74.5 mV, +408 mV, 0.293. In a normal in-band run I2 is still
+       moving by over 1 mV at the end of φ1 in 63 of 319 periods and I4 in 48
+     - serious
+     - A boost that works in both phases (a second branch refreshed in φ2,
+       or a continuous class-AB output stage with no sampled reference), and
+       the study to run the largest step of each sign
+     - The study now runs each case's largest rising and largest falling
+       step (``choose_both_signs``, ``tests/test_coupled_settling.py``).
+       Open, ``review:8_coupled_settling``
+   * - O4.2
+     - The refresh samples OUT1 whatever state φ1 leaves it in. After an
+       unsettled φ1, with OUT1 at about 2.99 V against 2.25 V at rest, GB
+       sits 0.17 to 0.31 V below VBAB in the next φ2, so the boost is dead
+       there, and the held outputs of I2 and I4 are off by up to 41.1 and
+       42.3 mV at the end of φ2 (47 and 29 periods above 1 mV)
+     - serious
+     - Refresh CB between a replica of OUT1's rest level and VBAB, then
+       connect it to OUT1 (a switched-capacitor level shift)
+     - Open with O4.1: the in-band scan with GB saved, GB at rest within
+       ±60 mV of VBAB in every period
+   * - O4.3
+     - In the study's φ2 periods I2 and I4 are also kicked down by 390 to
+       535 mV. The M5 diode stops OUT1 at about 1.985 V, so the pull-up is
+       30 to 35 µA (hand), 150 to 200 ns for 500 mV with an overshoot of
+       +3.5 to +6 mV at 200 ns
+     - serious
+     - A faster pull-up as well (OUT1 free to swing lower, or a symmetric
+       boost), once O4.1 and O4.2 are fixed
+     - Open with O4.1: the full study at tt, ss and ff and both duties with
+       the steps of both signs
+   * - O4.4
+     - MB at L = 0.5 µm with its drain at OUT costs the gain through DIBL
+       (rest current 73 to 149 nA at ss over 0.6 to 2.4 V): DC gain 71.12,
+       71.01 and 70.46 dB on ota_i2 at tt, ss and ff (76.8, 75.4, 78.5 dB as
+       drawn), 70.42, 70.43, 69.59 dB on ota_i4
+     - serious
+     - MB's drain at S2 under the sink's cascode (75.26 and 75.18 dB at
+       ss), or L = 1 µm at a fifth of the rest current
+     - Not built; the DC gain rows of ``signoff/ota.toml`` on any boosted
+       cell
+   * - O4.5
+     - In φ1 the held GB puts the whole of CB on OUT1, and the lightest-load
+       phase margin at ff falls from 61.34° to 60.44° (I2) and from 62.64°
+       to 61.59° (I4)
+     - moderate
+     - A smaller CB with a smaller MB, keeping the coupling at 0.8 or more
+     - Not built; the phase-margin rows of the extracted cells
+   * - O4.6
+     - The refresh switch's charge steps GB by −43.4 to −56.8 mV at φ1's
+       fall over five corners, and the held outputs by +0.21 to +0.23 mV in
+       every period
+     - minor
+     - A half-size dummy switch or a transmission gate
+     - Not built
+   * - O4.7
+     - MB at rest is not quite free: X 1.336 to 1.342 on I2 at ss, and 0.7 %
+       more flicker power. At ten times the rest current I4's X reads 1.406
+       against 1.4 and the flicker power rises 21 to 24 %. VBAB sits only 64
+       to 140 mV below the model's threshold
+     - moderate
+     - MB and its diode at L = 1 µm, rest current 20 nA or less (X 1.337,
+       no measurable flicker)
+     - Not built; ``make noise-total`` and the X rows on any boosted cell
+   * - O4.8
+     - With φ1 low at the operating point GB settles at 0.19 V through
+       leakage, but while the switch is open GB follows any ramp of OUT1
+       (coupling 0.88)
+     - minor
+     - Keep the clock running while RST is asserted
+     - Open, ``unbuilt:review:4_reset``
+
+What held: the boost recovers φ2's upward kicks once the φ1 before it has
+settled (I2's +610 mV kick in period 290 ends with a hold error of
++0.208 mV, I4's +789 mV in period 287 with +0.058 mV), the coupling CB/(CB +
+C_GB) is 0.88, OUT1 rests 0.64 to 0.87 V below VDD over five corners and
+moves by less than 2 mV over the output range, MB's off current at ff, 85 °C
+and 3.6 V is 1.3 to 2.7 % of I_2, leakage moved GB by under 0.1 mV over a
+10 µs φ2, and the change costs about 1.1 µA, 30 µm² of MIM and 35 µm² of gate
+per OTA. Not checked in this round: tt, ff and 55 % duty in the study, the
+phase margin with GB floating in φ2, a second boost branch or the replica
+reference in the study, ``make noise-total``, mismatch, and real switches.

@@ -127,6 +127,41 @@ def test_the_largest_step_is_chosen_in_both_orders():
         assert (choice.stimulus, choice.period, choice.step) == (b, 7, -0.05)
 
 
+def test_the_largest_step_of_each_sign_is_chosen_in_both_orders():
+    # the ideal scout's I2 in phase 1: -82.07 mV in period 281 against +82.36 mV in period 307
+    case = cs.Case("I2", "PHI1")
+    a, b = cs.STIMULI[0], cs.STIMULI[2]
+    rising = {case: {307: 0.08236, 5: -0.02}}
+    falling = {case: {281: -0.08207, 6: 0.03}}
+    for steps in ({a: rising, b: falling}, {b: falling, a: rising}):
+        found = cs.choose_both_signs(steps, [case])
+        assert [(c.stimulus, c.period, c.step) for c in found] == [(a, 307, 0.08236), (b, 281, -0.08207)]
+        # the largest of all is the rising one only
+        assert cs.choose(steps, [case])[case].step == 0.08236
+
+
+@pytest.mark.parametrize("falling, kept", [(-0.0099, False), (-0.0101, True)])
+def test_a_sign_is_run_from_10_mv(falling, kept):
+    case = cs.Case("I4", "PHI1")
+    steps = {cs.STIMULI[0]: {case: {3: 0.05, 4: falling}}}
+    found = cs.choose_both_signs(steps, [case])
+    assert [c.step for c in found] == ([0.05, falling] if kept else [0.05])
+
+
+def test_a_case_without_a_step_fails():
+    case = cs.Case("I4", "PHI1")
+    with pytest.raises(cs.SettlingError, match="10 mV"):
+        cs.choose_both_signs({cs.STIMULI[0]: {case: {3: 0.001, 4: -0.002}}}, [case])
+
+
+def test_a_case_chosen_for_both_signs_runs_twice():
+    case = cs.Case("I2", "PHI1")
+    chosen = [cs.Choice(case, cs.STIMULI[0], 307, 0.08), cs.Choice(case, cs.STIMULI[2], 281, -0.08)]
+    jobs = cs.plan(chosen, [0.45], [cs.CORNERS["ss"]])
+    assert [(j.period, [c.integrator for c in j.cases], list(j.others)) for j in jobs] == \
+        [(307, ["I2"], []), (281, ["I2"], [])]
+
+
 # reading the waveforms
 
 def test_missing_waveform_fails(tmp_path):
@@ -202,10 +237,8 @@ def test_a_failed_or_missing_run_fails_its_rows(tmp_path):
 
 def test_every_run_reads_the_other_cases_of_its_phase():
     choice = functools.partial(cs.Choice, stimulus=cs.STIMULI[2], step=0.08)
-    chosen = {cs.Case("V1'", "PHI2"): choice(cs.Case("V1'", "PHI2"), period=267),
-              cs.Case("V3", "PHI2"): choice(cs.Case("V3", "PHI2"), period=317),
-              cs.Case("V5'", "PHI2"): choice(cs.Case("V5'", "PHI2"), period=317),
-              cs.Case("I2", "PHI1"): choice(cs.Case("I2", "PHI1"), period=307)}
+    chosen = [choice(cs.Case("V1'", "PHI2"), period=267), choice(cs.Case("V3", "PHI2"), period=317),
+              choice(cs.Case("V5'", "PHI2"), period=317), choice(cs.Case("I2", "PHI1"), period=307)]
     jobs = cs.plan(chosen, [0.45, 0.55], [cs.CORNERS["ss"]])
     assert len(jobs) == 6
     found = {(j.phase, j.period, j.duty): ([c.integrator for c in j.cases], [c.integrator for c in j.others])

@@ -719,13 +719,14 @@ def phase_steps(waves, clock, net, phase):
     return steps
 
 
-def choose(steps_by_stimulus, chosen_cases):
-    """For each case the Choice of its largest step.
+def choose(steps_by_stimulus, chosen_cases, sign=0):
+    """For each case the Choice of its largest step, or of its largest step of one sign (+1 or -1).
 
     steps_by_stimulus: {stimulus: {case: {period: step}}}. Steps are compared
     at STEP_RESOLUTION_V, and of equal ones the earlier stimulus, then the
     earlier period, is taken, so that the last bits of the ideal runs do not
-    decide between tones that repeat a value exactly.
+    decide between tones that repeat a value exactly. With a sign, a case that
+    has no step of that sign is left out.
     """
     choices = {}
     for case in chosen_cases:
@@ -736,12 +737,34 @@ def choose(steps_by_stimulus, chosen_cases):
             for period, step in sorted(steps[case].items()):
                 if not math.isfinite(step):
                     raise SettlingError(f"step {step!r} of {case.integrator} in period {period} is not finite")
+                if sign and not step * sign > 0:
+                    continue
                 if best is None or _resolved(step) > _resolved(best.step):
                     best = Choice(case, stimulus, period, step)
-        if best is None:
+        if best is None and not sign:
             raise SettlingError(f"no step of {case.integrator} was found")
-        choices[case] = best
+        if best is not None:
+            choices[case] = best
     return choices
+
+
+def choose_both_signs(steps_by_stimulus, chosen_cases, least_step=LEAST_STEP_V):
+    """[Choice] of each case's largest rising and largest falling step, each at least least_step.
+
+    A step of one sign kicks the OTA's output the other way in a phase where the
+    output carries no load and rides on its virtual ground's jump, so an OTA whose
+    pull-down is weaker than its pull-up can fail on a step that is not the
+    case's largest of all.
+    """
+    found = []
+    for sign in (1, -1):
+        for case, choice in choose(steps_by_stimulus, chosen_cases, sign).items():
+            if abs(choice.step) >= least_step:
+                found.append(choice)
+    if not found:
+        raise SettlingError(f"no step of {least_step * 1e3:g} mV or more was found")
+    order = list(chosen_cases)
+    return sorted(found, key=lambda c: (order.index(c.case), c.step < 0))
 
 
 def scout(description, out, duty=DUTIES[0], stimuli=STIMULI, periods=SCOUT_PERIODS, workers=WORKERS):
@@ -759,7 +782,7 @@ def scout(description, out, duty=DUTIES[0], stimuli=STIMULI, periods=SCOUT_PERIO
         waves = read_waves(Path(folder) / WAVES_FILE, saved_nets(description), clock.stop())
         steps[stimulus] = {case: phase_steps(waves, clock, description.integrator(case.integrator).output, case.phase)
                            for case in cases(description)}
-    return steps, choose(steps, cases(description))
+    return steps, choose_both_signs(steps, cases(description))
 
 
 # runs
@@ -813,15 +836,18 @@ class Job:
 
 
 def plan(choices, duties, corners):
-    """One stretched run per corner, duty and distinct (phase, stimulus, period) of the choices."""
+    """One stretched run per corner, duty and distinct (phase, stimulus, period) of the [Choice]."""
     groups = {}
-    for case, choice in choices.items():
-        groups.setdefault((case.phase, choice.stimulus, choice.period), []).append(case)
+    for choice in choices:
+        found = groups.setdefault((choice.case.phase, choice.stimulus, choice.period), [])
+        if choice.case not in found:
+            found.append(choice.case)
+    every = list(dict.fromkeys(choice.case for choice in choices))
     jobs = []
     for corner in corners:
         for duty in duties:
             for (phase, stimulus, period), found in groups.items():
-                others = tuple(c for c in choices if c.phase == phase and c not in found)
+                others = tuple(c for c in every if c.phase == phase and c not in found)
                 jobs.append(Job(phase, stimulus, period, duty, corner, tuple(found), others))
     return jobs
 
@@ -880,7 +906,8 @@ def study(out=DEFAULT_OUT, corners=tuple(CORNERS), duties=DUTIES, spice_dir=DEFA
     steps, choices = scout(description, out, workers=workers)
     print(f"ideal runs of {len(STIMULI)} stimuli over {SCOUT_PERIODS} periods after reset: "
           f"{time.monotonic() - began:.1f} s", file=log)
-    for case, choice in choices.items():
+    for choice in choices:
+        case = choice.case
         print(f"  {case.integrator:<4} {PHASE_LABELS[case.phase]}: {choice.stimulus.name} "
               f"({choice.stimulus.freq:.6g} Hz), period {choice.period}, ideal step {choice.step * 1e3:+.3f} mV",
               file=log)
