@@ -640,3 +640,75 @@ reason.
      - 2.501e-04
 
 tt and ff and 55 % duty were not run with these sizes.
+
+Rising and falling steps in each phase
+--------------------------------------
+
+A fourth reviewer found that the study took only each case's largest step,
+of either sign, so that an OTA whose pull-down is weaker than its pull-up
+could pass on a rising step and never meet a falling one (finding O4.1 of
+the design review). The study now takes each case's largest rising and
+largest falling step of 10 mV or more from the ideal deck, and runs both.
+``python -m misolt.filter.coupled_settling --out
+build/study/coupled_settling_signs --corners ss --duties 0.45 --workers 3``,
+with the code of commit e2b0f6e, ran ss at 45 % duty only, in 1700.9 s, on
+the OTA sized for the raised table. Each row below is the worst of the case's
+own runs and the runs of other cases that read it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator
+     - Phase
+     - Period
+     - Step (mV)
+     - Ideal step (mV)
+     - Residual
+   * - V1′
+     - φ2
+     - 307
+     - +47.873
+     - −15.902
+     - 3.3940e-01
+   * - I2
+     - φ1
+     - 281
+     - −72.601
+     - −82.066
+     - 5.0207e-01
+   * - V3
+     - φ2
+     - 293
+     - +63.883
+     - +83.533
+     - 3.1255e-01
+   * - I4
+     - φ1
+     - 281
+     - −67.100
+     - −67.077
+     - 1.2835e-01
+   * - V5′
+     - φ2
+     - 293
+     - +52.722
+     - +10.468
+     - 3.3840e-01
+   * - V1′
+     - φ1
+     - 281
+     - −33.337
+     - −33.399
+     - 8.1535e-04
+
+I2 and I4 now miss in φ1 too: in period 281 the falling step of I2, the one
+that the earlier runs never chose, leaves 0.502 of it at the end of the
+505.11 ns window, and I4 in the same run 0.128. Their rising steps and I4's
+own largest falling step (period 275, −86.998 mV ideal, 1.2769e-06) pass. A
+falling step in φ1 asks stage 2 to pull the output down through its class-A
+sink, as a rising kick does in φ2, so both misses have the cause that the
+holding integrators' section gives. The review of a boost sink for I2 and I4
+in the design review finds that a boost held off in φ1 does not mend this,
+and proposes a boost that works in both phases, such as a continuous class-AB
+output stage; none is built. tt and ff and 55 % duty were not run
+with the new choice.

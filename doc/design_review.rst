@@ -1066,8 +1066,11 @@ the sink's cascode node S2, against 3.98e-3. V5′ in period 267 then failed at
        or a continuous class-AB output stage with no sampled reference), and
        the study to run the largest step of each sign
      - The study now runs each case's largest rising and largest falling
-       step (``choose_both_signs``, ``tests/test_coupled_settling.py``).
-       Open, ``review:8_coupled_settling``
+       step (``choose_both_signs``, ``tests/test_coupled_settling.py``);
+       at ss and 45 % duty on the OTA as drawn it reads I2 0.502 and I4
+       0.128 in φ1 of period 281 (Coupled settling of bitas_lowpass,
+       section Rising and falling steps in each phase, with the code of
+       commit e2b0f6e). Open, ``review:8_coupled_settling``
    * - O4.2
      - The refresh samples OUT1 whatever state φ1 leaves it in. After an
        unsettled φ1, with OUT1 at about 2.99 V against 2.25 V at rest, GB
