@@ -51,37 +51,63 @@ def width_of(circuit, instance):
 
 @pytest.mark.parametrize("name", list(ota_folded.OTAS))
 def test_sizes_follow_the_table(name):
+    # drawn widths are whole fingers on the 5 nm grid, so they lie within a few
+    # grid steps a finger of the table's; M4 and M5 within the drawn k's tolerance
     size = ota_folded.OTAS[name]
     circuit = ota_folded.schematic(name)
-    assert width_of(circuit, "M1") == (size.pair_width_um, 1.0)
-    assert width_of(circuit, "M2") == (size.pair_width_um, 1.0)
-    # tail at twice the side current, stage 2 at its own
+    assert width_of(circuit, "M1") == (pytest.approx(size.pair_width_um, rel=1e-3), 1.0)
+    assert width_of(circuit, "M2") == width_of(circuit, "M1")
     tail = ota_folded.ROLES["tail"]
-    assert width_of(circuit, "M0")[0] == pytest.approx(tail.length_um * 2 * size.side_ua / tail.density_ua_per_sq, abs=1e-4)
+    assert width_of(circuit, "M0")[0] == pytest.approx(tail.length_um * 2 * size.side_ua / tail.density_ua_per_sq, rel=1e-3)
     drive = ota_folded.ROLES["drive"]
-    assert width_of(circuit, "M11")[0] == pytest.approx(drive.length_um * size.stage2_ua / drive.density_ua_per_sq, abs=1e-4)
+    assert width_of(circuit, "M11")[0] == pytest.approx(drive.length_um * size.stage2_ua / drive.density_ua_per_sq, rel=1e-3)
     sink = ota_folded.ROLES["sink"]
-    assert width_of(circuit, "M12")[0] == pytest.approx(sink.length_um * size.stage2_ua / sink.density_ua_per_sq, abs=1e-4)
-    # the loads at the OTA's own length, split k and 1 - k on the output side
+    assert width_of(circuit, "M12")[0] == pytest.approx(sink.length_um * size.stage2_ua / sink.density_ua_per_sq, rel=1e-3)
     load = ota_folded.ROLES["load"]
     full = size.load_length_um * size.side_ua / load.density_ua_per_sq
-    assert width_of(circuit, "M3") == (pytest.approx(full, abs=1e-4), size.load_length_um)
-    assert width_of(circuit, "M4")[0] == pytest.approx(size.mirror_fraction * full, abs=1e-4)
-    assert width_of(circuit, "M5")[0] == pytest.approx((1 - size.mirror_fraction) * full, abs=1e-4)
+    k = ota_folded.drawn_k(name)
+    assert width_of(circuit, "M3") == (pytest.approx(full, rel=1e-3), size.load_length_um)
+    assert width_of(circuit, "M4")[0] == pytest.approx(k * full, rel=1e-3)
+    assert width_of(circuit, "M5")[0] == pytest.approx((1 - k) * full, rel=1e-3)
     assert not [i for i in circuit.instances if i.model == "cap_cmim"]
 
 
+@pytest.mark.parametrize("name", [n for n in ota_folded.OTAS if n != "ota_min"])
+def test_drawn_k_within_its_tolerance(name):
+    k = ota_folded.OTAS[name].mirror_fraction
+    assert abs(ota_folded.drawn_k(name) / k - 1) <= ota_folded.MIRROR_TOLERANCE
+
+
+@pytest.mark.parametrize("name", list(ota_folded.OTAS))
+def test_drawn_devices_are_whole_fingers_on_the_grid(name):
+    drawn = ota_folded.drawn_devices(name, ota_folded.OTAS[name])
+    circuit = ota_folded.schematic(name)
+    for instance, device in drawn.items():
+        assert abs(device.finger_um / 0.005 - round(device.finger_um / 0.005)) < 1e-6
+        line = next(i for i in circuit.instances if i.name == instance)
+        assert float(line.params["w"].rstrip("u")) == pytest.approx(device.fingers * device.finger_um, abs=1e-4)
+        assert int(line.params["ng"]) == device.fingers
+    assert drawn["M4"].fingers + drawn["M5"].fingers == drawn["M3"].fingers
+    assert {drawn[i].finger_um for i in ("M3", "M4", "M5")} == {drawn["M3"].finger_um}
+    assert all(drawn[i].fingers % 2 == 0 for i in ("M3", "M4", "M5", "M1C", "M2C"))
+    rows, fingers = ota_folded.pair_rows(ota_folded.OTAS[name].pair_width_um)
+    assert drawn["M1"].fingers == fingers and fingers % (2 * rows) == 0
+
+
 def test_v1_by_hand():
-    # 50.6 uA a side: tail 101.2 uA at 2 uA/sq and L = 8 um is 404.8 um in 41 fingers
-    # stage 2 15.09 uA at 0.3 uA/sq and L = 1 um is 50.3 um
-    # loads 50.6 uA at 0.3 uA/sq and L = 1.2 um are 202.4 um, 0.62 of it mirroring
+    # 50.6 uA a side: tail 101.2 uA at 2 uA/sq and L = 8 um is 404.8 um, drawn as
+    # 41 fingers of 9.875 um; stage 2 15.09 uA at 0.3 uA/sq and L = 1 um is
+    # 50.3 um in 6 fingers of 8.385 um; loads 50.6 uA at 0.3 uA/sq and L = 1.2 um
+    # are 202.4 um, drawn as 42 units of 4.82 um with 26 mirroring (k = 0.619)
     circuit = ota_folded.schematic("ota_v1")
-    assert width_of(circuit, "M0") == (404.8, 8.0)
+    assert width_of(circuit, "M0") == (404.875, 8.0)
     assert next(i for i in circuit.instances if i.name == "M0").params["ng"] == "41"
-    assert width_of(circuit, "M11") == (50.3, 1.0)
-    assert width_of(circuit, "M3") == (202.4, 1.2)
-    assert width_of(circuit, "M4") == (125.488, 1.2)
-    assert width_of(circuit, "M5") == (76.912, 1.2)
+    assert width_of(circuit, "M11") == (50.31, 1.0)
+    assert width_of(circuit, "M3") == (202.44, 1.2)
+    assert width_of(circuit, "M4") == (125.32, 1.2)
+    assert width_of(circuit, "M5") == (77.12, 1.2)
+    # the pair: 1930 um in 9 rows of 22 fingers a side, 9.745 um each
+    assert width_of(circuit, "M1") == (1929.51, 1.0)
 
 
 def test_the_loads_of_i2_take_its_own_length():

@@ -12,6 +12,7 @@ five OTAs and the bias cell take their gate voltages from one bias network.
 import math
 from dataclasses import dataclass, replace
 
+from misolt import kit as kitmod
 from misolt.circuit import Subcircuit, format_um
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
@@ -50,6 +51,24 @@ ROLES = {
 PAIR = Role(NMOS, 1.0, 0.0)
 
 FINGER_UM = 10.0
+
+# Drawn sizes. The layout draws every device as equal fingers on the 5 nm grid,
+# and the schematic carries exactly what is drawn. The pair stands in rows of
+# ABBA units, so its fingers a side are a multiple of twice its rows, and the
+# rows are about sqrt(PAIR_ASPECT * fingers), which keeps a pair of 10 um
+# fingers at L = 1 um close to square. The loads are one group of equal units,
+# 2p for M3, 2q for M4 and 2(p - q) for M5, so that their common centroid is
+# exact and M4 + M5 equals M3. k is drawn as q / p: the first p whose q / p
+# lies within MIRROR_TOLERANCE of the table's k at fingers of LOAD_FINGER_MIN_UM
+# to FINGER_UM, else the nearest q / p at such fingers, else the nearest that
+# the PCell's least finger allows. Narrower load fingers raise X: a tolerance of
+# 0.25 %, which narrows the loads of ota_v3 from 6.13 um to 5.23 um, took its X
+# at ss above 1.4.
+PAIR_ASPECT = 0.38
+MIRROR_TOLERANCE = 0.005
+LOAD_FINGER_MIN_UM = 2.0
+# devices drawn as a matched pair, each with an even count of fingers
+MATCHED_PAIRS = (("M1C", "M2C"), ("MB0", "MB1"), ("MB2", "MB3"))
 
 
 @dataclass(frozen=True)
@@ -119,6 +138,100 @@ def fingers_for(width_um):
     return max(1, math.ceil(width_um / FINGER_UM - 1e-9))
 
 
+@dataclass(frozen=True)
+class Drawn:
+    """One device as drawn: fingers of one width at the role's length."""
+    role: str
+    model: str
+    length_um: float
+    finger_um: float
+    fingers: int
+
+    @property
+    def width_um(self):
+        return round(self.finger_um * self.fingers, 6)
+
+
+def snap(value):
+    return kitmod.snap(value)
+
+
+def least_finger_um(model):
+    pcell = "nmosHV" if model == NMOS else "pmosHV"
+    return kitmod.load().pcell_limit(f"{pcell}_minW")
+
+
+def pair_rows(width_um):
+    """(rows, fingers a side) of the input pair drawn in rows of ABBA units."""
+    fingers = width_um / FINGER_UM
+    rows = max(1, math.floor(math.sqrt(PAIR_ASPECT * fingers) + 0.5))
+    return rows, 2 * rows * max(1, math.floor(fingers / (2 * rows) + 0.5))
+
+
+def load_units(width_um, fraction, least_um):
+    """(p, q) of the load group: M3 in 2p units, M4 in 2q, M5 in 2(p - q); None if no unit fits."""
+    wide, narrow = [], []
+    p = 1
+    while width_um / (2 * p) >= least_um - 1e-9:
+        q = math.floor(fraction * p + 0.5)
+        if 1 <= q <= p - 1 and width_um / (2 * p) <= FINGER_UM + 1e-9:
+            error = abs(q / p - fraction) / fraction
+            is_wide = width_um / (2 * p) >= LOAD_FINGER_MIN_UM - 1e-9
+            if is_wide and error <= MIRROR_TOLERANCE:
+                return p, q
+            (wide if is_wide else narrow).append((error, p, q))
+        p += 1
+    if not wide and not narrow:
+        return None
+    _, p, q = min(wide or narrow)
+    return p, q
+
+
+def _even(count):
+    return count + count % 2
+
+
+def drawn_devices(name, size):
+    """{instance: Drawn} of one OTA, in the order of devices()."""
+    roles = roles_of(size)
+    designed = devices(size)
+    drawn = {}
+    for instance, (role, width) in designed.items():
+        fingers = fingers_for(width)
+        if role == "pair":
+            fingers = pair_rows(width)[1]
+        elif any(instance in pair for pair in MATCHED_PAIRS):
+            fingers = _even(fingers)
+        drawn[instance] = Drawn(role, roles[role].model, roles[role].length_um, snap(width / fingers), fingers)
+
+    # the load group in units of one width
+    loads = [i for i, (role, _) in designed.items() if role == "load"]
+    if loads == ["M3", "M4", "M5"]:
+        model, length = roles["load"].model, roles["load"].length_um
+        units = load_units(designed["M3"][1], size.mirror_fraction, least_finger_um(model))
+        if units is None:
+            raise OtaError(f"{name}: the loads of {designed['M3'][1]:.4g} um cannot be drawn in units of "
+                           f"{least_finger_um(model)} um or more at k = {size.mirror_fraction}")
+        p, q = units
+        finger = snap(designed["M3"][1] / (2 * p))
+        for instance, count in (("M3", 2 * p), ("M4", 2 * q), ("M5", 2 * (p - q))):
+            drawn[instance] = Drawn("load", model, length, finger, count)
+
+    for instance, device in drawn.items():
+        least = least_finger_um(device.model)
+        if device.finger_um < least - 1e-9:
+            raise OtaError(f"{name}: {instance} of {designed[instance][1]:.4g} um in {device.fingers} fingers is "
+                           f"{device.finger_um:g} um a finger, below the PCell's {least} um")
+    return drawn
+
+
+def drawn_k(name, size=None):
+    """The mirror fraction as drawn, M4 over M3."""
+    size = size or OTAS[name]
+    drawn = drawn_devices(name, size)
+    return drawn["M4"].fingers / drawn["M3"].fingers
+
+
 def check_size(name, size):
     for key, (low, high) in LIMITS.items():
         value = getattr(size, key)
@@ -128,10 +241,10 @@ def check_size(name, size):
             raise OtaError(f"{name}: {key} = {value!r} is outside {low} to {high}")
 
 
-def _mos(circuit, name, role, width_um, d, g, s):
-    bulk = "VSS" if role.model == NMOS else "VDD"
-    circuit.add(name, role.model, (d, g, s, bulk), w=format_um(width_um), l=format_um(role.length_um),
-                ng=str(fingers_for(width_um)))
+def _mos(circuit, name, device, d, g, s):
+    bulk = "VSS" if device.model == NMOS else "VDD"
+    circuit.add(name, device.model, (d, g, s, bulk), w=format_um(device.width_um), l=format_um(device.length_um),
+                ng=str(device.fingers))
 
 
 def roles_of(size):
@@ -187,8 +300,8 @@ def schematic(name, size=None):
         size = OTAS[name]
     check_size(name, size)
     circuit = Subcircuit(name, list(OTA_PORTS), comment=f"{name}: written by misolt.blocks.ota_folded from its parameters")
-    for instance, (role, width) in devices(size).items():
-        _mos(circuit, instance, roles_of(size)[role], width, *NETS[instance])
+    for instance, device in drawn_devices(name, size).items():
+        _mos(circuit, instance, device, *NETS[instance])
     return circuit
 
 
@@ -212,10 +325,23 @@ BIAS_NETS = {
 }
 
 
+def drawn_bias_devices():
+    """{instance: Drawn} of the bias cell; the role is the bias role's name."""
+    names = {id(role): key for key, role in {**ROLES, **BIAS_DIODES}.items()}
+    drawn = {}
+    for instance, (role, width) in bias_devices().items():
+        fingers = fingers_for(width)
+        if any(instance in pair for pair in MATCHED_PAIRS):
+            fingers = _even(fingers)
+        label = names.get(id(role), "bias")
+        drawn[instance] = Drawn(label, role.model, role.length_um, snap(width / fingers), fingers)
+    return drawn
+
+
 def bias_schematic(name=BIAS_CELL):
     circuit = Subcircuit(name, list(BIAS_PORTS), comment=f"{name}: written by misolt.blocks.ota_folded, fed by {IBIAS_UA:g} uA into IBIAS")
-    for instance, (role, width) in bias_devices().items():
-        _mos(circuit, instance, role, width, *BIAS_NETS[instance])
+    for instance, device in drawn_bias_devices().items():
+        _mos(circuit, instance, device, *BIAS_NETS[instance])
     return circuit
 
 
