@@ -107,6 +107,9 @@ BAD_INPUTS = {
     "net": ({"nets": {"S": "S+"}}, "net 'S+' of port S"),
     "shared_net": ({"nets": {"D2": "D1"}}, "two ports share one net"),
     "unknown_port": ({"nets": {"G3": "G3"}}, "G3 is not a port"),
+    "rows_one": ({"pattern": "rows", "rows": 1}, "rows 1 is not a whole number of 2 or more"),
+    "rows_uneven": ({"pattern": "rows", "rows": 2, "fingers": 6}, "fingers 6 a side do not split"),
+    "rows_on_abba": ({"rows": 2}, "rows 2 is given, but the abba pattern"),
 }
 
 
@@ -119,6 +122,24 @@ def test_bad_input_fails_and_writes_nothing(tmp_path, device_dir, case):
     with pytest.raises(diffpair.DiffPairError, match=re.escape(named)):
         diffpair.build(out_dir=out, device_dir=device_dir, **arguments)
     assert not out.exists()
+
+
+def test_rows_pattern_centroids_and_tap_strips(tmp_path, device_dir, kit):
+    intent = diffpair.build("pair_rows", "nmos", 1.0, 0.45, 8, "rows", out_dir=tmp_path, device_dir=device_dir,
+                            rows=4)
+    assert intent["rows"] == 4
+    for side in ("A", "B"):
+        x, y = intent["centroids"][side]
+        assert abs(x - intent["centre"][0]) <= 0.005 and abs(y - intent["centre"][1]) <= 0.005
+    # the second row has its sides swapped
+    rows = sorted({y for _, _, y in intent["gates"]}, reverse=True)
+    first = [s for s, _, y in sorted(intent["gates"], key=lambda g: g[1]) if y == rows[0]]
+    second = [s for s, _, y in sorted(intent["gates"], key=lambda g: g[1]) if y == rows[1]]
+    assert [{"A": "B", "B": "A"}.get(s, s) for s in first] == second
+    lines = subckt_lines(tmp_path / "spice" / "pair_rows.spice")
+    assert "XMDUMMY B B B B sg13_hv_nmos w=8u l=0.45u ng=8" in lines
+    assert check.check_cell("pair_rows", tmp_path / "gds" / "pair_rows.gds",
+                            {"device": "nmos", "gates": [tuple(g) for g in intent["gates"]]}, kit) == []
 
 
 def test_wrong_kit_fails_and_writes_nothing(tmp_path, device_dir):

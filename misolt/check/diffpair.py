@@ -141,17 +141,16 @@ def dummy_failures(cell, gates):
 
 
 def ring_failures(cell, traced, device, bulk="B"):
+    """A closed tap ring round the fingers; tap strips across it may split its hole, one row to a part."""
     kind = "p" if device == "nmos" else "n"
-    xs, ys = [g[1] for g in traced.gates], [g[2] for g in traced.gates]
-    fingers = kdb.DBox(min(xs), min(ys), max(xs), max(ys)).to_itype(traced.dbu)
+    points = [kdb.DPoint(g[1], g[2]).to_itype(traced.dbu) for g in traced.gates]
     for polygon in traced.rings[kind].each():
-        for hole in range(polygon.holes()):
-            inner = kdb.Polygon(list(polygon.each_point_hole(hole)))
-            if inner.bbox().contains(fingers.p1) and inner.bbox().contains(fingers.p2):
-                net = traced.ring_net(polygon)
-                if net != bulk:
-                    return [f"FAIL {cell}: guard ring: the {kind} ring is on net {net}, not {bulk}"]
-                return []
+        holes = [kdb.Polygon(list(polygon.each_point_hole(h))) for h in range(polygon.holes())]
+        if holes and all(any(hole.inside(p) for hole in holes) for p in points):
+            net = traced.ring_net(polygon)
+            if net != bulk:
+                return [f"FAIL {cell}: guard ring: the {kind} ring is on net {net}, not {bulk}"]
+            return []
     return [f"FAIL {cell}: guard ring: no closed {kind} tap ring around the fingers"]
 
 

@@ -5,7 +5,8 @@ pattern their single-finger units stand in one row in an ABBA order; in the
 cross pattern row one holds A then B and row two B then A, and Metal2 straps
 beyond the rows' ends join the two rows' tracks. Every row has a dummy at
 each end, tied with its gate to the ring, a p-tap ring on B for NMOS and an
-n-tap ring in the n-well on B for PMOS.
+n-tap ring in the n-well on B for PMOS. The rows pattern stacks any number of
+ABBA rows, every other one with A and B swapped, for pairs too large for two.
 """
 
 from pathlib import Path
@@ -19,7 +20,7 @@ from misolt.layout import guardring, mos, mosrow, shapes
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 DEVICES = {"nmos": ("nmosHV", "sg13_hv_nmos", "p"), "pmos": ("pmosHV", "sg13_hv_pmos", "n")}
-PATTERNS = ("abba", "cross")
+PATTERNS = ("abba", "cross", "rows")
 ABOVE = ("D1", "G1", "G2")
 BELOW = ("D2", "S")
 # cross straps by the row end they stand at, nearest the units first
@@ -31,7 +32,7 @@ class DiffPairError(ValueError):
     pass
 
 
-def validate(name, device, finger_width, length, fingers, pattern, nets, kit):
+def validate(name, device, finger_width, length, fingers, pattern, nets, kit, rows=None):
     if not isinstance(name, str) or not NAME_PATTERN.match(name):
         raise DiffPairError(f"cell name {name!r} is not a plain cell name")
     if device not in DEVICES:
@@ -43,6 +44,14 @@ def validate(name, device, finger_width, length, fingers, pattern, nets, kit):
         raise DiffPairError(f"{name}: fingers {fingers!r} is not a positive whole number")
     if fingers % 2:
         raise DiffPairError(f"{name}: fingers {fingers} is odd; the {pattern} pattern needs an even count a side")
+    if pattern == "rows":
+        if not isinstance(rows, int) or isinstance(rows, bool) or rows < 2:
+            raise DiffPairError(f"{name}: rows {rows!r} is not a whole number of 2 or more")
+        if fingers % (2 * rows):
+            raise DiffPairError(f"{name}: fingers {fingers} a side do not split into an even count in each "
+                                f"of {rows} rows")
+    elif rows is not None:
+        raise DiffPairError(f"{name}: rows {rows!r} is given, but the {pattern} pattern sets its own rows")
     for label, value, least in (("finger_width", finger_width, kit.pcell_limit(f"{pcell}_minW")),
                                 ("length", length, kit.pcell_limit(f"{pcell}_minL"))):
         if not shapes.is_number(value) or value <= 0:
@@ -62,10 +71,14 @@ def validate(name, device, finger_width, length, fingers, pattern, nets, kit):
         raise DiffPairError(f"{name}: two ports share one net")
 
 
-def orders(fingers, pattern):
+def orders(fingers, pattern, rows=None):
     """Side labels of each row's active units, top row first."""
     if pattern == "abba":
         return [mosrow.common_centroid_order(fingers, fingers)]
+    if pattern == "rows":
+        order = mosrow.common_centroid_order(fingers // rows, fingers // rows)
+        swapped = ["B" if side == "A" else "A" for side in order]
+        return [order if i % 2 == 0 else swapped for i in range(rows)]
     half = fingers // 2
     return [["A"] * half + ["B"] * half, ["B"] * half + ["A"] * half]
 
@@ -75,8 +88,9 @@ def needed_devices(device, finger_width, length):
 
 
 class _Drawer:
-    def __init__(self, name, device, finger_width, length, fingers, pattern, nets, kit, device_dir):
+    def __init__(self, name, device, finger_width, length, fingers, pattern, nets, kit, device_dir, rows=None):
         self.name, self.device, self.pattern, self.nets, self.kit = name, device, pattern, nets, kit
+        self.row_count = rows
         self.finger_width, self.length, self.fingers = finger_width, length, fingers
         self.pcell, _, self.ring_kind = DEVICES[device]
         self.device_dir = device_dir
@@ -90,25 +104,36 @@ class _Drawer:
         kit = self.kit
         above = [self.nets[p] for p in ABOVE]
         below = [self.nets[p] for p in BELOW]
+        # In the rows pattern a tap strip stands between two rows, so that no
+        # finger lies more than a row's height from a substrate or well tie
+        # (LU.a and LU.b ask 20 um).
+        gap = kit.rule("Mn_b")
+        if self.pattern == "rows":
+            gap = snap_up(2 * guardring.clearance(self.ring_kind, kit) + guardring.min_width(self.ring_kind, kit))
         rows, y = [], 0.0
-        for order in orders(self.fingers, self.pattern):
+        self.strip_ys = []
+        for order in orders(self.fingers, self.pattern, self.row_count):
             row = mosrow.draw(cell, library, self.pcell, self.finger_width, self.length, self.units(order),
                               above, below, kit, self.device_dir, origin=(0.0, y), span=span)
+            if rows and self.pattern == "rows":
+                self.strip_ys.append(snap(row.extent[1][1] + guardring.clearance(self.ring_kind, kit)))
             rows.append(row)
             height = row.extent[1][1] - row.extent[0][1]
-            y = snap(y - snap_up(height + kit.rule("Mn_b")))
+            y = snap(y - snap_up(height + gap))
         return rows
 
-    def draw(self):
+    def draw(self, library=None):
+        """Draws the pair into a cell of its own, added to library (a new one by default)."""
         kit = self.kit
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library = library if library is not None else gdstk.Library(unit=1e-6, precision=1e-9)
         top = gdstk.Cell(self.name)
         strap_width = mos.metal2_width(kit)
         strap_pitch = snap_up(strap_width + kit.rule("Mn_b"))
 
         # rows, and for the cross pattern tracks long enough for the straps
         span = None
-        if self.pattern == "cross":
+        stacked = self.pattern != "abba"
+        if stacked:
             probe = self.rows(gdstk.Cell("probe"), library)[0]
             active = [u.slot for u in probe.units if not u.unit.is_dummy]
             self.left_x = [snap(active[0][0][0] - kit.rule("Mn_b") - strap_width - i * strap_pitch)
@@ -119,8 +144,8 @@ class _Drawer:
         self.row_list = self.rows(top, library, span)
 
         # straps between the rows' tracks
-        if self.pattern == "cross":
-            upper, lower = self.row_list
+        if stacked:
+            upper, lower = self.row_list[0], self.row_list[-1]
             for ports, xs in ((LEFT_STRAPS, self.left_x), (RIGHT_STRAPS, self.right_x)):
                 for port, x0 in zip(ports, xs):
                     net = self.nets[port]
@@ -133,6 +158,8 @@ class _Drawer:
         (bx0, by0), (bx1, by1) = top.bounding_box()
         inner = ((snap(bx0), snap(by0)), (snap(bx1), snap(by1)))
         self.ring = guardring.draw(top, inner, self.ring_kind, self.nets["B"], kit)
+        for y in self.strip_ys:
+            guardring.tap_strip(top, self.ring, y, kit)
         ring_left = snap((self.ring.outer[0][0] + self.ring.hole[0][0]) / 2)
         ring_right = snap((self.ring.outer[1][0] + self.ring.hole[1][0]) / 2)
         for row in self.row_list:
@@ -173,9 +200,9 @@ def centroids(gates):
     return result, centre
 
 
-def schematic(name, device, finger_width, length, fingers, pattern, nets):
+def schematic(name, device, finger_width, length, fingers, pattern, nets, rows=None):
     model = DEVICES[device][1]
-    dummies = 2 * len(orders(fingers, pattern))
+    dummies = 2 * len(orders(fingers, pattern, rows))
     circuit = Subcircuit(name, [nets[p] for p in PORTS],
                          comment=f"{name}: written by misolt.layout.diffpair from its parameters")
     size = {"w": format_um(finger_width * fingers), "l": format_um(length), "ng": str(fingers)}
@@ -186,20 +213,28 @@ def schematic(name, device, finger_width, length, fingers, pattern, nets):
     return circuit
 
 
+def pair_drawer(name, device, finger_width, length, fingers, pattern, nets, kit, device_dir, rows=None):
+    """A checked drawer of one pair, for blocks that draw the pair among other devices."""
+    nets = {**{p: p for p in PORTS}, **(nets or {})}
+    validate(name, device, finger_width, length, fingers, pattern, nets, kit, rows)
+    return _Drawer(name, device, float(finger_width), float(length), fingers, pattern, nets, kit, device_dir, rows)
+
+
 def build(name, device, finger_width, length, fingers, pattern, nets=None, out_dir="build",
-          kit_name=kitmod.KIT_NAME, device_dir=None):
+          kit_name=kitmod.KIT_NAME, device_dir=None, rows=None):
     """Writes GDS, SPICE and intent of one pair; returns the intent.
 
-    finger_width is one finger's width and fingers the count a side.
+    finger_width is one finger's width and fingers the count a side; rows is
+    the row count of the rows pattern.
     """
     kit = kitmod.load(kit_name)
     nets = {**{p: p for p in PORTS}, **(nets or {})}
-    validate(name, device, finger_width, length, fingers, pattern, nets, kit)
+    validate(name, device, finger_width, length, fingers, pattern, nets, kit, rows)
     out_dir = Path(out_dir)
     drawer = _Drawer(name, device, float(finger_width), float(length), fingers, pattern, nets, kit,
-                     device_dir or out_dir / "devices")
+                     device_dir or out_dir / "devices", rows)
     library = drawer.draw()
-    circuit = schematic(name, device, finger_width, length, fingers, pattern, nets)
+    circuit = schematic(name, device, finger_width, length, fingers, pattern, nets, rows)
 
     gates = drawer.gates()
     sides, centre = centroids(gates)
@@ -212,6 +247,7 @@ def build(name, device, finger_width, length, fingers, pattern, nets=None, out_d
         "length": length,
         "fingers": fingers,
         "pattern": pattern,
+        "rows": len(drawer.row_list),
         "nets": nets,
         "gates": gates,
         "centroids": sides,

@@ -166,6 +166,30 @@ def draw(cell, inner, kind, net, kit, width=None, label=True):
     return Ring(kind, net, width, inner, hole, outer, extent)
 
 
+def tap_strip(cell, ring, y, kit, width=None):
+    """A tap of the ring's kind across its hole, from y up, joined to the ring's sides.
+
+    Rows of devices stand on both sides of it at the ring's clearance.
+    """
+    width = min_width(ring.kind, kit) if width is None else width
+    layer = kit.layer
+    box = ((ring.hole[0][0], snap(y)), (ring.hole[1][0], snap(y + width)))
+    shapes.rect(cell, box, layer("Activ"))
+    shapes.rect(cell, box, layer("Metal1"))
+    if ring.kind == "p":
+        shapes.rect(cell, shapes.grow(box, kit.rule("pSD_c")), layer("pSD"))
+    size, space = kit.rule("Cnt_a"), kit.rule("Cnt_b1")
+    pitch = size + space
+    length = box[1][0] - box[0][0] - 2 * space
+    count = int((length + space) / pitch + 1e-9)
+    start = snap(box[0][0] + space + (length - (count * pitch - space)) / 2)
+    ya = snap(y + (width - size) / 2)
+    for i in range(count):
+        xa = snap(start + i * pitch)
+        shapes.rect(cell, ((xa, ya), (snap(xa + size), snap(ya + size))), layer("Cont"))
+    return box
+
+
 # sweep cells
 
 PROBES = {"p": "nmosHV", "n": "pmosHV"}
