@@ -51,6 +51,7 @@ check: venv gds
 	$(PYTHON) -m misolt.check --table views/caparray_table.csv --gds $(BUILD)/gds
 	$(PYTHON) -m misolt.check.diffpair --table views/diffpair_table.csv --gds $(BUILD)/gds
 	$(PYTHON) -m misolt.check.mirror --table views/mirror_table.csv --gds $(BUILD)/gds
+	$(PYTHON) -m misolt.check.ota --table views/ota_table.csv --gds $(BUILD)/gds
 	$(PYTHON) -m misolt.check.mim signoff/primitives.toml
 
 test: venv check

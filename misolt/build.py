@@ -6,7 +6,7 @@ from pathlib import Path
 
 from misolt import devices, kit as kitmod, sweeps
 from misolt.blocks import ota_folded
-from misolt.layout import caparray, diffpair, guardring, mirror, mos, mosrow, shapes, tgate
+from misolt.layout import caparray, diffpair, guardring, mirror, mos, mosrow, ota, shapes, tgate
 
 
 def primitive_devices(kit):
@@ -20,6 +20,8 @@ def primitive_devices(kit):
         wanted.update(diffpair.needed_devices(device, finger_width, length))
     for parameters in sweeps.MIRRORS.values():
         wanted.update(mirror.needed_devices(*parameters))
+    for name in sweeps.OTA_CELLS:
+        wanted.update(ota.needed_devices(name))
     return wanted
 
 
@@ -88,9 +90,16 @@ def build_mirrors(out_dir, names=None):
 
 
 def build_otas(out_dir, names=None):
-    """Writes the OTA cells and their bias cell; they have no layout yet."""
-    for name in ota_folded.write(out_dir, names):
-        print(f"{name}: schematic only")
+    """Draws the OTA cells of the sweep and their bias cell, and writes the other OTA schematics."""
+    for name in ota_folded.cells():
+        if names and name not in names:
+            continue
+        if name in sweeps.OTA_CELLS:
+            intent = ota.build(name, out_dir=out_dir, device_dir=f"{out_dir}/devices")
+            print(f"{name}: {len(intent['gate_fingers'])} gate fingers, {intent['width_um']} x {intent['height_um']} um")
+        else:
+            ota_folded.write(out_dir, {name})
+            print(f"{name}: schematic only")
 
 
 def main(argv=None):
@@ -110,7 +119,7 @@ def main(argv=None):
             build_mirrors(args.out, names)
             build_otas(args.out, names)
     except (caparray.CapArrayError, guardring.GuardRingError, tgate.TGateError, diffpair.DiffPairError,
-            mirror.MirrorError, ota_folded.OtaError, mosrow.MosRowError, mos.MosError, shapes.DrawError,
+            mirror.MirrorError, ota_folded.OtaError, ota.OtaLayoutError, mosrow.MosRowError, mos.MosError, shapes.DrawError,
             kitmod.KitError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

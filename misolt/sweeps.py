@@ -87,3 +87,6 @@ MIRRORS = {
 }
 
 MIRROR_REFERENCE = "mirror_ref"
+
+# the OTA cells of misolt.layout.ota, drawn at the sizes of misolt.blocks.ota_folded
+OTA_CELLS = ("ota_bias", "ota_min", "ota_v1", "ota_i2", "ota_v3", "ota_i4", "ota_v5", "ota_large")
