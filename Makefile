@@ -15,7 +15,7 @@ PYTHON := python3
 CONFIGS := signoff/primitives.toml signoff/ota.toml
 BUILD := build
 
-.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png study-prototype captable behavioural coupled-settling shield-study dummy-study device-data noise-total clean
+.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png ota-png study-prototype captable behavioural coupled-settling shield-study dummy-study device-data noise-total clean
 
 all: venv signoff
 
@@ -68,6 +68,12 @@ mirror-png: gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$(BUILD)/gds/mirror_ref.gds \
 		-rd png=doc/mirror_layout.png -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
 		-rd width=800 -rd height=900 -r scripts/render_layout.py
+
+# one OTA's layout figure for its datasheet
+ota-png: gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$(BUILD)/gds/ota_i4.gds \
+		-rd png=doc/ota_layout.png -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+		-rd width=420 -rd height=900 -r scripts/render_layout.py
 
 benchmark: venv
 	$(PYTHON) scripts/benchmark_caparray.py --out $(BUILD)/benchmark

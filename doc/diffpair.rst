@@ -13,7 +13,10 @@ stand in one row in an ABBA order, repeated from the ends inwards (ABBAABBA...
 for eight a side is mirrored about the centre). In the ``cross`` pattern row
 one holds the A units then the B units and row two the B units then the A
 units, so that each side's centroid sits on the pair's centre in both
-directions. Every row has a dummy unit at each end, whose gate and
+directions. The ``rows`` pattern, for the OTA's large pairs, stacks any number
+of ABBA rows with A and B swapped in every other row, and a p-tap or n-tap
+strip of the ring's kind between two rows keeps every finger within a row's
+height of a tie, as the kit's latch-up rules LU.a and LU.b ask. Every row has a dummy unit at each end, whose gate and
 source/drain strips are tied to the bulk net, so that every active finger has
 the same neighbours.
 
@@ -91,7 +94,10 @@ Parameters
        have no common-centroid order, and the cross pattern splits each side
        in half between its rows.
    * - pattern
-     - ``"abba"`` or ``"cross"``
+     - ``"abba"``, ``"cross"`` or ``"rows"``
+   * - rows
+     - Rows of the ``rows`` pattern, a whole number of 2 or more, such that
+       each row holds an even count a side; left out for the other patterns
    * - nets
      - Plain SPICE names, one net per port, no two ports on one net
 

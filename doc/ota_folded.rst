@@ -16,7 +16,10 @@ flicker.
 
 ``misolt.blocks.ota_folded`` writes the five sizes of the filter, two further
 sizes and the shared bias cell as SPICE subcircuits, and ``misolt.build`` puts
-them into ``build/spice``. None of them has a layout yet. Every size is in one
+them into ``build/spice``. Their layouts are described in "ota_folded layout:
+the OTA and bias cells", and the sizes are now the drawn ones, whole fingers
+on the grid, which moved the figures below slightly (its section Drawn sizes
+lists by how much). Every size is in one
 table (``OTAS``) and every current density in another (``ROLES``), both at the
 top of the module. This is the third revision of the design, after the third
 design review round (doc/design_review.rst, findings O3.1 to O3.11).

@@ -1,6 +1,6 @@
 # Misolt
 
-Misolt is a Python library of layout primitives for switched-capacitor circuits on IHP SG13G2 at 3.3 V, and the blocks built from them. Each primitive gives two views from one parameter set: a layout, drawn in gdstk around devices that the kit's SG13_dev PCells draw in KLayout, and a SPICE schematic written from the circuit description. The first primitive is the ratioed cap_cmim array in common centroid with a dummy ring and a guard ring (`misolt.layout.caparray`); its datasheet is `doc/caparray.rst`. The transmission gate (`misolt.layout.tgate`, `doc/tgate.rst`), the guard ring (`misolt.layout.guardring`, `doc/guardring.rst`), the common-centroid differential pair (`misolt.layout.diffpair`, `doc/diffpair.rst`) and the cascode current mirror (`misolt.layout.mirror`, `doc/mirror.rst`) follow it.
+Misolt is a Python library of layout primitives for switched-capacitor circuits on IHP SG13G2 at 3.3 V, and the blocks built from them. Each primitive gives two views from one parameter set: a layout, drawn in gdstk around devices that the kit's SG13_dev PCells draw in KLayout, and a SPICE schematic written from the circuit description. The first primitive is the ratioed cap_cmim array in common centroid with a dummy ring and a guard ring (`misolt.layout.caparray`); its datasheet is `doc/caparray.rst`. The transmission gate (`misolt.layout.tgate`, `doc/tgate.rst`), the guard ring (`misolt.layout.guardring`, `doc/guardring.rst`), the common-centroid differential pair (`misolt.layout.diffpair`, `doc/diffpair.rst`) and the cascode current mirror (`misolt.layout.mirror`, `doc/mirror.rst`) follow it. The filter's OTA and its bias cell are drawn from these primitives by `misolt.layout.ota` (`doc/ota_layout.rst`).
 
 ## Setting up and running
 
@@ -25,11 +25,11 @@ The tables in `views/` come out the same on every machine, whatever vector code 
 |---|---|
 | misolt/kit.py | SG13G2 layers and rules, read from the kit's technology files |
 | misolt/devices.py, misolt/klayout/ | the device runner and the script that `klayout -zz -r` runs |
-| misolt/layout/ | gdstk primitives (caparray, guardring, tgate, diffpair, mirror), the MOS wiring helpers (mos), the MOS row (mosrow) and the shared shapes (shapes). The capacitor array is a package of one module per step (units, placement, channels, ring, routes, shields, netlist) and the shared vias in boxes, which drawer ties together in build |
+| misolt/layout/ | gdstk primitives (caparray, guardring, tgate, diffpair, mirror), the OTA and bias cells (ota), the MOS wiring helpers (mos), the MOS row (mosrow) and the shared shapes (shapes). The capacitor array is a package of one module per step (units, placement, channels, ring, routes, shields, netlist) and the shared vias in boxes, which drawer ties together in build |
 | misolt/circuit.py | netlist objects and the SPICE writer |
 | misolt/blocks/ | the filter's two-stage OTA and its bias cell as schematics (`ota_folded`, `signoff/ota.toml`, `doc/ota_folded.rst`) |
 | misolt/filter/ | the LC prototype, BITAS sizing, SBLP1 recovery, scaling, the ideal z-model (`python -m misolt.filter.study`; note in `doc/bitas_sizing.rst`), the capacitor table, the switched network and its behavioural deck (`make behavioural`, outside CI; `doc/bitas_lowpass.rst`), the OTA targets (`python -m misolt.filter.ota`; `doc/ota_targets.rst`) and the OTAs' noise through the coupled phase networks (`python -m misolt.filter.ota_noise`; `doc/ota_noise.rst`) |
-| misolt/check/ | the layout checks (`python -m misolt.check` for the arrays, `misolt.check.diffpair` and `misolt.check.mirror`), and the MIM total of a configuration measured on the built GDS (`misolt.check.mim`, run by `make check`) |
+| misolt/check/ | the layout checks (`python -m misolt.check` for the arrays, `misolt.check.diffpair`, `misolt.check.mirror` and `misolt.check.ota`), and the MIM total of a configuration measured on the built GDS (`misolt.check.mim`, run by `make check`) |
 | misolt/measure/ | post scripts of the benches, their hand checks and the mirror's deck writer |
 | misolt/measure/device_data.py | gm/Id, fT, gamma and flicker of sg13_hv_nmos and sg13_hv_pmos over current density at three corners, into `views/device_data.csv` (`make device-data`, outside CI; `doc/device_data.rst`) |
 | benches/ | ngspice decks; benches/study/ holds study decks that are never signed off (`make study-prototype`) |
