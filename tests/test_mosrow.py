@@ -104,7 +104,32 @@ def test_tracks_stand_symmetric_about_the_strips(kit, device_dir):
     assert row.tracks["D1"].box[1][0] == row.tracks["D2"].box[1][0]
 
 
+def _pitch(row, first, second):
+    centre = lambda net: (row.tracks[net].box[0][1] + row.tracks[net].box[1][1]) / 2
+    return round(abs(centre(second) - centre(first)), 6)
+
+
+def test_track_space_sets_the_track_pitch(kit, device_dir):
+    _, plain = draw(kit, device_dir)
+    _, wide = draw(kit, device_dir, track_space=1.5)
+    height = plain.tracks["D1"].box[1][1] - plain.tracks["D1"].box[0][1]
+    # by hand: one track's height plus the space asked for, on both sides
+    assert _pitch(wide, "D1", "G1") == pytest.approx(height + 1.5, abs=0.005)
+    assert _pitch(wide, "D2", "S") == pytest.approx(height + 1.5, abs=0.005)
+    assert _pitch(plain, "D1", "G1") == pytest.approx(height + kit.rule("Mn_b"), abs=0.005)
+    # the nearest track keeps its place
+    assert wide.tracks["D1"].box == plain.tracks["D1"].box
+
+
+def test_a_track_space_under_the_rule_keeps_the_rule(kit, device_dir):
+    _, plain = draw(kit, device_dir)
+    _, narrow = draw(kit, device_dir, track_space=kit.rule("Mn_b") / 2)
+    assert _pitch(narrow, "D1", "G1") == _pitch(plain, "D1", "G1")
+
+
 BAD_ROWS = {
+    "track_space": ({"track_space": 0.0}, "track_space 0.0 "),
+    "track_space_text": ({"track_space": "1.5"}, "track_space '1.5' "),
     "pcell": ({"pcell": "nmos"}, "pcell 'nmos'"),
     "finger_width": ({"finger_width": 0.0}, "finger_width 0.0 "),
     "length": ({"length": -1.0}, "length -1.0 "),

@@ -47,6 +47,44 @@ def test_a_port_that_nothing_names_fails(monkeypatch):
         nt.ota_ports(nt.OTA_NETS)
 
 
+# netlists from a folder, for example the extracted cells
+
+def _netlist_folder(path, cells, body="M1 a b c d sg13_hv_nmos w=1u l=1u"):
+    for cell in cells:
+        (path / f"{cell}.spice").write_text(f"* {cell}\n.subckt {cell} a b c d\n{body}\n.ends\n")
+    return path
+
+
+def test_the_deck_takes_the_folder_s_netlists(tmp_path):
+    cell = ota_folded.FILTER_OTAS["I2"]
+    folder = _netlist_folder(tmp_path, [ota_folded.BIAS_CELL, cell], body="* drawn here")
+    deck = nt.ota_deck(cell, nt.corners()[0], folder)
+    assert deck.count("* drawn here") == 2
+    assert f".subckt {cell} a b c d" in deck
+    # the schematic is not written beside it
+    assert ota_folded.schematic(cell).spice() not in deck
+
+
+def test_without_a_folder_the_deck_takes_the_schematics():
+    cell = ota_folded.FILTER_OTAS["I2"]
+    assert ota_folded.schematic(cell).spice() in nt.ota_deck(cell, nt.corners()[0])
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    cell = ota_folded.FILTER_OTAS["I2"]
+    _netlist_folder(tmp_path, [cell])
+    with pytest.raises(nt.NoiseTotalError, match=f"{ota_folded.BIAS_CELL}.spice is missing"):
+        nt.ota_deck(cell, nt.corners()[0], tmp_path)
+
+
+def test_a_netlist_of_another_cell_fails(tmp_path):
+    cell = ota_folded.FILTER_OTAS["I2"]
+    _netlist_folder(tmp_path, [ota_folded.BIAS_CELL])
+    (tmp_path / f"{cell}.spice").write_text(".subckt ota_other a b\n.ends\n")
+    with pytest.raises(nt.NoiseTotalError, match=f"defines no subcircuit {cell}"):
+        nt.ota_deck(cell, nt.corners()[0], tmp_path)
+
+
 # spectra and figures
 
 def test_spectrum_is_read_as_power(tmp_path):

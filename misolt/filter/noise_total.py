@@ -110,13 +110,28 @@ def _models(corner):
             f".param vdd = {corner.vdd:g}", f".temp {corner.temp_c:g}"]
 
 
-def _subcircuits(cells):
+def read_netlist(folder, cell):
+    """Text of folder/cell.spice, which must define the subcircuit cell, for example an extracted netlist."""
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise NoiseTotalError(f"netlist {path} is missing")
+    text = path.read_text()
+    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    if not any(len(head) > 1 and head[1] == cell for head in heads):
+        raise NoiseTotalError(f"netlist {path} defines no subcircuit {cell}")
+    return text
+
+
+def _subcircuits(cells, netlists=None):
+    """The bias cell's and the cells' subcircuits: ota_folded's schematics, or the files of the folder netlists."""
+    if netlists is not None:
+        return [read_netlist(netlists, cell) for cell in [ota_folded.BIAS_CELL, *cells]]
     text = [ota_folded.bias_schematic().spice()]
     text += [ota_folded.schematic(cell).spice() for cell in cells]
     return text
 
 
-def ota_deck(cell, corner):
+def ota_deck(cell, corner, netlists=None):
     """Deck of one OTA with its bias cell, its output shorted at AC: the short-circuit noise current and gm_eff."""
     start, stop, per_decade = NOISE_SWEEP
     lines = [
@@ -124,7 +139,7 @@ def ota_deck(cell, corner):
         "* written by misolt.filter.noise_total",
         *_models(corner),
         ".param vcm = {vdd/2}",
-        *_subcircuits([cell]),
+        *_subcircuits([cell], netlists),
         f"X1 {' '.join(ota_ports(OTA_NETS))} {cell}",
         f"XB {' '.join(bias_ports('VDDB'))} {ota_folded.BIAS_CELL}",
         "VDDA VDDA 0 {vdd}",
@@ -233,13 +248,13 @@ def _folder(out, corner, cell):
     return Path(out) / corner.name.replace(" ", "_").replace(",", "") / cell
 
 
-def run_otas(out=DEFAULT_OUT, chosen=None, workers=WORKERS):
+def run_otas(out=DEFAULT_OUT, chosen=None, workers=WORKERS, netlists=None):
     """{corner name: {integrator: OtaRun}} from one ngspice run per OTA and corner."""
     chosen = chosen or corners()
     jobs = []
     for corner in chosen:
         for integrator, cell in ota_folded.FILTER_OTAS.items():
-            jobs.append((corner, integrator, cell, ota_deck(cell, corner)))
+            jobs.append((corner, integrator, cell, ota_deck(cell, corner, netlists)))
 
     def one(job):
         corner, integrator, cell, deck = job
@@ -319,7 +334,7 @@ def judge(results, crossings=CROSSINGS):
 
 # second method: .noise of one phase network of the OTAs themselves
 
-def network_deck(lp, corner, runs):
+def network_deck(lp, corner, runs, netlists=None):
     """Deck of one phase's network with an OTA subcircuit at every OTA and one shared bias cell.
 
     Each virtual ground has a noiseless leak to its own output, which sets the DC point with the OTA
@@ -335,7 +350,7 @@ def network_deck(lp, corner, runs):
         k = circuit.index(ota._ground(name))
         c[k, k] -= runs[name].cin
     lines = [f"* {CHECK_PHASE} network of bitas_lowpass with its OTAs", "* written by misolt.filter.noise_total",
-             *_models(corner), ".param vcm = {vdd/2}", *_subcircuits(sorted(set(cells)))]
+             *_models(corner), ".param vcm = {vdd/2}", *_subcircuits(sorted(set(cells)), netlists)]
     lines += ota_noise.capacitor_lines(c, [labels[node] for node in circuit.nodes], ".9e")
     for k, name in enumerate(circuit.otas):
         vg, out = labels[ota._ground(name)], labels[ota._out(name)]
@@ -395,14 +410,14 @@ def check_ratios(pairs, limits=CHECK_RATIO):
     return worst, limits[0] <= worst <= limits[1]
 
 
-def second_method(base, corner, runs, folder):
+def second_method(base, corner, runs, folder, netlists=None):
     """[(integrator, network power, model power)] of the settling nodes of CHECK_PHASE above fs/2."""
     gms = {name: run.gm_eff for name, run in runs.items()}
     gates = {name: run.cin for name, run in runs.items()}
     conditions = noise.Conditions(base.unit_farad, corner.temp_c, base.cap_factors[corner.cap])
     analysis = ota_noise.Analysis(base.network, conditions, gms, gates)
     lp = analysis.loops[CHECK_PHASE]
-    deck, labels = network_deck(lp, corner, runs)
+    deck, labels = network_deck(lp, corner, runs, netlists)
     try:
         text = ngspice.run(deck, folder)
     except ngspice.SpiceError as error:
@@ -415,18 +430,23 @@ def second_method(base, corner, runs, folder):
 
 # report
 
-def report(out=DEFAULT_OUT, stream=sys.stdout, check=True):
-    """Print the totals; True where every figure is within its share and the second method agrees."""
+def report(out=DEFAULT_OUT, stream=sys.stdout, check=True, netlists=None):
+    """Print the totals; True where every figure is within its share and the second method agrees.
+
+    netlists: a folder of CELL.spice for the bias cell and the filter's OTAs, for example the
+    extracted netlists of ``signoff extract signoff/ota.toml``; by default ota_folded's schematics.
+    """
     def say(text=""):
         print(text, file=stream)
 
     base = setting()
     chosen = corners()
-    runs = run_otas(out, chosen)
+    runs = run_otas(out, chosen, netlists=netlists)
     names = list(base.network.integrators)
     say(f"Noise of bitas_lowpass with the OTAs' own spectra (commit {noise_time.commit()}), "
         f"input-referred uV rms, 0 to {ota_noise.EDGE_HZ / 1e3:g} kHz")
-    say("OTA cells: " + ", ".join(f"{k} {v}" for k, v in ota_folded.FILTER_OTAS.items()))
+    say("OTA cells: " + ", ".join(f"{k} {v}" for k, v in ota_folded.FILTER_OTAS.items())
+        + (f", netlists from {netlists}" if netlists is not None else ", schematics of misolt.blocks.ota_folded"))
     say()
     say(f"  {'corner':22s} " + " ".join(f"{'gm ' + n:>9s}" for n in names) + "   (mS)")
     for corner in chosen:
@@ -461,7 +481,7 @@ def report(out=DEFAULT_OUT, stream=sys.stdout, check=True):
 
     if check:
         corner = next(c for c in chosen if c.name == CHECK_CORNER)
-        pairs = second_method(base, corner, runs[corner.name], Path(out) / "second_method")
+        pairs = second_method(base, corner, runs[corner.name], Path(out) / "second_method", netlists)
         say()
         say(f"Second method at {corner.name}: .noise of the {CHECK_PHASE} network built from the OTAs, "
             f"power above {FS_HALF_HZ / 1e3:g} kHz at each settling virtual ground, against the model")
@@ -479,9 +499,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="run folders")
     parser.add_argument("--no-check", action="store_true", help="leave out the second method")
+    parser.add_argument("--netlists", type=Path, default=None,
+                        help="folder of CELL.spice for ota_bias and the filter's OTAs (default: the schematics)")
     args = parser.parse_args(argv)
     try:
-        passed = report(args.out, check=not args.no_check)
+        passed = report(args.out, check=not args.no_check, netlists=args.netlists)
     except (NoiseTotalError, ota_noise.OtaNoiseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -187,15 +187,22 @@ def _check(pcell, finger_width, length, units, above, below, unit_fingers):
 
 
 def draw(cell, library, pcell, finger_width, length, units, above, below, kit, device_dir,
-         origin=(0.0, 0.0), unit_fingers=1, span=None):
-    """Draws a row of units into cell; returns its Row. See the module's text for the arguments."""
+         origin=(0.0, 0.0), unit_fingers=1, span=None, track_space=None):
+    """Draws a row of units into cell; returns its Row. See the module's text for the arguments.
+
+    track_space, in um, widens the space between two tracks of one side beyond the kit's Mn.b,
+    which lowers the coupling between two nets that run the row's length side by side.
+    """
     units = _check(pcell, finger_width, length, units, above, below, unit_fingers)
+    if track_space is not None and (not isinstance(track_space, (int, float)) or isinstance(track_space, bool)
+                                    or not track_space > 0):
+        raise MosRowError(f"track_space {track_space!r} is not a positive number")
     device = needed_devices(pcell, float(finger_width), float(length), unit_fingers)[0]
     path = devmod.ensure([device], device_dir, kit)[device]
     layer = kit.layer
     stub_width = mos.metal2_width(kit)
     track_height = stub_width
-    track_pitch = snap_up(track_height + kit.rule("Mn_b"))
+    track_pitch = snap_up(track_height + max(kit.rule("Mn_b"), track_space or 0.0))
     space = max(kit.rule(r) for r in ("Act_b", "Gat_b", "M1_b", "Mn_b", "V1_b", "Cnt_b"))
 
     # footprint of one unit, drawn once at the origin

@@ -53,6 +53,10 @@ BAR_UM = 1.0
 SUPPLY_BAR_UM = 2.0
 PAD_UM = 1.0
 TIE_UM = 0.5
+# space between two Metal3 tracks of a row: at the kit's Mn.b the tracks of A and OUT1 along the loads'
+# rows coupled by 124.5 fF in ota_i2 and cost 4.8 deg of phase margin at its lightest load at ff
+# (the extracted cell with that coupling removed); 1.5 um gave 56.51 deg against 52.71 deg, 3.0 um 56.45 deg
+TRACK_SPACE_UM = 1.5
 
 
 class OtaLayoutError(ValueError):
@@ -282,7 +286,7 @@ class Drawer:
             above, below = tracks_of(row_plan.units)
             arguments = (PCELLS[row_plan.model], row_plan.finger_width, row_plan.length, row_plan.units,
                          above, below, kit, self.device_dir)
-            probe = mosrow.draw(gdstk.Cell("row_probe"), self.library, *arguments)
+            probe = mosrow.draw(gdstk.Cell("row_probe"), self.library, *arguments, track_space=TRACK_SPACE_UM)
             if index:
                 # a tap strip between two rows, so that no device lies more
                 # than a row's height from a tie (LU.a for the PMOS)
@@ -290,7 +294,7 @@ class Drawer:
                 strips.append(snap(top_of_strip - strip_width))
                 cursor = snap(top_of_strip - strip_width - clearance)
             origin = (snap(-probe.centre[0]), snap(cursor - probe.extent[1][1]))
-            row = mosrow.draw(cell, self.library, *arguments, origin=origin)
+            row = mosrow.draw(cell, self.library, *arguments, origin=origin, track_space=TRACK_SPACE_UM)
             row.group = row_plan.group
             rows.append(row)
             cursor = snap(origin[1] + probe.extent[0][1])
