@@ -15,7 +15,7 @@ PYTHON := python3
 CONFIGS := signoff/primitives.toml signoff/ota.toml
 BUILD := build
 
-.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png ota-png study-prototype captable behavioural coupled-settling shield-study dummy-study device-data noise-total clean
+.PHONY: all venv devices gds spice views views-update signoff check test benchmark diffpair-png mirror-png ota-png study-prototype captable behavioural coupled-settling shield-study dummy-study device-data noise-total noise-total-extracted clean
 
 all: venv signoff
 
@@ -126,3 +126,8 @@ device-data: venv
 # the noise total with the OTAs' own spectra at every corner and the worst crossing, and its second method
 noise-total: venv
 	$(PYTHON) -m misolt.filter.noise_total --out $(BUILD)/study/noise_total
+
+# the same with the OTAs' extracted netlists (wire resistance and capacitance) from signoff/ota.toml
+noise-total-extracted: gds
+	$(SIGNOFF) extract signoff/ota.toml
+	$(PYTHON) -m misolt.filter.noise_total --out $(BUILD)/study/noise_total_extracted --netlists $(BUILD)/extracted

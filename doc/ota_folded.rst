@@ -661,10 +661,129 @@ judged only at 3.0 V.
      - 1.319
      - 0.045
 
+After extraction
+----------------
+
+``misolt.layout.ota`` draws every size (ota_folded layout: the OTA and bias
+cells gives the floorplan, the port table and the cells' sizes), and
+``signoff/ota.toml`` now runs its benches on the netlists that signoff
+extracts from those layouts with wire resistance and capacitance
+(``parasitics = "rc"``). DRC and LVS are clean on the five OTAs and the bias
+cell. The figures below are from ``signoff run signoff/ota.toml`` at commit
+ab713ad, and the schematic's from ``signoff sim signoff/ota.toml ota_NAME
+--schematic`` on the same commit, whose schematics carry the drawn sizes.
+
+.. image:: ota_layout.png
+   :alt: layout of ota_i4
+
+.. list-table:: Extracted figures per OTA, tt / ss / ff, with the schematic's in parentheses
+   :header-rows: 1
+
+   * - Figure
+     - ota_v1
+     - ota_i2
+     - ota_v3
+     - ota_i4
+     - ota_v5
+   * - DC gain (dB)
+     - 74.9 / 73.6 / 76.4 (74.8 / 73.6 / 76.3)
+     - 76.5 / 75.1 / 78.0 (76.5 / 75.1 / 78.0)
+     - 75.8 / 74.5 / 77.2 (75.7 / 74.4 / 77.1)
+     - 76.3 / 75.0 / 77.8 (76.3 / 75.0 / 77.8)
+     - 75.8 / 74.5 / 77.2 (75.8 / 74.5 / 77.2)
+   * - gain drop over VCM ± 0.9 V (dB)
+     - 4.89 / 5.93 / 4.91 (4.90 / 5.92 / 4.91)
+     - 4.93 / 5.95 / 4.94 (4.93 / 5.95 / 4.94)
+     - 4.91 / 5.95 / 4.92 (4.91 / 5.94 / 4.93)
+     - 4.91 / 5.93 / 4.92 (4.91 / 5.92 / 4.92)
+     - 4.92 / 5.96 / 4.93 (4.92 / 5.95 / 4.94)
+   * - PM, lightest load (°)
+     - 58.9 / 60.6 / 56.1 (65.3 / 67.0 / 62.6)
+     - 59.4 / 61.2 / 56.5 (65.7 / 67.5 / 62.9)
+     - 61.2 / 63.1 / 58.4 (65.6 / 67.4 / 62.8)
+     - 60.4 / 62.0 / 57.9 (67.0 / 68.6 / 64.5)
+     - 61.0 / 62.9 / 58.1 (64.7 / 66.7 / 61.9)
+   * - PM, heaviest load (°)
+     - 75.2 / 76.2 / 73.6 (79.1 / 79.9 / 77.7)
+     - 64.9 / 66.5 / 62.4 (70.4 / 71.9 / 68.0)
+     - 73.6 / 74.8 / 71.8 (76.4 / 77.6 / 74.6)
+     - 65.0 / 66.4 / 62.7 (70.7 / 72.1 / 68.5)
+     - 70.2 / 71.7 / 68.0 (73.1 / 74.6 / 71.0)
+   * - unity gain, lightest load (MHz)
+     - 13.17 / 10.97 / 16.56 (14.90 / 12.41 / 18.76)
+     - 8.86 / 7.33 / 11.26 (9.91 / 8.19 / 12.61)
+     - 10.34 / 8.58 / 12.99 (11.07 / 9.18 / 13.94)
+     - 8.84 / 7.33 / 11.19 (9.81 / 8.12 / 12.44)
+     - 8.61 / 7.13 / 10.82 (9.15 / 7.57 / 11.52)
+   * - X
+     - 1.280 / 1.335 / 1.219 (1.339 / 1.396 / 1.278)
+     - 1.266 / 1.331 / 1.192 (1.312 / 1.379 / 1.238)
+     - 1.272 / 1.320 / 1.227 (1.347 / 1.398 / 1.303)
+     - 1.271 / 1.335 / 1.198 (1.315 / 1.381 / 1.243)
+     - 1.279 / 1.333 / 1.228 (1.341 / 1.397 / 1.291)
+   * - density at 1 kHz (nV/√Hz)
+     - 31.3 / 37.0 / 24.9 (31.4 / 37.1 / 25.0)
+     - 35.4 / 41.8 / 28.2 (35.4 / 41.9 / 28.2)
+     - 28.5 / 33.3 / 23.1 (28.5 / 33.4 / 23.1)
+     - 39.1 / 46.2 / 31.2 (39.1 / 46.2 / 31.2)
+     - 32.7 / 38.3 / 26.6 (32.8 / 38.3 / 26.6)
+   * - input capacitance (pF)
+     - 3.97 / 3.89 / 4.15 (2.98 / 2.91 / 3.14)
+     - 2.55 / 2.51 / 2.66 (1.92 / 1.88 / 2.02)
+     - 3.00 / 2.93 / 3.15 (2.29 / 2.23 / 2.43)
+     - 2.05 / 2.01 / 2.14 (1.56 / 1.53 / 1.64)
+     - 2.11 / 2.06 / 2.21 (1.62 / 1.58 / 1.72)
+   * - least Vds − Vdsat (V)
+     - 0.046 / 0.051 / 0.042 (0.047 / 0.052 / 0.043)
+     - 0.047 / 0.052 / 0.044 (0.048 / 0.053 / 0.044)
+     - 0.045 / 0.051 / 0.042 (0.046 / 0.052 / 0.043)
+     - 0.048 / 0.053 / 0.045 (0.049 / 0.054 / 0.046)
+     - 0.045 / 0.051 / 0.042 (0.046 / 0.052 / 0.043)
+   * - supply (µA)
+     - 115.7 / 115.6 / 115.8 (116.1 / 116.0 / 116.3)
+     - 70.4 / 70.3 / 70.5 (70.3 / 70.2 / 70.5)
+     - 178.9 / 178.9 / 179.0 (180.4 / 180.1 / 180.7)
+     - 60.8 / 60.7 / 60.9 (60.7 / 60.6 / 60.8)
+     - 145.8 / 145.7 / 146.0 (146.4 / 146.2 / 146.7)
+
+Every row of ``signoff/ota.toml`` holds on the extracted cells except the
+phase margin at the lightest load, which misses 60° at ff on all five OTAs
+(56.1 to 58.4°) and at tt on ota_v1 and ota_i2 (58.9 and 59.4°); these are
+the rows ``ota:spec:pm_light_*`` of signoff/pending. The heaviest-load margin
+keeps at least 62.4°. The layout lowered the lightest-load margin by 3.8 to
+6.6°, and the unity-gain frequency by 6 to 12 %. Stage 1's output OUT1 and
+the load diode's node A carry most of it: on ota_i2 at ff, leaving out every
+wiring capacitor on OUT1 gives the margin back to 61.8°, and A's to 58.7°
+(ota_folded layout: the OTA and bias cells, section Tracks and coupling,
+with the three layouts tried). The lever that is left is the sizing rule's:
+each OTA's load length was chosen as the longest that keeps 60° on the
+schematic, and it is now to be chosen on the extracted cell. A shorter load
+raises the pole at OUT1 and the loads' flicker, which already misses its
+share (review_ota:4_flicker), so the two are to be set together; that is not
+done here.
+
+The input capacitance rose by 29 to 34 %, from the wiring capacitance on the
+input nets (on ota_i2, 232 fF between D1 and INN alone).
+It enters β, the settling modes and the noise of each integrator, and the
+noise total on the extracted cells takes it (Noise through the filter,
+below). The coupled-settling study has not been run on the extracted cells.
+
+X fell by 0.04 to 0.08 on every OTA at every corner. The input-referred white
+density fell by about 2 % (6.80 to 6.67 nV/√Hz on ota_v1 at ss) while gm1
+fell by 0.7 %. The cause was not traced; the hand check of X (bench over hand
+1.09 to 1.14 at ss on the extracted cells) is within its bounds. DC gain,
+output range, saturation margin, supply and flicker moved by under 1 %.
+
+The same configuration ran each OTA before the tracks were spaced, at commit
+9e3c9ca with ``layout`` and ``parasitics`` set: the lightest-load margin at ff
+read 54.0 (ota_v1), 52.7 (ota_i2), 56.5 (ota_v3), 53.6 (ota_i4) and 56.2°
+(ota_v5), and the heaviest-load margin of ota_i2 and ota_i4 missed as well
+(58.9 and 58.7°).
+
 What was not run
 ----------------
 
-- layout, extraction and the wiring capacitance at the virtual grounds
+- the coupled-settling study and the per-integrator settling residual on the extracted cells
 - the sf and fs corners
 - the coupled-settling study with these sizes at tt and ff and at 55 % duty
   (doc/coupled_settling.rst ran the sizes before the table's raise)

@@ -180,9 +180,11 @@ Cells
 -----
 
 Every cell below is built by ``python -m misolt.build --out build`` and is a
-cell of ``signoff/primitives.toml``. DRC and LVS are clean on each in
+cell of ``signoff/primitives.toml``. DRC and LVS were clean on each in
 ``signoff run signoff/primitives.toml -j 3`` at commit 49536f6, which ended in
-SIGNOFF PASS. Sizes are the cells' bounding boxes from the build.
+SIGNOFF PASS, and again with the tracks spaced as the section Tracks and
+coupling gives (the runs that section names). Sizes are the cells' bounding
+boxes from the build with those tracks.
 
 .. list-table::
    :header-rows: 1
@@ -194,37 +196,37 @@ SIGNOFF PASS. Sizes are the cells' bounding boxes from the build.
    * - ota_bias
      - none
      - 61
-     - 101.69 × 88.44
+     - 101.69 × 94.89
    * - ota_min
      - 2 × 12
      - 65
-     - 50.09 × 117.96
+     - 50.09 × 129.57
    * - ota_v1
      - 9 × 198
      - 594
-     - 134.645 × 269.9
+     - 134.645 × 285.38
    * - ota_i2
      - 7 × 126
      - 476
-     - 115.855 × 251.77
+     - 115.855 × 271.12
    * - ota_v3
      - 7 × 140
      - 581
-     - 125.25 × 329.59
+     - 125.25 × 354.1
    * - ota_i4
      - 6 × 96
      - 411
-     - 106.46 × 233.17
+     - 106.46 × 252.52
    * - ota_v5
      - 6 × 96
      - 474
-     - 106.46 × 336.75
+     - 106.46 × 363.84
    * - ota_large
      - 10 × 240
      - 824
-     - 144.04 × 361.94
+     - 144.04 × 385.16
 
-The five filter OTAs take 0.167 mm² and the bias cell 0.009 mm², against the
+The five filter OTAs take 0.180 mm² and the bias cell 0.010 mm², against the
 architecture's 0.10 mm² for the OTAs, switches, clock generator, bias and
 wiring together. The tail M0 at L = 8 µm is the largest device of each OTA
 (3,200 µm² to 5,000 µm² of gate for the filter sizes), and a single-finger
@@ -234,9 +236,65 @@ unit costs about 1.4 µm of pitch and 2.5 µm of height beside its gate.
    :alt: layout of ota_i4
 
 The picture shows ``ota_i4``, drawn by ``make ota-png`` (``scripts/render_layout.py``
-with the kit's layer colours) at commit 49536f6. From the top, the pair's six
+with the kit's layer colours) at commit ab713ad, with the tracks 1.5 µm apart. From the top, the pair's six
 rows, the cascode row, the load group and M11 in the n-well, and M13, M12 and
 the three rows of M0, with the bias and supply bars at the bottom.
+
+Tracks and coupling
+-------------------
+
+The first extraction of the OTA cells (``signoff run signoff/ota.toml`` with
+``layout`` set and ``parasitics = "rc"``, on the layout of commit 9e3c9ca)
+read a phase margin at the lightest load of 52.71° at ff on ota_i2 against
+62.87° on the schematic, and every filter OTA missed 60° at ff. To find where
+the margin went, the extracted netlist of ota_i2 at ff was run again in its
+own bench with the wiring capacitors of one net, or of one pair of nets,
+left out, one net or pair at a time:
+
+.. list-table:: Lightest-load phase margin of the extracted ota_i2 at ff, tracks at Mn.b
+   :header-rows: 1
+
+   * - Left out
+     - Wiring capacitance (fF)
+     - Phase margin (°)
+   * - nothing
+     - 
+     - 52.71
+   * - every capacitor on OUT1
+     - 265.7
+     - 61.75
+   * - every capacitor on A
+     - 351.1
+     - 58.11
+   * - A to OUT1 only
+     - 124.5
+     - 57.53
+   * - OUT1 to VDD only
+     - 90.0
+     - 54.65
+   * - every capacitor on D1 and D2
+     - 1091
+     - 54.48
+
+A is the load diode's node and OUT1 stage 1's output. Their Metal3 tracks ran
+side by side along every row of the load group at the kit's least space
+(Mn.b). ``misolt.layout.mosrow`` now takes a track space, and the OTA's rows
+use 1.5 µm (``TRACK_SPACE_UM`` of ``misolt.layout.ota``). Three layouts were
+tried on ota_i2, each with ``signoff run`` on a configuration of ota_i2 and
+ota_bias alone:
+
+- tracks at 1.5 µm: A to OUT1 fell to 38.8 fF and OUT1 in all to 176 fF, and
+  the margin at ff rose to 56.51° (kept);
+- tracks at 1.5 µm and the channels' Metal2 straps at 1.5 µm as well:
+  56.70°, for a cell 15 µm wider (not kept);
+- tracks at 3.0 µm: 56.45° (not kept).
+
+With the tracks at 1.5 µm the extracted ota_i2 at ff still reads 61.78° with
+every capacitor on OUT1 left out, and 58.70° with A's left out. Most of what
+is left on OUT1 is 96 fF to VDD, within the load and driver rows. The phase
+margin of the extracted cells and the lever that remains are in the datasheet
+of the OTA (ota_folded: the filter's two-stage OTA, section After
+extraction).
 
 Layout check
 ------------
@@ -267,8 +325,9 @@ entry. Its tests are in ``tests/test_ota_layout.py``.
 What was not run
 ----------------
 
-- extraction benches of the OTA cells; ``signoff/ota.toml`` still holds every
-  row on the schematic
+- the settling residual of each size in its own integrator on the extracted
+  cells (the benches of ``signoff/ota.toml`` run on them; their figures are in
+  the OTA's datasheet, section After extraction)
 - a study of the wiring capacitance at INN and OUT, and of the OUT strap that
   runs beside the pair to the top edge
 - a placement of the small rows (M13, M11) beside each other, which would save

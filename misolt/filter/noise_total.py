@@ -53,6 +53,9 @@ CHECK_TOP_HZ = 1e10
 CHECK_POINTS_PER_DECADE = 40
 CHECK_RATIO = (0.75, 1.0 / 0.75)
 LEAK_OHM = 1e9
+# with the five extracted OTAs in one network the .noise run took more than the 300 s crash
+# guard of misolt.measure.ngspice; the guard only stops a hung run, and reaching it fails the run
+SECOND_METHOD_GUARD_S = 3600
 FS_HALF_HZ = ota_noise.FS_HZ / 2
 
 
@@ -419,7 +422,8 @@ def second_method(base, corner, runs, folder, netlists=None):
     lp = analysis.loops[CHECK_PHASE]
     deck, labels = network_deck(lp, corner, runs, netlists)
     try:
-        text = ngspice.run(deck, folder)
+        with ngspice.guard(SECOND_METHOD_GUARD_S):
+            text = ngspice.run(deck, folder)
     except ngspice.SpiceError as error:
         raise NoiseTotalError(f"the second method cannot run: {error}") from None
     group = ota.PHASES[CHECK_PHASE]

@@ -1,5 +1,6 @@
 """ngspice runs on the kit's own models, outside signoff, for hand checks and studies."""
 
+import contextlib
 import os
 import shutil
 import subprocess
@@ -13,6 +14,17 @@ CRASH_GUARD_S = 300
 
 class SpiceError(RuntimeError):
     pass
+
+
+@contextlib.contextmanager
+def guard(seconds):
+    """Raises the crash guard to at least seconds while the block runs, for runs known to be long."""
+    kept = globals()["CRASH_GUARD_S"]
+    globals()["CRASH_GUARD_S"] = max(kept, seconds)
+    try:
+        yield
+    finally:
+        globals()["CRASH_GUARD_S"] = kept
 
 
 def kit_header(process, vdd, temp):
