@@ -203,9 +203,8 @@ def job(cases, phase="PHI2", period=5):
     return cs.Job(phase, cs.STIMULI[0], period, 0.45, cs.CORNERS["tt"], tuple(cases))
 
 
-def test_a_run_is_judged_from_its_folder(tmp_path):
-    d = description()
-    found = job([cs.Case("V1'", "PHI2"), cs.Case("V3", "PHI2")])
+def two_settling_waves(found, d, folder):
+    """Waves of a run where V1 settles fast and V3 leaves twice the limit at the window's end."""
     clock = found.clock()
     times = np.unique(np.concatenate([np.linspace(cs.record_start(clock), clock.t0(), 20),
                                       np.arange(clock.t0(), clock.t0() + 1e-6, 0.1e-9),
@@ -215,7 +214,13 @@ def test_a_run_is_judged_from_its_folder(tmp_path):
     tau = WINDOW / math.log(1 / (2 * cs.RESIDUAL_LIMIT))
     columns[nets.index("V1")] = exponential(times, clock.t0(), 1.65, 1.70, 40e-9)
     columns[nets.index("V3")] = exponential(times, clock.t0(), 1.65, 1.62, tau)
-    write_waves(tmp_path / cs.WAVES_FILE, times, columns, nets)
+    write_waves(folder / cs.WAVES_FILE, times, columns, nets)
+
+
+def test_a_run_is_judged_from_its_folder(tmp_path):
+    d = description()
+    found = job([cs.Case("V1'", "PHI2"), cs.Case("V3", "PHI2")])
+    two_settling_waves(found, d, tmp_path)
     rows = cs.evaluate(found, d, tmp_path, 1.0, "")
     assert [r.case.integrator for r in rows] == ["V1'", "V3"]
     assert rows[0].failures() == []
@@ -285,16 +290,7 @@ def test_each_case_reports_its_worst_row_in_both_orders(tmp_path):
 def test_a_run_judges_the_other_cases_of_its_phase(tmp_path):
     d = description()
     found = cs.replace(job([cs.Case("V1'", "PHI2")]), others=(cs.Case("V3", "PHI2"),))
-    clock = found.clock()
-    times = np.unique(np.concatenate([np.linspace(cs.record_start(clock), clock.t0(), 20),
-                                      np.arange(clock.t0(), clock.t0() + 1e-6, 0.1e-9),
-                                      np.linspace(clock.t0() + 1e-6, clock.stop(), 1000)]))
-    nets = cs.saved_nets(d)
-    columns = [np.full_like(times, 1.65) for _ in nets]
-    tau = WINDOW / math.log(1 / (2 * cs.RESIDUAL_LIMIT))
-    columns[nets.index("V1")] = exponential(times, clock.t0(), 1.65, 1.70, 40e-9)
-    columns[nets.index("V3")] = exponential(times, clock.t0(), 1.65, 1.62, tau)
-    write_waves(tmp_path / cs.WAVES_FILE, times, columns, nets)
+    two_settling_waves(found, d, tmp_path)
     steps = {cs.Case("V1'", "PHI2"): 0.06, cs.Case("V3", "PHI2"): -0.02}
     rows = cs.evaluate(found, d, tmp_path, 1.0, "", steps)
     assert [(r.case.integrator, r.chosen, r.period, r.ideal_step) for r in rows] == \

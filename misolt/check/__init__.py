@@ -22,6 +22,29 @@ def read_layout(gds, error):
     return layout, tops[0]
 
 
+def run_table(table, names, error, what, table_path, check, passed):
+    """Checks the chosen cells of a committed table; returns how many fail.
+
+    check(name) gives a cell's failure lines, which are printed; a cell with
+    none prints "PASS name: " and passed(name). A name that the table lacks
+    raises error.
+    """
+    chosen = sorted(names) if names else sorted(table)
+    unknown = [name for name in chosen if name not in table]
+    if unknown:
+        raise error(f"{', '.join(unknown)} not in the {what} table {table_path}")
+    failed = 0
+    for name in chosen:
+        failures = check(name)
+        for line in failures:
+            print(line)
+        if failures:
+            failed += 1
+        else:
+            print(f"PASS {name}: {passed(name)}")
+    return failed
+
+
 def table_check_main(argv, description, default_table, run, errors, what, plural):
     """Command line of a check that holds built GDS files against a committed table.
 

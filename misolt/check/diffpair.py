@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from misolt import kit as kitmod
-from misolt.check import read_layout, table_check_main
+from misolt.check import read_layout, run_table, table_check_main
 
 GRID = 0.005
 PLACE_TOLERANCE = 0.003  # um, below the grid
@@ -184,20 +184,9 @@ def run(table_path, gds_dir, cells=None):
     """Prints one line per failure and per passing cell; returns how many cells fail."""
     kit = kitmod.load()
     table = read_table(table_path)
-    names = sorted(cells) if cells else sorted(table)
-    unknown = [name for name in names if name not in table]
-    if unknown:
-        raise CheckError(f"{', '.join(unknown)} not in the pair table {table_path}")
-    failed = 0
-    for name in names:
-        failures = check_cell(name, Path(gds_dir) / f"{name}.gds", table[name], kit)
-        for line in failures:
-            print(line)
-        if failures:
-            failed += 1
-        else:
-            print(f"PASS {name}: {len(table[name]['gates'])} fingers")
-    return failed
+    return run_table(table, cells, CheckError, "pair", table_path,
+                     lambda name: check_cell(name, Path(gds_dir) / f"{name}.gds", table[name], kit),
+                     lambda name: f"{len(table[name]['gates'])} fingers")
 
 
 def main(argv=None):

@@ -20,7 +20,7 @@ import klayout.db as kdb
 
 from misolt import kit as kitmod
 from misolt.blocks import ota_folded
-from misolt.check import read_layout, table_check_main
+from misolt.check import read_layout, run_table, table_check_main
 
 GRID = 0.005
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
@@ -292,22 +292,14 @@ def run(table_path, gds_dir, cells=None):
     """Prints one line per failure and per passing cell; returns how many cells fail."""
     kit = kitmod.load()
     table = read_table(table_path)
-    names = sorted(cells) if cells else sorted(table)
-    unknown = [name for name in names if name not in table]
-    if unknown:
-        raise CheckError(f"{', '.join(unknown)} not in the OTA table {table_path}")
-    failed = 0
-    for name in names:
-        failures = check_cell(name, Path(gds_dir) / f"{name}.gds", table[name], kit)
-        for line in failures:
-            print(line)
-        if failures:
-            failed += 1
-        else:
-            groups = ", ".join("+".join(g) for g in groups_of(table[name]))
-            print(f"PASS {name}: {sum(d['fingers'] for d in table[name].values())} fingers as in the table, "
-                  f"centroids of {groups} within {GRID} um, dummies at every row end, every finger in its ring")
-    return failed
+
+    def passed(name):
+        groups = ", ".join("+".join(g) for g in groups_of(table[name]))
+        return (f"{sum(d['fingers'] for d in table[name].values())} fingers as in the table, "
+                f"centroids of {groups} within {GRID} um, dummies at every row end, every finger in its ring")
+
+    return run_table(table, cells, CheckError, "OTA", table_path,
+                     lambda name: check_cell(name, Path(gds_dir) / f"{name}.gds", table[name], kit), passed)
 
 
 def main(argv=None):
