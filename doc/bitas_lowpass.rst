@@ -295,6 +295,59 @@ flicker 21.54 µV and 64.21 µV in all at the worst crossing, and totals of 55.6
 its 20 µV at ss and at the worst crossing. Each integrator carries a
 similar kT/C share, so no integrator can be left out of the budget.
 
+With the OTAs drawn and extracted
+(``python -m misolt.filter.noise_total --netlists build/extracted``, the
+netlists of ``signoff extract signoff/ota.toml``, on the code and layouts of
+commit fa41861; ``make noise-total-extracted``), the totals are as follows,
+beside the same run on the schematics (``make noise-total`` on the code of
+commit ab713ad, whose schematics carry the drawn sizes). The extracted
+OTAs' input capacitance is 29 to 34 % higher, and their input-referred
+white density about 2 % lower.
+
+.. list-table:: Noise total in µV rms, 0 to 20 kHz, extracted OTAs (schematic OTAs)
+   :header-rows: 1
+
+   * - Corner
+     - kT/C
+     - OTA white
+     - OTA flicker
+     - Total
+   * - tt, 27 °C, cap_typ
+     - 43.35
+     - 29.13 (29.52)
+     - 18.32 (18.33)
+     - 55.35 (55.56)
+   * - ss, 85 °C, cap_wcs
+     - 45.15
+     - 30.66 (31.10)
+     - 21.63 (21.65)
+     - 58.71 (58.95)
+   * - ff, −40 °C, cap_bcs
+     - 40.28
+     - 26.85 (27.15)
+     - 14.66 (14.67)
+     - 50.58 (50.74)
+   * - 85 °C, cap_bcs, mos_ss (worst crossing)
+     - 49.92
+     - 33.59 (34.06)
+     - 21.64 (21.65)
+     - 63.94 (64.20)
+   * - 85 °C, cap_bcs, mos_ff
+     - 49.92
+     - 33.55 (34.02)
+     - 20.06 (20.07)
+     - 63.40 (63.66)
+
+Every total is within 72 µV, kT/C within 50 µV and OTA white within 45 µV.
+The flicker share still misses its 20 µV at ss (21.63 µV) and at the worst
+crossing (21.64 µV), as on the schematic (review_ota:4_flicker).
+The second method, ``.noise`` of the φ2 network built from the five
+extracted OTAs at the worst crossing, gives power ratios over the model of
+1.236 (V1′), 1.178 (V3) and 1.163 (V5′), within its 0.75 to 1.333, against
+1.252, 1.214 and 1.200 with the schematic OTAs. It needed a longer crash
+guard than the 300 s of ``misolt.measure.ngspice``: the first extracted run
+stopped there, and the noise total now gives its second method an hour.
+
 A hand check in ``tests/test_filter_noise.py`` holds the analysis to a
 single lossy integrator, C (1 − q) y = −c y + b u with C = 20 and c = 2 units.
 Its damping switch leaves an output variance of 2kT/(Cu (2C + c)) below fs/2,

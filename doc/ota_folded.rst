@@ -765,8 +765,13 @@ done here.
 The input capacitance rose by 29 to 34 %, from the wiring capacitance on the
 input nets (on ota_i2, 232 fF between D1 and INN alone).
 It enters β, the settling modes and the noise of each integrator, and the
-noise total on the extracted cells takes it (Noise through the filter,
-below). The coupled-settling study has not been run on the extracted cells.
+noise total on the extracted cells takes it (bitas_lowpass, the elliptic
+low-pass SC ladder, section Noise analysis: 63.94 µV at the worst crossing
+against 64.20 µV with the schematics). The coupled-settling study was started
+on the extracted cells at ss and 45 % duty (``python -m
+misolt.filter.coupled_settling --spice build/extracted``), and each of its
+first stretched runs ran past the study's 1800 s crash guard, against five
+to six minutes on the schematics; it was stopped, and has no figures.
 
 X fell by 0.04 to 0.08 on every OTA at every corner. The input-referred white
 density fell by about 2 % (6.80 to 6.67 nV/√Hz on ota_v1 at ss) while gm1
