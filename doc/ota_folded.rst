@@ -779,6 +779,58 @@ fell by 0.7 %. The cause was not traced; the hand check of X (bench over hand
 1.09 to 1.14 at ss on the extracted cells) is within its bounds. DC gain,
 output range, saturation margin, supply and flicker moved by under 1 %.
 
+Settling in its own integrator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second bench of ``signoff/ota.toml`` (``misolt.measure.ota_settle``,
+``benches/ota_*_settle.sp``) closes each extracted OTA around its own
+integrator's capacitors, the lightest at cap_bcs and the heaviest at cap_wcs
+as in the loop-gain bench, with a DC path through an inductor that is open
+over the run. An offset step in series with the inverting gate moves the
+output by about 90 mV up and, 1 µs later, back down. The row is the part of
+the step left after 407.45 ns, the study's shorter window, against 3.98e-3.
+Figures from ``signoff run signoff/ota.toml`` at commit a424458 (the rise and
+fall names as corrected there; the residuals are the same run's):
+
+.. list-table:: Extracted OTAs alone in their integrators, tt / ss / ff
+   :header-rows: 1
+
+   * - Figure
+     - ota_v1
+     - ota_i2
+     - ota_v3
+     - ota_i4
+     - ota_v5
+   * - worst residual (1e-6)
+     - 4.91 / 4.31 / 4.64
+     - 1.71 / 1.63 / 1.45
+     - 4.05 / 2.68 / 4.89
+     - 1.27 / 1.30 / 1.04
+     - 3.00 / 2.59 / 3.31
+   * - closed-loop f3, heavy (MHz)
+     - 7.99 / 6.49 / 10.49
+     - 9.93 / 8.09 / 12.85
+     - 7.99 / 6.42 / 10.53
+     - 10.27 / 8.42 / 13.22
+     - 8.55 / 6.85 / 11.26
+   * - to e^-3, rising / falling, heavy (ns)
+     - 65 / 119, 78 / 115, 52 / 120
+     - 48 / 152, 56 / 156, 39 / 147
+     - 69 / 161, 84 / 161, 56 / 158
+     - 46 / 148, 54 / 152, 38 / 143
+     - 63 / 148, 77 / 154, 50 / 142
+
+Every OTA leaves at most 4.9e-6, about 800 times below the limit, alone in
+its integrator and from rest. The falling edge takes
+two to four times as long as the rising one to come within e^-3 of its step,
+because stage 2 pulls the output down through its class-A sink: the same
+weakness that makes the coupled network miss, where the switches kick the
+outputs by 400 mV and more (Coupled settling of bitas_lowpass;
+``review:8_coupled_settling``). The hand row ``hand_settle`` holds the rising
+edge's time to e^-3 on ota_v1 to 3 / (2π f3): 1.09, 1.06 and 1.13 at tt, ss
+and ff, within 0.5 to 2. These residuals lie near ngspice's own accuracy; the
+bench shows that each OTA settles, not by how much.
+
 The same configuration ran each OTA before the tracks were spaced, at commit
 9e3c9ca with ``layout`` and ``parasitics`` set: the lightest-load margin at ff
 read 54.0 (ota_v1), 52.7 (ota_i2), 56.5 (ota_v3), 53.6 (ota_i4) and 56.2°
@@ -788,7 +840,7 @@ read 54.0 (ota_v1), 52.7 (ota_i2), 56.5 (ota_v3), 53.6 (ota_i4) and 56.2°
 What was not run
 ----------------
 
-- the coupled-settling study and the per-integrator settling residual on the extracted cells
+- the coupled-settling study on the extracted cells (stopped at its crash guard)
 - the sf and fs corners
 - the coupled-settling study with these sizes at tt and ff and at 55 % duty
   (doc/coupled_settling.rst ran the sizes before the table's raise)

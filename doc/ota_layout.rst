@@ -325,9 +325,10 @@ entry. Its tests are in ``tests/test_ota_layout.py``.
 What was not run
 ----------------
 
-- the settling residual of each size in its own integrator on the extracted
-  cells (the benches of ``signoff/ota.toml`` run on them; their figures are in
-  the OTA's datasheet, section After extraction)
+- the coupled-settling study on the extracted cells, stopped at its crash
+  guard (the benches of ``signoff/ota.toml``, settling in each OTA's own
+  integrator included, run on the extracted cells; their figures are in the
+  OTA's datasheet, section After extraction)
 - a study of the wiring capacitance at INN and OUT, and of the OUT strap that
   runs beside the pair to the top edge
 - a placement of the small rows (M13, M11) beside each other, which would save

@@ -27,10 +27,10 @@ The tables in `views/` come out the same on every machine, whatever vector code 
 | misolt/devices.py, misolt/klayout/ | the device runner and the script that `klayout -zz -r` runs |
 | misolt/layout/ | gdstk primitives (caparray, guardring, tgate, diffpair, mirror), the OTA and bias cells (ota), the MOS wiring helpers (mos), the MOS row (mosrow) and the shared shapes (shapes). The capacitor array is a package of one module per step (units, placement, channels, ring, routes, shields, netlist) and the shared vias in boxes, which drawer ties together in build |
 | misolt/circuit.py | netlist objects and the SPICE writer |
-| misolt/blocks/ | the filter's two-stage OTA and its bias cell as schematics (`ota_folded`, `signoff/ota.toml`, `doc/ota_folded.rst`) |
-| misolt/filter/ | the LC prototype, BITAS sizing, SBLP1 recovery, scaling, the ideal z-model (`python -m misolt.filter.study`; note in `doc/bitas_sizing.rst`), the capacitor table, the switched network and its behavioural deck (`make behavioural`, outside CI; `doc/bitas_lowpass.rst`), the OTA targets (`python -m misolt.filter.ota`; `doc/ota_targets.rst`) and the OTAs' noise through the coupled phase networks (`python -m misolt.filter.ota_noise`; `doc/ota_noise.rst`) |
+| misolt/blocks/ | the filter's two-stage OTA and its bias cell as schematics (`ota_folded`, `doc/ota_folded.rst`); their layouts are `misolt.layout.ota` (`doc/ota_layout.rst`), signed off on the extracted cells in `signoff/ota.toml` |
+| misolt/filter/ | the LC prototype, BITAS sizing, SBLP1 recovery, scaling, the ideal z-model (`python -m misolt.filter.study`; note in `doc/bitas_sizing.rst`), the capacitor table, the switched network and its behavioural deck (`make behavioural`, outside CI; `doc/bitas_lowpass.rst`), the OTA targets (`python -m misolt.filter.ota`; `doc/ota_targets.rst`) and the OTAs' noise through the coupled phase networks (`python -m misolt.filter.ota_noise`; `doc/ota_noise.rst`), the noise total with the OTAs' own spectra (`make noise-total`, and `make noise-total-extracted` on the extracted cells; outside CI) and the coupled-settling study (`make coupled-settling`, outside CI; `doc/coupled_settling.rst`) |
 | misolt/check/ | the layout checks (`python -m misolt.check` for the arrays, `misolt.check.diffpair`, `misolt.check.mirror` and `misolt.check.ota`), and the MIM total of a configuration measured on the built GDS (`misolt.check.mim`, run by `make check`) |
-| misolt/measure/ | post scripts of the benches, their hand checks and the mirror's deck writer |
+| misolt/measure/ | post scripts of the benches, their hand checks and deck writers (the mirror's, the OTA's `ota` and its settling bench `ota_settle`) |
 | misolt/measure/device_data.py | gm/Id, fT, gamma and flicker of sg13_hv_nmos and sg13_hv_pmos over current density at three corners, into `views/device_data.csv` (`make device-data`, outside CI; `doc/device_data.rst`) |
 | benches/ | ngspice decks; benches/study/ holds study decks that are never signed off (`make study-prototype`) |
 | signoff/ | configurations, the locked limits and the pending list |
