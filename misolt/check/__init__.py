@@ -1,6 +1,7 @@
 """Misolt's own layout checks on built GDS files."""
 
 import argparse
+import csv
 from pathlib import Path
 
 import klayout.db as kdb
@@ -20,6 +21,32 @@ def read_layout(gds, error):
     if len(tops) != 1:
         raise error(f"{gds} has {len(tops)} top cells, expected one")
     return layout, tops[0]
+
+
+def table_rows(path, columns, what, error):
+    """[(line number, row)] of a committed CSV table, every row with all of columns filled.
+
+    Empty lines and lines that start with '#' are skipped. A missing or empty
+    file, a missing column, or a row with a field too many, too few or empty
+    raises error, which names the table as '{what} table {path}'.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{what} table {path} is missing")
+    numbered = [(n, line) for n, line in enumerate(path.read_text().splitlines(), start=1)
+                if line.strip() and not line.startswith("#")]
+    if not numbered:
+        raise error(f"{what} table {path} is empty")
+    reader = csv.DictReader(line for _, line in numbered)
+    missing = set(columns) - set(reader.fieldnames or [])
+    if missing:
+        raise error(f"{what} table {path} lacks the columns {', '.join(sorted(missing))}")
+    rows = []
+    for (number, _), row in zip(numbered[1:], reader):
+        if None in row or any(row[key] is None or not row[key].strip() for key in columns):
+            raise error(f"{what} table {path}, line {number}: wrong number of fields or an empty field")
+        rows.append((number, row))
+    return rows
 
 
 def run_table(table, names, error, what, table_path, check, passed):

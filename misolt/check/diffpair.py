@@ -8,14 +8,13 @@ against closure, and the fingers against the committed table, never against
 the generator's intent file, which a patched generator would patch too.
 """
 
-import csv
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
 from misolt import kit as kitmod
-from misolt.check import read_layout, run_table, table_check_main
+from misolt.check import read_layout, run_table, table_check_main, table_rows
 
 GRID = 0.005
 PLACE_TOLERANCE = 0.003  # um, below the grid
@@ -29,23 +28,9 @@ class CheckError(ValueError):
 
 def read_table(path):
     """{cell: {"device": ..., "gates": [(side, x, y)]}} from the committed table."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"pair table {path} is missing")
-    numbered = [(n, line) for n, line in enumerate(path.read_text().splitlines(), start=1)
-                if line.strip() and not line.startswith("#")]
-    if not numbered:
-        raise CheckError(f"pair table {path} is empty")
-    reader = csv.DictReader(line for _, line in numbered)
-    missing = set(COLUMNS) - set(reader.fieldnames or [])
-    if missing:
-        raise CheckError(f"pair table {path} lacks the columns {', '.join(sorted(missing))}")
     cells = {}
-    for index, row in enumerate(reader, start=1):
-        number = numbered[index][0]
+    for number, row in table_rows(path, COLUMNS, "pair", CheckError):
         try:
-            if None in row or any(row[key] is None or not row[key].strip() for key in COLUMNS):
-                raise ValueError("wrong number of fields or an empty field")
             if row["side"] not in SIDES.values() or row["device"] not in ("nmos", "pmos"):
                 raise ValueError(f"side {row['side']!r} or device {row['device']!r} is not known")
             gate = (row["side"], float(row["x_um"]), float(row["y_um"]))

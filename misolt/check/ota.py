@@ -12,7 +12,6 @@ device's finger count against the committed table, because LVS merges parallel
 fingers and accepts sizes within 1 %.
 """
 
-import csv
 import sys
 from pathlib import Path
 
@@ -20,7 +19,7 @@ import klayout.db as kdb
 
 from misolt import kit as kitmod
 from misolt.blocks import ota_folded
-from misolt.check import read_layout, run_table, table_check_main
+from misolt.check import read_layout, run_table, table_check_main, table_rows
 
 GRID = 0.005
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
@@ -36,22 +35,9 @@ class CheckError(ValueError):
 
 def read_table(path):
     """{cell: {device: {"model", "group", "fingers"}}} from the committed table."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"OTA table {path} is missing")
-    numbered = [(n, line) for n, line in enumerate(path.read_text().splitlines(), start=1)
-                if line.strip() and not line.startswith("#")]
-    if not numbered:
-        raise CheckError(f"OTA table {path} is empty")
-    reader = csv.DictReader(line for _, line in numbered)
-    missing = set(COLUMNS) - set(reader.fieldnames or [])
-    if missing:
-        raise CheckError(f"OTA table {path} lacks the columns {', '.join(sorted(missing))}")
     cells = {}
-    for (number, _), row in zip(numbered[1:], reader):
+    for number, row in table_rows(path, COLUMNS, "OTA", CheckError):
         try:
-            if None in row or any(row[key] is None or not row[key].strip() for key in COLUMNS):
-                raise ValueError("wrong number of fields or an empty field")
             if row["model"] not in RAILS:
                 raise ValueError(f"model {row['model']!r} is not nmos or pmos")
             fingers = int(row["fingers"])
