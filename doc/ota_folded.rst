@@ -676,6 +676,12 @@ ab713ad, and the schematic's from ``signoff sim signoff/ota.toml ota_NAME
 .. image:: ota_layout.png
    :alt: layout of ota_i4
 
+The ports, as the layout page gives them (included from it):
+
+.. include:: ota_layout.rst
+   :start-after: the cell, as the Layout section of the architecture asks.
+   :end-before: Every bar runs the cell's whole width
+
 .. list-table:: Extracted figures per OTA, tt / ss / ff, with the schematic's in parentheses
    :header-rows: 1
 
