@@ -42,6 +42,12 @@ def _run_folder(folder, tau=10e-9, tau_rise=None, f3=None):
 
 # residuals by hand
 
+def test_the_window_and_limit_are_the_study_s():
+    # by hand: 45 % of the 2 us period less the non-overlap, the early lead and the edges
+    assert settle.WINDOW_S == pytest.approx(407.45e-9, abs=0.01e-9)
+    assert settle.RESIDUAL_LIMIT == 3.98e-3
+
+
 def test_the_residual_of_a_single_pole_is_its_exponential():
     tau = settle.WINDOW_S / math.log(1 / settle.RESIDUAL_LIMIT)
     time, v = _wave(tau, tau)

@@ -27,15 +27,18 @@ from pathlib import Path
 import numpy as np
 
 from misolt.blocks import ota_folded
+from misolt.filter import coupled_settling
 from misolt.measure import ota as ota_bench
 from misolt.measure import print_figures, read_figures, run_log, run_main
 
 # the output step, about the largest step of an integrator at full scale (the
 # coupled-settling study's ideal deck: 88.483 mV on I4)
 OUT_STEP_V = 0.09
-# the study's shorter window: phi2 at 45 % duty and phi1 at 55 % duty
-WINDOW_S = 407.45e-9
-RESIDUAL_LIMIT = 3.98e-3
+# the coupled-settling study's shorter window (phi2 at 45 % duty and phi1 at 55 %,
+# 407.45 ns) and its limit, taken from the study so that both judge the same
+WINDOW_S = min(coupled_settling.window(duty, phase) for duty in coupled_settling.DUTIES
+               for phase in ("PHI1", "PHI2"))
+RESIDUAL_LIMIT = coupled_settling.RESIDUAL_LIMIT
 FIRST_EDGE_S = 0.2e-6
 HOLD_S = 1.0e-6
 STOP_S = 2.2e-6
