@@ -458,11 +458,12 @@ layout check holds the units that it counts in each built array against
 (``python -m misolt.check --filter-table views/bitas_lowpass_caps.csv``, the
 default), so that a generator that drops a unit cannot pass by rewriting its
 own view. The capacitor array generator's footprint, which
-the tests hold to the built arrays, gives the same areas. With the 0.10 mm²
-for OTAs, switches, clock generator and wiring, the block comes to about
-0.447 mm² against its limit of 0.5 mm² and the architecture's design target
-of 0.46 mm², before the join of caps_v1's split net and the wiring between
-the arrays. The generator now draws caps_v1 and caps_i4 tall and narrow (19
+the tests hold to the built arrays, gives the same areas. The built cells
+already take more than the block's limit of 0.5 mm²: the five arrays' 0.347 mm²,
+the five filter OTAs' 0.180 mm² and the bias cell's 0.010 mm² (ota_folded
+layout: the OTA and bias cells, section Cells) come to 0.537 mm² before a
+switch, the clock generator or a wire is placed, so the area row is missed
+with these cells. The generator now draws caps_v1 and caps_i4 tall and narrow (19
 and 15 rows), and the arrays' aspect ratio is still to be made a parameter
 for the floorplan (pending row ``unbuilt:review3:9_array_aspect``).
 

@@ -421,13 +421,13 @@ other array's a row of the project's own with the same limit of 0.5 %.
      - 0.081 %
      - 0.142 %
    * - caparray_large
-     - 0.025 %
-     - 0.023 %
-     - 0.028 %
+     - 0.027 %
+     - 0.024 %
+     - 0.030 %
    * - caparray_small
-     - 0.218 %
-     - 0.199 %
-     - 0.240 %
+     - 0.263 %
+     - 0.241 %
+     - 0.291 %
    * - caparray_rect
      - 0.034 %
      - 0.023 %
@@ -435,7 +435,9 @@ other array's a row of the project's own with the same limit of 0.5 %.
 
 These figures, and the reference array's capacitances below, are from the
 signoff run at commit c67cc91 (``build/signoff/primitives/spec/values.csv``
-and each corner's ``run.log``).
+and each corner's ``run.log``), except caparray_large and caparray_small,
+which are from ``make`` at commit 0146a10, after their grids were transposed
+(section Denser arrays, on the grid choice).
 
 .. list-table::
    :header-rows: 1
@@ -528,7 +530,8 @@ rather than on VSS, about 0.2 % of the unit. The 5 µm unit, whose PCell draws
 its top plate 0.02 µm past its MIM, kept most of its error, and we have not
 found why. The sweep now holds the array at 3 µm (caparray_small), the smallest
 unit at which its rows have room for their tracks, and every array's bench
-stays within 0.25 % at every corner. A factor of 2 in
+stays within 0.3 % at every corner (caparray_small 0.2909 % at ff, ``make``
+at commit 0146a10). A factor of 2 in
 either direction would read +100 % or −50 %.
 
 Speed

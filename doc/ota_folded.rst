@@ -326,6 +326,13 @@ added to the virtual ground's capacitor.
      - 10.61, 7.61, 5.81 pF (φ1, holding)
      - 13.97, 12.16, 9.07 pF (φ2)
 
+The lightest load of I2 and I4 in this table is φ1, but it is not their
+lightest state. In the non-overlap gap every switch is open, and their
+virtual grounds hold only C_int and the OTA's own input: in that state the
+extracted ota_i2 and ota_i4, in their own extracted arrays, miss 60° at tt,
+ss and ff, by more than the φ1 rows do, and stay stable. No row of
+``signoff/ota.toml`` takes the gap.
+
 The post script ``misolt.measure.ota`` takes the gain as dOUT/d(INP − INN) along
 the DC sweep, the phase margin as 180° plus the loop's phase where its gain
 crosses 0 dB, and the white density from the input-referred spectrum at 100 and
@@ -798,7 +805,7 @@ the step left after 407.45 ns, the study's shorter window, against 3.98e-3.
 Figures from ``signoff run signoff/ota.toml`` at commit a424458 (the rise and
 fall names as corrected there; the residuals are the same run's):
 
-.. list-table:: Extracted OTAs alone in their integrators, tt / ss / ff
+.. list-table:: Extracted OTAs in their integrators after an offset step at the gate, tt / ss / ff
    :header-rows: 1
 
    * - Figure
@@ -826,16 +833,21 @@ fall names as corrected there; the residuals are the same run's):
      - 46 / 148, 54 / 152, 38 / 143
      - 63 / 148, 77 / 154, 50 / 142
 
-Every OTA leaves at most 4.9e-6, about 800 times below the limit, alone in
-its integrator and from rest. The falling edge takes
-two to four times as long as the rising one to come within e^-3 of its step,
-because stage 2 pulls the output down through its class-A sink: the same
-weakness that makes the coupled network miss, where the switches kick the
-outputs by 400 mV and more (Coupled settling of bitas_lowpass;
-``review:8_coupled_settling``). The hand row ``hand_settle`` holds the rising
-edge's time to e^-3 on ota_v1 to 3 / (2π f3): 1.09, 1.06 and 1.13 at tt, ss
-and ff, within 0.5 to 2. These residuals lie near ngspice's own accuracy; the
-bench shows that each OTA settles, not by how much.
+For an offset step at its gate, with the integrator's capacitors static and
+from rest, every OTA leaves at most 4.9e-6, about 800 times below the limit.
+Nothing in this bench is switched, so it makes no charge kick. One integrator
+with its own switched branches and its output's sampling branches (ota_v3 in
+caps_v3 with tgate_ref switches, extracted) misses the limit on the falling
+step at tt and ff as well as at ss; no bench of the project holds that case
+yet. The falling edge takes two to four times as long as the rising one to
+come within e^-3 of its step, because stage 2 pulls the output down through
+its class-A sink: the same weakness that makes the coupled network miss, where
+the switches kick the outputs by 400 mV and more (Coupled settling of
+bitas_lowpass; ``review:8_coupled_settling``). The hand row ``hand_settle``
+holds the rising edge's time to e^-3 on ota_v1 to 3 / (2π f3): 1.09, 1.06 and
+1.13 at tt, ss and ff, within 0.5 to 2. These residuals lie near ngspice's own
+accuracy; the bench shows that each OTA settles after an offset step, not by
+how much.
 
 The same configuration ran each OTA before the tracks were spaced, at commit
 9e3c9ca with ``layout`` and ``parasitics`` set: the lightest-load margin at ff

@@ -228,7 +228,9 @@ boxes from the build with those tracks.
 
 The five filter OTAs take 0.180 mm² and the bias cell 0.010 mm², against the
 architecture's 0.10 mm² for the OTAs, switches, clock generator, bias and
-wiring together. The tail M0 at L = 8 µm is the largest device of each OTA
+wiring together. With the five capacitor arrays' 0.347 mm² the built cells
+come to 0.537 mm², above the block's limit of 0.5 mm² before any switch or
+wire. The tail M0 at L = 8 µm is the largest device of each OTA
 (3,200 µm² to 5,000 µm² of gate for the filter sizes), and a single-finger
 unit costs about 1.4 µm of pitch and 2.5 µm of height beside its gate.
 
