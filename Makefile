@@ -53,6 +53,7 @@ check: venv gds
 	$(PYTHON) -m misolt.check.mirror --table views/mirror_table.csv --gds $(BUILD)/gds
 	$(PYTHON) -m misolt.check.ota --table views/ota_table.csv --gds $(BUILD)/gds
 	$(PYTHON) -m misolt.check.mim signoff/primitives.toml
+	$(PYTHON) -m misolt.check.widespace --gds $(BUILD)/gds
 
 test: venv check
 	$(PYTHON) -m pytest -q tests

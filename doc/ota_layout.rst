@@ -95,7 +95,8 @@ the cell, as the Layout section of the architecture asks.
      - bar along the bottom edge, 2 µm high, outermost
 
 Every bar runs the cell's whole width, and the bars of all cells stand at the
-same height above the cell's bottom edge. ``ota_bias`` has the bars VDD, VBP,
+same height above the cell's bottom edge. Each bar is wider than 0.39 µm, so
+two bars keep 0.24 µm between them (rule Mn.e). ``ota_bias`` has the bars VDD, VBP,
 VBNC, IBIAS and VSS, with IBIAS in the place of the OTAs' VBN bar (IBIAS is
 every OTA's VBN line). VSS is outermost so that it lies between the bias lines
 and whatever runs below the cells. The TopMetal2 supply straps of the block

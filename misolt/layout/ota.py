@@ -271,7 +271,7 @@ class Drawer:
         self.layer = kit.layer
         self.strap_width = mos.metal2_width(kit)
         self.space = kit.rule("Mn_b")
-        self.strap_space = kit.rule("Mn_e")
+        self.wide_space = kit.rule("Mn_e")    # Mn.e: beside lines wider than Mn.e_w over more than 1 um
 
     # regions
 
@@ -379,12 +379,12 @@ class Drawer:
         for net in left:
             width = self.width_of(net)
             self.straps[net] = (snap(x - width), x)
-            x = snap(x - width - self.strap_space)
+            x = snap(x - width - self.wide_space)
         x = snap(body_right + CHANNEL_GAP_UM)
         for net in right:
             width = self.width_of(net)
             self.straps[net] = (x, snap(x + width))
-            x = snap(x + width + self.strap_space)
+            x = snap(x + width + self.wide_space)
 
         # pins: pads above the regions and bars below them
         top_edge = snap(max(r.bbox[1][1] + r.dy for r in placed) + REGION_GAP_UM)
@@ -398,7 +398,7 @@ class Drawer:
         for net in self.bottom_ports:
             height = SUPPLY_BAR_UM if net in SUPPLIES else BAR_UM
             self.pins[net] = ((cell_left, snap(bottom - height)), (cell_right, bottom))
-            bottom = snap(bottom - height - self.space)
+            bottom = snap(bottom - height - self.wide_space)
 
         # each ring to its supply's strap on Metal1
         ties = {}
