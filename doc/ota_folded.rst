@@ -675,10 +675,19 @@ After extraction
 cells gives the floorplan, the port table and the cells' sizes), and
 ``signoff/ota.toml`` now runs its benches on the netlists that signoff
 extracts from those layouts with wire resistance and capacitance
-(``parasitics = "rc"``). DRC and LVS are clean on the five OTAs and the bias
-cell. The figures below are from ``signoff run signoff/ota.toml`` at commit
-ab713ad, and the schematic's from ``signoff sim signoff/ota.toml ota_NAME
---schematic`` on the same commit, whose schematics carry the drawn sizes.
+(``parasitics = "rc"``). The five OTAs and the bias cell pass DRC and LVS in
+``signoff run``, and the wide-line check (rules M1.e, M1.f, Mn.e and Mn.f,
+of which the kit's deck as ``signoff run`` runs it reported neither Mn.e nor
+Mn.f between two wide lines) passes on each (ota_folded layout: the OTA and
+bias cells, section Cells). The extracted figures below are from ``signoff run signoff/ota.toml``
+at commit 298f59f (the CI run on a clean clone), and the schematic's from
+``signoff sim signoff/ota.toml ota_NAME --schematic`` at commit ab713ad,
+whose schematics carry the drawn sizes and are those of commit 298f59f. A
+second run of the same code (``make signoff`` beside the CI run) read every
+extracted figure of the table within 0.07 % of the CI run (the largest, the
+input capacitance of ota_v3) and the settling residuals below within 0.3 %.
+The netlists that signoff extracts name the wiring's nodes differently from
+run to run, so a last digit shown can differ between two runs.
 
 .. image:: ota_layout.png
    :alt: layout of ota_i4
@@ -714,7 +723,7 @@ The ports, as the layout page gives them (included from it):
      - 58.9 / 60.6 / 56.1 (65.3 / 67.0 / 62.6)
      - 59.4 / 61.2 / 56.5 (65.7 / 67.5 / 62.9)
      - 61.2 / 63.1 / 58.4 (65.6 / 67.4 / 62.8)
-     - 60.4 / 62.0 / 57.9 (67.0 / 68.6 / 64.5)
+     - 60.5 / 62.0 / 57.9 (67.0 / 68.6 / 64.5)
      - 61.0 / 62.9 / 58.1 (64.7 / 66.7 / 61.9)
    * - PM, heaviest load (°)
      - 75.2 / 76.2 / 73.6 (79.1 / 79.9 / 77.7)
@@ -802,8 +811,8 @@ as in the loop-gain bench, with a DC path through an inductor that is open
 over the run. An offset step in series with the inverting gate moves the
 output by about 90 mV up and, 1 µs later, back down. The row is the part of
 the step left after 407.45 ns, the study's shorter window, against 3.98e-3.
-Figures from ``signoff run signoff/ota.toml`` at commit a424458 (the rise and
-fall names as corrected there; the residuals are the same run's):
+Figures from ``signoff run signoff/ota.toml`` at commit 298f59f (the CI run
+on a clean clone):
 
 .. list-table:: Extracted OTAs in their integrators after an offset step at the gate, tt / ss / ff
    :header-rows: 1
@@ -815,11 +824,11 @@ fall names as corrected there; the residuals are the same run's):
      - ota_i4
      - ota_v5
    * - worst residual (1e-6)
-     - 4.91 / 4.31 / 4.64
-     - 1.71 / 1.63 / 1.45
-     - 4.05 / 2.68 / 4.89
-     - 1.27 / 1.30 / 1.04
-     - 3.00 / 2.59 / 3.31
+     - 4.88 / 4.35 / 4.59
+     - 1.69 / 1.63 / 1.42
+     - 4.09 / 2.70 / 4.88
+     - 1.25 / 1.29 / 1.01
+     - 2.99 / 2.59 / 3.28
    * - closed-loop f3, heavy (MHz)
      - 7.99 / 6.49 / 10.49
      - 9.93 / 8.09 / 12.85
@@ -839,7 +848,7 @@ Nothing in this bench is switched, so it makes no charge kick. One integrator
 with its own switched branches and its output's sampling branches (ota_v3 in
 caps_v3 with tgate_ref switches, extracted) misses the limit on the falling
 step at tt and ff as well as at ss; no bench of the project holds that case
-yet. The falling edge takes two to four times as long as the rising one to
+yet. The falling edge takes 1.5 to 3.8 times as long as the rising one to
 come within e^-3 of its step, because stage 2 pulls the output down through
 its class-A sink: the same weakness that makes the coupled network miss, where
 the switches kick the outputs by 400 mV and more (Coupled settling of

@@ -181,11 +181,15 @@ Cells
 -----
 
 Every cell below is built by ``python -m misolt.build --out build`` and is a
-cell of ``signoff/primitives.toml``. DRC and LVS were clean on each in
-``signoff run signoff/primitives.toml -j 3`` at commit 49536f6, which ended in
-SIGNOFF PASS, and again with the tracks spaced as the section Tracks and
-coupling gives (the runs that section names). Sizes are the cells' bounding
-boxes from the build with those tracks.
+cell of ``signoff/primitives.toml``. Each passed DRC and LVS in ``signoff run
+signoff/primitives.toml`` at commit 298f59f (the CI run on a clean clone),
+which ended in SIGNOFF PASS. The kit's DRC deck, as ``signoff run`` runs it,
+reported no Mn.e between two Metal3 lines both wider than 0.39 µm and 0.21 µm
+apart (``signoff/pending``, row kitdrc:mn_e), so the wide-line check
+(``python -m misolt.check.widespace``, run by ``make check``) holds M1.e,
+M1.f, Mn.e and Mn.f on every built cell, and it passed on each cell below in
+the same CI run. Sizes are the cells' bounding boxes from the build of that
+commit.
 
 .. list-table::
    :header-rows: 1
@@ -197,35 +201,35 @@ boxes from the build with those tracks.
    * - ota_bias
      - none
      - 61
-     - 101.69 × 94.89
+     - 101.69 × 95.01
    * - ota_min
      - 2 × 12
      - 65
-     - 50.09 × 129.57
+     - 50.09 × 129.69
    * - ota_v1
      - 9 × 198
      - 594
-     - 134.645 × 285.38
+     - 134.645 × 285.5
    * - ota_i2
      - 7 × 126
      - 476
-     - 115.855 × 271.12
+     - 115.855 × 271.24
    * - ota_v3
      - 7 × 140
      - 581
-     - 125.25 × 354.1
+     - 125.25 × 354.22
    * - ota_i4
      - 6 × 96
      - 411
-     - 106.46 × 252.52
+     - 106.46 × 252.64
    * - ota_v5
      - 6 × 96
      - 474
-     - 106.46 × 363.84
+     - 106.46 × 363.96
    * - ota_large
      - 10 × 240
      - 824
-     - 144.04 × 385.16
+     - 144.04 × 385.28
 
 The five filter OTAs take 0.180 mm² and the bias cell 0.010 mm², against the
 architecture's 0.10 mm² for the OTAs, switches, clock generator, bias and
@@ -239,7 +243,7 @@ unit costs about 1.4 µm of pitch and 2.5 µm of height beside its gate.
    :alt: layout of ota_i4
 
 The picture shows ``ota_i4``, drawn by ``make ota-png`` (``scripts/render_layout.py``
-with the kit's layer colours) at commit ab713ad, with the tracks 1.5 µm apart. From the top, the pair's six
+with the kit's layer colours) at commit 298f59f, with the tracks 1.5 µm apart. From the top, the pair's six
 rows, the cascode row, the load group and M11 in the n-well, and M13, M12 and
 the three rows of M0, with the bias and supply bars at the bottom.
 
