@@ -544,22 +544,14 @@ def test_wide_metal5_space(tmp_path, gap, offset, width, passes):
         assert failures[0].startswith(f"Mn.f: 1 place(s) where wide Metal5 stands {gap:.3f} um")
 
 
-def test_kit_drc_reports_mn_f_on_the_case(tmp_path):
-    # A run that gives no verdict fails here; only the kit deck's known miss is listed.
-    path = load_case().write(tmp_path / "mn_f_case.gds")
-    (tmp_path / "mn_f_case.spice").write_text(".subckt mn_f_case A\n.ends\n")
-    config = tmp_path / "mn_f_case_drc.toml"
-    config.write_text('include = "signoff/primitives.limits.toml"\n[library]\ncells = ["mn_f_case"]\n'
-                      f'layout = "{tmp_path}/{{cell}}.gds"\nschematic = "{tmp_path}/{{cell}}.spice"\n')
-    done = subprocess.run(["signoff", "run", str(config), "--only", "drc"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=600)
-    assert path.is_file()
-    assert "SIGNOFF PARTIAL" in done.stdout or "SIGNOFF FAIL" in done.stdout, done.stdout + done.stderr
-    assert " drc " in done.stdout, done.stdout
-    if "Mn.f" not in done.stdout:
+def test_kit_drc_reports_mn_f_on_the_case(tmp_path, kit_drc):
+    # A run that gives no verdict fails in kit_drc; only the kit deck's known miss is listed.
+    load_case().write(tmp_path / "mn_f_case.gds")
+    out = kit_drc("mn_f_case")
+    if "Mn.f" not in out:
         pytest.xfail("tool: the kit's DRC deck, as signoff run runs it, reports no Mn.f between the two "
                      "plates; listed in signoff/pending as kitdrc:mn_f")
-    assert "FAIL  drc" in done.stdout, done.stdout
+    assert "FAIL  drc" in out, out
 
 
 # a route that leaves at a port on the top edge, above the units' rows

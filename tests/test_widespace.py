@@ -1,7 +1,6 @@
 """Wide-line spacing check (M1.e, M1.f, Mn.e, Mn.f) on written cases, garbled input and the kit's deck."""
 
 import importlib.util
-import subprocess
 from pathlib import Path
 
 import gdstk
@@ -20,6 +19,7 @@ def load_case():
 
 
 CASE = load_case()
+METAL3 = CASE.LAYERS["Metal3"]
 
 
 def failures(tmp_path, kit, **arguments):
@@ -44,6 +44,17 @@ def test_rules_are_the_kits(kit):
     for layer, name, space, width, run in RULES:
         assert found[(layer, name)] == (space, width, run)
     assert len(found) == 10
+
+
+def write_boxes(path, boxes, name="boxes"):
+    """Writes one cell of boxes (x0, y0, x1, y1, (layer, datatype)) to path."""
+    cell = gdstk.Cell(name)
+    for x0, y0, x1, y1, (number, datatype) in boxes:
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(str(path))
+    return path
 
 
 def named(lines, name):
@@ -91,15 +102,8 @@ def test_every_sense_fails(tmp_path, kit, sense):
 
 def test_the_bars_of_the_ota_cells(tmp_path, kit):
     # the bottom bars of the OTA cells at commit dd0bb78: 1 um high, 0.21 um apart, 101.69 um long
-    bars = [(0.0, y, 101.69, y + 1.0) for y in (0.0, 1.21, 2.42, 3.63)]
-    path = tmp_path / "bars.gds"
-    cell = gdstk.Cell("bars")
-    for x0, y0, x1, y1 in bars:
-        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=30, datatype=0))
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    library.write_gds(str(path))
-    lines = widespace.cell_failures(path, kit)
+    bars = [(0.0, y, 101.69, y + 1.0, METAL3) for y in (0.0, 1.21, 2.42, 3.63)]
+    lines = widespace.cell_failures(write_boxes(tmp_path / "bars.gds", bars), kit)
     assert len(lines) == 1 and "M3.e: 3 place(s)" in lines[0] and "stands 0.210 um" in lines[0], lines
 
 
@@ -124,32 +128,20 @@ def test_notch_in_a_wide_line_fails(tmp_path, kit):
 
 def test_line_end_facing_a_wide_line_passes(tmp_path, kit):
     # the narrow line's end stands 0.21 um above the wide line's top: a run of 0.2 um
-    path = tmp_path / "end.gds"
-    cell = gdstk.Cell("end")
-    cell.add(gdstk.rectangle((0, 0), (5, 1), layer=30, datatype=0))
-    cell.add(gdstk.rectangle((2, 1.21), (2.2, 5), layer=30, datatype=0))
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    library.write_gds(str(path))
+    path = write_boxes(tmp_path / "end.gds", [(0, 0, 5, 1, METAL3), (2, 1.21, 2.2, 5, METAL3)])
     assert widespace.cell_failures(path, kit) == []
 
 
 def test_lines_on_two_metals_pass(tmp_path, kit):
-    path = tmp_path / "two.gds"
-    cell = gdstk.Cell("two")
-    cell.add(gdstk.rectangle((0, 0), (1, 20), layer=30, datatype=0))
-    cell.add(gdstk.rectangle((1.1, 0), (1.3, 20), layer=10, datatype=0))
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    library.write_gds(str(path))
+    path = write_boxes(tmp_path / "two.gds", [(0, 0, 1, 20, METAL3), (1.1, 0, 1.3, 20, CASE.LAYERS["Metal2"])])
     assert widespace.cell_failures(path, kit) == []
 
 
 def test_lines_in_a_subcell_are_found(tmp_path, kit):
     path = tmp_path / "nested.gds"
     inner = gdstk.Cell("inner")
-    inner.add(gdstk.rectangle((0, 0), (1, 20), layer=30, datatype=0))
-    inner.add(gdstk.rectangle((1.21, 0), (1.41, 20), layer=30, datatype=0))
+    inner.add(gdstk.rectangle((0, 0), (1, 20), layer=METAL3[0], datatype=METAL3[1]))
+    inner.add(gdstk.rectangle((1.21, 0), (1.41, 20), layer=METAL3[0], datatype=METAL3[1]))
     top = gdstk.Cell("outer")
     top.add(gdstk.Reference(inner, (5, 5)))
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -199,30 +191,16 @@ def test_odd_rule_width_fails():
         widespace.region_places(kdb.Region(kdb.Box(0, 0, 1000, 1000)), 0.001, 0.24, 0.391, 1.0)
 
 
-def kit_drc(tmp_path, **arguments):
-    """stdout of signoff run --only drc on the case written with arguments, as cell mn_e_case."""
-    path = CASE.write(tmp_path / "mn_e_case.gds", top="mn_e_case", **arguments)
-    (tmp_path / "mn_e_case.spice").write_text(".subckt mn_e_case A\n.ends\n")
-    config = tmp_path / "mn_e_case_drc.toml"
-    config.write_text('include = "signoff/primitives.limits.toml"\n[library]\ncells = ["mn_e_case"]\n'
-                      f'layout = "{tmp_path}/{{cell}}.gds"\nschematic = "{tmp_path}/{{cell}}.spice"\n')
-    done = subprocess.run(["signoff", "run", str(config), "--only", "drc"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=600)
-    assert path.is_file()
-    # a run that gives no verdict fails here
-    assert "SIGNOFF PARTIAL" in done.stdout or "SIGNOFF FAIL" in done.stdout, done.stdout + done.stderr
-    assert " drc " in done.stdout, done.stdout
-    return done.stdout
-
-
-def test_kit_drc_reports_mn_e_beside_one_wide_line(tmp_path):
-    out = kit_drc(tmp_path)
+def test_kit_drc_reports_mn_e_beside_one_wide_line(tmp_path, kit_drc):
+    CASE.write(tmp_path / "mn_e_case.gds", top="mn_e_case")
+    out = kit_drc("mn_e_case")
     assert "FAIL  drc" in out and "mn_e_case/M3.e" in out, out
 
 
-def test_kit_drc_reports_mn_e_between_two_wide_lines(tmp_path):
+def test_kit_drc_reports_mn_e_between_two_wide_lines(tmp_path, kit_drc):
     # two 1 um Metal3 lines 0.21 um apart over 5 um; only the kit deck's known miss is listed
-    out = kit_drc(tmp_path, narrow=1.0)
+    CASE.write(tmp_path / "mn_e_case.gds", top="mn_e_case", narrow=1.0)
+    out = kit_drc("mn_e_case")
     if "M3.e" not in out:
         pytest.xfail("tool: the kit's DRC deck, as signoff run runs it, reports no M3.e between two Metal3 lines "
                      "1 um wide 0.21 um apart; listed in signoff/pending as kitdrc:mn_e")
