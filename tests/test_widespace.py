@@ -205,3 +205,18 @@ def test_kit_drc_reports_mn_e_between_two_wide_lines(tmp_path, kit_drc):
         pytest.xfail("tool: the kit's DRC deck, as signoff run runs it, reports no M3.e between two Metal3 lines "
                      "1 um wide 0.21 um apart; listed in signoff/pending as kitdrc:mn_e")
     assert "FAIL  drc" in out, out
+
+
+@pytest.mark.parametrize("gap, fails", [(0.21, True), (0.25, False)])
+def test_lines_at_45_degrees(tmp_path, kit, gap, fails):
+    # the case's lines turned by 45 degrees about the origin, snapped to the grid by the GDS
+    path = tmp_path / "diagonal.gds"
+    cell = gdstk.Cell("diagonal")
+    for x0, y0, x1, y1 in CASE.lines(gap, 1.0, 5.0):
+        box = gdstk.rectangle((x0, y0), (x1, y1), layer=METAL3[0], datatype=METAL3[1])
+        cell.add(box.rotate(0.7853981633974483))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(str(path))
+    lines = widespace.cell_failures(path, kit)
+    assert (len(named(lines, "M3.e")) == 1) == fails, lines

@@ -49,16 +49,13 @@ def rules(kit):
 
 
 def _overlap(part, other):
-    """Length of part's projection onto other's line that falls within other, in dbu (Manhattan edges)."""
-    if part.dx() == 0 and other.dx() == 0:
-        low, high = sorted((part.p1.y, part.p2.y))
-        o_low, o_high = sorted((other.p1.y, other.p2.y))
-    elif part.dy() == 0 and other.dy() == 0:
-        low, high = sorted((part.p1.x, part.p2.x))
-        o_low, o_high = sorted((other.p1.x, other.p2.x))
-    else:
+    """Length of part's projection onto other's line that falls within other, in dbu."""
+    length = other.length()
+    if length == 0:
         return 0
-    return max(0, min(high, o_high) - max(low, o_low))
+    ux, uy = (other.p2.x - other.p1.x) / length, (other.p2.y - other.p1.y) / length
+    low, high = sorted(((p.x - other.p1.x) * ux + (p.y - other.p1.y) * uy) for p in (part.p1, part.p2))
+    return max(0.0, min(high, length) - max(low, 0.0))
 
 
 def region_places(metal, dbu, space, width, run):
