@@ -17,7 +17,7 @@ import klayout.db as kdb
 
 from misolt import kit as kitmod
 from misolt import sweeps
-from misolt.check import read_layout
+from misolt.check import read_layout, widespace
 
 VSS = "VSS"
 SIZE_TOLERANCE = 0.003  # um, below the 5 nm grid
@@ -537,32 +537,16 @@ def wide_metal5_failures(metal5, dbu, kit):
     """Mn.f on Metal5: parts wider than Mn.f_w keep Mn.f from other Metal5 over a run of more than Mn.f_cr.
 
     The kit's DRC deck, as sign-off runs it, does not report this case (the
-    datasheet, section Placement), so the check holds it itself.
+    datasheet, section Placement), so the check holds it itself, with the
+    places that the wide-line check (misolt.check.widespace) finds.
     """
-    space = round(kit.rule("Mn_f") / dbu)
-    wide_width = round(kit.rule("Mn_f_w") / dbu)
-    run = round(kit.rule("Mn_f_cr") / dbu)
-    metal = kdb.Region()
-    metal.insert(metal5.merged())
-    metal.merge()
-    # an opening by just under half the width keeps exactly the parts wider than it
-    half = (wide_width + 1) // 2
-    wide = metal.sized(-half).sized(half) & metal
-    if wide.is_empty():
+    places = widespace.region_places(metal5, dbu, kit.rule("Mn_f"), kit.rule("Mn_f_w"), kit.rule("Mn_f_cr"))
+    if not places:
         return []
-    pairs = metal.space_check(space, False, kdb.Metrics.Projection, None, run + 1)
-    found = []
-    for pair in pairs.each():
-        if not wide.interacting(kdb.Edges([pair.first])).is_empty() or \
-                not wide.interacting(kdb.Edges([pair.second])).is_empty():
-            found.append(pair)
-    if not found:
-        return []
-    first = min(found, key=lambda p: (p.first.p1.x, p.first.p1.y))
-    gap = first.distance() * dbu
-    return [f"Mn.f: {len(found)} place(s) where wide Metal5 stands {gap:.3f} um from other Metal5 over more "
-            f"than {kit.rule('Mn_f_cr')} um, below {kit.rule('Mn_f')} um, first at "
-            f"({first.first.p1.x * dbu:.3f}, {first.first.p1.y * dbu:.3f})"]
+    least = min(pair.distance() for pair in places) * dbu
+    x, y = min((pair.bbox().center().x * dbu, pair.bbox().center().y * dbu) for pair in places)
+    return [f"Mn.f: {len(places)} place(s) where wide Metal5 stands {least:.3f} um from other Metal5 over more "
+            f"than {kit.rule('Mn_f_cr')} um, below {kit.rule('Mn_f')} um, first at ({x:.3f}, {y:.3f})"]
 
 
 def check_array(array, gds, kit):
