@@ -550,7 +550,8 @@ def test_kit_drc_reports_mn_f_on_the_case(tmp_path, kit_drc):
     out = kit_drc("mn_f_case")
     if "Mn.f" not in out:
         pytest.xfail("tool: the kit's DRC deck, as signoff run runs it, reports no Mn.f between the two "
-                     "plates; listed in signoff/pending as kitdrc:mn_f")
+                     "plates; listed in signoff/pending as kitdrc:mn_f and in KNOWN_ISSUES.md as "
+                     "mn_f_case_drc:drc:mn_f_case/M5.f")
     assert "FAIL  drc" in out, out
 
 

@@ -11,8 +11,8 @@ from misolt.check import widespace
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_case():
-    spec = importlib.util.spec_from_file_location("wide_lines", ROOT / "tests" / "cases" / "wide_lines.py")
+def load_case(name="wide_lines"):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "tests" / "cases" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -203,8 +203,25 @@ def test_kit_drc_reports_mn_e_between_two_wide_lines(tmp_path, kit_drc):
     out = kit_drc("mn_e_case")
     if "M3.e" not in out:
         pytest.xfail("tool: the kit's DRC deck, as signoff run runs it, reports no M3.e between two Metal3 lines "
-                     "1 um wide 0.21 um apart; listed in signoff/pending as kitdrc:mn_e")
+                     "1 um wide 0.21 um apart; listed in signoff/pending as kitdrc:mn_e and in KNOWN_ISSUES.md as "
+                     "mn_e_case_drc:drc:mn_e_case/M3.e")
     assert "FAIL  drc" in out, out
+
+
+@pytest.mark.parametrize("cell, expected", [
+    ("mn_e_case", "M3.e: 1 place(s) where Metal3 wider than 0.39 um stands 0.210 um from other Metal3 over more than "
+                  "1 um, below 0.24 um, first at (1.105, 17.500)"),
+    ("mn_f_case", "M5.f: 1 place(s) where Metal5 wider than 10 um stands 0.300 um from other Metal5 over more than "
+                  "10 um, below 0.6 um, first at (13.350, 6.600)"),
+])
+def test_known_issue_inputs_are_found_at_their_places(tmp_path, kit, cell, expected):
+    # the two inputs of KNOWN_ISSUES.md, found by our check at the places given there
+    if cell == "mn_e_case":
+        path = CASE.write(tmp_path / "mn_e_case.gds", top="mn_e_case", narrow=1.0)
+    else:
+        path = load_case("mn_f_wide_plates").write(tmp_path / "mn_f_case.gds")
+    assert widespace.cell_failures(path, kit) == [f"FAIL {cell} {expected}"]
+    assert f"`{cell}_drc:drc:{cell}/{expected[:4]}`" in (ROOT / "KNOWN_ISSUES.md").read_text()
 
 
 @pytest.mark.parametrize("gap, fails", [(0.21, True), (0.25, False)])

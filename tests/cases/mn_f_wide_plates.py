@@ -1,8 +1,9 @@
 """Two Metal5 plates 13.2 um wide side by side: the minimal case of rule Mn.f.
 
 Rule Mn.f asks 0.6 um between Metal5 wider than 10 um over a parallel run of
-more than 10 um. The kit's DRC deck, as sign-off runs it, reported nothing for
-these plates 0.3 um apart.
+more than 10 um. The kit's DRC deck, as sign-off runs it, reports nothing for
+these plates 0.3 um apart; KNOWN_ISSUES.md lists the place as
+mn_f_case_drc:drc:mn_f_case/M5.f.
 """
 
 import gdstk

@@ -13,7 +13,7 @@ On a fresh machine of the project's kind (Python 3.11, KLayout, Magic, Netgen, n
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command on the machine. `make` runs `signoff run` on every configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. The locked limits in `signoff/*.limits.toml` are copies of the specification and are never edited here.
+The project needs `signoff`, the sign-off command on the machine. `make` runs `signoff run` on every configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. `KNOWN_ISSUES.md` lists the places that break a rule of the kit while `signoff run` reports nothing there, under the names that a run of the kit's rules gives them; CI prints both lists. The locked limits in `signoff/*.limits.toml` are copies of the specification and are never edited here.
 
 ## Views
 
@@ -29,7 +29,7 @@ The tables in `views/` come out the same on every machine, whatever vector code 
 | misolt/circuit.py | netlist objects and the SPICE writer |
 | misolt/blocks/ | the filter's two-stage OTA and its bias cell as schematics (`ota_folded`, `doc/ota_folded.rst`); their layouts are `misolt.layout.ota` (`doc/ota_layout.rst`), signed off on the extracted cells in `signoff/ota.toml` |
 | misolt/filter/ | the LC prototype, BITAS sizing, SBLP1 recovery, scaling, the ideal z-model (`python -m misolt.filter.study`; note in `doc/bitas_sizing.rst`), the capacitor table, the switched network and its behavioural deck (`make behavioural`, outside CI; `doc/bitas_lowpass.rst`), the OTA targets (`python -m misolt.filter.ota`; `doc/ota_targets.rst`) and the OTAs' noise through the coupled phase networks (`python -m misolt.filter.ota_noise`; `doc/ota_noise.rst`), the noise total with the OTAs' own spectra (`make noise-total`, and `make noise-total-extracted` on the extracted cells; outside CI) and the coupled-settling study (`make coupled-settling`, outside CI; `doc/coupled_settling.rst`) |
-| misolt/check/ | the layout checks (`python -m misolt.check` for the arrays, `misolt.check.diffpair`, `misolt.check.mirror` and `misolt.check.ota`), the MIM total of a configuration measured on the built GDS (`misolt.check.mim`), and the wide-line spacing of Metal1 to Metal5 on every built cell (`misolt.check.widespace`, rules M1.e, M1.f, Mn.e and Mn.f; the kit's deck, as `signoff run` runs it, reported neither M3.e nor M5.f between two wide lines, rows kitdrc:mn_e and kitdrc:mn_f of `signoff/pending`), all run by `make check` |
+| misolt/check/ | the layout checks (`python -m misolt.check` for the arrays, `misolt.check.diffpair`, `misolt.check.mirror` and `misolt.check.ota`), the MIM total of a configuration measured on the built GDS (`misolt.check.mim`), and the wide-line spacing of Metal1 to Metal5 on every built cell (`misolt.check.widespace`, rules M1.e, M1.f, Mn.e and Mn.f; the kit's deck, as `signoff run` runs it, reports neither M3.e nor M5.f between two wide lines: rows kitdrc:mn_e and kitdrc:mn_f of `signoff/pending`, and the two test inputs that show it in `KNOWN_ISSUES.md`), all run by `make check` |
 | misolt/measure/ | post scripts of the benches, their hand checks and deck writers (the mirror's, the OTA's `ota` and its settling bench `ota_settle`) |
 | misolt/measure/device_data.py | gm/Id, fT, gamma and flicker of sg13_hv_nmos and sg13_hv_pmos over current density at three corners, into `views/device_data.csv` (`make device-data`, outside CI; `doc/device_data.rst`) |
 | benches/ | ngspice decks; benches/study/ holds study decks that are never signed off (`make study-prototype`) |
